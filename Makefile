@@ -1,0 +1,64 @@
+# rung-lift -- make setup | make (main job) | make test (CI) | make sim CORNER= TEMP= VIN= | make mc RUNS= | make spec | make faults
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+JOBS ?= $(shell nproc)
+CORNER ?= tt
+TEMP ?= 27
+VIN ?= $(if $(filter ss,$(CORNER)),1.62,$(if $(filter ff,$(CORNER)),1.98,1.8))
+RUNS ?= 20
+TAG ?= sch
+CI_POINTS := tt_27_1.8 ss_125_1.62 ff_-40_1.98
+STEP = scripts/step.sh
+
+.PHONY: all setup netlist stamp sim spec mc faults test ci-sim clean unit
+all: setup netlist
+	$(STEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
+	$(STEP) "spec tt" tclsh spec/check.tcl -points tt_27_1.8 -tag $(TAG) -report build/reports/spec_tt.txt
+
+setup:
+	@scripts/setup.sh
+
+stamp:
+	@mkdir -p build && tclsh tcl/rung/stamp.tcl > build/stamp.txt && cat build/stamp.txt
+
+netlist: stamp
+	tclsh scripts/netlist.tcl
+
+# one PVT point, every bench, then the table for that point
+sim: netlist
+	$(STEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
+	tclsh spec/check.tcl -points $(CORNER)_$(TEMP)_$(VIN) -tag $(TAG) -rows "vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide" \
+	   -report build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
+
+POINTS ?= $(CI_POINTS)
+MCRUNS ?= $(RUNS)
+ci-sim:
+	@mkdir -p build/sim/$(TAG)
+	tclsh bench/area.tcl -points "$(POINTS)" -tag $(TAG)
+	tclsh bench/plan.tcl -points "$(POINTS)" -tag $(TAG) -mc_runs $(MCRUNS) > build/sim/$(TAG)/plan.txt
+	@echo "running $$(wc -l < build/sim/$(TAG)/plan.txt) bench runs on $(JOBS) jobs"
+	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/$(TAG)/plan.txt || true
+
+spec:
+	tclsh spec/check.tcl -points "$(CI_POINTS)" -tag $(TAG) -report build/reports/spec.txt
+
+mc: netlist
+	tclsh bench/run.tcl -bench vout_mc -corner $(CORNER)_mm -temp $(TEMP) -vin $(VIN) -load 0 -tag mc -params runs=$(RUNS)
+	@cat build/sim/mc/vout_mc/$(CORNER)_$(TEMP)_$(VIN)_0.res
+
+faults: netlist
+	tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS)
+
+unit:
+	tclsh tests/run.tcl
+
+test: setup netlist
+	$(STEP) "unit tests" $(MAKE) --no-print-directory unit
+	$(STEP) "benches x3 PVT + MC" $(MAKE) --no-print-directory ci-sim POINTS="$(CI_POINTS)" MCRUNS=$(RUNS)
+	$(STEP) "spec check" $(MAKE) --no-print-directory spec
+	$(STEP) "planted faults" $(MAKE) --no-print-directory faults
+
+clean:
+	rm -rf build

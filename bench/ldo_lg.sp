@@ -1,0 +1,26 @@
+* ldo_lg -- loop gain of the LDO by a probe (Middlebrook voltage injection).
+* The lg variant (ldo_lg) opens the loop at the divider tap: fbd = divider tap,
+* fbi = error-amp input (a pair of gates, so Z_load >> Z_source and the voltage
+* injection alone is exact: T = -v(fbd)/v(fbi)).  The DC source is 0 V, so the
+* operating point is the closed-loop one.
+Vp vp 0 DC 5.1
+Vr vref 0 DC 1.2
+Xl vp vref vout 0 fbd fbi ldo_lg
+Vinj fbi fbd DC 0 AC 1
+Il vout 0 DC {iload}
+.control
+ac dec 20 10 1e9
+let t = -v(fbd)/v(fbi)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0 fall=1
+let pmv = tph + 180
+meas ac pmraw find pmv at=ugf
+* phase may be unwrapped by a multiple of 360
+let pm = pmraw - 360*floor((pmraw+180)/360)
+meas ac a0 find tdb at=10
+echo "RESULT a0 $&a0"
+echo "RESULT ugf $&ugf"
+echo "RESULT pm $&pm"
+quit
+.endc

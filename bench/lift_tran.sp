@@ -1,0 +1,43 @@
+* lift_tran -- the whole block at transistor level: start-up, settled VOUT, ripple at fclk.
+* VIN ramps 0 -> {vin} in 1 us at t = 0; CLK (0/{vin}, {fclk}) starts at 1 us.
+* Load: {iload} sink that needs 0.5 V of headroom (a real load cannot pull vout below 0 V).
+.param tstop=45u nwin=40
+.csparam tstop=45u nwin=40
+Vvin vin 0 pwl(0 0 1u {vin})
+Vclk clk 0 pulse(0 {vin} 1u 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+Xdut vin clk vout 0 lift
+Bload vout 0 I={iload}*min(1, max(v(vout),0)/0.5)
+.control
+tran 0.5n $&tstop 0 2n
+* @OXIDE@
+let tw0 = tstop - nwin/fclk
+meas tran vout_avg AVG v(vout) from=$&tw0 to=$&tstop
+meas tran vout_max MAX v(vout) from=$&tw0 to=$&tstop
+meas tran vout_min MIN v(vout) from=$&tw0 to=$&tstop
+meas tran vp_avg AVG v(xdut.vp) from=$&tw0 to=$&tstop
+meas tran vp_peak MAX v(xdut.vp)
+let ripple_pp = vout_max - vout_min
+let v99 = 0.99*vout_avg
+meas tran t_startup WHEN v(vout)=$&v99 CROSS=LAST
+meas tran iin_avg AVG i(vvin) from=$&tw0 to=$&tstop
+* fclk component of vout over the last nwin clock periods (uniform grid, projected on cos/sin)
+linearize v(vout)
+let tt = time
+let win = tt ge tw0
+let w = 2*pi*fclk
+let vo = v(vout) - vout_avg
+let nwin_pts = sum(win)
+let ac = sum(vo*cos(w*tt)*win)/nwin_pts
+let as = sum(vo*sin(w*tt)*win)/nwin_pts
+let ripple_fclk = 4*sqrt(ac*ac + as*as)
+let eff = vout_avg*iload/(vin*(-iin_avg))
+echo "RESULT vout $&vout_avg"
+echo "RESULT ripple_fclk $&ripple_fclk"
+echo "RESULT ripple_pp $&ripple_pp"
+echo "RESULT t_startup $&t_startup"
+echo "RESULT vp_avg $&vp_avg"
+echo "RESULT vp_peak $&vp_peak"
+echo "RESULT eff $&eff"
+quit
+.endc
+.end

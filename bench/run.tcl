@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+# bench/run.tcl -- run one ngspice bench at one PVT/load point and write its results.
+#   tclsh bench/run.tcl -bench ldo_lg -corner tt -temp 27 -vin 1.8 -load 0 \
+#         [-netlists build/spice] [-out build/sim] [-tag sch]
+# Writes <out>/<tag>/<bench>/<corner>_<temp>_<vin>_<load>.res with lines "key value",
+# plus "status ok" or "status error <why>". Exits 1 on any error: simulator error,
+# non-convergence, missing or empty RESULT, or an unparsable value.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl rung netlist.tcl]
+source [file join $root tcl rung design.tcl]
+source [file join $root tcl rung flat.tcl]
+
+set o [rung::opts run.tcl {bench "" corner tt temp 27 vin 1.8 load 0 netlists build/spice
+                           out build/sim tag sch pdk "" lib "" params ""} $argv]
+dict with o {}
+if {$pdk eq ""} {set pdk [file join $::env(PDK_ROOT) $::env(PDK)]}
+if {$lib eq ""} {set lib [file join $pdk libs.tech combined sky130.lib.spice]}
+set body [file join $root bench $bench.sp]
+foreach {what f} [list bench $body models $lib] {
+    if {![file exists $f]} {puts stderr "run.tcl: $what file $f not found"; exit 1}
+}
+if {$corner ni {tt ss ff sf fs tt_mm ss_mm ff_mm sf_mm fs_mm mc}} {
+    puts stderr "run.tcl: -corner '$corner' is not a kit section"; exit 1
+}
+set nl [lsort [glob -nocomplain -directory [file normalize $netlists] *.spice]]
+if {![llength $nl]} {puts stderr "run.tcl: no netlists in $netlists (run make netlist)"; exit 1}
+
+# point name: the mismatch twin tt_mm reports as tt (same nominal point)
+set pt "[regsub {_mm$} $corner {}]_${temp}_${vin}_${load}"
+set dir [file join [file normalize $out] $tag $bench]
+file mkdir $dir
+set fclk [rung::dget fclk]
+set iload [expr {double($load)}]
+set hdr "* rung-lift bench $bench  corner=$corner temp=$temp vin=$vin load=$load tag=$tag\n"
+append hdr ".lib $lib $corner\n.temp $temp\n"
+set plist "vin=$vin iload=$iload fclk=$fclk vout_nom=[rung::dget vout_nom] vref_nom=[rung::dget vref_nom] vp_set=[rung::dget vp_set]"
+foreach kv $params {
+    if {![regexp {^[a-z_][a-z0-9_]*=[-+0-9.eE]+$} $kv]} {puts stderr "run.tcl: -params entry '$kv' is not name=number"; exit 1}
+    append plist " $kv"
+}
+append hdr ".param $plist\n.csparam $plist\n"
+foreach f $nl { append hdr ".include $f\n" }
+append hdr ".options method=gear\n"
+set fh [open $body]; set btxt [read $fh]; close $fh
+set deck "$hdr$btxt"
+
+# Oxide-stress scan: every MOS of the flattened deck, |Vgs| |Vgd| |Vgb|.
+set oxmap {}
+if {[string first "@OXIDE@" $deck] >= 0} {
+    set alltext $btxt
+    foreach f $nl { set fh [open $f]; append alltext \n [read $fh]; close $fh }
+    set devs [rung::mos_devices $alltext]
+    if {![llength $devs]} {puts stderr "run.tcl: oxide scan found no MOS devices in $bench"; exit 1}
+    set ox "* oxide-stress scan, [llength $devs] devices\n"
+    set i 0
+    foreach d $devs {
+        lassign $d name nd ng ns nb
+        foreach {pair a b} [list gs $ng $ns gd $ng $nd gb $ng $nb] {
+            set va [expr {$a eq "0" ? "0" : "v($a)"}]
+            set vb [expr {$b eq "0" ? "0" : "v($b)"}]
+            append ox "let oxv = abs($va-$vb)\nmeas tran ox${i}_$pair MAX oxv\n"
+            dict set oxmap "ox${i}_$pair" "$name $pair"
+        }
+        incr i
+    }
+    set deck [string map [list "* @OXIDE@" $ox] $deck]
+}
+set deckf [file join $dir $pt.sp]
+rung::write_file $deckf $deck
+set logf [file join $dir $pt.log]
+set t0 [clock milliseconds]
+set rc [catch {exec ngspice -b $deckf >& $logf} err]
+set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+set fh [open $logf]; set log [read $fh]; close $fh
+
+set res [dict create]
+set errs {}
+if {$rc} {lappend errs "ngspice exit: [string range $err 0 80]"}
+foreach pat {{[Tt]imestep too small} {simulation\(s\) aborted} {[Ss]ingular matrix}
+             {could not find} {[Uu]nknown subckt} {no such vector} {[Ee]rror on line}
+             {gmin stepping failed} {source stepping failed} {[Ff]atal}} {
+    if {[regexp -line "^.*$pat.*\$" $log m]} {lappend errs "simulator: [string trim $m]"}
+}
+foreach line [split $log \n] {
+    if {[regexp {^RESULT\s+(\S+)\s*(.*)$} $line -> k v]} {
+        set v [string trim $v]
+        if {$v eq "" || ![string is double -strict $v]} {
+            lappend errs "result $k empty or not a number: '$v'"
+        } else { dict set res $k $v }
+    }
+}
+if {![dict size $res]} {lappend errs "no RESULT lines"}
+if {[dict size $oxmap]} {
+    set worst -1; set where ""
+    dict for {k who} $oxmap {
+        if {[regexp -line "^$k\\s*=\\s*(\\S+)\\s+at=\\s*(\\S+)" $log -> v t]} {
+            if {$v > $worst} {set worst $v; set where "$who t=$t"}
+        } else { lappend errs "oxide meas $k ($who) missing"; break }
+    }
+    dict set res oxide_max $worst
+    dict set res oxide_where "{$where}"
+}
+set out [list "# bench $bench point $pt tag $tag  ngspice [lindex [regexp -inline {ngspice-\d+} $log] 0]  time ${secs}s"]
+dict for {k v} $res { lappend out "$k $v" }
+if {[llength $errs]} {
+    lappend out "status error [join $errs {; }]"
+} else { lappend out "status ok" }
+rung::write_file [file join $dir $pt.res] "[join $out \n]\n"
+puts "[format %-14s $bench] $pt  [format %6.1f $secs]s  [expr {[llength $errs] ? "ERROR: [join $errs {; }]" : "ok"}]"
+exit [expr {[llength $errs] ? 1 : 0}]

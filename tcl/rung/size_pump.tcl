@@ -1,0 +1,149 @@
+# rung::size_pump -- sizes for spice/pump_xcoupled.sp.tpl and spice/pump_dickson.sp.tpl.
+# Hand analysis and the measurements behind every constant: docs/hand_pump.md.
+#
+# Output model (brief): Vout = (N+1)*(Vdd_eff) - N*Iout/(k*f*C)
+#   xcoupled: Vdd_eff = vin*C/(C+Cs) - vloss_x, k = 2 (each stage has one C per phase,
+#             both phases deliver charge, Rout = N/(2fC); TOOLS.md 1.1 measured 34k vs 38.8k)
+#   dickson : Vdd_eff = vin*C/(C+Cs) - Vt(diode),  k = 1   (Rout = N/(fC))
+# Cs (top-plate parasitic per pumped node: transfer-device junctions/gates + wiring)
+# is taken as cs_frac*C.  The bottom plate (bp_ratio*C, on the clock side) does not
+# reduce the output; it only costs driver power, which the clkdrv sizing adds to its load.
+namespace eval rung {}
+
+proc rung::size_pump {args} {
+    set o [rung::opts size_pump [dict create \
+        style     xcoupled \
+        stages    auto \
+        cap_um    40x40 \
+        cap_m     auto \
+        cap_stack 1 \
+        clk       twophase \
+        bp_ratio  0.009 \
+        cs_frac   0.03 \
+        vloss_x   0.15 \
+        vt_diode  1.0 \
+        iload     130e-6 \
+        vtarget   5.0 \
+        vmargin   0.35 \
+        tdelay    100e-9 \
+        imin      20e-6 \
+        dv_over   0.3 \
+        cres_fp   auto \
+        nw 10 nl 0.5 nm 1 \
+        pw 20 pl 0.5 pm 1 \
+        dw 10 dl 0.5 dm 1 \
+        dbody     src \
+        ] $args]
+    dict with o {}
+    if {$clk ne "twophase"} {error "size_pump: only -clk twophase is implemented"}
+    if {$style ni {xcoupled dickson}} {error "size_pump: -style must be xcoupled or dickson"}
+    lassign [split $cap_um x] cw cl
+    if {$cw > 40 || $cl > 40} {error "size_pump: MiM unit max 40x40 (TOOLS.md 2), got $cap_um"}
+    set vmin  [rung::dget vin_min]
+    set vmax  [rung::dget vin_max]
+    set f     [rung::dget fclk]
+    set vpset [rung::dget vp_set]
+    # cap_mim model: C = 2 fF/um^2 * (W+0.15)(L+0.15)   (TOOLS.md 1.1; 40x40 = 3.224 pF)
+    set cunit [expr {2e-15*($cw+0.15)*($cl+0.15)}]
+    # one footprint holds cap_mim_m3_1, plus cap_mim_m3_2 stacked on top when cap_stack=1
+    set per_fp [expr {$cap_stack ? 2 : 1}]
+    # footprint incl. spacing: (W+2)(L+2) um (40x40 -> ~1760 um^2, brief/lead)
+    set fp_area [expr {($cw+2.0)*($cl+2.0)}]
+    if {$style eq "xcoupled"} {set k 2.0; set vdrop $vloss_x} else {set k 1.0; set vdrop $vt_diode}
+    set ncap_per_stage [expr {$style eq "xcoupled" ? 2 : 1}]
+    set vneed [expr {$vtarget + $vmargin}]
+    # C needed for N stages to give vneed at vin_min and iload (the sizing equation solved for C)
+    set cneed_of {{N} {
+        upvar vmin vmin cs_frac cs_frac vdrop vdrop vneed vneed iload iload k k f f
+        set vh [expr {($N+1)*($vmin/(1.0+$cs_frac) - $vdrop) - $vneed}]
+        if {$vh <= 0} {return Inf}
+        return [expr {$N*$iload/($k*$f*$vh)}]
+    }}
+    if {$stages eq "auto"} {
+        # pick N with the least pump-cap footprints; ties -> fewer stages (lower open-circuit V)
+        set best {}
+        for {set N 2} {$N <= 8} {incr N} {
+            set c [apply $cneed_of $N]
+            if {$c eq "Inf"} continue
+            set m [expr {int(ceil($c/($cunit*$per_fp)-1e-9))}]
+            set fps [expr {$N*$ncap_per_stage*$m}]
+            if {$best eq "" || $fps < [lindex $best 1]} {set best [list $N $fps $m]}
+        }
+        if {$best eq ""} {
+            # Dickson cannot reach the target at vin_min (diode Vt per stage): fall back to
+            # the brief's 5 stages with the xcoupled pump's cap per stage, for comparison.
+            if {$style ne "dickson"} {error "size_pump: no N in 2..8 meets $vneed V at $vmin V"}
+            set best [list 5 0 2]
+        }
+        set stages [lindex $best 0]
+        if {$cap_m eq "auto"} {set cap_m [lindex $best 2]}
+    } elseif {$cap_m eq "auto"} {
+        set c [apply $cneed_of $stages]
+        if {$c eq "Inf"} {error "size_pump: $stages $style stages cannot reach $vneed V at $vmin V"}
+        set cap_m [expr {int(ceil($c/($cunit*$per_fp)-1e-9))}]
+    }
+    set N $stages
+    set C [expr {$cap_m*$per_fp*$cunit}]
+    # Reservoir: during the comparator delay plus half a clock the pump keeps delivering
+    # Imax - Imin; Imax at vin_max, vp = vp_set from the same model with k, C:
+    set rout [expr {$N/($k*$f*$C)}]
+    set imax [expr {(($N+1)*($vmax/(1.0+$cs_frac) - $vdrop) - $vpset)/$rout}]
+    if {$imax < 0} {set imax 0}
+    set q_over [expr {($imax-$imin)*($tdelay + 0.5/$f)}]
+    if {$cres_fp eq "auto"} {
+        set cres_fp [expr {max(1,int(ceil($q_over/$dv_over/(2*$cunit))))}]
+    }
+    set cres [expr {$cres_fp*2*$cunit}]
+    set dv_cycle [expr {1e3*$imax/$f/$cres}]
+    # stage lines, one per device
+    set L {}
+    set cm "W=$cw L=$cl mult=$cap_m m=$cap_m"
+    set nd "W=[rung::num $nw] L=[rung::num $nl] mult=$nm m=$nm"
+    set pd "W=[rung::num $pw] L=[rung::num $pl] mult=$pm m=$pm"
+    set dd "W=[rung::num $dw] L=[rung::num $dl] mult=$dm m=$dm"
+    if {$style eq "xcoupled"} {
+        for {set i 1} {$i <= $N} {incr i} {
+            set a [expr {$i==1 ? "vin" : "s[expr {$i-1}]"}]
+            set b [expr {$i==$N ? "vp" : "s$i"}]
+            lappend L "* stage $i: $a -> $b"
+            lappend L "XMN${i}x x$i y$i $a $a sky130_fd_pr__nfet_g5v0d10v5 $nd"
+            lappend L "XMN${i}y y$i x$i $a $a sky130_fd_pr__nfet_g5v0d10v5 $nd"
+            lappend L "XMP${i}x x$i y$i $b $b sky130_fd_pr__pfet_g5v0d10v5 $pd"
+            lappend L "XMP${i}y y$i x$i $b $b sky130_fd_pr__pfet_g5v0d10v5 $pd"
+            lappend L "XC${i}x x$i phi1 sky130_fd_pr__cap_mim_m3_1 $cm"
+            lappend L "XC${i}y y$i phi2 sky130_fd_pr__cap_mim_m3_1 $cm"
+            if {$cap_stack} {
+                lappend L "XC${i}xs phi1 x$i sky130_fd_pr__cap_mim_m3_2 $cm"
+                lappend L "XC${i}ys phi2 y$i sky130_fd_pr__cap_mim_m3_2 $cm"
+            }
+        }
+        set dev_area [expr {$N*(2*($nw+4)*($nl+6)*$nm + 2*($pw+4)*($pl+7)*$pm)}]
+    } else {
+        for {set i 1} {$i <= $N+1} {incr i} {
+            set a [expr {$i==1 ? "vin" : "n[expr {$i-1}]"}]
+            set b [expr {$i==$N+1 ? "vp" : "n$i"}]
+            set body [expr {$dbody eq "src" ? $b : "vss"}]
+            lappend L "XMD$i $a $a $b $body sky130_fd_pr__nfet_g5v0d10v5 $dd"
+            if {$i <= $N} {
+                set ph [expr {$i % 2 ? "phi1" : "phi2"}]
+                lappend L "XC$i n$i $ph sky130_fd_pr__cap_mim_m3_1 $cm"
+                if {$cap_stack} {lappend L "XC${i}s $ph n$i sky130_fd_pr__cap_mim_m3_2 $cm"}
+            }
+        }
+        set dev_area [expr {($N+1)*($dw+4)*($dl+6)*$dm}]
+    }
+    set fps [expr {$N*$ncap_per_stage*$cap_m + $cres_fp}]
+    set area [expr {$fps*$fp_area + $dev_area}]
+    return [dict create \
+        nstages $N stages [join $L \n] \
+        cap_w $cw cap_l $cl cres_m $cres_fp cres_m2 $cres_fp \
+        area_um2 [format %.0f $area] dv_cycle_mv [format %.0f $dv_cycle]]
+}
+
+# info for other blocks/docs: the numbers behind the sizes (not rendered)
+proc rung::pump_info {args} {
+    set d [rung::size_pump {*}$args]
+    return [dict remove $d stages]
+}
+proc rung::size_pump_xcoupled {args} { rung::size_pump -style xcoupled {*}$args }
+proc rung::size_pump_dickson   {args} { rung::size_pump -style dickson {*}$args }
