@@ -7,7 +7,8 @@ Vp vp 0 DC 5.1
 Vr vref 0 DC 1.2
 Xl vp vref vout 0 fbd fbi ldo_lg
 Vinj fbi fbd DC 0 AC 1
-Il vout 0 DC {iload}
+* load: ideal sink that cannot pull vout below 0 V (avoids the dead DC solution)
+Bl vout 0 I={iload}*tanh(2*max(v(vout),0))
 .control
 ac dec 20 10 1e9
 let t = -v(fbd)/v(fbi)

@@ -10,6 +10,8 @@ Bload vout 0 I={iload}*min(1, max(v(vout),0)/0.5)
 .control
 tran 0.5n $&tstop 0 2n
 * @OXIDE@
+* uniform 0.5 ns grid for the window averages and the Fourier projection
+linearize v(vout) v(xdut.vp) vvin#branch
 let tw0 = tstop - nwin/fclk
 meas tran vout_avg AVG v(vout) from=$&tw0 to=$&tstop
 meas tran vout_max MAX v(vout) from=$&tw0 to=$&tstop
@@ -19,16 +21,15 @@ meas tran vp_peak MAX v(xdut.vp)
 let ripple_pp = vout_max - vout_min
 let v99 = 0.99*vout_avg
 meas tran t_startup WHEN v(vout)=$&v99 CROSS=LAST
-meas tran iin_avg AVG i(vvin) from=$&tw0 to=$&tstop
-* fclk component of vout over the last nwin clock periods (uniform grid, projected on cos/sin)
-linearize v(vout)
+meas tran iin_avg AVG vvin#branch from=$&tw0 to=$&tstop
+* fclk component of vout over the last nwin clock periods, projected on cos/sin
 let tt = time
 let win = tt ge tw0
 let w = 2*pi*fclk
 let vo = v(vout) - vout_avg
-let nwin_pts = sum(win)
-let ac = sum(vo*cos(w*tt)*win)/nwin_pts
-let as = sum(vo*sin(w*tt)*win)/nwin_pts
+let fwin = mean(win)
+let ac = mean(vo*cos(w*tt)*win)/fwin
+let as = mean(vo*sin(w*tt)*win)/fwin
 let ripple_fclk = 4*sqrt(ac*ac + as*as)
 let eff = vout_avg*iload/(vin*(-iin_avg))
 echo "RESULT vout $&vout_avg"

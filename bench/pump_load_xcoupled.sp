@@ -6,13 +6,13 @@ Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Xdrv clk vdd phi1 phi2 vdd 0 clkdrv
 Xpmp vdd phi1 phi2 vp 0 pump_xcoupled
 Iload vp 0 {iload}
-* start near the loaded output (6 V) to keep the run short; stage nodes follow in a few us
-.ic v(vp)=6 v(xpmp.s1)=2.7 v(xpmp.s2)=3.5 v(xpmp.s3)=4.4 v(xpmp.s4)=5.2
+* start vp near the loaded output to keep the run short (the op fixes the stage nodes)
+.ic v(vp)=6
 .control
 let tper = 1/fclk
 let tstop = 400*tper
 let tmax = tper/50
-tran $&tmax $&tstop uic
+tran $&tmax $&tstop
 * @OXIDE@
 let t1 = tstop - 10*tper
 let t0 = tstop - 50*tper

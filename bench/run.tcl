@@ -78,7 +78,7 @@ set errs {}
 if {$rc} {lappend errs "ngspice exit: [string range $err 0 80]"}
 foreach pat {{[Tt]imestep too small} {simulation\(s\) aborted} {[Ss]ingular matrix}
              {could not find} {[Uu]nknown subckt} {no such vector} {[Ee]rror on line}
-             {gmin stepping failed} {source stepping failed} {[Ff]atal}} {
+             {gmin stepping failed} {^Error:} {source stepping failed} {[Ff]atal}} {
     if {[regexp -line "^.*$pat.*\$" $log m]} {lappend errs "simulator: [string trim $m]"}
 }
 foreach line [split $log \n] {

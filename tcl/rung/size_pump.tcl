@@ -19,8 +19,8 @@ proc rung::size_pump {args} {
         cap_stack 1 \
         clk       twophase \
         bp_ratio  0.009 \
-        cs_frac   0.03 \
-        vloss_x   0.15 \
+        cs_frac   0.02 \
+        vloss_x   0.10 \
         vt_diode  1.0 \
         iload     130e-6 \
         vtarget   5.0 \

@@ -1,0 +1,54 @@
+#!/usr/bin/env tclsh
+# tests/run.tcl -- unit tests of the mechanism: options, template render, flattener,
+# and that the spec checker FAILS on a bad value, a missing/empty/errored result,
+# an unknown row and a malformed table. Cases live in tests/cases/.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl rung netlist.tcl]
+source [file join $root tcl rung design.tcl]
+source [file join $root tcl rung flat.tcl]
+set fails 0; set n 0
+proc t {name script expect} {
+    global fails n; incr n
+    set rc [catch {uplevel #0 $script} res]
+    set got [expr {$rc ? "error: $res" : $res}]
+    if {![string match $expect $got]} { incr fails; puts "FAIL $name: got '[string range $got 0 300]' want '$expect'" } else { puts "ok   $name" }
+}
+set cases [file join $root tests cases]
+
+# options
+t opts-merge  {dict get [rung::opts x {a 1 b 2} -b 3] b} 3
+t opts-unknown {rung::opts x {a 1} -zz 3} "error: x: unknown option '-zz'*"
+t opts-odd    {rung::opts x {a 1} -a} "error: x: options must be*"
+# render
+t render-missing {
+    set rung::root [file join $cases render]; rung::render blk {w 1}
+} "error: render blk: placeholder @l@*"
+t render-extra {
+    set rung::root [file join $cases render]; rung::render blk {w 1 l 2 q 3}
+} "error: render blk: sizing key 'q'*"
+t render-ok {
+    set rung::root [file join $cases render]; string trim [rung::render blk {w 1 l 2}]
+} "*W=1 L=2*"
+set rung::root $root
+# flattener: two levels, port mapping, ground
+t flat {
+    set fh [open [file join $cases flat.spice]]; set txt [read $fh]; close $fh
+    lsort [lmap d [rung::mos_devices $txt] {lrange $d 0 4}]
+} "{x1.xa.xm1 x1.y a 0 0} {x1.xb.xm1 out x1.y 0 0}"
+
+# spec checker against prepared result sets
+proc chk {sub args} {
+    global root cases
+    set rc [catch {exec tclsh [file join $root spec check.tcl] -sim [file join $cases check $sub] \
+        -tag t -points tt_27_1.8 -stamp /nonexistent {*}$args 2>@1} out]
+    return "rc=$rc [join [lmap l [split $out \n] {expr {[regexp {PASS|FAIL|check.tcl:} $l] ? $l : [continue]}}] { / }]"
+}
+t check-pass    {chk good -rows "dropout iq"} "rc=0*PASS*PASS*"
+t check-value   {chk bad -rows "dropout"} "rc=1*dropout*FAIL  (worst*"
+t check-missing {chk good -rows "pm"} "rc=1*pm*FAIL (missing ldo_lg*"
+t check-empty   {chk empty -rows "dropout"} "rc=1*FAIL (*dropout=*"
+t check-simerr  {chk simerr -rows "dropout"} "rc=1*FAIL (*error simulator*"
+t check-unknown {chk good -rows "bogus"} "rc=1*unknown row 'bogus'*"
+t check-table   {chk good -table [file join $cases check bad_table.txt]} "rc=1*check.tcl:*"
+puts "unit tests: [expr {$n-$fails}]/$n passed"
+exit [expr {$fails ? 1 : 0}]
