@@ -1,0 +1,26 @@
+* ldo_dc -- DC: vout at vp = 5.1 V and quiescent current at load {iload}
+* (CI row: iload = 0); dropout at 100 uA on a second, independent instance:
+* dropout = vp - vout at the vp where vout has fallen 1 % below its value at vp = 5.1 V.
+Vp vp 0 DC 5.1
+Vr vref 0 DC 1.2
+Xl vp vref vout 0 ldo
+Bl vout 0 I={iload}*tanh(2*max(v(vout),0))
+* dropout instance, fixed 100 uA
+Vp2 vp2 0 DC 5.1
+Xd vp2 vref vout2 0 ldo
+Bl2 vout2 0 I=100e-6*tanh(2*max(v(vout2),0))
+.control
+op
+let vout = v(vout)
+let iq = -i(Vp) - iload
+dc Vp2 5.1 4.2 -0.005
+let v51 = v(vout2)[0]
+let vlim = 0.99*v51
+meas dc vpdo find v(vp2) when v(vout2)=vlim fall=1
+meas dc vodo find v(vout2) when v(vout2)=vlim fall=1
+let dropout = vpdo - vodo
+echo "RESULT vout $&vout"
+echo "RESULT iq $&iq"
+echo "RESULT dropout $&dropout"
+quit
+.endc

@@ -1,0 +1,51 @@
+#!/usr/bin/env tclsh
+# faults/run.tcl -- plant each schematic-level fault (faults/sch_*.tcl) in a copy of the
+# netlists, run the benches its row needs, and require that the spec check FAILS that
+# row on its value, while the unplanted design (tag sch, same make run) PASSES it.
+#   tclsh faults/run.tcl [-points "..."] [-jobs N] [-only name]
+# Prints "CAUGHT <fault>: spec <row> ..." or "MISSED <fault>: ..."; exit 1 if any missed.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl rung netlist.tcl]
+source [file join $root faults lib.tcl]
+set o [rung::opts faults/run.tcl {points "tt_27_1.8 ss_125_1.62 ff_-40_1.98" jobs 2 only "" sim build/sim} $argv]
+dict with o {}
+set missed 0; set lines {}
+foreach ff [lsort [glob [file join $root faults sch_*.tcl]]] {
+    set name [file rootname [file tail $ff]]
+    if {$only ne "" && $name ne $only} continue
+    namespace eval ::f [list source $ff]   ;# defines ::f::row ::f::benches ::f::apply
+    set dir [file join $root build faults $name spice]
+    file delete -force $dir; file mkdir $dir
+    foreach n [glob [file join $root build spice *.spice]] { file copy $n $dir }
+    if {[catch {::f::apply $dir} err]} {
+        lappend lines "MISSED $name: could not plant: $err"; incr missed
+        namespace delete ::f; continue
+    }
+    set plan {}
+    foreach pt $points {
+        lassign [split $pt _] c t v
+        foreach {b loads} $::f::benches { foreach l $loads {
+            lappend plan "-bench $b -corner $c -temp $t -vin $v -load $l -tag fault_$name -netlists $dir -out $sim"
+        } }
+    }
+    set pf [file join $root build faults $name plan.txt]
+    rung::write_file $pf "[join $plan \n]\n"
+    catch {exec xargs -P $jobs -L 1 tclsh [file join $root bench run.tcl] < $pf >@stdout 2>@stderr}
+    set row $::f::row
+    set chk [file join $root spec check.tcl]
+    set rcf [catch {exec tclsh $chk -tag fault_$name -points $points -rows $row -sim $sim -label "fault $name" 2>@1} outf]
+    set rcg [catch {exec tclsh $chk -tag sch -points $points -rows $row -sim $sim 2>@1} outg]
+    set fl [lindex [lsearch -inline -all -regexp [split $outf \n] "^$row "] 0]
+    if {$rcg} {
+        lappend lines "MISSED $name: the unplanted design does not pass row $row in this run"; incr missed
+    } elseif {$rcf && [regexp {FAIL  \(worst: (.*)\)} $fl -> where]} {
+        regexp {(\S+)\s+(FAIL.*)$} $fl -> margin _
+        lappend lines "CAUGHT $name: spec $row fails (margin [lindex [regexp -inline {\S+\s+FAIL} $fl] 0], worst at $where); unplanted passes"
+    } else {
+        lappend lines "MISSED $name: row $row did not fail on its value: [string trim $fl]"; incr missed
+    }
+    puts $outf
+    namespace delete ::f
+}
+puts [join $lines \n]
+exit [expr {$missed ? 1 : 0}]
