@@ -62,3 +62,5 @@ test: setup netlist
 
 clean:
 	rm -rf build
+
+include mk/layout.mk

@@ -9,18 +9,21 @@ Bl vout 0 I={iload}*tanh(2*max(v(vout),0))
 Vp2 vp2 0 DC 5.1
 Xd vp2 vref vout2 0 ldo
 Bl2 vout2 0 I=100e-6*tanh(2*max(v(vout2),0))
+* start the DC solution near the regulated state (avoids a non-physical solver root)
+.nodeset v(vout)=4.5 v(vout2)=4.5
 .control
 op
-let vout = v(vout)
-let iq = -i(Vp) - iload
-dc Vp2 5.1 4.2 -0.005
-let v51 = v(vout2)[0]
-let vlim = 0.99*v51
-meas dc vpdo find v(vp2) when v(vout2)=vlim fall=1
-meas dc vodo find v(vout2) when v(vout2)=vlim fall=1
-let dropout = vpdo - vodo
-echo "RESULT vout $&vout"
+let vout_dc = v(vout)
+let iq = -vp#branch - iload
+echo "RESULT vout $&vout_dc"
 echo "RESULT iq $&iq"
+dc Vp2 4.2 5.2 0.005
+meas dc v51 find v(vout2) at=5.1
+let vlim = 0.99*v51
+* highest vp at which vout2 is still 1 % low (last upward crossing)
+meas dc vpdo find v(vp2) when v(vout2)=vlim rise=last
+meas dc vodo find v(vout2) when v(vout2)=vlim rise=last
+let dropout = vpdo - vodo
 echo "RESULT dropout $&dropout"
 quit
 .endc

@@ -1,6 +1,8 @@
 * pump_dickson -- Dickson charge pump (the thesis's topology on SKY130), @nstages@ stages
 * N+1 diode-connected nfet_g5v0d10v5 (D=G=previous node); body per -dbody:
-*   src = body tied to source (isolated p-well in deep n-well), gnd = body at vss.
+*   in  = body tied to drain = gate = stage input (isolated p-well in deep n-well; the
+*         junction conducts only in the pumping direction, forward body bias lowers Vt),
+*   gnd = body at vss (plain substrate device, full body effect).
 * Stage caps cap_mim_m3_1: top plate (c0) on the stage node, bottom plate (c1) on the clock.
 * Output reservoir: cap_mim_m3_1 + cap_mim_m3_2 stacked, vp to vss
 * (shared met4 = m3_1 top c0 = m3_2 bottom c1 on vp; met3 and met5 on vss).

@@ -13,7 +13,7 @@ proc rung::size_clkdrv {args} {
     set o [rung::opts size_clkdrv [dict create \
         cload  auto  tedge 3e-9 \
         in_um  327e-6 ip_um 136e-6 \
-        w 2 l 0.15 nand_wn 2 \
+        w 2 l 0.15 nand_wn 2 pskew 2.5 nskew 1.5 tg_x 1.5 \
         style  xcoupled \
         ] $args]
     dict with o {}
@@ -29,9 +29,15 @@ proc rung::size_clkdrv {args} {
     set ifin [expr {0.8*$vmin*$cload/$tedge}]
     set wn3 [expr {$ifin/$in_um}]
     set wp3 [expr {$ifin/$ip_um}]
-    # pull-up a bit stronger than equal-slew (x1.1) so the crossing sits above VDD/2:
-    # a slight overlap with both phases high, never a gap with both low (TOOLS.md 1.1)
-    set wp3 [expr {1.1*$wp3}]
+    # pull-up stronger than equal-slew (x pskew) so the crossing sits above VDD/2:
+    # a slight overlap with both phases high, never a gap with both low (TOOLS.md 1.1).
+    # With pskew 1.1 the phi1-fall/phi2-rise crossing sat at 0.17 V (ss, 50 ps gap).
+    # pskew 2.5 / nskew 1.5 / TG x1.5: crossings at 0.5-0.9 VDD, never both below 10 % VDD
+    # at tt/ss/ff/sf/fs (measured table in docs/hand_pump.md).  Both-high overlap is kept
+    # short (<= 0.12 ns of 50 ns): in the CCVD an overlap turns the nfets on backwards just
+    # as a gap turns the pfets on backwards, so the aim is a crossing near mid-swing.
+    set wp3 [expr {$pskew*$wp3}]
+    set wn3 [expr {$wn3/$nskew}]
     set F  [expr {pow($wn3/$nand_wn, 1.0/3)}]
     set wn2 [expr {$wn3/$F}]; set wp2 [expr {$wp3/$F}]
     set wn1 [expr {$wn2/$F}]; set wp1 [expr {$wp2/$F}]
@@ -40,7 +46,7 @@ proc rung::size_clkdrv {args} {
         l $l w $w \
         nand_wn [rung::num $nand_wn] nand_wp [rung::num [expr {$nand_wn*$in_um/$ip_um/2.0*1.0}]] \
         m1n [apply $fm $wn1 $w] m1p [apply $fm $wp1 $w] \
-        mtn [apply $fm $wn1 $w] mtp [apply $fm $wp1 $w] \
+        mtn [apply $fm [expr {$tg_x*$wn1}] $w] mtp [apply $fm [expr {$tg_x*$wp1}] $w] \
         m2n [apply $fm $wn2 $w] m2p [apply $fm $wp2 $w] \
         m3n [apply $fm $wn3 $w] m3p [apply $fm $wp3 $w] ]
 }

@@ -27,12 +27,13 @@ proc rung::size_pump {args} {
         vmargin   0.35 \
         tdelay    100e-9 \
         imin      20e-6 \
-        dv_over   0.3 \
+        dv_over   0.25 \
         cres_fp   auto \
         nw 10 nl 0.5 nm 1 \
         pw 20 pl 0.5 pm 1 \
-        dw 10 dl 0.5 dm 1 \
-        dbody     src \
+        dw 10 dl 0.5 dm auto \
+        kp_n 55.8e-6 vov_d 0.4 \
+        dbody     in \
         ] $args]
     dict with o {}
     if {$clk ne "twophase"} {error "size_pump: only -clk twophase is implemented"}
@@ -83,6 +84,13 @@ proc rung::size_pump {args} {
         set cap_m [expr {int(ceil($c/($cunit*$per_fp)-1e-9))}]
     }
     set N $stages
+    # Dickson diode: conducts about half the period, so Id ~ 2*Iout at a small overdrive.
+    # Square law, k' = 2*Id/(W/L)/Vov^2 from TOOLS.md 1.3 (3.378 mA, W/L=20, Vov=2.46 V)
+    # = 55.8 uA/V^2: W/L = 4*Iout/(k'*Vov^2) at Vov = vov_d.  (W=10 L=0.5 alone, as in
+    # the thesis, gives ~50 uA at 0.3 V overdrive: the 130 uA pump collapsed with it.)
+    if {$dm eq "auto"} {
+        set dm [expr {int(ceil(4.0*$iload/($kp_n*$vov_d*$vov_d)*$dl/$dw))}]
+    }
     set C [expr {$cap_m*$per_fp*$cunit}]
     # Reservoir: during the comparator delay plus half a clock the pump keeps delivering
     # Imax - Imin; Imax at vin_max, vp = vp_set from the same model with k, C:
@@ -122,7 +130,11 @@ proc rung::size_pump {args} {
         for {set i 1} {$i <= $N+1} {incr i} {
             set a [expr {$i==1 ? "vin" : "n[expr {$i-1}]"}]
             set b [expr {$i==$N+1 ? "vp" : "n$i"}]
-            set body [expr {$dbody eq "src" ? $b : "vss"}]
+            # body = a (drain = gate = stage input, isolated p-well in deep n-well): the p-well/n+
+            # junction to b then conducts in the pumping direction only and the forward body
+            # bias lowers Vt; body = b would forward-bias p-well(b)/n+(a) in every blocking half
+            # period (tried: 1.56 mA lost, vp 0.18 V unloaded).  gnd = plain substrate device.
+            set body [expr {$dbody eq "in" ? $a : "vss"}]
             lappend L "XMD$i $a $a $b $body sky130_fd_pr__nfet_g5v0d10v5 $dd"
             if {$i <= $N} {
                 set ph [expr {$i % 2 ? "phi1" : "phi2"}]

@@ -1,0 +1,24 @@
+* pump_hold_xcoupled -- regulation-overshoot figure: vp held at vp_set = 5.1 V by an ideal
+* source (what the pump would push into the reservoir while the comparator is late), en = vdd.
+* Figures: pump_ihold = average current the pump delivers into 5.1 V (A).
+* Overshoot above vp_set ~ (pump_ihold - Imin)*(t_comparator + T/2)/C_reservoir (docs/hand_pump.md).
+* The oxide scan here checks every device with vp at 5.1 V.
+Vdd vdd 0 {vin}
+Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+Xdrv clk vdd phi1 phi2 vdd 0 clkdrv
+Xpmp vdd phi1 phi2 vp 0 pump_xcoupled
+Vhold vp 0 5.1
+Cbp1 phi1 0 0.24p
+Cbp2 phi2 0 0.24p
+.control
+let tper = 1/fclk
+let tstop = 120*tper
+let tmax = tper/50
+tran $&tmax $&tstop
+* @OXIDE@
+let t1 = tstop - 10*tper
+meas tran ih avg i(Vhold) from=$&t1 to=$&tstop
+let pump_ihold = ih
+echo "RESULT pump_ihold $&pump_ihold"
+quit
+.endc

@@ -1,0 +1,78 @@
+# mk/layout.mk -- layout checks; `include mk/layout.mk` from the Makefile.
+#   make drc  CELL=<cell> [MAGDIR=<dir>]   Magic drc(full) + KLayout sky130A_mr.drc, both must be 0
+#   make lvs  CELL=<cell> [REF=<netlist>] [REFCELL=<subckt>] [MAGDIR=<dir>] [FLAT=0|1]
+#   make pex  CELL=<cell> [MAGDIR=<dir>]   C-only extraction -> build/pex/<cell>/
+#   make leaves                            redraw mag/leaf/*.mag from scripts/leaf/mk_*.tcl
+#   make layout-test                       place.tcl arg checks, leaf + ring demo DRC/LVS/PEX, planted faults (~25 s)
+# Cells are looked up in $(MAGDIR), build/mag/, mag/leaf/. Reports go to
+# build/reports/ with a tool stamp line. Needs PDK_ROOT/PDK exported.
+CELL   ?= lift
+MAGDIR ?=
+REF    ?= build/spice_layout/$(CELL).spice
+REFCELL ?= $(CELL)
+FLAT   ?= 0
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KLDRC  := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
+LMAKE  = $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST))
+LEAVES := $(patsubst scripts/leaf/mk_%.tcl,%,$(wildcard scripts/leaf/mk_*.tcl))
+
+.PHONY: drc drc-magic drc-klayout lvs pex leaves layout-test
+
+# both decks always run; the target fails if either count is non-zero
+drc:
+	@m=0; k=0; \
+	$(LMAKE) drc-magic CELL=$(CELL) MAGDIR=$(MAGDIR) || m=$$?; \
+	$(LMAKE) drc-klayout CELL=$(CELL) || k=$$?; \
+	if [ $$m -ne 0 ] || [ $$k -ne 0 ]; then echo "DRC $(CELL): FAIL (magic rc $$m, klayout rc $$k)"; exit 1; fi; \
+	echo "DRC $(CELL): 0 on both decks"
+
+drc-magic:
+	@mkdir -p build/drc/$(CELL)
+	CELL=$(CELL) MAGDIR=$(MAGDIR) $(MAGIC) scripts/drc.tcl </dev/null > build/drc/$(CELL)/magic.log 2>&1; \
+	rc=$$?; sed -n '/^DRC magic/,$$p' build/drc/$(CELL)/magic.log; grep '^drc.tcl' build/drc/$(CELL)/magic.log; exit $$rc
+
+# GDS written by drc-magic (build/drc/<cell>/<cell>.gds)
+drc-klayout:
+	@test -f build/drc/$(CELL)/$(CELL).gds || { echo "no build/drc/$(CELL)/$(CELL).gds (run drc-magic)"; exit 2; }
+	klayout -b -r $(KLDRC) -rd input=$(CURDIR)/build/drc/$(CELL)/$(CELL).gds -rd top_cell=$(CELL) \
+	  -rd report=$(CURDIR)/build/drc/$(CELL)/$(CELL)_mr.lyrdb -rd feol=true -rd beol=true -rd offgrid=true \
+	  > build/drc/$(CELL)/klayout.log 2>&1 || { echo "klayout failed, see build/drc/$(CELL)/klayout.log"; exit 2; }
+	tclsh scripts/lyrdb_count.tcl build/drc/$(CELL)/$(CELL)_mr.lyrdb -title $(CELL) \
+	  -report build/reports/drc_$(CELL)_klayout.txt
+
+lvs:
+	tclsh scripts/lvs.tcl -cell $(CELL) -ref $(REF) -refcell $(REFCELL) -flat $(FLAT) $(if $(MAGDIR),-magdir $(MAGDIR))
+
+pex:
+	CELL=$(CELL) MAGDIR=$(MAGDIR) $(MAGIC) scripts/pex.tcl </dev/null > build/pex_$(CELL).log 2>&1; \
+	rc=$$?; grep '^PEX\|^pex.tcl' build/pex_$(CELL).log; exit $$rc
+
+# the leaf .mag files are committed; this redraws them (run in build/leaf so
+# Magic's scratch files stay in build/)
+leaves:
+	@mkdir -p build/leaf
+	@for l in $(LEAVES); do \
+	  (cd build/leaf && $(MAGIC) ../../scripts/leaf/mk_$$l.tcl </dev/null > mk_$$l.log 2>&1) || { echo "leaf $$l failed: build/leaf/mk_$$l.log"; exit 1; }; \
+	  grep '^wrote' build/leaf/mk_$$l.log; done
+
+# proves the flow passes clean cells and FAILS planted faults
+LT := tests/cases/layout
+layout-test:
+	@mkdir -p build/layout_test build/faults_layout
+	@set -e; \
+	(cd build/layout_test && $(MAGIC) ../../$(LT)/place_args.tcl </dev/null > place_args.log 2>&1) || { grep FAIL build/layout_test/place_args.log; exit 1; }; \
+	(cd build/layout_test && $(MAGIC) ../../$(LT)/ring_demo.tcl </dev/null > ring_demo.log 2>&1); \
+	(cd build/layout_test && $(MAGIC) ../../$(LT)/mk_spacing_cut.tcl </dev/null > cut.log 2>&1); \
+	(cd build/layout_test && $(MAGIC) ../../$(LT)/mk_short.tcl </dev/null > short.log 2>&1); \
+	$(LMAKE) drc CELL=hvnfet_w10l0p5; \
+	$(LMAKE) drc CELL=ring_demo MAGDIR=build/layout_test; \
+	$(LMAKE) lvs CELL=hvnfet_w10l0p5 REF=$(LT)/hvnfet_w10l0p5.spice; \
+	$(LMAKE) lvs CELL=ring_demo MAGDIR=build/layout_test REF=$(LT)/ring_demo.spice; \
+	$(LMAKE) lvs CELL=ring_demo MAGDIR=build/layout_test REF=$(LT)/ring_demo.spice FLAT=1; \
+	$(LMAKE) pex CELL=ring_demo MAGDIR=build/layout_test; \
+	if $(LMAKE) drc CELL=hvnfet_w10l0p5_cut MAGDIR=build/faults_layout; then echo "FAULT NOT CAUGHT: spacing cut"; exit 1; fi; \
+	grep -q 'diff/tap' build/reports/drc_hvnfet_w10l0p5_cut_magic.txt; grep -q 'difftap' build/reports/drc_hvnfet_w10l0p5_cut_klayout.txt; \
+	if $(LMAKE) lvs CELL=hvnfet_w10l0p5 REF=$(LT)/hvnfet_w10l0p5_badW.spice; then echo "FAULT NOT CAUGHT: W changed"; exit 1; fi; \
+	grep -q 'FAIL: .*properties' build/reports/lvs_hvnfet_w10l0p5.txt; \
+	if $(LMAKE) lvs CELL=ring_demo_short MAGDIR=build/faults_layout REF=$(LT)/ring_demo.spice REFCELL=ring_demo; then echo "FAULT NOT CAUGHT: S-D short"; exit 1; fi; \
+	echo "layout-test: clean cells pass, 3 planted layout faults caught"

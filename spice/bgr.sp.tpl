@@ -1,0 +1,53 @@
+* bgr -- bandgap reference (sizes from tcl/rung/size_bgr.tcl; hand analysis docs/hand_ref.md)
+* vdd = VIN (1.62..1.98 V), vref = filtered output (gate load only), vss = ground
+.subckt bgr vdd vref vss
+* --- core: PTAT current I = VT*ln(N)/R1 in three matched PMOS branches
+XM1 va pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@mp_m@ m=@mp_m@
+XM2 vb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@mp_m@ m=@mp_m@
+XM3 vbg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@mp_m@ m=@mp_m@
+XQ1 vss vss va sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=@q1_m@ m=@q1_m@
+XR1 vb e2 vss sky130_fd_pr__res_high_po W=@r_w@ L=@r1_l@ mult=1 m=1
+XQ2 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=@q2_m@ m=@q2_m@
+XR2 vbg e3 vss sky130_fd_pr__res_high_po W=@r_w@ L=@r2_l@ mult=1 m=1
+XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=@q1_m@ m=@q1_m@
+* --- error amplifier: PMOS-lvt pair, source-degenerated NMOS mirror load
+XM4 tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@mp_m@ m=@mp_m@
+XMa n1 va tail vdd sky130_fd_pr__pfet_01v8_lvt W=@pa_w@ L=@pa_l@ mult=@pa_m@ m=@pa_m@
+XMb o1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt W=@pa_w@ L=@pa_l@ mult=@pa_m@ m=@pa_m@
+XMn1 n1 n1 sn1 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
+XMn2 o1 n1 sn2 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
+XRn1 sn1 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
+XRn2 sn2 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
+XCo vss o1 vss vss sky130_fd_pr__nfet_01v8 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
+* --- second stage: NMOS current into diode PMOS that sets pg
+XMn3 pg o1 sn3 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
+XRn3 sn3 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
+XMpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@pd_m@ m=@pd_m@
+* --- start-up: x stays low while the core carries < ~1/4 of its current -> Mst pulls o1 up
+*     (o1 drives Mn3, which pulls pg down and turns every branch on); x ~ vdd afterwards
+XMs1 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@s1_m@ m=@s1_m@
+XMs2a x vdd s1 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
+XMs2b s1 vdd s2 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
+XMs2c s2 vdd s3 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
+XMs2d s3 vdd vss vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
+XMst o1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@st_w@ L=@st_l@ mult=1 m=1
+* --- low-noise output filter: vref = vbg through Rf, Cf (two stacked MiM layers)
+XRf vbg vref vss sky130_fd_pr__res_xhigh_po W=@rf_w@ L=@rf_l@ mult=1 m=1
+XCf1 vref vss sky130_fd_pr__cap_mim_m3_1 W=@cf_w@ L=@cf_l@ mult=@cf_m@ m=@cf_m@
+XCf2 vref vss sky130_fd_pr__cap_mim_m3_2 W=@cf_w@ L=@cf_l@ mult=@cf_m@ m=@cf_m@
+* --- fast start: timer tc (small current into Ct), two inverters -> en; while en is low
+*     (the first ~tens of us) a k-times
+*     replica of the output branch that charges Cf directly, bypassing Rf
+XMt1 tc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@tm_w@ L=@tm_l@ mult=1 m=1
+XCt tc vss sky130_fd_pr__cap_mim_m3_1 W=@ct_w@ L=@ct_l@ mult=1 m=1
+XI1p tcb tc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@iv_w@ L=@iv_l@ mult=1 m=1
+XI1n tcb tc vss vss sky130_fd_pr__nfet_01v8 W=@iv_w@ L=@iv_l@ mult=1 m=1
+XI2p en tcb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@iv_w@ L=@iv_l@ mult=1 m=1
+XI2n en tcb vss vss sky130_fd_pr__nfet_01v8 W=@iv_w@ L=@iv_l@ mult=1 m=1
+XSg mrg en pg vdd sky130_fd_pr__pfet_01v8_lvt W=@sw_w@ L=@sw_l@ mult=1 m=1
+XSu mrg tcb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@su_w@ L=@su_l@ mult=1 m=1
+XMr vr mrg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@rep_m@ m=@rep_m@
+XR2r vr e3r vss sky130_fd_pr__res_high_po W=@r_w@ L=@r2_l@ mult=@rep_k@ m=@rep_k@
+XQ3r vss vss e3r sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=@rep_q@ m=@rep_q@
+XSw vref en vr vdd sky130_fd_pr__pfet_01v8_lvt W=@sw_w@ L=@sw_l@ mult=1 m=1
+.ends bgr

@@ -1,0 +1,91 @@
+# tcl/rung/rules.tcl -- the ONE place for sky130 layout numbers used by the
+# rung:: layout code (tcl/rung/place.tcl, scripts/leaf/mk_*.tcl).
+# All values are microns.  Each entry names its rule as written in the
+# DRC section of Magic's $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+# (values there are in 1/1000 um, e.g. "width *m1,rm1 140 ... (met1.1)"),
+# which follows the SkyWater periphery rules (skywater-pdk docs,
+# "Periphery rules"). Derived entries (pitches, clearances) say how they
+# are derived. Geometry code must take every number from here.
+namespace eval rung {
+    variable rule_table [list \
+        grid          0.005  {# manufacturing grid (x.1, offgrid check in sky130A_mr.drc)} \
+        \
+        nwell_w       0.84   {# N-well width (nwell.1)} \
+        nwell_s       1.27   {# N-well spacing (nwell.2a)} \
+        hvnwell_s     2.0    {# HV nwell to HV or LV nwell spacing (nwell.8)} \
+        diff_w        0.15   {# diffusion / tap width (diff/tap.1, also MV tap)} \
+        mvdiff_w      0.29   {# MV diffusion width (diff/tap.14)} \
+        mvdiff_s      0.30   {# MV diffusion spacing (diff/tap.15a)} \
+        mvdiff_tap_s  0.27   {# MV diffusion to MV tap spacing (diff/tap.3)} \
+        mvndiff_ptap_s 0.37  {# MV N-diff to MV P-tap spacing (diff/tap.15b)} \
+        mvnw_ptap_s   0.76   {# MV diff/N-tap in N-well to P-tap spacing (diff/tap.20 + 17,19)} \
+        mvntap_nw_enc 0.33   {# N-well overlap of MV N-tap (diff/tap.19)} \
+        mvpdiff_nw_enc 0.33  {# N-well overlap of MV P-diffusion (diff/tap.17)} \
+        ndiff_nw_s    0.34   {# N-diffusion (also MV) to N-well spacing (diff/tap.9)} \
+        ptap_nw_s     0.13   {# P-tap (also MV) to N-well spacing (diff/tap.11)} \
+        mvdiff_lvnw_s 0.825  {# MV diffusion to LV nwell (hvi.5 + nsd/psd.5)} \
+        lu_tap_dist   15.0   {# max diff to tap distance (LU.2, LU.3)} \
+        \
+        licon_w       0.17   {# licon width (licon.1)} \
+        licon_s       0.17   {# licon spacing (licon.2)} \
+        licon_tap_enc 0.12   {# tap overlap of tap contact, one direction (licon.7)} \
+        licon_tap_enc0 0.06  {# tap overlap of tap contact, other direction (licon.5c as drawn by the kit generator)} \
+        li_w          0.17   {# local interconnect width (li.1)} \
+        li_s          0.17   {# local interconnect spacing (li.3)} \
+        li_licon_enc  0.08   {# li overlap of diffusion contact, one direction (li.5)} \
+        mcon_w        0.17   {# mcon width (mcon.1)} \
+        mcon_s        0.19   {# mcon spacing (mcon.2)} \
+        \
+        met1_w        0.14   {# Metal1 width (met1.1)} \
+        met1_s        0.14   {# Metal1 spacing (met1.2)} \
+        met1_area     0.083  {# Metal1 minimum area um^2 (met1.6)} \
+        met1_mcon_enc 0.03   {# Metal1 overlap of mcon (met1.4)} \
+        met1_mcon_enc1 0.06  {# Metal1 overlap of mcon, one direction (met1.5)} \
+        met2_w        0.14   {# Metal2 width (met2.1)} \
+        met2_s        0.14   {# Metal2 spacing (met2.2)} \
+        met2_area     0.0676 {# Metal2 minimum area um^2 (met2.6)} \
+        met3_w        0.30   {# Metal3 width (met3.1)} \
+        met3_s        0.30   {# Metal3 spacing (met3.2)} \
+        met3_area     0.240  {# Metal3 minimum area um^2 (met3.6)} \
+        met4_w        0.30   {# Metal4 width (met4.1)} \
+        met4_s        0.30   {# Metal4 spacing (met4.2)} \
+        \
+        via1_w        0.26   {# Magic via1 contact incl. enclosure (via.1a 0.15 + 2*via.4a 0.055)} \
+        via1_s        0.06   {# Magic via1 contact spacing (via.2 0.17 - 2*via.4a)} \
+        via2_w        0.28   {# Magic via2 contact incl. enclosure (via2.1a 0.20 + 2*via2.4 0.04)} \
+        via2_s        0.12   {# Magic via2 contact spacing (via2.2 0.20 - 2*via2.4)} \
+        via3_w        0.32   {# Magic via3 contact incl. enclosure (via3.1 0.20 + 2*via3.4 0.06)} \
+        \
+        capm_w        1.0    {# MiM cap width (capm.1)} \
+        capm_s        0.84   {# MiM cap spacing (capm.2a)} \
+        capm_m3_enc   0.14   {# Metal3 surround of MiM cap (capm.3)} \
+        capm_m3_s     1.34   {# MiM cap to unrelated metal3 (capm.11)} \
+        \
+        guard_tap_w   0.29   {# guard tap width: MV tap 0.15 (diff/tap.1) widened to licon 0.17 + 2*0.06 as the kit generator draws it} \
+        guard_pitch   2.0    {# length of one straight guard segment; rings are whole multiples of it} \
+        guard_end     0.20   {# contact/mcon pull-back from a segment end: > licon.2/2 and mcon.2/2 so abutted segments keep spacing} \
+        guard_clear_p 0.50   {# p-tap ring to contents bbox: >= mvndiff_ptap_s 0.37, rounded up} \
+        guard_clear_n 0.45   {# n-tap ring cell (nwell edge) to a p-tap: mvnw_ptap_s 0.76 - mvntap_nw_enc 0.33 = 0.43, rounded up} \
+    ]
+}
+
+# rung::rules: name -> value (microns); rung::rule_doc: name -> "comment".
+namespace eval rung {
+    variable rules {}
+    variable rule_doc {}
+    foreach {k v c} $rule_table {
+        if {![string is double -strict $v]} {error "rules.tcl: rule '$k' value '$v' is not a number"}
+        dict set rules $k $v
+        dict set rule_doc $k [string trim $c "# "]
+    }
+    unset k v c
+}
+
+# rung::rule name -- value of one rule; an unknown name is an error.
+proc rung::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "rung::rule: no rule '$name' in tcl/rung/rules.tcl (known: [join [lsort [dict keys $rules]] {, }])"
+    }
+    return [dict get $rules $name]
+}

@@ -1,0 +1,47 @@
+# rung::size_pumpreg -- sizes of the pump regulator (spice/pumpreg.sp.tpl).
+# Hand analysis with numbers: docs/hand_ref.md.
+#
+# Rising trip (en HIGH, Rh shorted):  vp_hi = vref*(Rt+Rb+Ron)/(Rb+Ron)   -> set to vp_set
+# Falling trip (en LOW, Rh in):       vp_lo = vref*(Rt+Rb+Rh)/(Rb+Rh)
+# vp_hi - vp_lo ~= (vp_set - vref)*Rh/Rb  = hysteresis referred to vp.
+proc rung::size_pumpreg {args} {
+    set o [rung::opts size_pumpreg [dict create \
+        vp_set  [rung::dget vp_set] \
+        vref    [rung::dget vref_nom] \
+        hyst    30e-3 \
+        idiv    2.2e-6 \
+        rd_w    1.0 \
+        ibias   1.5e-6 \
+        rsh     2000.0 \
+        ron_h   300.0 \
+    ] $args]
+    dict with o {}
+    # res_xhigh_po: R = rsh*(L-0.0592)/(W-0.056) + 2*188.2/(W-0.056+1.41) (kit model, body + 2 heads)
+    set weff [expr {$rd_w - 0.056}]
+    set rhd  [expr {2*188.2/($weff+1.41)}]
+    # total divider resistance from the current budget at the set point (<= 3 uA at 5.5 V)
+    set Rtot [expr {$vp_set/$idiv}]
+    set Rb0  [expr {$Rtot*$vref/$vp_set}]      ;# Rb+Ron, en HIGH
+    set Rb   [expr {$Rb0 - $ron_h}]
+    set Rt   [expr {$Rtot - $Rb0}]
+    set Rh   [expr {$hyst*$Rb0/($vp_set - $vref - $hyst)}]
+    foreach {k R} [list rt_l $Rt rb_l $Rb rh_l [expr {$Rh + $ron_h}]] {
+        dict set s $k [rung::num [expr {($R - $rhd)*$weff/$rsh + 0.0592}]]
+    }
+    # bias: I = (VIN_min - Vgs)/Rbias, Vgs ~ 0.55 V (nfet W2/L4 at ~1.5 uA, measured)
+    set rbias_w 0.5
+    set Rbias [expr {([rung::dget vin_min] - 0.55)/$ibias}]
+    set weffb [expr {$rbias_w - 0.056}]
+    set rbias_l [expr {$Rbias*$weffb/$rsh + 0.0592}]
+    # pair: W*L = 8 um^2 -> sigma(Vt) = 3.36 mV/sqrt(8) = 1.2 mV per device;
+    # referred to vp the offset is multiplied by vp_set/vref (~4.25).
+    # mh: Ron ~ 300 ohm at Vgs = 1.62 V (nfet W4/L0.15), counted in Rb above.
+    return [dict merge $s [dict create \
+        rd_w [rung::num $rd_w] \
+        mh_w 4 mh_l 0.15 \
+        rbias_w $rbias_w rbias_l [rung::num $rbias_l] nb_w 2 nb_l 4 tail_m 2 \
+        in_w 4 in_l 1 in_m 2 ld_w 2 ld_l 2 cs_w 2 cs_l 1 cs_m 1 \
+        i1p_w 1 i1n_w 0.5 i2p_w 2 i2n_w 1 i_l 0.15 \
+        dp_w 1 dp_l 1 dn_w 0.42 dn_l 4 md_w 0.42 md_l 0.5 \
+    ]]
+}

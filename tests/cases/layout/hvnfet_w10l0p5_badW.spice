@@ -1,0 +1,4 @@
+* tests/cases/layout/hvnfet_w10l0p5.spice -- PLANTED FAULT (W 10 -> 12) for mag/leaf/hvnfet_w10l0p5.mag
+.subckt hvnfet_w10l0p5 D G S B
+XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=1 m=1
+.ends
