@@ -64,3 +64,4 @@ clean:
 	rm -rf build
 
 include mk/layout.mk
+-include mk/layout2.mk

@@ -24,7 +24,7 @@ foreach d [rung::prim_devices $text $top] {
     set w [expr {[dict exists $p w] ? [dict get $p w] : 0}]
     set l [expr {[dict exists $p l] ? [dict get $p l] : 0}]
     switch -glob -- $model {
-        *fet_g5v0d10v5 { lassign [dict get $sur hv] a b; set k hvmos }
+        *fet_g5v0d10v5 - *fet_05v0_nvt { lassign [dict get $sur hv] a b; set k hvmos }
         *fet_01v8*     { lassign [dict get $sur lv] a b; set k lvmos }
         *cap_mim*      { lassign [dict get $sur mim] a b; set k mim }
         *res_*         { lassign [dict get $sur res] a b; set k res }

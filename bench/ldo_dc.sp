@@ -9,8 +9,13 @@ Bl vout 0 I={iload}*tanh(2*max(v(vout),0))
 Vp2 vp2 0 DC 5.1
 Xd vp2 vref vout2 0 ldo
 Bl2 vout2 0 I=100e-6*tanh(2*max(v(vout2),0))
-* start the DC solution near the regulated state (avoids a non-physical solver root)
+* nodeset near the regulated state: the xhigh_po model (R rising with |V|) admits a
+* non-physical DC root (vout ~ -4.5 V) that Newton can land on without it.
 .nodeset v(vout)=4.5 v(vout2)=4.5
+.nodeset v(xl.pg)=3.3 v(xl.x1)=0.9 v(xl.x2)=0.9 v(xl.tail)=0.3 v(xl.vcas)=2
++ v(xl.nb3)=0.95 v(xl.pb)=3.9 v(xl.d1)=3.9 v(xl.fb)=1.2
+.nodeset v(xd.pg)=3.3 v(xd.x1)=0.9 v(xd.x2)=0.9 v(xd.tail)=0.3 v(xd.vcas)=2
++ v(xd.nb3)=0.95 v(xd.pb)=3.9 v(xd.d1)=3.9 v(xd.fb)=1.2
 .control
 op
 let vout_dc = v(vout)

@@ -9,6 +9,11 @@ Xl vp vref vout 0 fbd fbi ldo_lg
 Vinj fbi fbd DC 0 AC 1
 * load: ideal sink that cannot pull vout below 0 V (avoids the dead DC solution)
 Bl vout 0 I={iload}*tanh(2*max(v(vout),0))
+* nodeset near the regulated state: the xhigh_po model (R rising with |V|) admits a
+* non-physical DC root (vout ~ -4.5 V) that Newton can land on without it.
+.nodeset v(vout)=4.5 v(fbi)=1.2
+.nodeset v(xl.pg)=3.3 v(xl.x1)=0.9 v(xl.x2)=0.9 v(xl.tail)=0.3 v(xl.vcas)=2
++ v(xl.nb3)=0.95 v(xl.pb)=3.9 v(xl.d1)=3.9 v(fbd)=1.2
 .control
 ac dec 20 10 1e9
 let t = -v(fbd)/v(fbi)

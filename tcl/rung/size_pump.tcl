@@ -80,8 +80,12 @@ proc rung::size_pump {args} {
         if {$cap_m eq "auto"} {set cap_m [lindex $best 2]}
     } elseif {$cap_m eq "auto"} {
         set c [apply $cneed_of $stages]
-        if {$c eq "Inf"} {error "size_pump: $stages $style stages cannot reach $vneed V at $vmin V"}
-        set cap_m [expr {int(ceil($c/($cunit*$per_fp)-1e-9))}]
+        if {$c eq "Inf"} {
+            if {$style ne "dickson"} {error "size_pump: $stages $style stages cannot reach $vneed V at $vmin V"}
+            set cap_m 2 ;# Dickson comparison: same cap per stage as the xcoupled pump
+        } else {
+            set cap_m [expr {int(ceil($c/($cunit*$per_fp)-1e-9))}]
+        }
     }
     set N $stages
     # Dickson diode: conducts about half the period, so Id ~ 2*Iout at a small overdrive.

@@ -28,19 +28,26 @@ proc rung::size_pumpreg {args} {
     foreach {k R} [list rt_l $Rt rb_l $Rb rh_l [expr {$Rh + $ron_h}]] {
         dict set s $k [rung::num [expr {($R - $rhd)*$weff/$rsh + 0.0592}]]
     }
+    # compensated divider: Ct*Rt = (Cb + Cpar)*Rb; without it the tap time constant
+    # (Rt||Rb ~ 400 kohm x ~60 fF) alone costs ~50 ns of the 100 ns delay budget.
+    # MiM: C = 2 fF/um^2 * (W+0.15)^2; Cpar ~ 20 fF (pair gate + resistor).
+    set Ct 100e-15
+    set Cb [expr {$Ct*$Rt/$Rb0 - 20e-15}]
+    dict set s cft_w [rung::num [expr {sqrt($Ct/2e-15) - 0.15}]]
+    dict set s cfb_w [rung::num [expr {sqrt($Cb/2e-15) - 0.15}]]
     # bias: I = (VIN_min - Vgs)/Rbias, Vgs ~ 0.55 V (nfet W2/L4 at ~1.5 uA, measured)
     set rbias_w 0.5
     set Rbias [expr {([rung::dget vin_min] - 0.55)/$ibias}]
     set weffb [expr {$rbias_w - 0.056}]
     set rbias_l [expr {$Rbias*$weffb/$rsh + 0.0592}]
-    # pair: W*L = 8 um^2 -> sigma(Vt) = 3.36 mV/sqrt(8) = 1.2 mV per device;
+    # pair: W*L = 2 um^2 (small: tap node RC) -> sigma(Vt) = 3.36 mV/sqrt(2) = 2.4 mV per device;
     # referred to vp the offset is multiplied by vp_set/vref (~4.25).
     # mh: Ron ~ 300 ohm at Vgs = 1.62 V (nfet W4/L0.15), counted in Rb above.
     return [dict merge $s [dict create \
         rd_w [rung::num $rd_w] \
         mh_w 4 mh_l 0.15 \
         rbias_w $rbias_w rbias_l [rung::num $rbias_l] nb_w 2 nb_l 4 tail_m 2 \
-        in_w 4 in_l 1 in_m 2 ld_w 2 ld_l 2 cs_w 2 cs_l 1 cs_m 1 \
+        in_w 2 in_l 0.5 in_m 2 ld_w 1 ld_l 1 cs_w 2 cs_l 1 cs_m 1 \
         i1p_w 1 i1n_w 0.5 i2p_w 2 i2n_w 1 i_l 0.15 \
         dp_w 1 dp_l 1 dn_w 0.42 dn_l 4 md_w 0.42 md_l 0.5 \
     ]]
