@@ -12,7 +12,7 @@ TAG ?= sch
 CI_POINTS := tt_27_1.8 ss_125_1.62 ff_-40_1.98
 STEP = scripts/step.sh
 
-.PHONY: all setup netlist stamp sim spec mc faults test ci-sim clean unit
+.PHONY: all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
 all: setup netlist
 	$(STEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
 	$(STEP) "spec tt" tclsh spec/check.tcl -points tt_27_1.8 -tag $(TAG) -report build/reports/spec_tt.txt
@@ -51,6 +51,11 @@ mc: netlist
 faults: netlist
 	tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS)
 
+# the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
+thesis: netlist
+	tclsh bench/run.tcl -bench thesis_dickson -corner tt -temp 27 -vin 1.2 -load 0 -tag thesis
+	@grep -v '^#' build/sim/thesis/thesis_dickson/tt_27_1.2_0.res
+
 unit:
 	tclsh tests/run.tcl
 
@@ -59,6 +64,7 @@ test: setup netlist
 	$(STEP) "benches x3 PVT + MC" $(MAKE) --no-print-directory ci-sim POINTS="$(CI_POINTS)" MCRUNS=$(RUNS)
 	$(STEP) "spec check" $(MAKE) --no-print-directory spec
 	$(STEP) "planted faults" $(MAKE) --no-print-directory faults
+	$(STEP) "thesis port" $(MAKE) --no-print-directory thesis
 
 clean:
 	rm -rf build

@@ -52,6 +52,14 @@ Vp2 p2 0 PULSE({tvin} 0 0 1n 1n {0.5/fclk-1n} {1/fclk})
 Xg vt p1 p2 vpg 0 th_dick_gnd
 Xi vt p1 p2 vpi 0 th_dick_in
 Xt vt p1 p2 vpt 0 th_dick_thin
+* the same three with a 1 uA load (an unloaded diode Dickson creeps up on subthreshold
+* current towards (N+1)*VDD; a microamp -- probe, pad and ESD leakage -- restores the Vt drops)
+Xg1 vt p1 p2 vpg1 0 th_dick_gnd
+Xi1 vt p1 p2 vpi1 0 th_dick_in
+Xt1 vt p1 p2 vpt1 0 th_dick_thin
+Ig1 vpg1 0 1u
+Ii1 vpi1 0 1u
+It1 vpt1 0 1u
 .control
 let tper = 1/fclk
 let tstop = 600*tper
@@ -66,6 +74,11 @@ meas tran thesis_vp_thin avg v(vpt) from=$&t1 to=$&tstop
 meas tran eg avg v(vpg) from=$&t0 to=$&t0+10*tper
 meas tran ei avg v(vpi) from=$&t0 to=$&t0+10*tper
 meas tran et avg v(vpt) from=$&t0 to=$&t0+10*tper
+meas tran thesis_vp_gnd_1u avg v(vpg1) from=$&t1 to=$&tstop
+meas tran thesis_vp_in_1u avg v(vpi1) from=$&t1 to=$&tstop
+meas tran thesis_vp_thin_1u avg v(vpt1) from=$&t1 to=$&tstop
+meas tran eg1 avg v(vpi1) from=$&t0 to=$&t0+10*tper
+let creep_in_1u = thesis_vp_in_1u - eg1
 let creep_gnd = thesis_vp_gnd - eg
 let creep_in = thesis_vp_in - ei
 let creep_thin = thesis_vp_thin - et
@@ -75,5 +88,9 @@ echo "RESULT thesis_vp_thin $&thesis_vp_thin"
 echo "RESULT thesis_creep_gnd $&creep_gnd"
 echo "RESULT thesis_creep_in $&creep_in"
 echo "RESULT thesis_creep_thin $&creep_thin"
+echo "RESULT thesis_vp_gnd_1u $&thesis_vp_gnd_1u"
+echo "RESULT thesis_vp_in_1u $&thesis_vp_in_1u"
+echo "RESULT thesis_vp_thin_1u $&thesis_vp_thin_1u"
+echo "RESULT thesis_creep_in_1u $&creep_in_1u"
 quit
 .endc

@@ -23,14 +23,18 @@ XCo vss o1 vss vss sky130_fd_pr__nfet_01v8 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m
 XMn3 pg o1 sn3 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
 XRn3 sn3 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
 XMpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@pd_m@ m=@pd_m@
-* --- start-up: x stays low while the core carries < ~1/4 of its current -> Mst pulls o1 up
-*     (o1 drives Mn3, which pulls pg down and turns every branch on); x ~ vdd afterwards
+* --- start-up: x stays low while the core carries < ~1/8 of its current -> y high ->
+*     Mst pulls pg down (all branches on) and Msh presets the amplifier output o1 to n1,
+*     the value it has in operation (Mn3 matches Mn1), so releasing gives no overshoot
 XMs1 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@s1_m@ m=@s1_m@
 XMs2a x vdd s1 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
 XMs2b s1 vdd s2 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
 XMs2c s2 vdd s3 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
 XMs2d s3 vdd vss vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
-XMst o1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@st_w@ L=@st_l@ mult=1 m=1
+XMs3 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@yi_pw@ L=@yi_pl@ mult=1 m=1
+XMs4 y x vss vss sky130_fd_pr__nfet_01v8 W=@yi_nw@ L=@yi_nl@ mult=1 m=1
+XMst pg y vss vss sky130_fd_pr__nfet_01v8 W=@st_w@ L=@st_l@ mult=1 m=1
+XMsh o1 y n1 vss sky130_fd_pr__nfet_01v8 W=@sh_w@ L=@sh_l@ mult=1 m=1
 * --- low-noise output filter: vref = vbg through Rf, Cf (two stacked MiM layers)
 XRf vbg vref vss sky130_fd_pr__res_xhigh_po W=@rf_w@ L=@rf_l@ mult=1 m=1
 XCf1 vref vss sky130_fd_pr__cap_mim_m3_1 W=@cf_w@ L=@cf_l@ mult=@cf_m@ m=@cf_m@

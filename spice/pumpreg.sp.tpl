@@ -11,7 +11,7 @@ XRt vp tap vss sky130_fd_pr__res_xhigh_po W=@rd_w@ L=@rt_l@ mult=1 m=1
 XRb tap nh vss sky130_fd_pr__res_xhigh_po W=@rd_w@ L=@rb_l@ mult=1 m=1
 XCt vp tap sky130_fd_pr__cap_mim_m3_1 W=@cft_w@ L=@cft_w@ mult=1 m=1
 XCb tap vss sky130_fd_pr__cap_mim_m3_1 W=@cfb_w@ L=@cfb_w@ mult=1 m=1
-XRh nh vss vss sky130_fd_pr__res_xhigh_po W=@rd_w@ L=@rh_l@ mult=1 m=1
+XRh nh vss vss sky130_fd_pr__res_high_po W=@rh_w@ L=@rh_l@ mult=1 m=1
 XMh nh en vss vss sky130_fd_pr__nfet_01v8 W=@mh_w@ L=@mh_l@ mult=1 m=1
 * --- bias: I = (vdd - Vgs)/Rbias into a diode NMOS
 XRbias vdd nb vss sky130_fd_pr__res_xhigh_po W=@rbias_w@ L=@rbias_l@ mult=1 m=1

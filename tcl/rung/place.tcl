@@ -358,3 +358,143 @@ proc rung::mag_tree_check {file dirs {seen {}}} {
     }
     return $seen
 }
+
+# -- vias (milestone 2) ----------------------------------------------------------
+#   rung::via from to x y   -- stack of contacts between two of
+#   locali metal1 .. metal5, centred on (x,y). Each contact is one Magic
+#   contact square (mcon, via1..via4, sizes mcon_w/viaN_w, which include the
+#   cut enclosure); every layer of the stack gets a square pad big enough for
+#   its width, its minimum area and each touching contact's one-direction
+#   enclosure. Returns {layer side ...} of the pads drawn.
+namespace eval rung {
+    variable via_stack {locali metal1 metal2 metal3 metal4 metal5}
+    # contact between stack level i and i+1: {magic type, size rule, lower enc rule, upper enc rule}
+    variable via_defs {
+        {mcon mcon_w {} mcon_m1_enc}
+        {via1 via1_w via1_m1_enc via1_m2_enc}
+        {via2 via2_w via2_m2_enc via2_m3_enc}
+        {via3 via3_w via3_m3_enc via3_m4_enc}
+        {via4 via4_w {} via4_m5_enc}
+    }
+    variable layer_min {
+        locali {li_w li_area} metal1 {met1_w met1_area} metal2 {met2_w met2_area}
+        metal3 {met3_w met3_area} metal4 {met4_w met4_area} metal5 {met5_w met5_area}
+    }
+}
+# side (um) of the square pad of $layer for contacts $cuts ({size enc} pairs)
+proc rung::via_pad {layer cuts} {
+    variable layer_min
+    lassign [dict get $layer_min $layer] wk ak
+    set g2 [expr {2*[rule grid]}]
+    set s [expr {max([rule $wk], sqrt([rule $ak]))}]
+    foreach c $cuts { lassign $c w e; set s [expr {max($s, $w + 2*$e)}] }
+    # round up to an even number of grid steps so a pad centred on grid stays on grid
+    return [format %.3f [expr {ceil($s/$g2 - 1e-6)*$g2}]]
+}
+proc rung::via {from to x y args} {
+    variable via_stack
+    variable via_defs
+    set who "via $from-$to at ($x,$y)"
+    opts $who {} $args
+    set i [lsearch -exact $via_stack $from]; set j [lsearch -exact $via_stack $to]
+    if {$i < 0} {error "$who: layer '$from' not in [join $via_stack {, }]"}
+    if {$j < 0} {error "$who: layer '$to' not in [join $via_stack {, }]"}
+    if {$i == $j} {error "$who: both ends on $from"}
+    if {$i > $j} {lassign [list $i $j] j i}
+    _ongrid $who x $x; _ongrid $who y $y
+    # contacts per layer: level k touches contacts k-1 (above it) and k (below it)
+    set pads {}
+    for {set k $i} {$k <= $j} {incr k} {
+        set cuts {}
+        if {$k > $i} {
+            lassign [lindex $via_defs [expr {$k-1}]] t sz le ue
+            lappend cuts [list [rule $sz] [expr {$ue eq "" ? 0 : [rule $ue]}]]
+        }
+        if {$k < $j} {
+            lassign [lindex $via_defs $k] t sz le ue
+            lappend cuts [list [rule $sz] [expr {$le eq "" ? 0 : [rule $le]}]]
+        }
+        set l [lindex $via_stack $k]
+        set s [via_pad $l $cuts]
+        set h [expr {$s/2.0}]
+        paint_rect $l [snap [expr {$x-$h}]] [snap [expr {$y-$h}]] [snap [expr {$x+$h}]] [snap [expr {$y+$h}]]
+        lappend pads $l $s
+    }
+    for {set k $i} {$k < $j} {incr k} {
+        lassign [lindex $via_defs $k] t sz
+        set h [expr {[rule $sz]/2.0}]
+        _ongrid $who "$t half-size" $h
+        paint_rect $t [snap [expr {$x-$h}]] [snap [expr {$y-$h}]] [snap [expr {$x+$h}]] [snap [expr {$y+$h}]]
+    }
+    return $pads
+}
+
+# -- deep n-well (milestone 2) ----------------------------------------------------
+#   rung::dnw_ring -bbox {x0 y0 x1 y1} ?-prefix name?
+# Isolates the p-well around a block (the block's own p-tap ring is the
+# p-well tap): an HV n-tap guard ring (guard_ring -kind n), a wider n-well
+# band under it that straddles the Deep N-well edge by dnwell_nw_out outside
+# and dnwell_nw_in inside (nwell.5a/7), and the Deep N-well itself. The
+# n-ring clearance is set so the inner n-well edge keeps guard_clear_n from
+# the block. Returns {ring outer bbox} {dnwell bbox}.
+proc rung::dnw_ring {args} {
+    set o [opts dnw_ring {bbox {} prefix gd} $args]
+    set bb [dict get $o bbox]
+    if {[llength $bb] != 4} {error "dnw_ring: -bbox needs {x0 y0 x1 y1}, got '$bb'"}
+    foreach v $bb { _num dnw_ring bbox $v }
+    lassign $bb bx0 by0 bx1 by1
+    if {$bx1 <= $bx0 || $by1 <= $by0} {error "dnw_ring: empty -bbox '$bb'"}
+    set band [expr {[rule dnwell_nw_out] + [rule dnwell_nw_in]}]
+    set wn [guard_width n]
+    if {$band < $wn} {error "dnw_ring: n-well band $band narrower than the n guard $wn"}
+    set clear [expr {$band - $wn + [rule guard_clear_n]}]
+    set ring [guard_ring -kind n -bbox $bb -clear $clear -prefix [dict get $o prefix]]
+    lassign $ring ox0 oy0 ox1 oy1
+    set ix0 [expr {$ox0+$band}]; set iy0 [expr {$oy0+$band}]
+    set ix1 [expr {$ox1-$band}]; set iy1 [expr {$oy1-$band}]
+    if {$ix1 - $ix0 < [rule nwell_s] || $iy1 - $iy0 < [rule nwell_s]} {error "dnw_ring: hole inside the n-well band too small for nwell.2a"}
+    paint_rect nwell $ox0 $oy0 $ox1 $iy0
+    paint_rect nwell $ox0 $iy1 $ox1 $oy1
+    paint_rect nwell $ox0 $iy0 $ix0 $iy1
+    paint_rect nwell $ix1 $iy0 $ox1 $iy1
+    set d [rule dnwell_nw_out]
+    set dn [list [snap [expr {$ox0+$d}]] [snap [expr {$oy0+$d}]] [snap [expr {$ox1-$d}]] [snap [expr {$oy1-$d}]]]
+    if {[lindex $dn 2]-[lindex $dn 0] < [rule dnwell_w]} {error "dnw_ring: Deep N-well narrower than dnwell_w"}
+    paint_rect dnwell {*}$dn
+    return [list $ring $dn]
+}
+
+# Bounding box {x0 y0 x1 y1} (um, leaf coordinates) of the $layer shape under
+# port $pin of a leaf: the rectangles of the layer and of the contacts that
+# carry it (Magic stores met1 under an mcon as viali), merged while they
+# touch, starting from the one that holds the port centre.
+proc rung::leaf_pin_rect {leaf pin layer} {
+    variable leafdir
+    variable carriers
+    set info [leaf_info $leaf]
+    if {![dict exists $info pins $pin]} {error "leaf_pin_rect: leaf '$leaf' has no port '$pin'"}
+    lassign [dict get $info pins $pin] px py
+    set f [file join $leafdir $leaf.mag]
+    set types [expr {[dict exists $carriers $layer] ? [dict get $carriers $layer] : [list $layer]}]
+    set rs {}
+    foreach t [list $layer {*}$types viali] { if {[string first * $t] < 0} { lappend rs {*}[mag_rects $f $t] } }
+    set bb ""
+    foreach r $rs {
+        lassign $r x0 y0 x1 y1
+        if {$px >= $x0 && $px <= $x1 && $py >= $y0 && $py <= $y1} { set bb $r; break }
+    }
+    if {$bb eq ""} {error "leaf_pin_rect: no $layer rectangle under port $pin of leaf $leaf"}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        lassign $bb a b c d
+        foreach r $rs {
+            lassign $r x0 y0 x1 y1
+            if {$x0 <= $c && $x1 >= $a && $y0 <= $d && $y1 >= $b} {
+                set n [list [expr {min($a,$x0)}] [expr {min($b,$y0)}] [expr {max($c,$x1)}] [expr {max($d,$y1)}]]
+                if {$n ne $bb} { set bb $n; set grown 1; lassign $bb a b c d }
+            }
+        }
+    }
+    return $bb
+}

@@ -89,3 +89,43 @@ proc rung::rule {name} {
     }
     return [dict get $rules $name]
 }
+
+# -- milestone-2 additions (vias, deep n-well, 1.8 V cells) --------------------
+# Same format; appended so the entries above keep their meaning.
+namespace eval rung {
+    variable rule_table2 [list \
+        li_area       0.0561 {# local interconnect minimum area um^2 (li.6)} \
+        met4_area     0.240  {# Metal4 minimum area um^2 (met4.4a)} \
+        met5_w        1.60   {# Metal5 width (met5.1)} \
+        met5_s        1.60   {# Metal5 spacing (met5.2)} \
+        met5_area     4.0    {# Metal5 minimum area um^2 (met5.4)} \
+        mcon_m1_enc   0.06   {# Metal1 overlap of mcon in one direction (met1.5); all-round 0.03 (met1.4)} \
+        via1_m1_enc   0.03   {# Metal1 overlap of Magic via1 in one direction (via.5a - via.4a)} \
+        via1_m2_enc   0.03   {# Metal2 overlap of Magic via1 in one direction (met2.5 - met2.4)} \
+        via2_m2_enc   0.045  {# Metal2 overlap of Magic via2 in one direction (via2.4a - via2.4)} \
+        via2_m3_enc   0.025  {# Metal3 overlap of Magic via2 (met3.4)} \
+        via3_s        0.08   {# Magic via3 contact spacing (via3.2 - 2*via3.4)} \
+        via3_m3_enc   0.03   {# Metal3 overlap of Magic via3 in one direction (via3.5 - via3.4)} \
+        via3_m4_enc   0.005  {# Metal4 overlap of Magic via3 (met4.3 - via3.4)} \
+        via4_w        1.18   {# Magic via4 contact incl. enclosure (via4.1 0.80 + 2*via4.4 0.19)} \
+        via4_s        0.42   {# Magic via4 contact spacing (via4.2 - 2*via4.4)} \
+        via4_m5_enc   0.12   {# Metal5 overlap of Magic via4 (met5.3 - via4.4)} \
+        \
+        dnwell_w      3.0    {# Deep N-well width (dnwell.2 in Magic's numbering)} \
+        dnwell_s      6.3    {# Deep N-well spacing (dnwell.3)} \
+        dnwell_nwell_s 4.5   {# Deep N-well to unrelated N-well spacing (nwell.7)} \
+        dnwell_nw_out 0.4    {# N-well ring overlap of the Deep N-well edge, outside (nwell.5a)} \
+        dnwell_nw_in  1.03   {# N-well ring overlap of the Deep N-well edge, inside (nwell.5a, 7)} \
+        \
+        nsdm_diff_enc 0.125  {# N+ implant enclosure of diffusion (nsd.5a) -- reference only} \
+        lvdiff_nw_s   0.34   {# LV N-diffusion to N-well spacing (diff/tap.9)} \
+        lv_pair_gap   0.50   {# gap between the kit-generated guard rings of a 1.8 V n/p pair: their p-tap and n-well edges (>= ptap_nw_s 0.13, li_s, met1_s), rounded up} \
+    ]
+    foreach {k v c} $rule_table2 {
+        if {![string is double -strict $v]} {error "rules.tcl: rule '$k' value '$v' is not a number"}
+        if {[dict exists $rules $k]} {error "rules.tcl: rule '$k' defined twice"}
+        dict set rules $k $v
+        dict set rule_doc $k [string trim $c "# "]
+    }
+    unset k v c
+}

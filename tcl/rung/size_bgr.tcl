@@ -59,7 +59,7 @@ proc rung::size_bgr {args} {
         pa_w 20 pa_l 8 pa_m 4 \
         nl_w 2 nl_l 20 nl_m 4 rn_w 1 rn_l 100 \
         co_w 20 co_l 20 co_m 3 \
-        sp_w 0.5 sp_l 20 s1_m [expr {2*$mp_m}] st_w 0.42 st_l 4 \
+        sp_w 0.5 sp_l 20 s1_m $mp_m yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 sh_w 0.42 sh_l 1 \
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \

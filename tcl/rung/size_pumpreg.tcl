@@ -25,9 +25,17 @@ proc rung::size_pumpreg {args} {
     set Rb   [expr {$Rb0 - $ron_h}]
     set Rt   [expr {$Rtot - $Rb0}]
     set Rh   [expr {$hyst*$Rb0/($vp_set - $vref - $hyst)}]
-    foreach {k R} [list rt_l $Rt rb_l $Rb rh_l [expr {$Rh + $ron_h}]] {
+    foreach {k R} [list rt_l $Rt rb_l $Rb] {
         dict set s $k [rung::num [expr {($R - $rhd)*$weff/$rsh + 0.0592}]]
     }
+    # Rh (a few kohm) in res_high_po (300 ohm/sq, no voltage coefficient in the model):
+    # a short xhigh_po has a large voltage coefficient (Efac ~ 1/L) whose model turns
+    # negative at a few volts and gave a false solution (tap = -2.4 V) at ff/-40 C.
+    # high_po: R = 300*(L+0.247)/weff + 345.8/(weff+0.156), weff ~ W-0.024 for W=0.35.
+    set rh_w 0.35
+    set weffh [expr {$rh_w - 0.001 - 0.0672*(0.69-$rh_w)}]
+    dict set s rh_w $rh_w
+    dict set s rh_l [rung::num [expr {($Rh + $ron_h - 345.8/($weffh+0.1558))*$weffh/300.0 - 0.247}]]
     # compensated divider: Ct*Rt = (Cb + Cpar)*Rb; without it the tap time constant
     # (Rt||Rb ~ 400 kohm x ~60 fF) alone costs ~50 ns of the 100 ns delay budget.
     # MiM: C = 2 fF/um^2 * (W+0.15)^2; Cpar ~ 20 fF (pair gate + resistor).

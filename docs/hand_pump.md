@@ -1,0 +1,165 @@
+# Hand analysis: charge pump and clock driver (helper "pump")
+
+Blocks: `clkdrv` (spice/clkdrv.sp.tpl, tcl/rung/size_clkdrv.tcl),
+`pump_xcoupled` / `pump_dickson` (spice/pump_*.sp.tpl, tcl/rung/size_pump.tcl).
+Benches: bench/pump_load_xcoupled.sp, bench/pump_load_dickson.sp, bench/pump_hold_xcoupled.sp,
+bench/thesis_dickson.sp. Scratch decks and logs: build/dev_pump/.
+
+## 1. Requirement
+
+With en = 1 (regulation off), vp >= 5.0 V at VIN = 1.62 V, ss, 125 C, 130 uA
+(100 uA load + LDO quiescent + regulator divider), fclk = 20 MHz. The LDO dropout (<= 0.4 V)
+then holds 4.5 V. Pump plus driver area should be <= 0.06 mm^2. The overshoot above
+vp_set = 5.1 V, caused by the ~100 ns regulator comparator delay, must stay well below 0.4 V.
+
+## 2. Topology choice
+
+Dickson (brief's equation): Vout = (N+1)(VDD - Vt) - N*I/(fC).
+The diode drop Vt is the issue. nfet_g5v0d10v5 Vt is 0.84 V at Vsb = 0 and 1.39 V at Vsb = 4 V
+(measured, §6). At 1.62 V that leaves 0.78 V per stage with the body at the source, and less
+with the body at ground. Eight or more stages would be needed before any load drop.
+The cross-coupled stage (CCVD, Pelliconi) switches each cap with an nfet/pfet pair whose
+gates swing the full VDD. So the drop per stage is only the small IR loss:
+Vout = (N+1)*VDD*C/(C+Cs) - N*I/(2fC) - N*vloss.
+Each stage has one cap per phase and both phases deliver, which is why the current term
+has 2fC (TOOLS.md 1.1 measured Rout 34 k against N/(2fC) = 38.8 k).
+
+## 3. Pump sizing (size_pump.tcl, numbers at the defaults)
+
+- The unit cap is cap_mim_m3_1 40x40 = 3.224 pF. This was measured by AC (build/dev_pump/mim.sp);
+  cap_mim_m3_2 40x40 gives the same 3.224 pF. The two are **stacked on one footprint**
+  (`-cap_stack 1`): 6.45 pF per ~1764 um^2, i.e. 3.66 fF/um^2 instead of 1.83.
+  The connection puts the pumped node on the shared met4, and met3 and met5 on the clock.
+  So the clock carries the met3-to-substrate bottom plate (0.91 %, TOOLS.md 7), and the met5 plate also lands on the clock, not on the pumped node.
+- Calibrated losses: cs_frac = 0.02 (top plate Cs/C) and vloss_x = 0.10 V per stage.
+  These were fitted on a first run: N = 5 with C = 6.45 pF gave 6.59 V at ss/130 uA, against the
+  ideal 6*1.62 - 5*130u/(40M*6.45p) = 7.20 V, which is 0.1 V per stage.
+- The C needed for vtarget + vmargin = 5.0 + 0.35 V at vin_min comes from the equation:
+  C = N*I / (2f * ((N+1)*(1.62/1.02 - 0.10) - 5.35)).
+  - N = 3: 13.7 pF, 2 footprints per cap, 12 footprints in total
+  - N = 4: 6.2 pF, 1 footprint per cap, **8 footprints**
+  - N = 5: 4.1 pF, 1 footprint per cap, 10 footprints
+
+  `-stages auto` picks the fewest footprints and, on a tie, the fewest stages. A lower
+  (N+1)*VIN also gives less open-circuit voltage and less overshoot current. Result:
+  **N = 4, 6.45 pF per cap (one stacked 40x40 footprint)**.
+- Transfer devices: nfet_g5v0d10v5 W=10 L=0.5, pfet_g5v0d10v5 W=20 L=0.5.
+  The gate drive is the full VIN (1.62 V at ss, where Vt is 0.89 for the nfet and 1.0 for the pfet).
+  The measured 0.1 V loss per stage shows that Ron*C (about 1 k * 6.45 pF = 6.5 ns) is well inside T/2 = 25 ns.
+  The pfet is twice as wide as the nfet because of its lower mobility. Larger devices would add Cs.
+- Bodies:
+  - The nfet body is tied to the stage input (its source), so it needs an isolated p-well in a deep n-well.
+    The DNW must be tied to a node at or above the p-well, for example the stage output.
+  - The pfet body is tied to the stage output (its n-well).
+  - In vp-unregulated tests the DNW/n-well to substrate junction sees up to vp (9.8 V at ff, no load).
+- Reservoir: the pump keeps delivering for t_d + T/2 = 100 ns + 25 ns after vp crosses 5.1 V.
+  - The model gives Imax at VIN = 1.98 V: Rout = 4/(2f*6.45p) = 15.5 k, so
+    Imax = (5*(1.98/1.02 - 0.1) - 5.1)/15.5k = 265 uA. The measured value is 232 uA (§5).
+  - C_res = (Imax - 20 uA)*125 ns / dv_over. With dv_over = 0.25 V this gives 19 stacked footprints = **122.5 pF**.
+- Area: 8 pump footprints + 19 reservoir footprints = 27 * 1764 = 47 600 um^2.
+  With the devices, the estimate is **49 800 um^2**. The clock driver adds about 700 um^2 (about 370 pfet and 40 nfet fingers of 2 um at 0.15 um L; the pfet skew makes it pfet-heavy, see §4).
+  Total ≈ 0.050 mm^2, under the 0.06 budget.
+
+## 4. Clock driver (size_clkdrv.tcl)
+
+- a = NAND(clk, en). phi1 = three inverters from a. phi2 = an always-on transmission gate
+  plus two inverters. With en = 0, phi1 is low and phi2 is high (no pumping).
+- Load, sized conservatively: the full pump C per phase, 4 * 6.45 pF * 1.009 = 26 pF.
+  With I = 0.8*VDD*C/t_edge, t_edge = 3 ns and the measured ss/125 C/1.62 V drive currents
+  (nfet_01v8 327 uA/um, pfet 136 uA/um, build/dev_pump/idm.sp), the last stage is
+  Wn = 34 um (divided by nskew 1.5, giving 22 um) and Wp = 93 um (times pskew 2.5, giving 206 um). The taper is ~2.8 per stage.
+- In the CCVD the caps are not fully charged and discharged each cycle: the charge moved per edge is about I/f.
+  So the real edges are far faster than 3 ns, about 0.1 ns at ss in simulation.
+- Phase alignment:
+  - Any both-low gap makes the pfets conduct backwards, and any both-high overlap makes the nfets conduct backwards.
+  - The aim is a crossing near mid-swing with a slight high overlap. pskew/nskew/tg_x were tuned on measurements (build/dev_pump/ph_body.sp, gap.sh, 10 periods).
+
+| corner | crossing V (phi1 rise / fall) | both < 10 % VIN | both < 50 % | both > 50 % |
+|---|---|---|---|---|
+| ss 125 C 1.62 | 1.33 / 1.46 | 0 | 0 | 115 ps |
+| tt 27 C 1.8 | 1.38 / 1.32 | 0 | 0 | 59 ps |
+| ff -40 C 1.98 | 0.97 / 1.51 | 0 | 0 | 27 ps |
+| sf 125 C 1.62 | 1.16 / 1.28 | 0 | 0 | 96 ps |
+| fs -40 C 1.98 | 1.42 / 1.70 | 0 | 0 | 63 ps |
+| sf -40 C 1.98 | 0.95 / 0.76 | 0 | 24 ps | 0 |
+| fs 125 C 1.62 | 0.70 / 1.53 | 0 | 16 ps | 88 ps |
+
+The first attempt had an equal-slew final stage and a minimum TG. It gave a phi1-fall crossing at 0.17 V (ss), which is a gap.
+
+## 5. Measured results (final sizes, 20 MHz, 20 us sim from .ic vp = 6 V)
+
+### Cross-coupled pump
+
+Bench: bench/pump_load_xcoupled.sp. Each run takes 16-18 s wall with two ngspice processes in parallel.
+
+| corner | iload | vp_avg | ripple p-p | eff (driver incl.) | settle (2 us) |
+|---|---|---|---|---|---|
+| ss 125 C 1.62 V | 130 uA | **5.62 V** | 10 mV | 63 % | 1.0 mV |
+| ss 125 C 1.62 V | 100 uA | 6.28 V | 8 mV | 68 % | 0.2 mV |
+| sf 125 C 1.62 V | 130 uA | 5.65 V | 10 mV | 64 % | |
+| fs 125 C 1.62 V | 130 uA | 5.78 V | 11 mV | 64 % | |
+| tt 27 C 1.8 V | 100 uA | 7.34 V | 9 mV | 71 % | 0.4 mV |
+| ff -40 C 1.98 V | 100 uA | 8.27 V | 11 mV | 72 % | 0.4 mV |
+| ff -40 C 1.98 V | 0 | 9.78 V | 0.3 mV | – | 0.5 mV |
+
+- At the design corner the margin over 5.0 V is 0.62 V. The ideal CCVD efficiency limit is
+  Vout/((N+1)VIN) = 69 % at ss/130 uA, and the design reaches 63 %.
+- Planted fault "one pump capacitor to a quarter": scaling one stacked footprint XC2x/XC2xs to 19.92x19.92 was tried in build/dev_pump/fault/.
+  - ss/130 uA gives vp = **3.57 V**, which fails.
+  - tt/100 uA gives 6.53 V, which still passes.
+  - So the fault is caught only at the ss (low-VIN) corner.
+
+### Dickson pump
+
+Bench: bench/pump_load_dickson.sp. Defaults: 5 stages, 12.9 pF per stage (2 stacked footprints),
+diodes W=10 L=0.5 m=3, body = drain = gate, 1-footprint reservoir.
+
+| corner | iload | vp_avg | ripple |
+|---|---|---|---|
+| ss 125 C 1.62 | 130 uA | 3.59 V (fails the target, as expected) | 0.59 V |
+| tt 27 C 1.8 | 100 uA | 5.49 V | 0.48 V |
+| ff -40 C 1.98 | 100 uA | 7.28 V | 0.49 V |
+| tt 27 C 1.8 | 0 | 8.19 V | 9 mV |
+
+- Diode sizing: W/L = 4*I/(k'*Vov^2) with k' = 55.8 uA/V^2 (from TOOLS.md 1.3: 3.378 mA at W/L = 20, Vov = 2.46) and Vov = 0.4 V, so m = 3.
+  A single W=10 diode (the thesis's size) collapsed at 130 uA.
+- Body: the brief's "body to source" is wrong for a diode Dickson.
+  - Body = output node forward-biases the p-well/n+ junction in every blocking half period. A tried version gave 1.56 mA lost and vp = 0.18 V unloaded.
+  - The body must go to the drain/gate (input) side (`-dbody in`). Then the junction conducts only in the pumping direction and the forward Vbs lowers Vt: 0.749 V at Vbs = +0.3 and 0.673 V at +0.5, against 0.838 at 0 (tt).
+
+### Regulation overshoot
+
+Bench: bench/pump_hold_xcoupled.sp, vp held at 5.1 V.
+
+| corner | pump current into 5.1 V |
+|---|---|
+| ss | 147 uA |
+| tt | 191 uA |
+| ff (1.98 V) | **232 uA** |
+
+- Overshoot ≈ (232 - 20) uA * 125 ns / 122.5 pF = **0.22 V**, so the peak is ~5.32 V.
+- The per-cycle step at ff is 232 uA * 50 ns / 122.5 pF = **95 mV**; the rendered netlist header gives 108 mV from the model.
+- Both stay below 5.5 V but are not "<< 0.4 V". Halving the overshoot would need either a faster comparator (40 ns gives 0.1 V)
+  or about 250 pF more (0.045 mm^2 more area).
+
+### Oxide
+
+- A manual scan covered |Vgs|, |Vgd| and |Vgb| of all 16 pump MOS, at ff/1.98 V with vp unregulated at 9.8 V and with vp held at 5.1 V.
+- The maximum is **2.51 V**, during the first ns from the op point. In steady state the maximum is about 2.3 V.
+  Every CCVD gate sees at most about 1.3*VIN relative to its own stage nodes, so oxide stress does not depend on vp.
+- The clkdrv 1.8 V devices see vdd plus < 70 mV of coupling overshoot on phi.
+
+## 6. Device data measured here (tt, 27 C, W=10 L=0.5, Vds = 0.1 V; build/dev_pump/vt.sp, vt18.sp, vtf.sp)
+
+| device | Vsb = 0 | 1 | 2 | 4 V | method |
+|---|---|---|---|---|---|
+| nfet_g5v0d10v5 | 0.838 | – | 1.186 | 1.395 | BSIM vth |
+| nfet_g5v0d10v5 | 0.783 | – | 1.144 | 1.355 | Id = 2 uA (100 nA*W/L) |
+| nfet_01v8 | 0.625 | 0.814 | 0.953 | – | BSIM vth |
+
+The values agree with TOOLS.md 1.2.
+
+## 7. Open points
+
+- Real bottom-plate and wiring parasitics come from PEX. The benches add 0.24 pF per phase to represent the bottom plate (bench-only ideal C).
+- Whether the regulator's delay is 100 ns is the pumpreg helper's figure. C_res scales with it (`-tdelay`, `-dv_over`).
