@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386195
+timestamp 1797386493
 << checkpaint >>
 rect -1160 2681 1388 3158
 rect -1160 -997 1494 2681

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797385889
+timestamp 1797386493
 << checkpaint >>
 rect -630 -630 725 725
 << nwell >>

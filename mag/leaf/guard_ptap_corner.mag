@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797385890
+timestamp 1797386494
 << checkpaint >>
 rect -630 -630 659 659
 << mvpsubdiff >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797385891
+timestamp 1797386495
 << checkpaint >>
 rect -630 -630 830 659
 << mvpsubdiff >>

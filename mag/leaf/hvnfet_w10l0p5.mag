@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797385891
+timestamp 1797386495
 << pwell >>
 rect -65 -65 491 2451
 << mvnmos >>

@@ -82,8 +82,10 @@ proc mag_ll {f} {
     }
     list [rung::snap $x0] [rung::snap $y0]
 }
-file delete -force $leaf.mag
-load $leaf -force
+# assemble in a scratch cell (a plain `load $leaf` would read the committed
+# leaf through the search path and draw on top of it)
+file delete -force ${leaf}_asm.mag
+load ${leaf}_asm -force
 foreach k {n p} off [list 0 $dy] {
     lassign [mag_ll [file join $scratch ${leaf}_$k.mag]] x0 y0
     set y0 [rung::snap [expr {$y0+$off}]]
@@ -92,10 +94,9 @@ foreach k {n p} off [list 0 $dy] {
 }
 select clear
 proc pxy {d k dy} { lassign [dict get $d $k] x y; list [rung::snap $x] [rung::snap [expr {$y+$dy}]] }
-flatten ${leaf}_flat
-load ${leaf}_flat
-cellname delete $leaf
-cellname rename ${leaf}_flat $leaf
+flatten $leaf
+load $leaf
+cellname delete ${leaf}_asm
 # IN: gate pad to gate pad (met1, min width, centred on the pads)
 lassign [pxy $N G 0] gx gy1
 lassign [pxy $P G $dy] gx2 gy2

@@ -498,3 +498,9 @@ proc rung::leaf_pin_rect {leaf pin layer} {
     }
     return $bb
 }
+
+# metal5 is routable too (rung::via reaches it); the layers above stay as before
+namespace eval rung {
+    dict set wire_layers metal5 {met5_w met5_s}
+    dict set carriers metal5 {metal5 via4}
+}

@@ -9,7 +9,7 @@ proc rung::size_bgr {args} {
     set o [rung::opts size_bgr {
         ibias     2e-6
         n         8
-        dvbe_dt   -1.39e-3
+        dvbe_dt   -1.44e-3
         r2_trim   0
         rsh_hpo   300.0
         r_w       1
@@ -34,7 +34,7 @@ proc rung::size_bgr {args} {
     #     W0p68 PNP at 2 uA measured from -40 to 125 C, calibrated on the full
     #     circuit (PMOS mirror Vds mismatch and resistor TC included), see hand_ref.md.
     #     r2_trim: trim code, signed integer, 0.5 % of R2 per step (~2.2 mV on vref),
-    #     -10..+10 = resistor tap selection on R2 (see hand_ref.md, trim).
+    #     -15..+15 = resistor tap selection on R2 (see hand_ref.md, trim).
     set ratio [expr {-$dvbe_dt/($k_q*log($n))}]
     set R2 [expr {$ratio*$R1*(1.0 + 0.005*$r2_trim)}]
     set r2_l [expr {($R2-$rhead)*$r_w/$rsh_hpo - 0.247}]
@@ -57,9 +57,9 @@ proc rung::size_bgr {args} {
         q1_m 1 q2_m $n \
         r_w [rung::num $r_w] r1_l [rung::num $r1_l] r2_l [rung::num $r2_l] \
         pa_w 20 pa_l 8 pa_m 4 \
-        nl_w 2 nl_l 20 nl_m 4 rn_w 1 rn_l 100 \
-        co_w 20 co_l 20 co_m 3 \
-        sp_w 0.5 sp_l 20 s1_m $mp_m yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 sh_w 0.42 sh_l 1 \
+        nl_w 4 nl_l 20 nl_m 4 rn_w 1 rn_l 60 \
+        co_w 20 co_l 20 co_m 1 \
+        sp_w 0.5 sp_l 20 s1_m [expr {2*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 sh_w 0.42 sh_l 1 \
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \

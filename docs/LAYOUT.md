@@ -66,3 +66,57 @@ Results of `make layout-test`:
   - Check that they form a closed loop: 4 corners plus 2·(nx+ny) straights, with no gaps, around the pump's bounding box.
   - `guard_ring` already returns the ring bbox, and the instance names are predictable (`<prefix>_{cll,clr,cul,cur,b#,t#,l#,r#}`).
 - Hierarchical LVS works, as long as each leaf has ports (netgen flattens leaves that have no reference subckt). For PEX use FLAT=1.
+
+## Milestone-2 groundwork (lnet, vias, deep n-well, LRC, clock-driver unit)
+
+`mk/layout2.mk` is included by the Makefile after `mk/layout.mk`. `make layout2-test` runs everything below in about 47 s, and `make layout-test` still passes (23 s).
+
+| file | role |
+|---|---|
+| `tcl/rung/lnet.tcl` | The LVS reference comes from the same calls that place the leaves. `rung::inst leaf x y -nets {port net ...} ?-name -orient -mirror?` first reads `mag/leaf/<leaf>.spice` (exactly one `.subckt`, named after the leaf). It checks that `-nets` names every port exactly once, that no port is unknown and that the net names are valid. Only then does it call `place_leaf` and record `{inst leaf nets}` under Magic's edit cell. `rung::lnet_write cell ?file? -ports {..} ?-wells {..}? ?-extra lines?` writes `build/spice_layout/<cell>.spice`: each used leaf subckt (copied, so netgen compares every leaf hierarchically) and one `X` line per instance. A port that no instance uses is an error, unless it is listed in `-wells` (a ring or well net that has no device). Other procs: `lnet_add` (records without drawing), `lnet_reset`, `lnet_insts`, `lnet_leaf`. |
+| `mag/leaf/<leaf>.spice` | One per leaf. The guard segments have an empty `.subckt` with no ports (they hold no device). `hvnfet_w10l0p5` has ports D G S B. `clkinv_n2p4` has ports IN OUT VDD VSS. |
+| `place.tcl` additions | `rung::via from to x y` stacks contacts between any two of locali and metal1…metal5. It draws one Magic contact square per level (mcon/via1..4, from `mcon_w`, `via*_w`). Each layer gets a square pad sized by the largest of: its minimum width, √(minimum area), and each touching contact's one-direction enclosure (met1.5, via.5a, met2.5, via2.4a, met3.4, via3.5, met4.3, met5.3). It returns `{layer side ...}`. Example pads: li 0.24; m1 0.29/0.32; m2 0.32/0.37; m3 0.49; m4 0.49 (1.18 under via4); m5 2.0. `rung::dnw_ring -bbox -prefix` draws the HV n-tap guard ring (`guard_ring -kind n`), an n-well band `dnwell_nw_out`+`dnwell_nw_in` = 1.43 µm wide under it, and the Deep N-well whose edge sits inside that band (nwell.5a/7). The band's inner edge keeps `guard_clear_n` to the block. `rung::leaf_pin_rect` gives the shape under a leaf port. `rung::wire` also accepts metal5. |
+| `rules.tcl` additions | A second table (duplicate names are an error): li/met4/met5 areas, met5 width and spacing, via enclosures, via3/via4 spacing, `via4_w`, `dnwell_w 3.0` / `dnwell_s 6.3` / `dnwell_nwell_s 4.5` (nwell.7), `dnwell_nw_out 0.4` / `dnwell_nw_in 1.03` (nwell.5a), and `lv_pair_gap 0.5`. |
+| `mag/leaf/clkinv_n2p4.mag` (`scripts/leaf/mk_clkinv_n2p4.tcl`) | One clock-driver unit: an inverter of nfet_01v8 W=2 L=0.15 and pfet_01v8 W=4 L=0.15 from the kit generator, each with its own guard (p-tap = VSS, n-tap = VDD). The nfet has its gate contact on top only, the pfet at the bottom only. IN is a met1 line from pad to pad; the joined pads clear met1.6. OUT is met2 with two `rung::via` (via1). The sources go to the guard straps in met1. Coordinates are read from the flattened generator output. Units tile in parallel at the leaf pitch (2.11 µm; the nwells merge). |
+| `tcl/rung/lrc.tcl`, `scripts/lrc.tcl` | Guard-ring check in tclsh, read from the saved `.mag` tree. |
+| `scripts/leaf/wrap_guard.tcl` | Smallest wrapper of the guard leaves (see leaf checks below). |
+
+**Guard-ring check (LRC).** `make lrc CELL=c BLOCK='<instance glob>' [BLOCKNAME=pump] [KIND=p|n] [MAGDIR=d]` or `tclsh scripts/lrc.tcl …`. The method works on tap geometry, not on instance names:
+1. The block is the union of the bounding boxes of the top-level instances that match the glob.
+2. The ring is the tap paint (MV/LV p- or n-tap and its contacts) of every `guard_<kind>tap_*` instance anywhere in the tree, transformed to top coordinates. Taps inside devices (a generator's own guard) do not count.
+3. The plane is cut along all rectangle edges and every cell not covered by tap is flooded from the outside, 8-connected, so taps that touch only at a corner point do not close the ring. If the flood reaches the block, the ring is open.
+4. The messages are:
+   - `missing guard ring around <block>`: no guard tap at all, or its hull does not contain the block.
+   - `guard ring around <block> open at (x,y)`: (x,y) is the middle of the gap, the flooded run inside the ring band that is closed by tap at both ends.
+
+Exit codes: 0 pass, 1 fail, 2 bad input. The report goes to `build/reports/lrc_<cell>.txt` and a check takes about 0.35 s. Instance names and counts are not used, so the check works for rings that were not made by `guard_ring`, and a renamed segment cannot fool it.
+
+**Leaf checks.** `make leaf-drc` (17.6 s) and `make leaf-lvs` (2.9 s) go through every `mag/leaf/*.mag`:
+- A leaf that is DRC-clean alone and holds devices is checked as it is against `mag/leaf/<leaf>.spice`.
+- A leaf listed in `LEAF_WRAP` (`leaf:wrapper`) is checked inside its wrapper instead. The guard segments are such leaves: a lone segment has open-end nwell.4/tap.19 errors, and Magic writes no subckt for a cell without devices. Their wrapper `wrap_guard` puts the HV nfet leaf, placed with `rung::inst`, inside a p ring tied to B inside an n ring (NW). Every guard leaf appears in it, rotated and mirrored, and its reference comes from `lnet_write`.
+- A missing `.spice` fails.
+
+Both targets fail if any cell fails; the loops use `pipefail`.
+
+**Results (`make layout2-test`):**
+- `layout2_args.tcl`: 18/18 bad calls of `via`, `dnw_ring`, `inst`, `lnet_write` and `lrc_guard` raise the expected error.
+- `leaf-drc`: 6 leaves (clkinv_n2p4, hvnfet_w10l0p5, and the 4 guard leaves via wrap_guard) give 0 in Magic drc(full) and 0 in KLayout. `leaf-lvs`: all CLEAN.
+- `dnw_demo` (`tests/cases/layout2/dnw_demo.tcl`): the HV nfet leaf, with body tied to source by a `rung::wire`, inside `rung::dnw_ring`.
+  - DRC 0 on both decks; LVS CLEAN against the `lnet_write` reference (`XM1 D G S S`).
+  - LVS cannot tell an isolated well from a grounded one, because Magic extracts the p-tap as its own net either way. C-only PEX shows the isolation: S–NW 11.1 fF (the p-well/DNW junction), NW–VSUBS 20.5 fF, and no S–VSUBS capacitance.
+- `via_demo`: 10 stacks (every adjacent pair, li→m5, m5→m1, skips). DRC 0 on both decks.
+- `clkinv_n2p4`: DRC 0 on both decks; LVS CLEAN (2 devices, 4 nets).
+- `clkdrv_demo`: 4 units placed by `rung::inst` and strapped by `rung::wire`. DRC 0 on both decks. LVS CLEAN hierarchically and with FLAT=1 (4 devices, 4 nets at the top level).
+- LRC passes on ring_demo (p ring and n ring around M1) and on wrap_guard.
+- Planted faults, all caught with the expected text (copies in `build/faults_layout2/`, made by `mk_lrc_faults.tcl` and `mk_faults2.tcl`):
+  - all p-ring instances removed: `missing guard ring around pump`
+  - the bottom straight gp_b1 removed: `guard ring around pump open at (2.390,-0.970)`. This is the centre of the removed segment (x 1.39–3.39).
+  - the upper-left corner removed: `… open at (-0.640,13.320)`
+  - dnw_demo has no ring around M1 outside the device's own guard: `missing guard ring around M1`
+  - dnw_demo without the n-well band: Magic `nwell.5a, 7` ×4
+  - clkdrv_demo reference with U1's OUT declared on IN: LVS `FAIL: final-result,json-badnets`
+
+**Left for the pump:**
+- `rung::via` draws one cut per level; arrays for wide straps are not there yet.
+- `lnet_write` nets are checked by LVS only, not by Tcl.
+- DNW spacing to other wells (`dnwell_s`, `dnwell_nwell_s`) is in the rules dict but is not yet checked by a placer.
