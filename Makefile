@@ -71,3 +71,4 @@ clean:
 
 include mk/layout.mk
 -include mk/layout2.mk
+-include mk/pump.mk

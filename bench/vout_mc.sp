@@ -1,10 +1,15 @@
-* vout_mc -- fixed-seed mismatch Monte Carlo of VOUT: reference + LDO at vp = vp_set,
-* run under the kit's *_mm section; mc_source redraws every AGAUSS mismatch term.
-Vvin vin 0 {vin}
-Vvp vp 0 {vp_set}
+* vout_mc -- fixed-seed mismatch Monte Carlo of VOUT: reference + LDO, run under the
+* kit's *_mm section; mc_source redraws every AGAUSS mismatch term between runs.
+* Each run is a start-up transient (VIN and vp ramp from 0 in 2 us, vp to vp_set), read
+* at the end: a DC operating point alone can land on a non-physical root of the
+* xhigh_po resistor model (vout hundreds of volts negative), a ramp from 0 V cannot.
+.param tmc=30u
+.csparam tmc=30u
+Vvin vin 0 pwl(0 0 2u {vin})
+Vvp vp 0 pwl(0 0 2u {vp_set})
 Xref vin vref 0 bgr
-Xldo vp vref vout 0 ldo
-Iload vout 0 {iload}
+Xl vp vref vout 0 ldo
+Bload vout 0 I={iload}*tanh(2*max(v(vout),0))
 .control
 setseed 20261216
 let n = runs
@@ -12,9 +17,12 @@ let vv = unitvec(n)
 let vr = unitvec(n)
 let k = 0
 while k < n
-  op
-  let vv[k] = v(vout)
-  let vr[k] = v(vref)
+  tran 20n $&tmc 0 100n
+  meas tran vo_k AVG v(vout) from=28u to=30u
+  meas tran vr_k AVG v(vref) from=28u to=30u
+  let vv[k] = vo_k
+  let vr[k] = vr_k
+  echo "MCRUN $&k vout $&vo_k vref $&vr_k"
   let k = k + 1
   if k < n
     mc_source

@@ -16,12 +16,12 @@ XMa n1 va tail vdd sky130_fd_pr__pfet_01v8_lvt W=@pa_w@ L=@pa_l@ mult=@pa_m@ m=@
 XMb o1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt W=@pa_w@ L=@pa_l@ mult=@pa_m@ m=@pa_m@
 XMn1 n1 n1 sn1 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
 XMn2 o1 n1 sn2 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
-XRn1 sn1 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
-XRn2 sn2 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
+XRn1 sn1 vss vss sky130_fd_pr__res_high_po W=@rn_w@ L=@rn_l@ mult=1 m=1
+XRn2 sn2 vss vss sky130_fd_pr__res_high_po W=@rn_w@ L=@rn_l@ mult=1 m=1
 XCo vss o1 vss vss sky130_fd_pr__nfet_01v8 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
 * --- second stage: NMOS current into diode PMOS that sets pg
-XMn3 pg o1 sn3 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@nl_m@ m=@nl_m@
-XRn3 sn3 vss vss sky130_fd_pr__res_xhigh_po W=@rn_w@ L=@rn_l@ mult=1 m=1
+XMn3 pg o1 sn3 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@n3_m@ m=@n3_m@
+XRn3 sn3 vss vss sky130_fd_pr__res_high_po W=@rn_w@ L=@rn_l@ mult=@rn3_m@ m=@rn3_m@
 XMpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@pd_m@ m=@pd_m@
 * --- start-up: x stays low while the core carries < ~1/8 of its current -> y high ->
 *     Mst pulls pg down (all branches on) and Msh presets the amplifier output o1 to n1,

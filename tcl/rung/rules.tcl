@@ -129,3 +129,30 @@ namespace eval rung {
     }
     unset k v c
 }
+
+# -- pump layout additions (MiM stack leaf, pump floorplan) ---------------------
+namespace eval rung {
+    variable rule_table3 [list \
+        capm_cc_enc   0.20   {# MiM cap overlap of its contact (capm.4 0.14 in sky130A_mr.drc, Magic 0.08 + via3.4), as the kit generator draws it} \
+        cap2m_cc_enc  0.20   {# MiM2 cap overlap of its contact (cap2m.4 0.2 in sky130A_mr.drc)} \
+        cap2m_m4_enc  0.14   {# Metal4 surround of MiM2 cap (cap2m.3)} \
+        cap2m_m4_s    1.34   {# MiM2 cap to unrelated metal4 (cap2m.11)} \
+        capm_plate_s  1.20   {# spacing of MiM bottom plates / MiM2 met4 plates (capm.2b, cap2m.2b in sky130A_mr.drc)} \
+        mim_margin    1.00   {# MiM footprint margin each side: >= (cap2m_m4_s + cap2m_m4_enc)/2 = 0.74 to a neighbour's plate, rounded up to 1.0 (footprint W+2, size_pump fp_area)} \
+        mim_tab_w     2.00   {# width of the met4 top-plate tab that leaves a MiM footprint (routing choice, >= met4_w)} \
+        mim_block_gap 2.00   {# gap between MiM blocks of different nets: >= met5_s 1.6 and capm.11 1.34 - mim_margin, rounded up} \
+        mim_end_ext   3.00   {# met3/met5 row extension holding the met3-met5 via stack: via4_w 1.18 + 2*(met4 to MiM2 0.5 + margin), rounded} \
+        hv_pair_gap   0.60   {# gap between bboxes of two kit-guarded HV devices with same-net guards (>= li_s, met1_s, mvdiff spacing 0.3; measured clean at 0.5-2, TOOLS.md 2)} \
+        m4_route_w    1.00   {# met4 route width from a MiM tab into the pump strip (routing choice, >= met4_w)} \
+        track_w       0.50   {# met3 track width in the pump strip (>= met3_w 0.3, area with 2 vias)} \
+        track_pitch   3.00   {# pitch of the X/Y met3 tracks: via3 met4 pad 0.49 + capm_plate_s 1.2 between the met4 routes that end on them, rounded up} \
+        strip_m       2.00   {# strip edge to a MiM row edge: met3 to unrelated MiM 1.34 - mim_margin and capm.2b 1.2, rounded up} \
+    ]
+    foreach {k v c} $rule_table3 {
+        if {![string is double -strict $v]} {error "rules.tcl: rule '$k' value '$v' is not a number"}
+        if {[dict exists $rules $k]} {error "rules.tcl: rule '$k' defined twice"}
+        dict set rules $k $v
+        dict set rule_doc $k [string trim $c "# "]
+    }
+    unset k v c
+}

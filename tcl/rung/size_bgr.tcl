@@ -17,8 +17,9 @@ proc rung::size_bgr {args} {
         fc_hz     500
         rsh_xhpo  2000.0
         rf_w      0.5
-        t_fast    30e-6
+        t_fast    40e-6
         rep_k     8
+        pd_k      1
     } $args]
     dict with o {}
     set k_q 8.617e-5        ;# Boltzmann/q, V/K
@@ -38,6 +39,10 @@ proc rung::size_bgr {args} {
     set ratio [expr {-$dvbe_dt/($k_q*log($n))}]
     set R2 [expr {$ratio*$R1*(1.0 + 0.005*$r2_trim)}]
     set r2_l [expr {($R2-$rhead)*$r_w/$rsh_hpo - 0.247}]
+    # --- amplifier NMOS load: W8/L20 x4, source degeneration Rn = 80 kohm (res_high_po
+    #     W=1 L=266: 300*(266.2)/1 + 300 = 80 kohm) cuts its 1/f and white noise by
+    #     (1+gm*Rn); high_po, not xhigh_po: a short xhigh_po's voltage coefficient turns
+    #     negative at large |V| and one MC operating point converged to sn2 = 1.5e8 V.
     # --- filter: fc = 1/(2 pi Rf Cf). Cf = two stacked MiM layers (cap_mim_m3_1 + _2,
     #     2 fF/um^2 each) on one footprint; Rf = res_xhigh_po.
     set cf_one [expr {$cf_pf/2.0}]
@@ -53,12 +58,12 @@ proc rung::size_bgr {args} {
     set ct_f [expr {$It*$t_fast/0.9}]    ;# en flips when tc crosses the inverter threshold ~0.9 V
     set ct_side [expr {sqrt($ct_f/2e-15) - 0.15}]
     return [dict create \
-        mp_w $mp_w mp_l $mp_l mp_m $mp_m pd_m [expr {$mp_m/2}] \
+        mp_w $mp_w mp_l $mp_l mp_m $mp_m pd_m [expr {$mp_m*$pd_k}] n3_m [expr {2*4*$pd_k}] rn3_m [expr {2*$pd_k}] \
         q1_m 1 q2_m $n \
         r_w [rung::num $r_w] r1_l [rung::num $r1_l] r2_l [rung::num $r2_l] \
         pa_w 20 pa_l 8 pa_m 4 \
-        nl_w 4 nl_l 20 nl_m 4 rn_w 1 rn_l 60 \
-        co_w 20 co_l 20 co_m 1 \
+        nl_w 8 nl_l 20 nl_m 4 rn_w 1 rn_l 266 \
+        co_w 20 co_l 20 co_m 3 \
         sp_w 0.5 sp_l 20 s1_m [expr {2*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 sh_w 0.42 sh_l 1 \
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \

@@ -8,13 +8,13 @@ proc rung::size_ldo {args} {
         variant     normal
         pass_fingers 16
         pass_w      1
-        pass_l      2
+        pass_l      2.5
         cc_um       20x20
         co_um       50x50
-        co_m        2
+        co_m        8
         idiv        8e-6
-        ib          1e-6
-        tail_ratio  4
+        ib          0.82e-6
+        tail_ratio  6
         rdiv_w      1.41
         div_unit_n  15
     } $args]
@@ -63,10 +63,13 @@ proc rung::size_ldo {args} {
     dict set d div_top_n $ntop
     dict set d div_bot_n $nbot
 
-    # ---- bias: Ib = (vref - Vgs_nvt)/Rb.  Native device in weak inversion at
-    # W/L = 10/4: Vgs ~ 0.1..0.2 V, so Rb ~ (1.2-0.15)/Ib; 4 series units of the
-    # 0.35 um xhigh_po (narrow = few squares of area per kOhm).
-    set vgsn 0.15
+    # ---- bias: Ib = (vref - Vgs_nvt)/Rb.  Native device (nfet_05v0_nvt W/L 10/4)
+    # in weak inversion: Vgs measured 0.34 V at tt (0.29..0.39 V over the CI
+    # corners), so Ib moves only -4/+6 % (measured 0.73..0.80 uA) where an
+    # enhancement device (Vgs ~0.8 V, -2 mV/K) would move by 2x.  Rb = 1.05 MOhm
+    # as 4 series units of the 0.35 um xhigh_po (narrow = most kOhm per um^2).
+    # The tail is tail_ratio x Ib (mirror Mb3 -> Mt).
+    set vgsn 0.34
     set rb [expr {($vref - $vgsn) / $ib}]
     set nrb 4
     set lrb [expr {$rb / $nrb * 0.294 / $rs}]
@@ -80,33 +83,43 @@ proc rung::size_ldo {args} {
     dict set d rb_block [join $lines \n]
     dict set d bn_w 10
     dict set d bn_l 4
-    # PMOS mirror unit (bias and load): long L for ro and matching
+    # PMOS mirror unit (bias and load), 2/4: long L for ro, matching and low 1/f;
+    # Vsg ~1.2 V at 2 uA keeps the mirror node d1 ~3.9 V, so every oxide sees < 4.5 V.
     dict set d mp_w 2
     dict set d mp_l 4
     dict set d ml_w 2
     dict set d ml_l 4
     dict set d ml_m [expr {$tail_ratio / 2}]
-    # NMOS diode stack / tail unit / cascodes
+    # NMOS diode stack / tail unit 2/4 (Vgs ~0.95 V at 0.8 uA); cascode 4/1 so that
+    # vcas = Vgs(Mb3)+Vgs(Mb4) ~ 2.0 V leaves the pair Vds ~0.6 V and the tail ~0.25 V.
+    # tail_ratio 6 -> ~4.5 uA: UGF = beta*gm_in/(2 pi Cc) ~0.8 MHz with Cc 1.77 pF,
+    # enough gate-slew current for the 5->100 uA step, PM > 65 deg at 0 load.
     dict set d mt_w 2
     dict set d mt_l 4
     dict set d mt_m $tail_ratio
     dict set d mc_w 4
     dict set d mc_l 1
-    # input pair unit: 2 per side, large area for 1/f noise
+    # input pair unit 10/4, 2 per side (ABBA): 80 um^2 of gate per side for 1/f;
+    # gm ~17 uS per side at tt, thermal input noise ~ sqrt(16kT/(3gm)*2) ~ 50 nV/rtHz.
     dict set d in_w 10
     dict set d in_l 4
 
-    # ---- compensation cap
+    # ---- compensation cap: cc_um footprint, cap_mim_m3_1 and cap_mim_m3_2 stacked
+    # (2 x 0.88 pF for 20x20).  Removing it leaves PM < 0 (planted fault).
     lassign [split $cc_um x] ccw ccl
     dict set d cc_w $ccw
     dict set d cc_l $ccl
-    # ---- output cap
+    # ---- output cap: co_m units of co_um per MiM layer, both layers stacked:
+    # 8 x 50x50 x 2 = 80.5 pF on ~0.022 mm^2.  PSRR(fclk) ~ gm_pass*k/(2 pi fclk Co)
+    # needs Co >~ 80 pF for 36 dB at 100 uA (pass in triode at vp 5.1 V).
     lassign [split $co_um x] cow col
     dict set d co_w $cow
     dict set d co_l $col
     dict set d co_m $co_m
 
-    # ---- pass fingers
+    # ---- pass fingers: one pfet_g5v0d10v5 instance per finger (m=1).  W/L = 1/2.5
+    # is deliberately weak: dropout 16 fingers = 0.27 V at ss/125 C (<= 0.3 V
+    # target) while 8 fingers give 0.54 V (> 0.4 V, planted fault fails).
     set lines {}
     for {set i 0} {$i < $pass_fingers} {incr i} {
         lappend lines "XMp$i vout pg vp vp sky130_fd_pr__pfet_g5v0d10v5 W=[rung::num $pass_w] L=[rung::num $pass_l] nf=1 mult=1 m=1"

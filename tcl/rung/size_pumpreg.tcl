@@ -10,32 +10,32 @@ proc rung::size_pumpreg {args} {
         vref    [rung::dget vref_nom] \
         hyst    30e-3 \
         idiv    2.2e-6 \
-        rd_w    1.0 \
+        rd_w    0.35 \
         ibias   1.5e-6 \
-        rsh     2000.0 \
+        rsh     300.0 \
         ron_h   300.0 \
     ] $args]
     dict with o {}
-    # res_xhigh_po: R = rsh*(L-0.0592)/(W-0.056) + 2*188.2/(W-0.056+1.41) (kit model, body + 2 heads)
-    set weff [expr {$rd_w - 0.056}]
-    set rhd  [expr {2*188.2/($weff+1.41)}]
+    # Divider in res_high_po (300 ohm/sq; its model is a plain resistor). res_xhigh_po was
+    # tried first: its voltage-coefficient term (bp2 < 0) turns the body resistance
+    # negative at large |V|, and the operating point at vp = 0 converged to a false
+    # solution (tap = 2772 V, sf corner). high_po W=0.35: weff = W-0.001-0.0672*(0.69-W),
+    # R = 300*(L+0.247)/weff + 345.8/(weff+0.156) per device (one head).
+    set weff [expr {$rd_w - 0.001 - 0.0672*(0.69-$rd_w)}]
+    set rhd  [expr {345.8/($weff+0.1558)}]
     # total divider resistance from the current budget at the set point (<= 3 uA at 5.5 V)
     set Rtot [expr {$vp_set/$idiv}]
-    set Rb0  [expr {$Rtot*$vref/$vp_set}]      ;# Rb+Ron, en HIGH
+    set Rb0  [expr {$Rtot*$vref/$vp_set}]      ;# Rb+Rh_on, en HIGH
     set Rb   [expr {$Rb0 - $ron_h}]
     set Rt   [expr {$Rtot - $Rb0}]
     set Rh   [expr {$hyst*$Rb0/($vp_set - $vref - $hyst)}]
     foreach {k R} [list rt_l $Rt rb_l $Rb] {
-        dict set s $k [rung::num [expr {($R - $rhd)*$weff/$rsh + 0.0592}]]
+        dict set s $k [rung::num [expr {($R - $rhd)*$weff/$rsh - 0.247}]]
     }
-    # Rh (a few kohm) in res_high_po (300 ohm/sq, no voltage coefficient in the model):
-    # a short xhigh_po has a large voltage coefficient (Efac ~ 1/L) whose model turns
-    # negative at a few volts and gave a false solution (tap = -2.4 V) at ff/-40 C.
-    # high_po: R = 300*(L+0.247)/weff + 345.8/(weff+0.156), weff ~ W-0.024 for W=0.35.
-    set rh_w 0.35
-    set weffh [expr {$rh_w - 0.001 - 0.0672*(0.69-$rh_w)}]
+    # Rh (a few kohm), same resistor type and width
+    set rh_w $rd_w
     dict set s rh_w $rh_w
-    dict set s rh_l [rung::num [expr {($Rh + $ron_h - 345.8/($weffh+0.1558))*$weffh/300.0 - 0.247}]]
+    dict set s rh_l [rung::num [expr {($Rh + $ron_h - $rhd)*$weff/$rsh - 0.247}]]
     # compensated divider: Ct*Rt = (Cb + Cpar)*Rb; without it the tap time constant
     # (Rt||Rb ~ 400 kohm x ~60 fF) alone costs ~50 ns of the 100 ns delay budget.
     # MiM: C = 2 fF/um^2 * (W+0.15)^2; Cpar ~ 20 fF (pair gate + resistor).
@@ -44,10 +44,10 @@ proc rung::size_pumpreg {args} {
     dict set s cft_w [rung::num [expr {sqrt($Ct/2e-15) - 0.15}]]
     dict set s cfb_w [rung::num [expr {sqrt($Cb/2e-15) - 0.15}]]
     # bias: I = (VIN_min - Vgs)/Rbias, Vgs ~ 0.55 V (nfet W2/L4 at ~1.5 uA, measured)
-    set rbias_w 0.5
+    # (res_high_po like the divider, same weff/head formula)
+    set rbias_w $rd_w
     set Rbias [expr {([rung::dget vin_min] - 0.55)/$ibias}]
-    set weffb [expr {$rbias_w - 0.056}]
-    set rbias_l [expr {$Rbias*$weffb/$rsh + 0.0592}]
+    set rbias_l [expr {($Rbias - $rhd)*$weff/$rsh - 0.247}]
     # pair: W*L = 2 um^2 (small: tap node RC) -> sigma(Vt) = 3.36 mV/sqrt(2) = 2.4 mV per device;
     # referred to vp the offset is multiplied by vp_set/vref (~4.25).
     # mh: Ron ~ 300 ohm at Vgs = 1.62 V (nfet W4/L0.15), counted in Rb above.

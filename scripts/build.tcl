@@ -1,0 +1,34 @@
+# scripts/build.tcl -- the user's entry point (brief):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build.tcl
+# Sources tcl/rung/*.tcl and builds the blocks into build/mag/<cell>.mag with
+# their LVS references in build/spice_layout/<cell>.spice. Then:
+#   make drc CELL=cp5 ; make lvs CELL=cp5 ; make pex CELL=cp5 ; make lrc CELL=cp5 BLOCK='C* MN* MP* gd*'
+# Optional: BUILD_ONLY=pump|ldo|top (env) builds one block.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd [file join $root build] ;# Magic scratch files stay under build/
+source [file join $root tcl rung place.tcl]
+foreach f [lsort [glob -directory [file join $root tcl rung] *.tcl]] {
+    if {[file tail $f] in {place.tcl}} continue
+    source $f
+}
+set only [expr {[info exists ::env(BUILD_ONLY)] ? $::env(BUILD_ONLY) : ""}]
+set t0 [::tcl::clock::milliseconds]
+set rc 0
+proc step {what script} {
+    global only rc
+    if {$only ne "" && $only ne $what} return
+    if {[catch {uplevel #0 $script} err]} { puts stderr "build.tcl: $what failed: $err"; set rc 1 }
+}
+# -- pump (tcl/rung/pump.tcl): the brief's line, -stages 5 as given ----------
+step pump { rung::pump cp5 -stages 5 -style xcoupled -cap_um 40x40 -clk twophase }
+# -- LDO: hook for rung::ldo (other work) --------------------------------------
+step ldo {
+    if {[info commands ::rung::ldo] ne ""} { rung::ldo ldo45 -pass_fingers 16 -cc_um 20x20 } else { puts "build.tcl: rung::ldo not written yet (skipped)" }
+}
+# -- top: hook for rung::top (other work) --------------------------------------
+step top {
+    if {[info commands ::rung::top] ne ""} { rung::top lift cp5 ldo45 } else { puts "build.tcl: rung::top not written yet (skipped)" }
+}
+puts "build.tcl: done in [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] s"
+exit $rc

@@ -1,0 +1,99 @@
+# LDO (block `ldo`) -- hand analysis and sizing
+
+Files: `spice/ldo.sp.tpl` (template), `tcl/rung/size_ldo.tcl` (sizing), benches
+`bench/ldo_{dc,lg,psrr,noise,step}.sp`.  Model numbers below were measured with
+ngspice-45 on `combined/sky130.lib.spice` (op-point `@m.xl.<dev>...[gm|id|cgg|vth]`),
+columns are tt/27 C/5.1 V, ss/125 C, ff/-40 C.
+
+## 1. Topology and why
+* **Pass**: N = 16 identical `pfet_g5v0d10v5` fingers W/L = 1/2.5, one instance each.
+* **Error amp**: one stage. NMOS input pair (2+2 units 10/4, ABBA common centroid,
+  fb on the diode side, vref on the output side), NMOS cascodes 4/1 (gate vcas),
+  PMOS mirror load (unit 2/4, m=3) on vp.  The output node is the pass gate `pg`:
+  its DC level (vp - ~1.2..2.4 V) suits a PMOS pass directly and it is referred to vp,
+  so it tracks vp (PSRR).
+* **Compensation (cascode / Ahuja)**: Cc from vout to the source `x2` of the
+  output-side cascode. x2 is a low-impedance node (1/gm_c), so Cc does not tie pg to vout
+  at HF (a plain Miller cap gate-vout made pg follow vout and gave PSRR(20 MHz) ~24 dB),
+  yet the loop still sees a Miller-like integrator: UGF = beta*gm_in/(2 pi Cc).
+  Cc = cap_mim_m3_1 + cap_mim_m3_2 stacked on the 20x20 footprint = 2 x 0.88 pF
+  (2 fF/um^2 (W+0.15)(L+0.15), TOOLS.md 1.1).  The stacking doubles Cc without area;
+  that let the tail current (slew of the gate) double at the same UGF: undershoot at
+  ss/125 C fell from 108 mV to 69 mV.
+* **Bias**: Ib = (vref - Vgs_nvt)/Rb with a native `nfet_05v0_nvt` 10/4 (only gate
+  load on vref), Rb = 4 x xhigh_po_0p35 L=38.5 (1.05 MOhm).  Measured Vgs_nvt
+  0.34/0.29/0.37 V -> Ib = 0.757/0.803/0.731 uA (tt/ss125/ff-40): +-5 %.  An enhancement
+  device (Vgs ~0.8 V, about -2 mV/K) would give a 2x spread over -40..125 C.
+  No start-up circuit: vref drives the bias directly.  Ib -> PMOS diode Mb2 -> Mb5 ->
+  NMOS diode stack Mb4 (4/1) over Mb3 (2/4): nb3 (tail mirror reference, ~0.95 V) and
+  vcas = ~2.0 V (tail ~0.25 V, pair Vds ~0.65 V, cascode Vds >= 2.9 V at pg).
+  Tail Mt = 6 x Mb3 -> 4.4 uA (tt).
+* **Divider**: 15 identical `res_xhigh_po_1p41` units L = 25.3 (37.5 kOhm each),
+  11 top : 4 bottom = 2.75 = vout_nom/vref_nom - 1 exactly (units identical, heads
+  included, so the ratio is set by count, not by length).  Idiv = 4.5 V/562 kOhm = 8 uA.
+* **Output cap**: 8 x (50x50) cap_mim_m3_1 + the same in cap_mim_m3_2 stacked on the same
+  footprint = 80.5 pF on ~8 x 52^2 = 0.0216 mm^2.
+
+## 2. Equations with numbers
+**Divider / VOUT**: VOUT = vref (1 + 11/4) = 4.5 V.  Loop gain a0 = 67..76 dB (0 load)
+-> static error < 0.05 %.  Measured 4.4963/4.4967/4.4963 V.  Mismatch (tt_mm, 30 runs,
+seed 12345, scratch bench): sigma(VOUT) = 14.7 mV (0.33 %); estimate: pair unit
+8.2 mV/sqrt(40) -> 1.3 mV diff, PMOS mirror 12 mV/sqrt(8*3) x gm_p/gm_n -> ~2.5 mV,
+times 1/beta = 3.75.  3 sigma = 1 % of the 2 % row -- the lead should keep it in MC.
+
+**Iq** = Ib (Mb1/Mb2) + Ib (Mb5 stack) + 6 Ib (tail) + Idiv = 8 x 0.76 + 8 = 14.1 uA.
+Measured 13.97 / 14.41 / 13.71 uA (target <= 22 uA).
+
+**Dropout**: at the 1 % point the gate sits at ~0.4 V, Vsg ~4.3 V, pass in deep triode:
+Ron = 1/(N beta_f (Vsg - |Vt|)).  beta_f(1/2.5) ~ 29 uA/V^2 x 0.4 = 11.6 uA/V^2 (tt),
+N = 16, Vsg - Vt ~ 3.3 V -> Ron ~1.6 kOhm -> 0.16 V + loop-gain loss; measured 0.195 V
+(tt), 0.273 V (ss/125, mobility), 0.141 V (ff/-40).  N = 8 doubles Ron: 0.385/0.538/0.280 V
+-> the planted fault fails at ss/125 C (the CI spec check fails if any corner fails);
+at tt it is 15 mV inside 0.4 V.  The pass is deliberately weak for this reason; a pass
+sized for minimum dropout (W/L >> 1) would make the halved-fingers fault invisible.
+
+**Loop gain / PM** (Ahuja): p1 at pg, UGF ~ beta gm_in/(2 pi Cc) = 0.267 x 17.4 uS/(2 pi 1.77 pF)
+= 0.42 MHz (simple estimate; measured 0.82 MHz tt because the cascode compensation also
+feeds gm_c-current into pg).  Non-dominant pole ~ gm_pass Cc/(2 pi Cout Cg): at 0 load the
+pass carries only Idiv = 8 uA (0.5 uA/finger, gm = 16 x 3.6 uS = 58 uS), the worst case.
+Measured PM 69.7/71.8/67.9 deg at 0 A, >= 68.8 deg at 1 uA, >= 73.6 at 10 uA, >= 75.4 at
+100 uA (target 55).  Cc removed (-cc_um 1x1): PM = -4..-18 deg (fault caught).
+
+**PSRR at 20 MHz**: the loop is dead; pg follows vp through the PMOS load and Cgs, vout
+is held by Cout.  |vout/vp| ~ gm_pass k/(2 pi f Cout) with k = fraction of vp not tracked at
+pg.  At 100 uA and vp = 5.1 V the weak pass is in triode (Vdsat 0.98 V > Vds 0.6 V), Cgd
+is large and k ~0.4: gm = 16 x 7.5 uS = 120 uS -> 120u x 0.4/(2 pi 20 MHz 80 pF) = 0.0048
+-> 46 dB estimate; measured 36.7/35.9/38.2 dB (gds of the triode pass adds).  At 0 load
+54..59 dB.  Cout was raised from 20 pF (24 dB) to 80 pF for this row.
+
+**Noise** (100 Hz..100 kHz, vref noiseless): divider Rtop||Rbot = 110 kOhm
+-> 42.6 nV/rtHz x 3.75 = 160 nV/rtHz; EA pair thermal ~50 nV/rtHz x 3.75 = 190 nV/rtHz,
+plus 1/f of 80 um^2 per side -> ~sqrt(160^2+190^2) x sqrt(1e5) = 79 uVrms (white part).
+Measured 65/79/55 uVrms (budget 120 uVrms for EA + divider).
+
+**Load step** 5 -> 100 uA, 100 ns: the gate must move ~1 V (Vsg 1.2 -> 2.4 V at ss)
+because the pass is weak.  Charge lost before the loop catches up ~ Cout x dV.
+Without response: 95 uA x 100 ns/2/80 pF = 59 mV during the edge alone; measured
+undershoot 49.7/68.7/38.0 mV (target 70).  Line step 5.0 -> 5.3 V/1 us: 5.5/11.6/2.4 mV.
+
+## 3. Area estimate
+Cout 0.0216 mm^2, Cc 0.0005, divider 15 x (1.41 x 27.4 + spacing) ~0.0015, Rb ~0.0004,
+pair + mirrors + cascodes + bias with guard rings ~0.0025, pass 16 fingers + ring ~0.001:
+total ~0.028 mm^2 (limit 0.03).  Cout is the only large item; 48x48 units would buy
+~0.0017 mm^2 for -0.7 dB PSRR.
+
+## 4. Oxide
+Highest node vp (<= 5.5 V).  pg stays >= ~0.35 V even in dropout, so pass |Vgs| <= 5.2 V;
+mirror/cascode gates at ~2 V and ~3.9 V: |Vgd| <= 3.6 V; pair/bias gates at 1.2 V with
+drains <= 1 V.  Transient scan is done by the runner (`* @OXIDE@` in ldo_step.sp).
+
+## 5. Simulation notes
+* The xhigh_po model's resistance rises with |V| (voltco term), which admits a
+  non-physical DC root (vout ~ -4.5 V, fb ~ -950 V).  Newton found it at ff/-40 and
+  ss/125 without help.  All benches carry `.nodeset` of the internal nodes near the
+  regulated state (instance name `Xl`; `Xd` in ldo_dc); 7 corner/temperature sets x
+  4 loads then gave the right root every time.  The lead's start-up transient should
+  confirm the real circuit has only one state.
+* Load in ac/noise/dc benches: `B` current source iload*tanh(2 max(v,0)), equal to iload
+  above 1.5 V, so it cannot drag vout below ground in a failed DC iteration.
+* Bench run time ~5 s each (model load dominates).
