@@ -7,6 +7,16 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 source [file join $root faults lib.tcl]
+# unit of a row, for the message
+proc rung::spec_show {row} {
+    global root
+    set fh [open [file join $root spec spec.txt]]; set t [read $fh]; close $fh
+    foreach l [split $t \n] {
+        set f [lmap x [split $l |] {string trim $x}]
+        if {[lindex $f 0] eq $row} {return [dict create show [lindex $f 5]]}
+    }
+    return {show ?:1}
+}
 set o [rung::opts faults/run.tcl {points "tt_27_1.8 ss_125_1.62 ff_-40_1.98" jobs 2 only "" sim build/sim} $argv]
 dict with o {}
 set missed 0; set lines {}
@@ -39,12 +49,12 @@ foreach ff [lsort [glob [file join $root faults sch_*.tcl]]] {
     if {$rcg} {
         lappend lines "MISSED $name: the unplanted design does not pass row $row in this run"; incr missed
     } elseif {$rcf && [regexp {FAIL  \(worst: (.*)\)} $fl -> where]} {
-        regexp {(\S+)\s+(FAIL.*)$} $fl -> margin _
-        lappend lines "CAUGHT $name: spec $row fails (margin [lindex [regexp -inline {\S+\s+FAIL} $fl] 0], worst at $where); unplanted passes"
+        regexp {(\S+)\s+FAIL  \(worst} $fl -> margin
+        lappend lines "CAUGHT $name: spec $row fails on its value (margin $margin [lindex [split [dict get [rung::spec_show $row] show] :] 0], worst at $where); the unplanted design passes $row"
     } else {
         lappend lines "MISSED $name: row $row did not fail on its value: [string trim $fl]"; incr missed
     }
-    puts $outf
+    puts [regsub {\nchild process exited abnormally$} $outf {}]
     namespace delete ::f
 }
 puts [join $lines \n]

@@ -4,6 +4,6 @@ set row pm
 set benches {ldo_lg {0 1e-6 10e-6 100e-6}}
 proc apply {dir} {
     foreach f {ldo.spice ldo_lg.spice} {
-        fault::edit_lines [file join $dir $f] {^XCc\s} fault::drop
+        fault::edit_lines [file join $dir $f] {^XCc\d*\s} fault::drop 1
     }
 }

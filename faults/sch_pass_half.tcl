@@ -5,7 +5,7 @@ set benches {ldo_dc {100e-6}}
 proc apply {dir} {
     foreach f {ldo.spice ldo_lg.spice} {
         set p [file join $dir $f]
-        set n [llength [regexp -all -inline -line -nocase {^XMp\S*\s} [fault::read $p]]]
+        set n [llength [regexp -all -inline -line -nocase {^XMp\S*\s} [fault::slurp $p]]]
         if {$n < 2} {error "$f: found $n pass fingers (XMp*)"}
         # drop every second finger
         set k 0
