@@ -72,3 +72,4 @@ clean:
 include mk/layout.mk
 -include mk/layout2.mk
 -include mk/pump.mk
+-include mk/ldo.mk

@@ -6,10 +6,12 @@
 # Optional: BUILD_ONLY=pump|ldo|top (env) builds one block.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+file mkdir [file join $root build]
 cd [file join $root build] ;# Magic scratch files stay under build/
 source [file join $root tcl rung place.tcl]
 foreach f [lsort [glob -directory [file join $root tcl rung] *.tcl]] {
-    if {[file tail $f] in {place.tcl}} continue
+    # place.tcl is already in; stamp.tcl is a tclsh script (it runs the tools for a version line)
+    if {[file tail $f] in {place.tcl stamp.tcl}} continue
     source $f
 }
 set only [expr {[info exists ::env(BUILD_ONLY)] ? $::env(BUILD_ONLY) : ""}]

@@ -23,20 +23,16 @@ XCo vss o1 vss vss sky130_fd_pr__nfet_01v8 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m
 XMn3 pg o1 sn3 vss sky130_fd_pr__nfet_01v8 W=@nl_w@ L=@nl_l@ mult=@n3_m@ m=@n3_m@
 XRn3 sn3 vss vss sky130_fd_pr__res_high_po W=@rn_w@ L=@rn_l@ mult=@rn3_m@ m=@rn3_m@
 XMpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@pd_m@ m=@pd_m@
-* --- start-up: x stays low while the core carries < ~1/8 of its current -> y high ->
-*     Mst pulls pg down (all branches on) and Msh presets the amplifier output o1 to n1,
-*     the value it has in operation (Mn3 matches Mn1), so releasing gives no overshoot
+* --- start-up: Ms2 (gate pg: strong when the core is off, ~1 uA in operation) holds x low
+*     while Ms1 (4 units) carries less -> y high -> Mst pulls pg down (all branches on);
+*     in operation x ~ vdd, y = 0
 XMs1 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@s1_m@ m=@s1_m@
-XMs2a x vdd s1 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
-XMs2b s1 vdd s2 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
-XMs2c s2 vdd s3 vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
-XMs2d s3 vdd vss vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ mult=1 m=1
+XMs2 x pg vss vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ ad=@sp_a@ as=@sp_a@ pd=@sp_p@ ps=@sp_p@ mult=1 m=1
 XMs3 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@yi_pw@ L=@yi_pl@ mult=1 m=1
 XMs4 y x vss vss sky130_fd_pr__nfet_01v8 W=@yi_nw@ L=@yi_nl@ mult=1 m=1
 XMst pg y vss vss sky130_fd_pr__nfet_01v8 W=@st_w@ L=@st_l@ mult=1 m=1
-XMsh o1 y n1 vss sky130_fd_pr__nfet_01v8 W=@sh_w@ L=@sh_l@ mult=1 m=1
 * --- low-noise output filter: vref = vbg through Rf, Cf (two stacked MiM layers)
-XRf vbg vref vss sky130_fd_pr__res_xhigh_po W=@rf_w@ L=@rf_l@ mult=1 m=1
+XRf vbg vref vss sky130_fd_pr__res_high_po W=@rf_w@ L=@rf_l@ mult=1 m=1
 XCf1 vref vss sky130_fd_pr__cap_mim_m3_1 W=@cf_w@ L=@cf_l@ mult=@cf_m@ m=@cf_m@
 XCf2 vref vss sky130_fd_pr__cap_mim_m3_2 W=@cf_w@ L=@cf_l@ mult=@cf_m@ m=@cf_m@
 * --- fast start: timer tc (small current into Ct), two inverters -> en; while en is low

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386763
+timestamp 1797387852
 << nwell >>
 rect -95 -95 521 4499
 << mvpmos >>

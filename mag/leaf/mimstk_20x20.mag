@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797386853
+timestamp 1797387853
 << checkpaint >>
 rect -630 -630 2830 2830
 << metal3 >>

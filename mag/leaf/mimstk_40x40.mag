@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797386786
+timestamp 1797387854
 << checkpaint >>
 rect -630 -630 4830 4830
 << metal3 >>

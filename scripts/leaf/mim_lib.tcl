@@ -23,7 +23,9 @@ proc rung::draw_mimstk_leaf {W L} {
     set fw [expr {$W + 2*$m}]; set fh [expr {$L + 2*$m}]
     set e1 [rule capm_cc_enc]; set e2 [rule cap2m_cc_enc]; set e4 [rule cap2m_m4_enc]
     set tw [rule mim_tab_w]
-    load $leaf -force
+    # drawn in a scratch cell and renamed, so a redraw never starts from the
+    # committed leaf (found on the search path) and doubles its labels
+    load ${leaf}_d -force
     set cx [snap [expr {$fw/2.0}]]
     set tx0 [snap [expr {$cx - $tw/2.0}]]; set tx1 [snap [expr {$cx + $tw/2.0}]]
     paint_rect metal3 0 0 $fw $fh
@@ -39,6 +41,7 @@ proc rung::draw_mimstk_leaf {W L} {
     label_port T metal4 $cx $y
     label_port CB metal3 [snap [expr {$m/2.0}]] $y
     label_port CT metal5 [snap [expr {$fw-$m/2.0}]] $y -w [rule met5_w] -h [rule met5_w]
+    cellname rename ${leaf}_d $leaf
     select top cell
     property LEAF_SOURCE "scripts/leaf/mk_${leaf}.tcl"
     save [file join $rung::leafdir $leaf]

@@ -5,21 +5,28 @@
 #
 # Sizes come from rung::size_pump with the same options (the schematic's
 # numbers); the layout implements its devices with these leaves:
-#   hvnfet_w10l0p5 / hvpfet_w20l0p5  transfer devices (kit generator, own guard)
-#   mimstk_<W>x<L>                   stacked cap_mim_m3_1 + cap_mim_m3_2 footprint
-#   guard_{p,n}tap_*                 guard rings (rung::guard_ring, rung::dnw_ring)
+#   ccvd_stage      one cross-coupled stage (2 nfet_g5v0d10v5 W10/L0.5 in a Deep
+#                   N-well ring, 2 pfet_g5v0d10v5 W20/L0.5), ports A B X Y
+#   dkstage_m<n>    one Dickson diode group (n nfet_g5v0d10v5 W10/L0.5, body = input,
+#                   Deep N-well ring tied to the output), ports IN OUT
+#                   (both drawn once by rung::stage_draw below + scripts/leaf/stage_lib.tcl
+#                   from hvnfet_w10l0p5 / hvpfet_w20l0p5, then flattened)
+#   mimstk_<W>x<L>  stacked cap_mim_m3_1 + cap_mim_m3_2 footprint, ports T CB CT
+#   guard_ptap_*    the pump's p-tap guard ring (rung::guard_ring)
 # Pins: vin phi1 phi2 vp vss (the clock driver is NOT included: see
 # docs/LAYOUT.md "Pump layout"). Writes <outdir>/<NAME>.mag (default build/mag)
 # and build/spice_layout/<NAME>.spice (rung::lnet_write, the LVS reference).
 #
-# Floorplan (y up): a row of clock-phi1 footprints (X caps, cap_m rows),
-# the device strip, a row of phi2 footprints (Y caps). One column per stage.
-# Strip, per xcoupled stage: [Deep N-well ring: Nx Ny] [Px] [Py]; met2
-# verticals from every device pin to met3 tracks: X and Y above the devices,
-# the node chain (vin, s1 .. vp) below. The X/Y caps' met4 tabs come into the
-# strip as met4 routes and land on the X/Y tracks. The reservoir footprints
-# (vp / vss) sit right of the stages around a channel with a met4 bar (vp).
-# A p-tap guard ring (vss) closes around everything.
+# Floorplan (y up): a row of clock-phi1 footprints (cap_m rows), the device
+# strip, a row of phi2 footprints. xcoupled: one column per stage, the stage
+# leaf in the strip, its X/Y met3 tracks extended to the column centre where
+# the X (below) and Y (above) caps' met4 tabs come in as met4 routes.
+# dickson: two diode groups per column; odd nodes' caps (phi1) under the column
+# centre, even nodes' (phi2) over the column boundary. The node chain (vin,
+# s1/n1 .., vp) runs on the bottom met3 track. The reservoir footprints (vp /
+# vss) sit right of the stages around a channel with a met4 bar (vp). Each
+# clock row is one met3 + met5 sheet (abutted footprints) tied met3-met5 and
+# pinned at its left end. A p-tap guard ring (vss) closes around everything.
 namespace eval rung {}
 if {[info commands ::rung::size_pump] eq ""} {
     foreach f {design size_pump} { source [file join $rung::root tcl rung $f.tcl] }
@@ -67,6 +74,11 @@ proc rung::pump_plan {name args} {
     if {$dm < 1 || $dm > 8} {error "pump $name: diode multiplicity $dm outside 1..8 (one DNW group per diode)"}
     if {$style eq "dickson" && ![regexp {XMD1 vin vin \S+ vin } $lines]} {error "pump $name: the Dickson layout implements -dbody in (body = drain = gate) only"}
     dict set o dm $dm
+    set sl [expr {$style eq "xcoupled" ? "ccvd_stage" : "dkstage_m$dm"}]
+    if {![file exists [file join $leafdir $sl.mag]]} {
+        error "pump $name: no stage leaf $sl.mag for -style $style (diodes m=$dm; add scripts/leaf/mk_$sl.tcl)"
+    }
+    dict set o stageleaf $sl
     dict set o N [dict get $sz nstages]
     dict set o cm $cm
     dict set o cres [dict get $sz cres_m]
@@ -122,16 +134,24 @@ proc rung::_dev_drops {leaf lx ly dst {nov2 {}}} {
     return $xs
 }
 
-proc rung::pump {name args} {
-    variable root
-    set t0 [::tcl::clock::milliseconds]
-    set p [pump_plan $name {*}$args]
-    dict with p {}
-    set outdir [expr {$outdir eq "" ? [file join $root build mag] : $outdir}]
+# -- stage leaves ------------------------------------------------------------------
+# rung::stage_draw xcoupled|dickson ?-dm n? draws one pump stage into the edit cell
+# (used once by scripts/leaf/mk_ccvd_stage.tcl / mk_dkstage_m<n>.tcl, which flatten it
+# into a leaf). Returns {port {layer x y} ...} for the leaf's ports.
+#   xcoupled (ports A B X Y): nfets Nx (D=X G=Y) and Ny (D=Y G=X), S = B(ody) = A, in a
+#     Deep N-well ring (rung::dnw_ring) tied to B; pfets Px (D=X G=Y), Py (D=Y G=X),
+#     S = B(ody) = B, dnwell_nwell_s to the right. met2 verticals from every pin:
+#     S/B to the bottom met3 track (A segment under the nfets, B segment from the
+#     ring tie across the pfets), D/G up to the X and Y tracks.
+#   dickson (ports IN OUT): dm diode nfets D=G=B(ody) = IN, S = OUT, in one Deep N-well
+#     ring tied to OUT; D/G/B to the bottom track (IN), S and the ring tie to the
+#     track above it (OUT).
+proc rung::stage_draw {style args} {
+    set o [opts "stage_draw $style" {dm 1} $args]
+    set dm [dict get $o dm]
+    if {$style ni {xcoupled dickson}} {error "stage_draw: style '$style' must be xcoupled or dickson"}
+    if {![string is integer -strict $dm] || $dm < 1 || $dm > 8} {error "stage_draw $style: -dm '$dm' must be 1..8"}
     set nf hvnfet_w10l0p5; set pf hvpfet_w20l0p5
-    # -- geometry from rules and leaf sizes ----------------------------------
-    set m   [rule mim_margin]
-    set fw  [expr {$cw + 2*$m}]; set fh [expr {$cl + 2*$m}]
     set nfw [_bbw $nf]; set nfh [_bbh $nf]; set pfw [_bbw $pf]; set pfh [_bbh $pf]
     set gap [rule hv_pair_gap]
     set dclear [expr {[rule dnwell_nw_out] + [rule dnwell_nw_in] - [guard_width n] + [rule guard_clear_n]}]
@@ -139,27 +159,112 @@ proc rung::pump {name args} {
     set bw  [expr {$ngrp*$nfw + ($ngrp-1)*$gap}]
     lassign [_ring_size n $bw $nfh $dclear] ow oh
     set dns [rule dnwell_nwell_s]
-    # Deep N-well to Deep N-well (dnwell.3) measured between the ring outer edges
-    set dds [expr {[rule dnwell_s] - 2*[rule dnwell_nw_out]}]
     set tw [rule track_w]; set tp [rule track_pitch]
     set yab  [snap [expr {$tp/2.0}]]
     set ya2  [snap [expr {$yab + $tp}]]
+    set rx0 [snap [expr {$dns/2.0}]]
+    set nx0 [snap [expr {$rx0 + ($ow - $bw)/2.0}]]
     if {$style eq "xcoupled"} {
-        set devw [expr {$ow + $dns + 2*$pfw + [rule hvnwell_s] + $dns}]
         set ydev [snap [expr {$yab + $tp}]]
         set ytop [expr {$ydev + max($oh, $pfh)}]
+        set yx   [snap [expr {$ytop + $tp}]]
+        set yy   [snap [expr {$yx + $tp}]]
+        set ny0 [snap [expr {$ydev + ($oh - $nfh)/2.0}]]
+        set nyx [snap [expr {$nx0 + $nfw + $gap}]]
+        set px0 [snap [expr {$rx0 + $ow + $dns}]]
+        set pyx [snap [expr {$px0 + $pfw + [rule hvnwell_s]}]]
+        inst $nf $nx0 $ny0  -name MNx -nets {D X G Y S A B A}
+        inst $nf $nyx $ny0  -name MNy -nets {D Y G X S A B A}
+        inst $pf $px0 $ydev -name MPx -nets {D X G Y S B B B}
+        inst $pf $pyx $ydev -name MPy -nets {D Y G X S B B B}
+        lassign [dnw_ring -bbox [list $nx0 $ny0 [expr {$nyx+$nfw}] [expr {$ny0+$nfh}]] -prefix gd] ring dn
+        set xs {A {} B {} X {} Y {}}
+        foreach {leaf lx ly d gn sb} [list $nf $nx0 $ny0 X Y A  $nf $nyx $ny0 Y X A  $pf $px0 $ydev X Y B  $pf $pyx $ydev Y X B] {
+            set yt [dict create X $yx Y $yy]
+            set px [_dev_drops $leaf $lx $ly [dict create S $yab B $yab D [dict get $yt $d] G [dict get $yt $gn]]]
+            dict lappend xs $sb [dict get $px S] [dict get $px B]
+            dict lappend xs $d [dict get $px D]
+            dict lappend xs $gn [dict get $px G]
+        }
+        # Deep N-well ring to the stage output (B): right side of the n ring
+        lassign $ring o0 o1 o2 o3
+        set tx [snap [expr {$o2 - [guard_width n]/2.0}]]
+        set ty [snap [expr {$o1 + [guard_width n] + [rule guard_pitch]/2.0}]]
+        _pin_drop $tx $ty $yab
+        dict lappend xs B $tx
+        set ports {}
+        foreach n {A B X Y} y [list $yab $yab $yx $yy] {
+            set l [dict get $xs $n]
+            set x0 [tcl::mathfunc::min {*}$l]; set x1 [tcl::mathfunc::max {*}$l]
+            wire metal3 [list $x0 $y $x1 $y] -width $tw
+            # port at the segment end that faces the neighbour (A left, B right, X/Y left)
+            dict set ports $n [list metal3 [expr {$n eq "B" ? $x1 : $x0}] $y]
+        }
+        return $ports
+    }
+    set ydev [snap [expr {$ya2 + $tp}]]
+    set gy0 [snap [expr {$ydev + ($oh - $nfh)/2.0}]]
+    set sx {}; set ix {}
+    set m2p [via_pad metal2 [list [list [rule via2_w] [rule via2_m2_enc]]]]
+    for {set k 0} {$k < $dm} {incr k} {
+        set lx [snap [expr {$nx0 + $k*($nfw + $gap)}]]
+        inst $nf $lx $gy0 -name MD$k -nets {D IN G IN S OUT B IN}
+        set px [_dev_drops $nf $lx $gy0 [dict create S $ya2 D $yab G $yab B $yab] {G B}]
+        # D, G and B land side by side on the same net: a met2 bar joins G and B to D's via2
+        wire metal2 [list [dict get $px G] $yab [dict get $px B] $yab] -width $m2p
+        lappend ix [dict get $px D]
+        lappend sx [dict get $px S]
+    }
+    lassign [dnw_ring -bbox [list $nx0 $gy0 [expr {$nx0+$bw}] [expr {$gy0+$nfh}]] -prefix gd] ring dn
+    lassign $ring o0 o1 o2 o3
+    set tx [snap [expr {$o2 - [guard_width n]/2.0}]]
+    set ty [snap [expr {$o1 + [guard_width n] + [rule guard_pitch]/2.0}]]
+    _pin_drop $tx $ty $ya2
+    lappend sx $tx
+    foreach n {IN OUT} y [list $yab $ya2] l [list $ix $sx] {
+        set x0 [tcl::mathfunc::min {*}$l]; set x1 [tcl::mathfunc::max {*}$l]
+        wire metal3 [list $x0 $y $x1 $y] -width $tw
+        dict set ports $n [list metal3 [expr {$n eq "IN" ? $x0 : $x1}] $y]
+    }
+    return $ports
+}
+
+proc rung::pump {name args} {
+    variable root
+    set t0 [::tcl::clock::milliseconds]
+    set p [pump_plan $name {*}$args]
+    dict with p {}
+    set outdir [expr {$outdir eq "" ? [file join $root build mag] : $outdir}]
+    # -- geometry from rules and leaf sizes ----------------------------------
+    # stage leaf (mag/leaf/ccvd_stage or dkstage_m<dm>, drawn by rung::stage_draw):
+    # its ports sit on its met3 tracks, so their y are the strip's track heights
+    set sl $stageleaf
+    set si [leaf_info $sl]
+    lassign [dict get $si bbox] sbx0 sby0 sbx1 sby1
+    set slw [expr {$sbx1 - $sbx0}]
+    set m   [rule mim_margin]
+    set fw  [expr {$cw + 2*$m}]; set fh [expr {$cl + 2*$m}]
+    set dns [rule dnwell_nwell_s]
+    # Deep N-well to Deep N-well (dnwell.3) measured between the ring outer edges
+    set dds [expr {[rule dnwell_s] - 2*[rule dnwell_nw_out]}]
+    set tw [rule track_w]; set tp [rule track_pitch]
+    if {$style eq "xcoupled"} {
+        set yab [lindex [dict get $si pins A] 1]
+        set yx  [lindex [dict get $si pins X] 1]
+        set yy  [lindex [dict get $si pins Y] 1]
+        # the leaf spans the ring's left edge to the right pfet; dns/2 of clearance each side
+        set devw [expr {$slw + $dns}]
+        set H    [snap [expr {$yy + $tp/2.0}]]
         set ncol $N
     } else {
+        set yab [lindex [dict get $si pins IN] 1]
+        set ya2 [lindex [dict get $si pins OUT] 1]
         # two diode groups per column, each centred in its half column
-        set devw [expr {2*($ow + $dds)}]
-        set ydev [snap [expr {$ya2 + $tp}]]
-        set ytop [expr {$ydev + $oh}]
+        set devw [expr {2*($slw + $dds)}]
+        set H    [snap [expr {$sby1 + $tp/2.0}]]
         set ncol [expr {($N+2)/2}]
     }
     set P [snap [expr {max($fw, $devw)}]]
-    set yx   [snap [expr {$ytop + $tp}]]
-    set yy   [snap [expr {$yx + $tp}]]
-    set H    [snap [expr {($style eq "xcoupled" ? $yy : $ytop) + $tp/2.0}]]
     set sm   [rule strip_m]
     set ext  [rule mim_end_ext]
     set r4   [rule m4_route_w]
@@ -187,49 +292,29 @@ proc rung::pump {name args} {
                 inst $capleaf $xc [snap [expr {$yhi0 + $j*$fh}]] -name C${i}y$j -nets [list T y$i CB phi2 CT phi2]
             }
             dict lappend rowx phi1 $xc; dict lappend rowx phi2 $xc
-            # devices
-            set rx0 [snap [expr {$xi + $dns/2.0}]]
-            set nx0 [snap [expr {$rx0 + ($ow - $bw)/2.0}]]
-            set ny0 [snap [expr {$ydev + ($oh - $nfh)/2.0}]]
-            set nyx [snap [expr {$nx0 + $nfw + $gap}]]
-            set px0 [snap [expr {$rx0 + $ow + $dns}]]
-            set pyx [snap [expr {$px0 + $pfw + [rule hvnwell_s]}]]
-            inst $nf $nx0 $ny0  -name MN${i}x -nets [list D x$i G y$i S $a B $a]
-            inst $nf $nyx $ny0  -name MN${i}y -nets [list D y$i G x$i S $a B $a]
-            inst $pf $px0 $ydev -name MP${i}x -nets [list D x$i G y$i S $b B $b]
-            inst $pf $pyx $ydev -name MP${i}y -nets [list D y$i G x$i S $b B $b]
-            lassign [dnw_ring -bbox [list $nx0 $ny0 [expr {$nyx+$nfw}] [expr {$ny0+$nfh}]] -prefix gd$i] ring dn
-            # pins: S/B down to the node chain, D/G up to the X/Y tracks
-            set xs {}; set ys {}
-            foreach {leaf lx ly d gn sb} [list $nf $nx0 $ny0 x y $a  $nf $nyx $ny0 y x $a  $pf $px0 $ydev x y $b  $pf $pyx $ydev y x $b] {
-                set yt [dict create x $yx y $yy]
-                set px [_dev_drops $leaf $lx $ly [dict create S $yab B $yab D [dict get $yt $d] G [dict get $yt $gn]]]
-                dict lappend segs $sb [dict get $px S] [dict get $px B]
-                lappend ${d}s [dict get $px D]
-                lappend ${gn}s [dict get $px G]
+            # the stage leaf: its own x origin is the column's left edge
+            set lx [snap [expr {$xi + $sbx0}]]
+            inst $sl $lx $sby0 -name S$i -nets [list A $a B $b X x$i Y y$i]
+            foreach pn {A B} n [list $a $b] {
+                dict lappend segs $n [lindex [pin_xy $sl $pn $lx $sby0] 0]
             }
-            # Deep N-well ring to the stage output (b): right side of the n ring
-            lassign $ring o0 o1 o2 o3
-            set tx [snap [expr {$o2 - [guard_width n]/2.0}]]
-            set ty [snap [expr {$o1 + [guard_width n] + [rule guard_pitch]/2.0}]]
-            _pin_drop $tx $ty $yab
-            dict lappend segs $b $tx
-            # X/Y tracks and the met4 routes from the cap tabs
-            wire metal3 [list [tcl::mathfunc::min $cx {*}$xs] $yx [tcl::mathfunc::max $cx {*}$xs] $yx] -width $tw
-            wire metal3 [list [tcl::mathfunc::min $cx {*}$ys] $yy [tcl::mathfunc::max $cx {*}$ys] $yy] -width $tw
+            # X/Y tracks out to the column centre, met4 routes from the cap tabs
+            foreach pn {X Y} yt [list $yx $yy] {
+                set px [lindex [pin_xy $sl $pn $lx $sby0] 0]
+                wire metal3 [list $px $yt $cx $yt] -width $tw
+                via metal3 metal4 $cx $yt
+            }
             wire metal4 [list $cx [expr {-$sm}] $cx $yx] -width $r4
             wire metal4 [list $cx $yy $cx $yhi0] -width $r4
-            via metal3 metal4 $cx $yx
-            via metal3 metal4 $cx $yy
         }
         set xend [expr {$N*$P}]
     } else {
-        # Dickson: diode group i (dm leaves, D=G=B = input, S = output) in its own
-        # Deep N-well ring tied to its output; groups 2k-1, 2k in column k.
-        # Node n_i (i odd) has its phi1 cap under the middle of column k, node
-        # n_i (i even) its phi2 cap over the column boundary (phi2 row offset by
-        # P/2), where the node's met3 jog from the upper (output) track down to
-        # the lower (input) track sits. Lower track: D/G/B pins; upper: S pins.
+        # Dickson: diode group i (a dkstage leaf: dm diodes, D=G=B = input,
+        # S = output, in a Deep N-well ring tied to the output); groups 2k-1, 2k
+        # in column k, each centred in its half column. Node n_i (i odd) has its
+        # phi1 cap under the middle of column k, node n_i (i even) its phi2 cap
+        # over the column boundary (phi2 row offset by P/2), where the node's met3
+        # jog from the upper (OUT) track down to the lower (IN) track sits.
         set node {{k} {upvar N N; expr {$k == 0 ? "vin" : $k == $N+1 ? "vp" : "n$k"}}}
         for {set i 1} {$i <= $N+1} {incr i} {
             set a [apply $node [expr {$i-1}]]; set b [apply $node $i]
@@ -237,26 +322,11 @@ proc rung::pump {name args} {
             set xi [expr {$col*$P}]
             set gc [expr {$xi + ($i % 2 ? 0.25 : 0.75)*$P}]    ;# group centre
             set xj [snap [expr {$xi + ($i % 2 ? 0.5 : 1.0)*$P}]] ;# jog of node b
-            set gx0 [snap [expr {$gc - $bw/2.0}]]
-            set gy0 [snap [expr {$ydev + ($oh - $nfh)/2.0}]]
-            set sx {}
-            for {set k 0} {$k < $dm} {incr k} {
-                set lx [snap [expr {$gx0 + $k*($nfw + $gap)}]]
-                inst $nf $lx $gy0 -name MD${i}_$k -nets [list D $a G $a S $b B $a]
-                set px [_dev_drops $nf $lx $gy0 [dict create S $ya2 D $yab G $yab B $yab] {G B}]
-                dict lappend segs $a [dict get $px D] [dict get $px G] [dict get $px B]
-                # D, G and B land side by side on the same net: a met2 bar joins G and B to D's via2
-                set m2p [via_pad metal2 [list [list [rule via2_w] [rule via2_m2_enc]]]]
-                wire metal2 [list [dict get $px G] $yab [dict get $px B] $yab] -width $m2p
-                lappend sx [dict get $px S]
-            }
-            lassign [dnw_ring -bbox [list $gx0 $gy0 [expr {$gx0+$bw}] [expr {$gy0+$nfh}]] -prefix gd$i] ring dn
-            lassign $ring o0 o1 o2 o3
-            set tx [snap [expr {$o2 - [guard_width n]/2.0}]]
-            set ty [snap [expr {$o1 + [guard_width n] + [rule guard_pitch]/2.0}]]
-            _pin_drop $tx $ty $ya2
+            set lx [snap [expr {$gc - $slw/2.0}]]
+            inst $sl $lx $sby0 -name D$i -nets [list IN $a OUT $b]
+            dict lappend segs $a [lindex [pin_xy $sl IN $lx $sby0] 0]
             # upper track of b to its jog, jog down to the lower track
-            wire metal3 [list [tcl::mathfunc::min {*}$sx] $ya2 $xj $ya2] -width $tw
+            wire metal3 [list [lindex [pin_xy $sl OUT $lx $sby0] 0] $ya2 $xj $ya2] -width $tw
             wire metal3 [list $xj $ya2 $xj $yab] -width $tw
             dict lappend segs $b $xj
             if {$i <= $N} {
@@ -359,7 +429,7 @@ proc rung::pump {name args} {
     set info [dict create cell $name style $style mag $f spice $net stages $N cap_m $cm cres $cres dm $dm \
         size_um [list [format %.2f $W] [format %.2f $Hh]] area_mm2 [format %.4f [expr {$W*$Hh*1e-6}]] \
         insts [llength [lnet_insts $name]] ms [expr {$t1-$t0}] ring $ring lrc_block {[CM]*} \
-        geom [list P $P yab $yab ya2 $ya2 yx $yx yy $yy H $H]]
+        geom [list P $P yab $yab yx [expr {$style eq "xcoupled" ? $yx : ""}] yy [expr {$style eq "xcoupled" ? $yy : ""}] H $H]]
     puts "pump $name: $info"
     return $info
 }

@@ -15,8 +15,7 @@ proc rung::size_bgr {args} {
         r_w       1
         cf_pf     40
         fc_hz     500
-        rsh_xhpo  2000.0
-        rf_w      0.5
+        rf_w      0.35
         t_fast    40e-6
         rep_k     8
         pd_k      1
@@ -44,12 +43,14 @@ proc rung::size_bgr {args} {
     #     (1+gm*Rn); high_po, not xhigh_po: a short xhigh_po's voltage coefficient turns
     #     negative at large |V| and one MC operating point converged to sn2 = 1.5e8 V.
     # --- filter: fc = 1/(2 pi Rf Cf). Cf = two stacked MiM layers (cap_mim_m3_1 + _2,
-    #     2 fF/um^2 each) on one footprint; Rf = res_xhigh_po.
+    #     2 fF/um^2 each) on one footprint; Rf = res_high_po W0.35 (fits under the MiM).
+    #     Not xhigh_po: its voltage-coefficient term goes negative at large |V| and an ss
+    #     start-up transient ran away to 1e9 V on vref.
     set cf_one [expr {$cf_pf/2.0}]
     set cf_side [expr {sqrt($cf_one*1e-12/2e-15) - 0.15}]
     set Rf [expr {1.0/(2*acos(-1)*$fc_hz*$cf_pf*1e-12)}]
-    set weff [expr {$rf_w - 0.056}]
-    set rf_l [expr {$Rf*$weff/$rsh_xhpo + 0.0592}]
+    set weff [expr {$rf_w - 0.001 - 0.0672*(0.69-$rf_w)}]
+    set rf_l [expr {($Rf - 345.8/($weff+0.1558))*$weff/$rsh_hpo - 0.247}]
     # --- fast start: tc rises at I_t/Ct; the replica (k x output branch) is cut
     #     once tc passes ~VDD-|Vtp|; I_t = I * (tm_w/tm_l)/(mp_w*mp_m/mp_l).
     set mp_w 8; set mp_l 8; set mp_m 2
@@ -64,10 +65,10 @@ proc rung::size_bgr {args} {
         pa_w 20 pa_l 8 pa_m 4 \
         nl_w 8 nl_l 20 nl_m 4 rn_w 1 rn_l 266 \
         co_w 20 co_l 20 co_m 3 \
-        sp_w 0.5 sp_l 20 s1_m [expr {2*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 sh_w 0.42 sh_l 1 \
+        sp_w 0.5 sp_l 20 sp_a [rung::num [expr {0.5*0.29}]] sp_p [rung::num [expr {2*(0.5+0.29)}]] s1_m [expr {4*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 \
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \
-        sw_w 2 sw_l 0.5 su_w 0.42 su_l 8 iv_w 0.42 iv_l 2 rep_m [expr {$rep_k*$mp_m}] rep_k $rep_k rep_q [expr {$rep_k*1}] \
+        sw_w 2 sw_l 0.5 su_w 0.42 su_l 20 iv_w 0.42 iv_l 2 rep_m [expr {$rep_k*$mp_m}] rep_k $rep_k rep_q [expr {$rep_k*1}] \
     ]
 }

@@ -120,3 +120,97 @@ Both targets fail if any cell fails; the loops use `pipefail`.
 - `rung::via` draws one cut per level; arrays for wide straps are not there yet.
 - `lnet_write` nets are checked by LVS only, not by Tcl.
 - DNW spacing to other wells (`dnwell_s`, `dnwell_nwell_s`) is in the rules dict but is not yet checked by a placer.
+
+## Pump layout (milestone 2)
+
+`rung::pump` (`tcl/rung/pump.tcl`) builds the charge pump from leaves and writes its LVS reference with `rung::lnet_write`. `mk/pump.mk` holds the make targets (the Makefile already has `-include mk/pump.mk`).
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build.tcl   # or: make pump-build
+make drc CELL=cp5 ; make lvs CELL=cp5 ; make pex CELL=cp5 ; make lrc CELL=cp5 BLOCK='[CM]*' BLOCKNAME=pump
+tclsh tcl/rung/bp_ratio.tcl -file build/pex/cp5/cp5_pex_c.spice            # or: make bp-ratio CELL=cp5
+make pump-layout-test      # < 2 min
+make pump-sweep            # all of tests/cases/pump_sweep.txt, ~3 min
+```
+
+`scripts/build.tcl` is the user's entry. It sources `tcl/rung/*.tcl` (except `stamp.tcl`) and calls `rung::pump cp5 -stages 5 -style xcoupled -cap_um 40x40 -clk twophase`, the brief's line. The user's `-stages 5` is kept even though `size_pump -stages auto` would pick 4. The `rung::ldo ldo45 …` and `rung::top lift cp5 ldo45` hooks run when those procs exist and are skipped otherwise. `BUILD_ONLY=pump|ldo|top` builds a single block.
+
+**Call.** `rung::pump NAME -stages 2..8|auto -style xcoupled|dickson -cap_um WxL -clk twophase ?-cap_m auto|n? ?-cres_fp auto|n? ?-outdir? ?-spicedir?`
+- `rung::pump_plan` checks every option before anything is drawn. The following are errors that name the option, and nothing is written:
+  - an unknown option or a bad style or clock;
+  - stages out of range;
+  - a cap over 40x40 ("does not fit") or a cap size that has no footprint leaf;
+  - device W/L from `size_pump` that the leaves do not implement;
+  - no stage leaf for the Dickson diode multiplicity.
+- The sizes come from `rung::size_pump` called with the same options: stages, caps per node (`cap_m`), reservoir footprints (`cres_m`) and the Dickson diode count `dm`.
+- **Pins are `vin phi1 phi2 vp vss`. The clock driver is not included** (see "left" below).
+- It returns a dict with the cell, size, area, instance count, run time and `lrc_block` (`[CM]*`).
+
+**Leaves (new).** Each is drawn once by `scripts/leaf/mk_<leaf>.tcl` and has a matching `.spice`. All are DRC 0 on both decks and LVS clean alone (`make leaf-drc leaf-lvs` now covers 12 leaves). `make leaves` redraws them identically apart from the timestamps.
+
+| leaf | content | ports |
+|---|---|---|
+| `hvpfet_w20l0p5` | pfet_g5v0d10v5 W20/L0.5, kit generator, guard 1 (`hvdev_lib.tcl`) | D G S B |
+| `ccvd_stage` | Cross-coupled stage. nfets (W10/L0.5, hvnfet leaf) with body = S = A, inside a `dnw_ring` (isolated p-well, DNW tied to B). pfets (W20/L0.5) with body = S = B, placed `dnwell_nwell_s` away. met2 drops from every pin to met3 tracks: A and B at the bottom, X and Y on top. Drawn by `rung::stage_draw xcoupled`, then flattened (`stage_lib.tcl`). | A B X Y |
+| `dkstage_m3` | Dickson diode group: 3 nfets with D = G = body = IN (size_pump `-dbody in`, `dm` 3), in a DNW ring tied to OUT. IN track below, OUT track above it. | IN OUT |
+| `mimstk_{40x40,30x30,20x20}` | Stacked footprint (`mim_lib.tcl`, drawn directly because the kit generator stops at 30 µm): cap_mim_m3_1 (met3 CB, capm, met4 T) plus cap_mim_m3_2 (met4 T, cap2m, met5 CT) on the same W×L. Footprint (W+2)×(L+2). met3 and met5 cover the whole footprint, so abutted leaves share the clock. The met4 plate has a 2 µm tab to the top and bottom edges, so stacked leaves share T. | T CB CT |
+
+**Floorplan.** The layout has three bands: the phi1 footprints (`cap_m` rows), the device strip, and the phi2 footprints.
+- **xcoupled.** One column per stage (pitch max(footprint, stage leaf + 4.5 µm)). The X cap sits below the strip and the Y cap above it. Their met4 tab routes land on the leaf's X and Y tracks, which are extended to the column centre.
+- **Dickson.** Two diode groups per column. The odd nodes' caps (phi1) sit under the column centre. The even nodes' caps (phi2) sit over the column boundary, with the phi2 row offset by half a column. This is where each node's met3 jog joins the OUT track to the IN track.
+- **Node chain.** vin, s1/n1 … vp run on the bottom met3 track.
+- **Clock rows.** Each clock row is a single met3 and met5 sheet. A met3–met5 via stack and the pin sit at its left end. Gaps between footprints (when the stage is wider than the cap) are filled with met3/met5.
+- **Reservoir.** The reservoir (vp/vss) sits `mim_block_gap` to the right, with `cap_m` rows below and above a channel. A met4 bar (vp) in the channel joins the tabs. The vss sheets are tied met3–met5 and strapped to the ring.
+- **Guard ring.** A p-tap guard ring (vss, `guard_ring -kind p`) closes around everything.
+- **Rules.** The new rules are in `rules.tcl`, appended as `rule_table3`: MiM2 enclosure/spacing, MiM footprint margin, tab and route widths, track pitch, strip margin, block gap and `hv_pair_gap`.
+
+**cp5 results** (this machine, shared; one process):
+
+| check | result | time |
+|---|---|---|
+| build (`scripts/build.tcl`) | 5 `ccvd_stage` + 10 stacked 40x40 pump footprints + 23 reservoir footprints + 852 ring segments. 724.6 × 124.6 µm = **0.090 mm²** | 1.1–1.6 s |
+| `make drc CELL=cp5` | Magic drc(full) **0**, KLayout sky130A_mr (feol, beol, offgrid) **0** | 31 s (KLayout 21 s of it) |
+| `make lvs CELL=cp5` | **CLEAN** against the `lnet_write` reference (38 devices, 19 nets, hierarchical, leaves compared) | 3 s |
+| `make lvs CELL=cp5 FLAT=1 REF=<rendered schematic> REFCELL=pump_xcoupled` | **CLEAN** against `spice/pump_xcoupled.sp.tpl` rendered by `size_pump -stages 5` (`scripts/pump_sch.tcl`). Same devices, W/L and m: 42 devices after netgen's parallel merge (the reservoir is m=23). No property errors. | 1.2 s |
+| `make lrc CELL=cp5 BLOCK='[CM]*'` | PASS: p ring closed (4244 tap rectangles) | 6.5 s |
+| `make pex CELL=cp5` | 83 caps. **bp_ratio = 0.00486** (phi1 155.5 fF / 32.24 pF, phi2 158.2 fF / 32.24 pF); top-plate cs_max = 0.0041 | 1.2 s |
+
+`tcl/rung/bp_ratio.tcl` (tclsh script, or `source` then `rung::bp_ratio ?-file? ?-clk? ?-gnd?` → dict):
+- It sums the extracted C between each clock net and vss and divides by the model C (2 fF/µm²·(w+0.15)(l+0.15)·m) of every MiM device on that clock. The result is the mean over the clocks.
+- The extractor's CT–CB overlap coupling (~260 fF per footprint, TOOLS §7 double counting) is not counted.
+- With stacked footprints the ratio is about half of the single-cap 0.009 that `size_pump -bp_ratio` and the bench's `Cbp1/2 0.24p` use. For cp5 the extracted bottom plate is 155 fF per phase. The lead can feed `[dict get [rung::bp_ratio] ratio]` to `size_pump`; the sizing procs were not changed here.
+
+**Sweep** (`tests/cases/pump_sweep.txt`, `make pump-sweep`, 3 min 07 s):
+- Every built case gets DRC on both decks, LVS against its lnet reference, flat LVS against its own rendered schematic, and LRC.
+- All 7 built cases pass on all four checks:
+
+| case | style, stages, cap | size µm | area mm² |
+|---|---|---|---|
+| px3 | xcoupled 3, 40x40 (cap_m 3, cres 44) | 472.6 × 292.6 | 0.138 |
+| px4s30 | xcoupled 4, 30x30 (cap_m 2, cres 39) | 458.6 × 168.6 | 0.077 |
+| px7s20 | xcoupled 7, 20x20 (cap_m 3, cres 77) | 500.6 × 172.6 | 0.086 |
+| pd3s30 | dickson 3, 30x30 (cap_m 2, dm 3) | 120.6 × 160.6 | 0.019 |
+| pd4 | dickson 4, 40x40 | 178.6 × 200.6 | 0.036 |
+| pd6s20 | dickson 6, 20x20 | 188.6 × 120.6 | 0.023 |
+| pd7 | dickson 7, 40x40 (cres 6) | 262.6 × 200.6 | 0.053 |
+
+- 6 bad cases (`bad_style`, `bad_cap` 50x50, `bad_stages` 12, `bad_opt`, `bad_leaf` 35x35, `bad_clk`) are rejected with the expected message, and no file is written.
+
+**`make pump-layout-test`** (88 s): runs the following and exits non-zero on any failure.
+- pump-build;
+- cp5 DRC (both decks), LVS (lnet and rendered schematic), LRC, PEX and bp_ratio;
+- sweep sets px4s30 and pd3s30 (DRC/LVS/LRC);
+- bad_style and bad_cap rejected;
+- two planted faults (`tests/cases/pump_faults.tcl` → `build/faults_pump/`), both caught:
+  - `cp5_short`: a met3 strap between stage 2's X and Y tracks, so x2–y2 are shorted. LVS gives `FAIL: final-result,json-badnets,json-nets`.
+  - `cp5_noring`: all 852 `gp_*` ring instances removed. LRC gives `missing guard ring around pump`.
+
+`make layout-test` (24 s) and `make layout2-test` (95 s) still pass.
+
+**Left / for the lead:**
+- **Clock driver not drawn.** `clkdrv` needs 348 pfet and 37 nfet fingers of W = 2 µm (final stage p 103 / n 11: a 9.4:1 ratio that `clkinv_n2p4` units cannot build).
+  - A check with the sizing's own knob (scratch render only) shows the driver is not far oversized: `size_clkdrv -tedge 12e-9` (about ¼ of the devices: final p 26 / n 3) gives `pump_load_xcoupled` at ss/125 °C/1.62 V/130 µA **vp 5.03 V**, against 5.62 V with the default sizes. `-tedge 30e-9` collapses to 0.92 V.
+  - So the driver stays about this size. It needs multi-finger 1.8 V leaves with their own S/D/gate straps (the generator's nf > 1 device comes out unwired) and a `rung::clkdrv` placer. The pump then takes it on phi1/phi2 with `mvdiff_lvnw_s` clearance.
+- Area: cp5 is 0.090 mm² against the 0.06 mm² pump+driver estimate in hand_pump.md. The cause is that the 23-footprint reservoir leaves a ~39 µm channel across 12 columns, and the device strip spans the whole row. A denser reservoir (full-height columns with the vp bar on top) would recover about 0.02 mm².
+- The Dickson layout implements `-dbody in` only, with a stage leaf for `dm` = 3. Other `dm` values need `mk_dkstage_m<n>.tcl`, a three-line file.
+- `bench/pump_load_*.sp` still uses `Cbp 0.24p`. The extracted value for cp5 is 0.155 pF per phase (bp 0.486 % of the stacked C).
