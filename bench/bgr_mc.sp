@@ -5,7 +5,7 @@ X1 vdd vref 0 bgr
 .control
 setseed 4242
 let run = 0
-let nruns = 30
+let nruns = 60
 let vr = unitvec(nruns)
 while run < nruns
   op

@@ -34,7 +34,7 @@ proc rung::size_bgr {args} {
     #     W0p68 PNP at 2 uA measured from -40 to 125 C, calibrated on the full
     #     circuit (PMOS mirror Vds mismatch and resistor TC included), see hand_ref.md.
     #     r2_trim: trim code, signed integer, 0.5 % of R2 per step (~2.2 mV on vref),
-    #     -15..+15 = resistor tap selection on R2 (see hand_ref.md, trim).
+    #     -20..+20 = resistor tap selection on R2 (see hand_ref.md, trim).
     set ratio [expr {-$dvbe_dt/($k_q*log($n))}]
     set R2 [expr {$ratio*$R1*(1.0 + 0.005*$r2_trim)}]
     set r2_l [expr {($R2-$rhead)*$r_w/$rsh_hpo - 0.247}]

@@ -41,7 +41,7 @@ va = vb, so
   (1 + gm Rn) ~ 3 the load noise drops below the pair's own. Rn is high_po: a short
   xhigh_po (L = 40) produced a false operating point in one MC run (sn2 = 1.5e8 V):
   its voltage-coefficient term bp2 < 0 makes the body resistance negative at large |V|.
-* Compensation: dominant pole at o1 with Co = nfet MOS cap W20/L20 x2 (~6.7 pF, o1 ~0.8 V
+* Compensation: dominant pole at o1 with Co = nfet MOS cap W20/L20 x3 (~10 pF, o1 ~0.8 V
   so the channel is inverted); second pole at pg (1/gm_pd with ~10 pF of PMOS gates).
   Line step 150 mV in 10 ns: dip -15 mV, overshoot +2 mV, settled in ~5 us (PM ~ 55-60 deg).
 * Headroom: tail of the pair sits at va + Vsg_lvt (1.35 V at tt). Worst measured: sf/-40 C/1.62 V
@@ -49,23 +49,32 @@ va = vb, so
 
 ## 2. Start-up and fast start
 
-* Start-up: Ms1 (2 units, gate pg) against a 4-stack nfet W0.5/L20 (0.7 uA at tt, 1.3 uA at
-  ff -40 C; W0.42/L20 hits a model bin with Pclm < 0 at ss/125 C, fatal). x stays low
-  while the core carries < ~1/6 of its current; inverter (lvt W1/L1 vs nfet W0.42/L4,
-  threshold ~1 V) -> y high -> Mst (nfet W0.42/L2) pulls pg down. A first version pulled o1
-  up instead: o1 was overcharged while VIN was still too low for the core (10 us ramp, ff -40 C)
-  and vref overshot to 1.49 V (+24 %); pulling pg does not store charge on Co.
-  In operation x = VDD - 25 mV, y = 0, no static current beyond the 0.7 uA of the stack.
+* Start-up: Ms1 (4 units, gate pg) against Ms2 (nfet W0.5/L20, gate pg, with drain/source
+  area so its nodes have junction capacitance). Ms2 is strong when the core is off
+  (pg ~ VDD) and ~1 uA in operation (pg = VDD - 0.5..0.7 V), while Ms1 then supplies up to
+  8 uA, so x = VDD - 25 mV, y = 0. While the core carries less than ~1/8 of its current,
+  x is low, the inverter (lvt W1/L1 vs nfet W0.42/L4, threshold ~1 V) sets y high and Mst
+  (nfet W0.42/L2) pulls pg down (all branches on).
+  Tried and dropped: (a) Mst pulling o1 up: o1 was overcharged while VIN was still too low
+  for the core (10 us ramp, ff -40 C), vref overshot to 1.49 V (+24 %); (b) a 4-stack
+  nfet pull-down with gate at VDD: its floating internal nodes gave numerical spikes of
+  7..10 V in the oxide scan; (c) presetting o1 to n1 or to x during start-up: no gain, or
+  a relaxation oscillation at ff -40 C.
 * Filter Cf = 40 pF charged by the 2 uA output branch would take 24 us and then 4.6*RC =
   1.5 ms to 99 %. Fast start: a timer (Mt1 lvt W0.42/L20, ~53 nA from pg, into Ct = 0.93 pF)
   and two inverters give en; while en is low an 8x replica of the output branch (Mr 8 units,
   R2/8, 8 PNP) charges Cf directly through XSw, bypassing Rf. t = Ct*0.9 V / 53 nA ~ 40 us
-  (hand); measured: en flips at 46 / 55 / 42 us (tt / ss / ff, 1 us ramp). After that the residual replica error decays with RC.
-* Measured (bench/bgr.sp, 99 % of the op value, time after VIN reaches its final value),
-  VIN ramp 1 us / 10 us: tt 22.8 / 20.3 us, ss 37.8 / 36.4 us, ff 23.7 / 19.9 us,
-  sf 23.3 / 21.0, fs 24.1 / 21.6. Overshoot max 1.2467 V (+2.1 %, ss). vref(60 us) - vref(op):
-  -2.0 / -1.8 / -2.5 mV (tt/ss/ff), -4.4 mV (fs). Slowest part: the core can rest a few us
-  in a low-current state while the amplifier (tail ~0.3 uA) slews o1 (see "left").
+  (hand); measured en flips at 49 / 57 / 46 us (tt / ss / ff, 1 us ramp). XSu (pull-up of
+  the replica gate) is weak (lvt W0.42/L20) so XSw opens before the replica current stops;
+  with L8 the switch-off dumped -18 mV on vref at ff/125 C.
+* Measured, bench/bgr.sp through bench/run.tcl (99 % of the op value, time after VIN
+  reaches its final value), VIN ramp 1 us: tt 25.4 us, ss/125/1.62 40.9 us, ff/-40/1.98
+  22.6 us, sf 31.3, fs 24.6, tt/1.62 V 34.2, ff/125 25.0, fs/125/1.62 33.4 us.
+  VIN ramp 10 us: tt 23.9, ss 39.1, ff 20.9 us. Overshoot max 1.255 V (+2.8 %, ss).
+  vref(60 us) - vref(op) <= 1 mV at the CI corners (-6.9 mV ff/125/1.98).
+  **ss/-40 C/1.62 V (not a CI corner) does not reach 99 % within 60 us**: the core rests in a
+  low-current state while the amplifier (tail ~0.1 uA) slews Co; see "left" in the report.
+  Oxide scan (run.tcl): max |V| over all MOS = VIN (1.98 V at ff).
 
 ## 3. Noise (100 Hz..100 kHz) and output filter
 
@@ -75,35 +84,38 @@ va = vb, so
   1/f: K = (1.04^2-0.5^2)e-12*100 = 0.83e-10 V^2, K ln(500/100) -> 11.6 uV;
   Rf thermal 4kT Rf fc (pi/2 - atan(100/500)) -> 9.5 uV; sum 20.5 uV.
   Large C, small R keeps the Rf term low: Cf = 40 pF = cap_mim_m3_1 + cap_mim_m3_2 stacked,
-  99.85 x 99.85 um each (one ~100x100 um footprint); Rf = 7.96 Mohm = xhigh_po W0.5 L1767.
-* Measured vref_noise: tt 18.3, ss 20.1, ff 16.7, sf 19.1, fs 17.9 uVrms.
+  99.85 x 99.85 um each (one ~100x100 um footprint).
+* Rf = 7.96 Mohm = res_high_po W0.35 L8650 (fits under the Cf footprint; an xhigh_po Rf
+  ran away to 1e9 V in one ss start-up transient, same model term as below).
+* Measured vref_noise: tt 20.1, ss 22.1, ff 18.1, sf 20.8, fs 19.7 uVrms.
 
 ## 4. Accuracy, supply current
 
 | corner | vref [V] | I(VIN) [uA] |
 |---|---|---|
 | tt 27 C 1.8 V | 1.22144 | 10.7 |
-| ss 125 C 1.62 V | 1.22109 | 13.1 |
-| ff -40 C 1.98 V | 1.21445 | 9.3 |
-| sf / fs 27 C 1.8 V | 1.21822 / 1.22303 | 10.7 |
+| ss 125 C 1.62 V | 1.22110 | 13.1 |
+| ff -40 C 1.98 V | 1.21445 | 9.6 |
+| sf / fs 27 C 1.8 V | 1.21821 / 1.22303 | 10.4 / 10.9 |
+| ff 125 C 1.98 V | 1.22139 | 14.3 |
 
 CI corners: 1.2179 V +-0.29 %. All 15 op points tried (tt/ss/ff/sf/fs, -40/27/125 C,
 1.62/1.98 V): 1.2087..1.2243 V = +-0.64 %. tt: 1.2151/1.2214/1.2223 V at -40/27/125 C.
 Typical value for design.tcl: **vref_nom = 1.2214 V** (1.2 V would need a divided output).
-Fast-start replica adds 16 uA only during the first 42..55 us.
+Fast-start replica adds 16 uA only during the first 46..57 us.
 
-Mismatch MC (bench/bgr_mc.sp, tt_mm, setseed 4242, 30 runs, 10 s): mean 1.2254 V,
-sigma 8.5 mV = 0.70 %, max |dev| 18.5 mV (an earlier netlist draw: 8.0 mV). Hand: pair sigma(Vt) = 10.9 mV/sqrt(160) = 0.86 mV
+Mismatch MC (bench/bgr_mc.sp, tt_mm, setseed 4242, 60 runs, 9 s): mean 1.2211 V,
+sigma 10.4 mV = 0.85 %, max |dev| 31 mV (30-run draws of earlier netlists: 6.6..8.5 mV). Hand: pair sigma(Vt) = 10.9 mV/sqrt(160) = 0.86 mV
 per device, 1.22 mV differential, times R2/R1 = 8.0 -> 9.8 mV; the pair dominates.
-3 sigma = 2.1 % on vref alone: +-2 % on VOUT is NOT met without trim.
+3 sigma = 2.5 % on vref alone: +-2 % on VOUT is NOT met without trim.
 
-Trim: `rung::size_bgr -r2_trim <code>`, R2 * (1 + 0.005 code), code -15..+15, i.e. a tap
-on a segmented R2. Measured step 2.28 mV (0.19 %) at tt; range -34/+34 mV (code -15/+15:
-1.1873/1.2556 V) = +-4 sigma. After a room-temperature trim the quantisation is
+Trim: `rung::size_bgr -r2_trim <code>`, R2 * (1 + 0.005 code), code -20..+20, i.e. a tap
+on a segmented R2. Measured step 2.28 mV (0.19 %) at tt; code -15/+15 gave 1.1873/1.2556 V,
+so -20..+20 spans about +-45 mV = +-4.3 sigma. After a room-temperature trim the quantisation is
 +-1.1 mV; the residual is the TC tilt of a PTAT correction of a non-PTAT offset:
-for a 3-sigma part (25 mV) about +7.8/-5.2 mV at 125/-40 C (hand: 24 mV * (T/300 K - 1)),
+for a 3-sigma part (31 mV) about +10/-7 mV at 125/-40 C (hand: 31 mV * (T/300 K - 1)),
 measured at code +15: 1.2556 / 1.2649 / 1.2407 (tt/ss125/ff-40). Trimmed 3-sigma vref:
-~+-0.1 % + 0.6 % + corners 0.3 %, inside +-2 %.
+~+-0.1 % + 0.8 % + corners 0.3 % = +-1.2 %, inside +-2 % (leaves ~0.8 % for the LDO).
 
 ## 5. Pump regulator
 
@@ -124,8 +136,11 @@ measured at code +15: 1.2556 / 1.2649 / 1.2407 (tt/ss125/ff-40). Trimmed 3-sigma
   0.53 V (ss) / 0.87 V (ff) upwards (10 us ramp; en crosses 0.5 V rising at those VIN); en never drops while vp < trip.
   Extra load on vref: this inverter's two gates besides the pair gate.
 * Measured (bench/pumpreg.sp, vref_nom = 1.2214 rendered; CI renders with design.tcl):
-  vp_rise / vp_fall / hyst: tt 5.1017/5.0703/31.4 mV, ss 5.1012/5.0705/30.8 mV,
-  ff 5.0687/5.0377/31.1 mV. Delay (0.3 V vp step): off 10..11 ns, on 7..9 ns.
-  With design.tcl vref_nom = 1.2: vp_rise 5.19 (tt/ss) 5.16 (ff), i.e. scaled by 1.2214/1.2.
-  Current: divider 2.0 uA from vp; comparator ~6 uA from VIN (total with bgr 16.4 / 18.0 /
-  15.9 uA tt/ss/ff, measured in the bench while en toggles).
+  vp_rise / vp_fall / hyst: tt 5.1065/5.0745/32.1 mV, ss 5.1065/5.0751/31.4 mV,
+  ff 5.0752/5.0433/31.9 mV. Delay (>= 0.3 V vp step): off 10..11 ns, on 7..9 ns.
+  vp_rise is 5.1 V * vref_actual/vref_nom plus the comparator's systematic offset (+6 mV).
+  Current: divider 2.0 uA from vp; comparator ~5..6 uA from VIN (total with bgr 16.4 / 17.9 /
+  16.2 uA tt/ss/ff, measured in the bench while en toggles).
+* With design.tcl as is (vref_nom 1.2), run.tcl: vp_rise/vp_fall/hyst/delay_off tt
+  5.196/5.163 V/32.6 mV/15 ns, ss 5.196/5.164/32.0/16 ns, ff 5.164/5.132/32.6/13 ns;
+  sf, fs, ff/125, fs/125/1.62, ss/-40/1.62, tt/1.62 also ok; oxide max = VIN.
