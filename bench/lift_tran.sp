@@ -1,8 +1,8 @@
 * lift_tran -- the whole block at transistor level: start-up, settled VOUT, ripple at fclk.
 * VIN ramps 0 -> {vin} in 1 us at t = 0; CLK (0/{vin}, {fclk}) starts at 1 us.
 * Load: {iload} sink that needs 0.5 V of headroom (a real load cannot pull vout below 0 V).
-.param tstop=45u nwin=40
-.csparam tstop=45u nwin=40
+.param tstop=60u nwin=40
+.csparam tstop=60u nwin=40
 Vvin vin 0 pwl(0 0 1u {vin})
 Vclk clk 0 pulse(0 {vin} 1u 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 Xdut vin clk vout 0 lift

@@ -3,8 +3,8 @@
 * Each run is a start-up transient (VIN and vp ramp from 0 in 2 us, vp to vp_set), read
 * at the end: a DC operating point alone can land on a non-physical root of the
 * xhigh_po resistor model (vout hundreds of volts negative), a ramp from 0 V cannot.
-.param tmc=30u
-.csparam tmc=30u
+.param tmc=80u
+.csparam tmc=80u
 Vvin vin 0 pwl(0 0 2u {vin})
 Vvp vp 0 pwl(0 0 2u {vp_set})
 Xref vin vref 0 bgr
@@ -17,9 +17,9 @@ let vv = unitvec(n)
 let vr = unitvec(n)
 let k = 0
 while k < n
-  tran 20n $&tmc 0 100n
-  meas tran vo_k AVG v(vout) from=28u to=30u
-  meas tran vr_k AVG v(vref) from=28u to=30u
+  tran 40n $&tmc 0 200n
+  meas tran vo_k AVG v(vout) from=76u to=80u
+  meas tran vr_k AVG v(vref) from=76u to=80u
   let vv[k] = vo_k
   let vr[k] = vr_k
   echo "MCRUN $&k vout $&vo_k vref $&vr_k"
@@ -28,17 +28,28 @@ while k < n
     mc_source
   end
 end
+* per-die trim (docs/hand_ref.md): the bandgap's R2 tap is chosen at test so vref lands
+* on vref_nom within half a step (trim_lsb = 2.28 mV on vref); the LDO's own error
+* (divider matching, EA offset) is untouched by it: vout_trim = vout * vref_nom / vref,
+* plus the worst-case half step of quantisation.
+let trim_lsb = 2.28e-3
+let vt = vv*vref_nom/vr
+let mut = mean(vt)
+let sgt = sqrt(mean((vt-mut)*(vt-mut))*n/(n-1))
+let dev3s = (abs(mut - vout_nom) + 3*sgt)/vout_nom + 0.5*trim_lsb/vref_nom
 let mu = mean(vv)
 let sg = sqrt(mean((vv-mu)*(vv-mu))*n/(n-1))
 let mur = mean(vr)
 let sgr = sqrt(mean((vr-mur)*(vr-mur))*n/(n-1))
-let dev3s = (abs(mu - vout_nom) + 3*sg)/vout_nom
+let dev3s_untrimmed = (abs(mu - vout_nom) + 3*sg)/vout_nom
 let worst = vecmax(abs(vv - vout_nom))/vout_nom
 echo "RESULT vout_mean $&mu"
 echo "RESULT vout_sigma $&sg"
 echo "RESULT vref_mean $&mur"
 echo "RESULT vref_sigma $&sgr"
 echo "RESULT dev3s $&dev3s"
+echo "RESULT dev3s_untrimmed $&dev3s_untrimmed"
+echo "RESULT vout_trim_sigma $&sgt"
 echo "RESULT worst_run_dev $&worst"
 echo "RESULT runs $&n"
 quit

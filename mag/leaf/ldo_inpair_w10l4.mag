@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388280
+timestamp 1797388363
 << pwell >>
 rect 0 0 1256 2516
 rect 1376 0 2632 2516
@@ -518,7 +518,7 @@ rlabel metal1 1043 1244 1071 1272 0 D1
 port 2 nsew signal bidirectional
 rlabel metal1 614 2299 642 2327 0 G1
 port 3 nsew signal bidirectional
-rlabel metal1 614 51 642 79 0 B1
+rlabel metal1 614 51 642 79 0 B
 port 4 nsew signal bidirectional
 rlabel metal1 1561 1244 1589 1272 0 S2
 port 5 nsew signal bidirectional
@@ -526,40 +526,30 @@ rlabel metal1 2419 1244 2447 1272 0 D2
 port 6 nsew signal bidirectional
 rlabel metal1 1990 2299 2018 2327 0 G2
 port 7 nsew signal bidirectional
-rlabel metal1 1990 51 2018 79 0 B2
-port 8 nsew signal bidirectional
 rlabel metal1 2937 1244 2965 1272 0 S3
-port 9 nsew signal bidirectional
+port 8 nsew signal bidirectional
 rlabel metal1 3795 1244 3823 1272 0 D3
-port 10 nsew signal bidirectional
+port 9 nsew signal bidirectional
 rlabel metal1 3366 2299 3394 2327 0 G3
-port 11 nsew signal bidirectional
-rlabel metal1 3366 51 3394 79 0 B3
-port 12 nsew signal bidirectional
+port 10 nsew signal bidirectional
 rlabel metal1 4313 1244 4341 1272 0 S4
-port 13 nsew signal bidirectional
+port 11 nsew signal bidirectional
 rlabel metal1 5171 1244 5199 1272 0 D4
-port 14 nsew signal bidirectional
+port 12 nsew signal bidirectional
 rlabel metal1 4742 2299 4770 2327 0 G4
-port 15 nsew signal bidirectional
-rlabel metal1 4742 51 4770 79 0 B4
-port 16 nsew signal bidirectional
+port 13 nsew signal bidirectional
 rlabel metal1 5689 1244 5717 1272 0 S5
-port 17 nsew signal bidirectional
+port 14 nsew signal bidirectional
 rlabel metal1 6547 1244 6575 1272 0 D5
-port 18 nsew signal bidirectional
+port 15 nsew signal bidirectional
 rlabel metal1 6118 2299 6146 2327 0 G5
-port 19 nsew signal bidirectional
-rlabel metal1 6118 51 6146 79 0 B5
-port 20 nsew signal bidirectional
+port 16 nsew signal bidirectional
 rlabel metal1 7065 1244 7093 1272 0 S6
-port 21 nsew signal bidirectional
+port 17 nsew signal bidirectional
 rlabel metal1 7923 1244 7951 1272 0 D6
-port 22 nsew signal bidirectional
+port 18 nsew signal bidirectional
 rlabel metal1 7494 2299 7522 2327 0 G6
-port 23 nsew signal bidirectional
-rlabel metal1 7494 51 7522 79 0 B6
-port 24 nsew signal bidirectional
+port 19 nsew signal bidirectional
 << properties >>
 string LEAF_SOURCE scripts/leaf/mk_ldo_inpair_w10l4.tcl
 << end >>

@@ -5,7 +5,9 @@
 #          B = bottom guard strap at the middle of S and D.
 #   res  : N = lower end, P = upper end, B = bottom guard strap (left corner).
 # One device: ports D G S B (or P N B). Several: the device index is appended
-# (D1 G1 S1 B1 D2 ...). Writes mag/leaf/<leaf>.mag and its .spice.
+# (D1 G1 S1 D2 ...); the kit guards of a row touch the same p-substrate and
+# extract as one body net, so a row has one body port B (on device 1's strap),
+# shared by all its devices. Writes mag/leaf/<leaf>.mag and its .spice.
 #   rung::draw_ldo_leaf leaf {{kind w l} ...}   kind: nfet pfet nvt rx0p35 rx1p41
 source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
 source [file join $rung::root tcl rung rules_ldo.tcl]
@@ -87,12 +89,14 @@ proc rung::draw_ldo_leaf {leaf devs} {
             lassign [apply $ctr [lindex $tall 0]] sx sy
             lassign [apply $ctr [lindex $tall 1]] dx dy
             set g [apply $ctr [lindex $flat end]]
-            set pins [list S$sfx [list $sx $sy] D$sfx [list $dx $dy] G$sfx $g B$sfx [list [snap [expr {($sx+$dx)/2.0}]] $yb]]
-            lappend sp "XM$i D$sfx G$sfx S$sfx B$sfx $model W=[rung::num $w] L=[rung::num $l] nf=1 mult=1 m=1"
+            set pins [list S$sfx [list $sx $sy] D$sfx [list $dx $dy] G$sfx $g]
+            if {$i == 1} { lappend pins B [list [snap [expr {($sx+$dx)/2.0}]] $yb] }
+            lappend sp "XM$i D$sfx G$sfx S$sfx B $model W=[rung::num $w] L=[rung::num $l] nf=1 mult=1 m=1"
         } else {
             set tall [lsort -real -index 1 $tall]
-            set pins [list N$sfx [apply $ctr [lindex $tall 0]] P$sfx [apply $ctr [lindex $tall 1]] B$sfx [apply $ctr [lindex $row 0]]]
-            lappend sp "XR$i P$sfx N$sfx B$sfx $model L=[rung::num $l] mult=1 m=1"
+            set pins [list N$sfx [apply $ctr [lindex $tall 0]] P$sfx [apply $ctr [lindex $tall 1]]]
+            if {$i == 1} { lappend pins B [apply $ctr [lindex $row 0]] }
+            lappend sp "XR$i P$sfx N$sfx B $model L=[rung::num $l] mult=1 m=1"
         }
         foreach {p xy} $pins { label_port $p metal1 {*}$xy; lappend allpins $p $xy }
     }

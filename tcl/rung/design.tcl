@@ -10,6 +10,7 @@ namespace eval rung {
         vp_set    5.1     \
         oxide_max 5.5     \
         pump_style xcoupled \
+        pump_stages 5 \
     ]
     # vin_*    : core supply, 1.8 V +-10 % (brief)
     # fclk     : pump clock, from the CLK pin, 0/VIN levels (hand analysis: docs/hand_analysis.md)

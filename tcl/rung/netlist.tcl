@@ -55,8 +55,8 @@ proc rung::netlist_blocks {style} {
         bgr           bgr           rung::size_bgr     {} \
         pumpreg       pumpreg       rung::size_pumpreg {} \
         clkdrv        clkdrv        rung::size_clkdrv  {} \
-        pump_dickson  pump_dickson  rung::size_pump    {-style dickson} \
-        pump_xcoupled pump_xcoupled rung::size_pump    {-style xcoupled} \
+        pump_dickson  pump_dickson  rung::size_pump    [list -style dickson -stages [rung::dget pump_stages]] \
+        pump_xcoupled pump_xcoupled rung::size_pump    [list -style xcoupled -stages [rung::dget pump_stages]] \
         ldo           ldo           rung::size_ldo     {} \
         ldo_lg        ldo           rung::size_ldo     {-variant lg} \
         lift          lift          rung::size_lift    [list -style $style] ]

@@ -10,7 +10,7 @@ proc rung::size_bgr {args} {
         ibias     2e-6
         n         8
         dvbe_dt   -1.44e-3
-        r2_trim   0
+        r2_trim   -9
         rsh_hpo   300.0
         r_w       1
         cf_pf     40
@@ -35,6 +35,10 @@ proc rung::size_bgr {args} {
     #     circuit (PMOS mirror Vds mismatch and resistor TC included), see hand_ref.md.
     #     r2_trim: trim code, signed integer, 0.5 % of R2 per step (~2.2 mV on vref),
     #     -20..+20 = resistor tap selection on R2 (see hand_ref.md, trim).
+    #     Default -9: the untrimmed core gives 1.2214 V at tt/27 C; code -9 brings the
+    #     typical die to 1.2009 V = vref_nom (+0.08 %), so the LDO's integer 11:4 divider
+    #     gives 4.50 V. Per-die trim at test picks the code that cancels mismatch
+    #     (bench/vout_mc.sp models it; docs/hand_ref.md, trim).
     set ratio [expr {-$dvbe_dt/($k_q*log($n))}]
     set R2 [expr {$ratio*$R1*(1.0 + 0.005*$r2_trim)}]
     set r2_l [expr {($R2-$rhead)*$r_w/$rsh_hpo - 0.247}]

@@ -15,7 +15,7 @@ proc rung::size_ldo {args} {
         idiv        8e-6
         ib          0.82e-6
         tail_ratio  6
-        rdiv_w      1.41
+        rdiv_w      1
         div_unit_n  15
     } $args]
     dict with o {}
@@ -34,9 +34,17 @@ proc rung::size_ldo {args} {
 
     set vout [rung::dget vout_nom]
     set vref [rung::dget vref_nom]
-    # xhigh_po sheet resistance 2 kOhm/sq, effective width w-0.056 um (kit model)
-    set rs 2000.0
-    set weff [expr {$rdiv_w - 0.056}]
+    # res_high_po (kit model, continuous/models_resistors.spice): R = 300*(L+0.247)/weff
+    # + 345.8/(weff+0.1558), weff = W - 0.001 - 0.0672*max(0.69-W,0). The linear high_po is
+    # used, not xhigh_po: xhigh_po's voltage coefficient (bp2 < 0) turns its resistance
+    # negative at large trial voltages, and Newton then finds non-physical roots
+    # (measured: vout = 6.1 V > vp in a mismatch run, vout = -4.5 V at ff/-40 C).
+    set rs 300.0
+    set weffof {{w} {expr {$w - 0.001 - 0.0672*max(0.69-$w,0)}}}
+    set lof {{r w} {
+        set we [expr {$w - 0.001 - 0.0672*max(0.69-$w,0)}]
+        expr {($r - 345.8/($we+0.1558))*$we/300.0 - 0.247}
+    }}
 
     # ---- divider: ratio vout/vref = 3.75 = (top+bot)/bot -> top:bot = 2.75:1
     # = 11:4 unit segments (exact with 15 equal units, heads included).
@@ -49,7 +57,7 @@ proc rung::size_ldo {args} {
     set ntot [expr {$ntop + $nbot}]
     # Rtot = vout/idiv; unit length from rs: R = rs*L/weff (heads ~110 Ohm ignored)
     set runit [expr {$vout / $idiv / $ntot}]
-    set ldiv  [expr {$runit * $weff / $rs}]
+    set ldiv  [apply $lof $runit $rdiv_w]
     set lines {}
     set nodes [list vout]
     for {set i 1} {$i < $ntop} {incr i} {lappend nodes dt$i}
@@ -57,7 +65,7 @@ proc rung::size_ldo {args} {
     for {set i 1} {$i < $nbot} {incr i} {lappend nodes db$i}
     lappend nodes vss
     for {set i 0} {$i < $ntot} {incr i} {
-        lappend lines "XRd$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $rdiv_w]] L=[rung::num $ldiv] mult=1 m=1"
+        lappend lines "XRd$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_high_po W=[rung::num $rdiv_w] L=[rung::num $ldiv] mult=1 m=1"
     }
     dict set d div_block [join $lines \n]
     dict set d div_top_n $ntop
@@ -67,18 +75,18 @@ proc rung::size_ldo {args} {
     # in weak inversion: Vgs measured 0.34 V at tt (0.29..0.39 V over the CI
     # corners), so Ib moves only -4/+6 % (measured 0.73..0.80 uA) where an
     # enhancement device (Vgs ~0.8 V, -2 mV/K) would move by 2x.  Rb = 1.05 MOhm
-    # as 4 series units of the 0.35 um xhigh_po (narrow = most kOhm per um^2).
+    # as 4 series units of the 0.35 um high_po (narrow = most kOhm per um^2).
     # The tail is tail_ratio x Ib (mirror Mb3 -> Mt).
     set vgsn 0.34
     set rb [expr {($vref - $vgsn) / $ib}]
     set nrb 4
-    set lrb [expr {$rb / $nrb * 0.294 / $rs}]
+    set lrb [apply $lof [expr {$rb / $nrb}] 0.35]
     set lines {}
     set nodes [list nrb]
     for {set i 1} {$i < $nrb} {incr i} {lappend nodes rb$i}
     lappend nodes vss
     for {set i 0} {$i < $nrb} {incr i} {
-        lappend lines "XRb$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_xhigh_po_0p35 L=[rung::num $lrb] mult=1 m=1"
+        lappend lines "XRb$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_high_po W=0.35 L=[rung::num $lrb] mult=1 m=1"
     }
     dict set d rb_block [join $lines \n]
     dict set d bn_w 10

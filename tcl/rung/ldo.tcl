@@ -1,0 +1,263 @@
+# tcl/rung/ldo.tcl -- rung::ldo: the capless LDO laid out from leaves.
+#
+#   rung::ldo NAME ?-pass_fingers 16? ?-cc_um 20x20? ?-co_um 50x50? ?-co_m 8?
+#                  ?-row_max 16? ?-outdir build/mag? ?-spicedir build/spice_layout?
+#
+# Devices and sizes come from rung::size_ldo called with the same options
+# (the schematic spice/ldo.sp.tpl); each one is a leaf in mag/leaf
+# (scripts/leaf/ldo_lib.tcl, mim_lib.tcl), checked against the sizing before
+# anything is drawn. Rows, bottom to top (tcl/rung/place_ldo.tcl routes them):
+#   0  NMOS mirror/tail units (Mt x6 around Mb3) and the native bias device Mb1
+#   1  cascodes Mc1 | input pair leaf (dummy A B B A dummy) | Mc2 Mb4
+#   2  poly resistors: Rb x4 then the divider Rd, serpentine (ends alternate)
+#   3  PMOS mirror units: Mb2 Mb5, Ml1/Ml2 interleaved (3 + 3)
+#   4+ pass fingers, -row_max per row
+# Above: Cc (mimstk leaf, T = x2, CB = CT = vout) and the Co block (co_m
+# mimstk leaves, T = vout via a met4 bar, CB = CT = vss), fed by met3 lines
+# from the x2/vout/vss spines. A p-tap guard ring (vss) closes around all;
+# every device also sits in its own kit guard ring (p-tap = vss, n-tap = vp).
+# Pins vp vref vout vss (met4 spines). Writes <outdir>/NAME.mag and the LVS
+# reference <spicedir>/NAME.spice (rung::lnet_write): the schematic's devices
+# plus the two input-pair dummies (all terminals on vss).
+namespace eval rung {
+    variable ldo_here [file dirname [file normalize [info script]]]
+}
+foreach _f {netlist.tcl design.tcl size_ldo.tcl rules_ldo.tcl place_ldo.tcl lnet.tcl} {
+    if {$_f eq "size_ldo.tcl" && [info commands ::rung::size_ldo] ne ""} continue
+    if {$_f eq "design.tcl" && [info commands ::rung::dget] ne ""} continue
+    if {$_f eq "netlist.tcl" && [info commands ::rung::opts] ne ""} continue
+    if {$_f eq "lnet.tcl" && [info commands ::rung::inst] ne ""} continue
+    if {$_f eq "place_ldo.tcl" && [info commands ::rung::ldo_plan] ne ""} continue
+    if {$_f eq "rules_ldo.tcl" && [info commands ::rung::rule] ne "" && ![catch {rung::rule ldo_pin_sep}]} continue
+    source [file join $rung::ldo_here $_f]
+}
+unset _f
+
+namespace eval rung {
+    # role -> leaf, and the size_ldo keys its W/L must equal
+    variable ldo_leafmap {
+        mirp  {leaf ldo_mirp_w2l4    w mp_w   l mp_l   W 2  L 4}
+        mirl  {leaf ldo_mirp_w2l4    w ml_w   l ml_l   W 2  L 4}
+        mirn  {leaf ldo_mirn_w2l4    w mt_w   l mt_l   W 2  L 4}
+        casn  {leaf ldo_casn_w4l1    w mc_w   l mc_l   W 4  L 1}
+        inp   {leaf ldo_inpair_w10l4 w in_w   l in_l   W 10 L 4}
+        nvt   {leaf ldo_nvt_w10l4    w bn_w   l bn_l   W 10 L 4}
+    }
+    variable ldo_passleaf {leaf ldo_pass_w1l2p5 W 1 L 2.5}
+    variable ldo_resmap {
+        rb_block {leaf ldo_rb_0p35l38p54 model sky130_fd_pr__res_xhigh_po_0p35 L 38.54}
+        div_block {leaf ldo_rd_1p41l25p39 model sky130_fd_pr__res_xhigh_po_1p41 L 25.39}
+    }
+}
+
+# option checks and the device plan; nothing is drawn. Returns a dict.
+proc rung::ldo_check {name args} {
+    variable ldo_leafmap
+    variable ldo_resmap
+    set who "rung::ldo $name"
+    set o [opts $who {pass_fingers 16 cc_um 20x20 co_um 50x50 co_m 8 row_max 16 outdir "" spicedir ""} $args]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {error "$who: bad cell name '$name'"}
+    set pf [dict get $o pass_fingers]
+    if {![string is integer -strict $pf] || $pf < 4 || $pf > 64} {error "$who: -pass_fingers '$pf' must be an integer 4..64"}
+    set rm [dict get $o row_max]
+    if {![string is integer -strict $rm] || $rm < 4 || $rm > 64} {error "$who: -row_max '$rm' must be an integer 4..64"}
+    set cm [dict get $o co_m]
+    if {![string is integer -strict $cm] || $cm < 1 || $cm > 16} {error "$who: -co_m '$cm' must be an integer 1..16"}
+    foreach k {cc_um co_um} {
+        set v [dict get $o $k]
+        if {![regexp {^([0-9.]+)x([0-9.]+)$} $v -> a b] || ![string is double -strict $a] || ![string is double -strict $b]} {
+            error "$who: -$k '$v' must be WxH in um"
+        }
+        if {$k eq "cc_um" && ($a < [rule ldo_cc_min] || $b < [rule ldo_cc_min] || $a > [rule ldo_cc_max] || $b > [rule ldo_cc_max])} {
+            error "$who: -cc_um $v does not fit: each side must be [rule ldo_cc_min]..[rule ldo_cc_max] um"
+        }
+        set leaf mimstk_[rung::num $a]x[rung::num $b]
+        if {![file exists [file join $rung::leafdir $leaf.mag]]} {
+            error "$who: -$k $v has no footprint leaf mag/leaf/$leaf.mag (draw it with scripts/leaf/mim_lib.tcl)"
+        }
+        dict set o ${k}_leaf $leaf
+    }
+    set sz [size_ldo -pass_fingers $pf -cc_um [dict get $o cc_um] -co_um [dict get $o co_um] -co_m $cm]
+    dict for {role m} $ldo_leafmap {
+        foreach {k K} {w W l L} {
+            set want [dict get $sz [dict get $m $k]]
+            if {abs($want - [dict get $m $K]) > 1e-6} {
+                error "$who: size_ldo [dict get $m $k] = $want but leaf [dict get $m leaf] ($role) has $K = [dict get $m $K]"
+            }
+        }
+    }
+    variable ldo_passleaf
+    foreach line [split [dict get $sz pass_block] \n] {
+        if {![regexp {sky130_fd_pr__pfet_g5v0d10v5 W=(\S+) L=(\S+)} $line -> w l]} {error "$who: cannot read size_ldo pass_block line '$line'"}
+        if {abs($w-[dict get $ldo_passleaf W]) > 1e-6 || abs($l-[dict get $ldo_passleaf L]) > 1e-6} {
+            error "$who: size_ldo pass finger W=$w L=$l but leaf [dict get $ldo_passleaf leaf] has W=[dict get $ldo_passleaf W] L=[dict get $ldo_passleaf L]"
+        }
+    }
+    dict for {key m} $ldo_resmap {
+        foreach line [split [dict get $sz $key] \n] {
+            if {![regexp {^X\S+ \S+ \S+ \S+ (\S+) L=(\S+)} $line -> model l]} {error "$who: cannot read size_ldo $key line '$line'"}
+            if {$model ne [dict get $m model] || abs($l - [dict get $m L]) > 1e-6} {
+                error "$who: size_ldo $key has $model L=$l but leaf [dict get $m leaf] is [dict get $m model] L=[dict get $m L]"
+            }
+        }
+    }
+    if {[dict get $sz mt_m] != 6} {error "$who: size_ldo mt_m = [dict get $sz mt_m], the row plan places 6 tail units"}
+    dict set o sizes $sz
+    return $o
+}
+
+# rows of the LDO (place_ldo.tcl format) from the checked options
+proc rung::ldo_rows {o} {
+    variable ldo_leafmap
+    variable ldo_passleaf
+    variable ldo_resmap
+    set sz [dict get $o sizes]
+    set L {{r} { upvar ldo_leafmap lm; dict get $lm $r leaf }}
+    set mirn [apply $L mirn]; set casn [apply $L casn]; set mirp [apply $L mirp]
+    set ng [rule ldo_ngap]; set pg [rule ldo_pgap]
+    # row 0: tail units around the diode Mb3, then the native bias device
+    set it {}
+    for {set i 0} {$i < 3} {incr i} { lappend it [list $mirn Mt_$i {D tail G nb3 S vss B vss}] }
+    lappend it [list $mirn Mb3 {D nb3 G nb3 S vss B vss}]
+    for {set i 3} {$i < 6} {incr i} { lappend it [list $mirn Mt_$i {D tail G nb3 S vss B vss}] }
+    lappend it [list [apply $L nvt] Mb1 {D pb G vref S nrb B vss}]
+    set rows [list [dict create gap $ng items $it]]
+    # row 1: cascodes and the common-centroid pair (dummy A B B A dummy)
+    set dn {D vss G vss S vss}; set an {D x1 G fb S tail}; set bn {D x2 G vref S tail}
+    set pn {B vss}
+    foreach i {1 2 3 4 5 6} n [list $dn $an $bn $bn $an $dn] { foreach {p v} $n { lappend pn $p$i $v } }
+    set it [list [list $casn Mc1 {D d1 G vcas S x1 B vss}] [list [apply $L inp] MP $pn] \
+                 [list $casn Mc2 {D pg G vcas S x2 B vss}] [list $casn Mb4 {D vcas G vcas S nb3 B vss}]]
+    lappend rows [dict create gap $ng items $it]
+    # row 2: resistors, serpentine
+    set it {}
+    foreach key {rb_block div_block} pre {Rb Rd} {
+        set leaf [dict get $ldo_resmap $key leaf]
+        set i 0
+        foreach line [split [dict get $sz $key] \n] {
+            lassign $line - a b
+            if {$i % 2 == 0} { set nets [list N $a P $b B vss] } else { set nets [list P $a N $b B vss] }
+            lappend it [list $leaf ${pre}_$i $nets]
+            incr i
+        }
+    }
+    lappend rows [dict create gap $ng items $it]
+    # row 3: PMOS mirror units
+    set it [list [list $mirp Mb2 {D pb G pb S vp B vp}] [list $mirp Mb5 {D vcas G pb S vp B vp}]]
+    set ml [dict get $sz ml_m]
+    for {set i 0} {$i < $ml} {incr i} {
+        lappend it [list $mirp Ml1_$i {D d1 G d1 S vp B vp}] [list $mirp Ml2_$i {D pg G d1 S vp B vp}]
+    }
+    lappend rows [dict create gap $pg items $it]
+    # pass rows
+    set pf [dict get $o pass_fingers]; set rm [dict get $o row_max]
+    set it {}
+    for {set i 0} {$i < $pf} {incr i} {
+        lappend it [list [dict get $ldo_passleaf leaf] Mp_$i {D vout G pg S vp B vp}]
+        if {[llength $it] == $rm || $i == $pf-1} { lappend rows [dict create gap $pg items $it]; set it {} }
+    }
+    return $rows
+}
+
+proc rung::ldo {name args} {
+    set t0 [::tcl::clock::milliseconds]
+    set o [ldo_check $name {*}$args]
+    set sz [dict get $o sizes]
+    set outdir [dict get $o outdir]; set spicedir [dict get $o spicedir]
+    if {$outdir eq ""} { set outdir [file join $rung::root build mag] }
+    set rows [ldo_rows $o]
+    set plan [ldo_plan $rows -force {vp vref vout vss x2}]
+    lassign [dict get $plan bbox] bx0 by0 bx1 by1
+    set spx [dict get $plan spines]
+    # ---- cap geometry (checked before drawing)
+    set m [rule mim_margin]; set ext [rule mim_end_ext]; set tw [rule mim_tab_w]; set P [rule ldo_track_pitch]
+    set f0 [snap [expr {$by1 + [rule ldo_feed_gap]}]]
+    set fy [list $f0 [snap [expr {$f0+$P}]] [snap [expr {$f0+2*$P}]] [snap [expr {$f0+3*$P}]]]
+    set capy [snap [expr {[lindex $fy 3] + [rule ldo_cap_gap]}]]
+    set ccleaf [dict get $o cc_um_leaf]; set coleaf [dict get $o co_um_leaf]
+    lassign [dict get [leaf_info $ccleaf] bbox] - - ccw cch
+    lassign [dict get [leaf_info $coleaf] bbox] - - cow coh
+    set ccx [snap [expr {$bx0 + $ext}]]
+    set cm [dict get $o co_m]
+    set corows [expr {$cm % 2 == 0 && $cm >= 4 ? 2 : 1}]
+    set cocols [expr {$cm / $corows}]
+    set cox [snap [expr {$ccx + $ccw + [rule mim_block_gap]}]]
+    set cox1 [snap [expr {$cox + $cocols*$cow}]]
+    set tabx {}
+    for {set c 0} {$c < $cocols} {incr c} { lappend tabx [snap [expr {$cox + $c*$cow + $cow/2.0}]] }
+    set clr [rule ldo_riser_clear]
+    set rx ""
+    foreach t $tabx {
+        if {abs($t - [dict get $spx vout]) >= $clr && abs($t - [dict get $spx vss]) >= $clr} { set rx $t; break }
+    }
+    if {$rx eq ""} {error "rung::ldo $name: no Co tab column clears the vout/vss spines by ldo_riser_clear"}
+    set cctab [snap [expr {$ccx + $ccw/2.0}]]
+    foreach n {x2 vout vss vp vref} {
+        if {abs($cctab - [dict get $spx $n]) < $clr} {error "rung::ldo $name: Cc tab riser at x=$cctab too close to the $n spine"}
+    }
+    set lastsp [tcl::mathfunc::max {*}[dict values $spx]]
+    set vssx [snap [expr {max($cox1 + $ext/2.0, $lastsp + $clr)}]]
+    set coext1 [snap [expr {$vssx + $ext/2.0}]]
+    set cc_cbx [snap [expr {$ccx + $ccw/4.0}]]
+    # ---- draw
+    if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
+    load $name -force
+    lnet_reset $name
+    ldo_draw $plan -extend [list x2 [list [lindex $fy 0]] vout [list [lindex $fy 1] [lindex $fy 2]] vss [list [lindex $fy 3]]]
+    via metal3 metal4 [dict get $spx x2] [lindex $fy 0]
+    via metal3 metal4 [dict get $spx vout] [lindex $fy 1]
+    via metal3 metal4 [dict get $spx vout] [lindex $fy 2]
+    via metal3 metal4 [dict get $spx vss] [lindex $fy 3]
+    set trw [rule ldo_track_w]
+    # Cc: T = x2 (met4 tab, riser from f0), CB = CT = vout (met3 riser from f2, met3-met5 tie left)
+    inst $ccleaf $ccx $capy -name Cc -nets {T x2 CB vout CT vout}
+    wire metal3 [list [dict get $spx x2] [lindex $fy 0] $cctab [lindex $fy 0]] -width $trw
+    via metal3 metal4 $cctab [lindex $fy 0]
+    paint_rect metal4 [snap [expr {$cctab-$tw/2.0}]] [snap [expr {[lindex $fy 0]-$tw/2.0}]] [snap [expr {$cctab+$tw/2.0}]] $capy
+    wire metal3 [list [dict get $spx vout] [lindex $fy 2] $cc_cbx [lindex $fy 2] $cc_cbx [snap [expr {$capy + $m/2.0}]]] -width $trw
+    paint_rect metal3 $bx0 $capy $ccx [snap [expr {$capy+$cch}]]
+    paint_rect metal5 $bx0 $capy $ccx [snap [expr {$capy+$cch}]]
+    via metal3 metal5 [snap [expr {($bx0+$ccx)/2.0}]] [snap [expr {$capy+$cch/2.0}]]
+    # Co block: T = vout (met4 bar under the tabs, riser from f1), CB = CT = vss (f3, tie right)
+    set k 0
+    for {set r 0} {$r < $corows} {incr r} {
+        for {set c 0} {$c < $cocols} {incr c} {
+            inst $coleaf [snap [expr {$cox + $c*$cow}]] [snap [expr {$capy + $r*$coh}]] -name Co_$k -nets {T vout CB vss CT vss}
+            incr k
+        }
+    }
+    set bar1 [snap [expr {$capy - [rule ldo_bar_gap]}]]; set bar0 [snap [expr {$bar1 - $tw}]]
+    paint_rect metal4 [snap [expr {[lindex $tabx 0]-$tw/2.0}]] $bar0 [snap [expr {[lindex $tabx end]+$tw/2.0}]] $bar1
+    foreach t $tabx { paint_rect metal4 [snap [expr {$t-$tw/2.0}]] $bar0 [snap [expr {$t+$tw/2.0}]] $capy }
+    wire metal3 [list [dict get $spx vout] [lindex $fy 1] $rx [lindex $fy 1]] -width $trw
+    via metal3 metal4 $rx [lindex $fy 1]
+    wire metal4 [list $rx [lindex $fy 1] $rx $bar0] -width $tw
+    set coy1 [snap [expr {$capy + $corows*$coh}]]
+    paint_rect metal3 $cox1 $capy $coext1 $coy1
+    paint_rect metal5 $cox1 $capy $coext1 $coy1
+    via metal3 metal5 [snap [expr {($cox1+$coext1)/2.0}]] [snap [expr {($capy+$coy1)/2.0}]]
+    wire metal3 [list [dict get $spx vss] [lindex $fy 3] $vssx [lindex $fy 3] $vssx [snap [expr {$capy + $m/2.0}]]] -width $trw
+    # ---- guard ring (vss) around everything, tied to the vss spine at the bottom
+    set top [expr {max($coy1, $capy + $cch)}]
+    set ring [guard_ring -kind p -bbox [list $bx0 $by0 [expr {max($bx1,$coext1)}] $top] -prefix gr]
+    lassign $ring g0 g1 g2 g3
+    set gy [snap [expr {$g1 + [guard_width p]/2.0}]]
+    set sv [dict get $spx vss]
+    set ys [lsort -real [lmap t [dict get $plan tracks] {if {[lindex $t 2] eq "vss"} {lindex $t 5} else continue}]]
+    wire metal4 [list $sv $gy $sv [lindex $ys 0]] -width [rule ldo_spine_w]
+    via metal1 metal4 $sv $gy
+    # ---- pins on the spines (at their lowest track)
+    foreach n {vp vref vout vss} {
+        set ys [lsort -real [lmap t [dict get $plan tracks] {if {[lindex $t 2] eq $n} {lindex $t 5} else continue}]]
+        label_port $n metal4 [dict get $spx $n] [lindex $ys 0] -w [rule ldo_spine_w] -h [rule ldo_spine_w]
+    }
+    set f [save_cell [file join $outdir $name]]
+    set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports {vp vref vout vss}]
+    set t1 [::tcl::clock::milliseconds]
+    set W [expr {$g2-$g0}]; set H [expr {$g3-$g1}]
+    set info [dict create cell $name mag $f spice $net pass_fingers [dict get $o pass_fingers] cc_um [dict get $o cc_um] \
+        co [list [dict get $o co_um] $cm] size_um [list [format %.2f $W] [format %.2f $H]] \
+        area_mm2 [format %.4f [expr {$W*$H*1e-6}]] insts [llength [lnet_insts $name]] spines [dict size $spx] ms [expr {$t1-$t0}]]
+    puts "ldo $name: $info"
+    return $info
+}
