@@ -41,12 +41,12 @@ XMl1 d1 d1 vp vp sky130_fd_pr__pfet_g5v0d10v5 W=@ml_w@ L=@ml_l@ nf=1 mult=@ml_m@
 XMl2 pg d1 vp vp sky130_fd_pr__pfet_g5v0d10v5 W=@ml_w@ L=@ml_l@ nf=1 mult=@ml_m@ m=@ml_m@
 * ---- compensation
 XCc x2 vout sky130_fd_pr__cap_mim_m3_1 W=@cc_w@ L=@cc_l@ mult=1 m=1
-XCc2 x2 vout sky130_fd_pr__cap_mim_m3_2 W=@cc_w@ L=@cc_l@ mult=1 m=1
+XCc2 vout x2 sky130_fd_pr__cap_mim_m3_2 W=@cc_w@ L=@cc_l@ mult=1 m=1
 * ---- pass device fingers (source vp, drain vout, n-well vp)
 @pass_block@
 * ---- divider vout -> fb -> vss
 @div_block@
 * ---- on-chip output capacitor (two stacked MiM layers on one footprint)
 XCo1 vout vss sky130_fd_pr__cap_mim_m3_1 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
-XCo2 vout vss sky130_fd_pr__cap_mim_m3_2 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
+XCo2 vss vout sky130_fd_pr__cap_mim_m3_2 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
 .ends @name@

@@ -31,8 +31,15 @@ XI1n q p vss vss sky130_fd_pr__nfet_01v8 W=@i1n_w@ L=@i_l@ mult=1 m=1
 XI2p en q vdd vdd sky130_fd_pr__pfet_01v8 W=@i2p_w@ L=@i_l@ mult=1 m=1
 XI2n en q vss vss sky130_fd_pr__nfet_01v8 W=@i2n_w@ L=@i_l@ mult=1 m=1
 * --- start-up default: while vref is below ~0.5 V (pair not yet biased in its input range)
-*     det is HIGH and pulls o low -> p HIGH -> en HIGH, so the pump always starts
+*     det is HIGH and pulls o low -> p HIGH -> en HIGH, so the pump always starts --
+*     but only while the tap is also low (lo HIGH: vp below ~3.4 V). Above that the
+*     comparator decides even with vref still ramping: with tap > vref only XM1 conducts,
+*     o goes high, en low, so vp follows vref up (soft start) instead of running to
+*     (N+1)*VIN before vref arrives (measured 9.8 V without this gate).
 XD1p det vref vdd vdd sky130_fd_pr__pfet_01v8 W=@dp_w@ L=@dp_l@ mult=1 m=1
 XD1n det vref vss vss sky130_fd_pr__nfet_01v8 W=@dn_w@ L=@dn_l@ mult=1 m=1
-XMd o det vss vss sky130_fd_pr__nfet_01v8 W=@md_w@ L=@md_l@ mult=1 m=1
+XT1p lo tap vdd vdd sky130_fd_pr__pfet_01v8 W=@tp_w@ L=@tp_l@ mult=1 m=1
+XT1n lo tap vss vss sky130_fd_pr__nfet_01v8 W=@tn_w@ L=@tn_l@ mult=1 m=1
+XMd o det md vss sky130_fd_pr__nfet_01v8 W=@md_w@ L=@md_l@ mult=1 m=1
+XMd2 md lo vss vss sky130_fd_pr__nfet_01v8 W=@md_w@ L=@md_l@ mult=1 m=1
 .ends pumpreg

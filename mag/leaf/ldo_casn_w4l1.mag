@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388279
+timestamp 1797388757
 << pwell >>
 rect 0 0 656 1316
 << mvnmos >>

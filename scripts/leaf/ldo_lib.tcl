@@ -9,6 +9,8 @@
 # extract as one body net, so a row has one body port B (on device 1's strap),
 # shared by all its devices. Writes mag/leaf/<leaf>.mag and its .spice.
 #   rung::draw_ldo_leaf leaf {{kind w l} ...}   kind: nfet pfet nvt rx0p35 rx1p41
+#   rp0p35 (res_high_po_0p35) rpw (res_high_po of width w, drawn by the 0p35
+#   generator with wmax = w; Magic extracts the generic res_high_po w=..)
 source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
 source [file join $rung::root tcl rung rules_ldo.tcl]
 
@@ -19,6 +21,8 @@ namespace eval rung {
         nvt    {gen nfet_05v0_nvt  model sky130_fd_pr__nfet_05v0_nvt  class mos}
         rx0p35 {gen res_xhigh_po_0p35 model sky130_fd_pr__res_xhigh_po_0p35 class res}
         rx1p41 {gen res_xhigh_po_1p41 model sky130_fd_pr__res_xhigh_po_1p41 class res}
+        rp0p35 {gen res_high_po_0p35 model sky130_fd_pr__res_high_po_0p35 class res}
+        rpw    {gen res_high_po_0p35 model sky130_fd_pr__res_high_po class res wfree 1}
     }
 }
 
@@ -43,7 +47,8 @@ proc rung::draw_ldo_leaf {leaf devs} {
         if {[dict get $ldo_kinds $k class] eq "mos"} {
             magic::gencell sky130::sky130_fd_pr__$gen ${leaf}_d$i w $w l $l nf 1 m 1 guard 1 viagb 100
         } else {
-            magic::gencell sky130::sky130_fd_pr__$gen ${leaf}_d$i w $w l $l guard 1 viagb 100
+            set wx [expr {[dict exists $ldo_kinds $k wfree] ? [list wmax $w] : {}}]
+            magic::gencell sky130::sky130_fd_pr__$gen ${leaf}_d$i w $w l $l {*}$wx guard 1 viagb 100
         }
         select cell ${leaf}_d$i
         lassign [box_um] bx0 by0 bx1 by1
@@ -96,7 +101,8 @@ proc rung::draw_ldo_leaf {leaf devs} {
             set tall [lsort -real -index 1 $tall]
             set pins [list N$sfx [apply $ctr [lindex $tall 0]] P$sfx [apply $ctr [lindex $tall 1]]]
             if {$i == 1} { lappend pins B [apply $ctr [lindex $row 0]] }
-            lappend sp "XR$i P$sfx N$sfx B $model L=[rung::num $l] mult=1 m=1"
+            set wp [expr {[dict exists $ldo_kinds $k wfree] ? "W=[rung::num $w] " : ""}]
+            lappend sp "XR$i P$sfx N$sfx B $model ${wp}L=[rung::num $l] mult=1 m=1"
         }
         foreach {p xy} $pins { label_port $p metal1 {*}$xy; lappend allpins $p $xy }
     }

@@ -9,7 +9,8 @@
 # anything is drawn. Rows, bottom to top (tcl/rung/place_ldo.tcl routes them):
 #   0  NMOS mirror/tail units (Mt x6 around Mb3) and the native bias device Mb1
 #   1  cascodes Mc1 | input pair leaf (dummy A B B A dummy) | Mc2 Mb4
-#   2  poly resistors: Rb x4 then the divider Rd, serpentine (ends alternate)
+#   2  poly resistors: Rb then the divider Rd, each schematic unit as nseg
+#      series segments (ldo_resmap), serpentine (ends alternate)
 #   3  PMOS mirror units: Mb2 Mb5, Ml1/Ml2 interleaved (3 + 3)
 #   4+ pass fingers, -row_max per row
 # Above: Cc (mimstk leaf, T = x2, CB = CT = vout) and the Co block (co_m
@@ -44,9 +45,11 @@ namespace eval rung {
         nvt   {leaf ldo_nvt_w10l4    w bn_w   l bn_l   W 10 L 4}
     }
     variable ldo_passleaf {leaf ldo_pass_w1l2p5 W 1 L 2.5}
+    # resistor blocks: each schematic unit (model W L) is nseg series leaf
+    # segments of L/nseg (netgen merges series resistors: l adds, w critical)
     variable ldo_resmap {
-        rb_block {leaf ldo_rb_0p35l38p54 model sky130_fd_pr__res_xhigh_po_0p35 L 38.54}
-        div_block {leaf ldo_rd_1p41l25p39 model sky130_fd_pr__res_xhigh_po_1p41 L 25.39}
+        rb_block  {leaf ldo_rb_hp0p35l71  model sky130_fd_pr__res_high_po W 0.35 L 71   nseg 4}
+        div_block {leaf ldo_rd_hpw1l61p8  model sky130_fd_pr__res_high_po W 1    L 61.8 nseg 2}
     }
 }
 
@@ -95,9 +98,10 @@ proc rung::ldo_check {name args} {
     }
     dict for {key m} $ldo_resmap {
         foreach line [split [dict get $sz $key] \n] {
-            if {![regexp {^X\S+ \S+ \S+ \S+ (\S+) L=(\S+)} $line -> model l]} {error "$who: cannot read size_ldo $key line '$line'"}
-            if {$model ne [dict get $m model] || abs($l - [dict get $m L]) > 1e-6} {
-                error "$who: size_ldo $key has $model L=$l but leaf [dict get $m leaf] is [dict get $m model] L=[dict get $m L]"
+            if {![regexp {^X\S+ \S+ \S+ \S+ (\S+) W=(\S+) L=(\S+)} $line -> model w l]} {error "$who: cannot read size_ldo $key line '$line'"}
+            set ns [dict get $m nseg]
+            if {$model ne [dict get $m model] || abs($w - [dict get $m W]) > 1e-6 || abs($l/$ns - [dict get $m L]) > 1e-6} {
+                error "$who: size_ldo $key has $model W=$w L=$l but $ns x leaf [dict get $m leaf] is [dict get $m model] W=[dict get $m W] L=[expr {$ns*[dict get $m L]}]"
             }
         }
     }
@@ -131,14 +135,20 @@ proc rung::ldo_rows {o} {
     lappend rows [dict create gap $ng items $it]
     # row 2: resistors, serpentine
     set it {}
-    foreach key {rb_block div_block} pre {Rb Rd} {
+    foreach key {rb_block div_block} {
         set leaf [dict get $ldo_resmap $key leaf]
+        set ns [dict get $ldo_resmap $key nseg]
         set i 0
         foreach line [split [dict get $sz $key] \n] {
-            lassign $line - a b
-            if {$i % 2 == 0} { set nets [list N $a P $b B vss] } else { set nets [list P $a N $b B vss] }
-            lappend it [list $leaf ${pre}_$i $nets]
-            incr i
+            lassign $line xn a b
+            set u [string range $xn 1 end]
+            for {set k 0} {$k < $ns} {incr k} {
+                set na [expr {$k == 0 ? $a : "${u}_s$k"}]
+                set nb [expr {$k == $ns-1 ? $b : "${u}_s[expr {$k+1}]"}]
+                if {$i % 2 == 0} { set nets [list N $na P $nb B vss] } else { set nets [list P $na N $nb B vss] }
+                lappend it [list $leaf ${u}_$k $nets]
+                incr i
+            }
         }
     }
     lappend rows [dict create gap $ng items $it]

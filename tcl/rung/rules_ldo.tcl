@@ -25,9 +25,14 @@ namespace eval rung {
         ldo_cc_min    5.00  {# smallest cc footprint side that holds a mim_tab_w tab with cap2m_m4_s each side (mimstk leaf), rounded up} \
         ldo_cc_max    40.0  {# largest cc side: the largest mimstk leaf that is drawn (mimstk_40x40)} \
     ]
+    # sourcing this file again is harmless; a name that rules.tcl also
+    # defines is an error
+    variable ldo_rule_keys
+    if {![info exists ldo_rule_keys]} { set ldo_rule_keys {} }
     foreach {k v c} $rule_table_ldo {
         if {![string is double -strict $v]} {error "rules_ldo.tcl: rule '$k' value '$v' is not a number"}
-        if {[dict exists $rules $k]} {error "rules_ldo.tcl: rule '$k' defined twice"}
+        if {[dict exists $rules $k] && $k ni $ldo_rule_keys} {error "rules_ldo.tcl: rule '$k' defined twice"}
+        if {$k ni $ldo_rule_keys} { lappend ldo_rule_keys $k }
         dict set rules $k $v
         dict set rule_doc $k [string trim $c "# "]
     }

@@ -14,7 +14,7 @@ proc rung::size_bgr {args} {
         rsh_hpo   300.0
         r_w       1
         cf_pf     40
-        fc_hz     500
+        fc_hz     1000
         rf_w      0.35
         t_fast    40e-6
         rep_k     8
@@ -42,6 +42,10 @@ proc rung::size_bgr {args} {
     set ratio [expr {-$dvbe_dt/($k_q*log($n))}]
     set R2 [expr {$ratio*$R1*(1.0 + 0.005*$r2_trim)}]
     set r2_l [expr {($R2-$rhead)*$r_w/$rsh_hpo - 0.247}]
+    # fast-start replica resistor: R2/rep_k as ONE short segment (it only has to carry
+    # rep_k x the branch current for tens of us; matching is irrelevant), not rep_k
+    # parallel copies of R2 (which cost rep_k x 700 um of poly)
+    set r2r_l [expr {($R2/$rep_k-$rhead)*$r_w/$rsh_hpo - 0.247}]
     # --- amplifier NMOS load: W8/L20 x4, source degeneration Rn = 80 kohm (res_high_po
     #     W=1 L=266: 300*(266.2)/1 + 300 = 80 kohm) cuts its 1/f and white noise by
     #     (1+gm*Rn); high_po, not xhigh_po: a short xhigh_po's voltage coefficient turns
@@ -73,6 +77,6 @@ proc rung::size_bgr {args} {
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \
-        sw_w 2 sw_l 0.5 su_w 0.42 su_l 20 iv_w 0.42 iv_l 2 rep_m [expr {$rep_k*$mp_m}] rep_k $rep_k rep_q [expr {$rep_k*1}] \
+        sw_w 2 sw_l 0.5 su_w 0.42 su_l 20 iv_w 0.42 iv_l 2 rep_m [expr {max(1,$rep_k*$mp_m/8)}] rep_l [rung::num [expr {$mp_l*max(1,$rep_k*$mp_m/8)/double($rep_k*$mp_m)}]] r2r_l [rung::num $r2r_l] rep_q [expr {$rep_k*1}] \
     ]
 }

@@ -11,7 +11,7 @@ namespace eval rung {}
 
 proc rung::size_clkdrv {args} {
     set o [rung::opts size_clkdrv [dict create \
-        cload  auto  tedge 3e-9 \
+        cload  auto  tedge 8e-9 \
         in_um  327e-6 ip_um 136e-6 \
         w 2 l 0.15 nand_wn 2 pskew 2.5 nskew 1.5 tg_x 1.5 \
         style  xcoupled \
@@ -20,7 +20,7 @@ proc rung::size_clkdrv {args} {
     set vmin [rung::dget vin_min]
     if {$cload eq "auto"} {
         # from the pump's own sizing (same defaults the pump renders with)
-        set p [rung::size_pump -style $style]
+        set p [rung::size_pump -style $style -stages [rung::dget pump_stages]]
         regexp {cap_mim_m3_1 W=(\S+) L=(\S+) mult=(\d+)} [dict get $p stages] -> cw cl cm
         set stack [expr {[string first cap_mim_m3_2 [dict get $p stages]] >= 0 ? 2 : 1}]
         set ncap [dict get $p nstages]

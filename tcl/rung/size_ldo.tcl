@@ -86,7 +86,7 @@ proc rung::size_ldo {args} {
     for {set i 1} {$i < $nrb} {incr i} {lappend nodes rb$i}
     lappend nodes vss
     for {set i 0} {$i < $nrb} {incr i} {
-        lappend lines "XRb$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_high_po W=0.35 L=[rung::num $lrb] mult=1 m=1"
+        lappend lines "XRb$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_high_po_0p35 L=[rung::num $lrb] mult=1 m=1"
     }
     dict set d rb_block [join $lines \n]
     dict set d bn_w 10

@@ -25,7 +25,7 @@ proc rung::size_pump {args} {
         iload     130e-6 \
         vtarget   5.0 \
         vmargin   0.35 \
-        tdelay    100e-9 \
+        tdelay    30e-9 \
         imin      20e-6 \
         dv_over   0.25 \
         cres_fp   auto \

@@ -58,5 +58,6 @@ proc rung::size_pumpreg {args} {
         in_w 2 in_l 0.5 in_m 2 ld_w 1 ld_l 1 cs_w 2 cs_l 1 cs_m 1 \
         i1p_w 1 i1n_w 0.5 i2p_w 2 i2n_w 1 i_l 0.15 \
         dp_w 1 dp_l 1 dn_w 0.42 dn_l 4 md_w 0.42 md_l 0.5 \
+        tp_w 1 tp_l 0.5 tn_w 1 tn_l 0.5 \
     ]]
 }

@@ -214,3 +214,103 @@ make pump-sweep            # all of tests/cases/pump_sweep.txt, ~3 min
 - Area: cp5 is 0.090 mm² against the 0.06 mm² pump+driver estimate in hand_pump.md. The cause is that the 23-footprint reservoir leaves a ~39 µm channel across 12 columns, and the device strip spans the whole row. A denser reservoir (full-height columns with the vp bar on top) would recover about 0.02 mm².
 - The Dickson layout implements `-dbody in` only, with a stage leaf for `dm` = 3. Other `dm` values need `mk_dkstage_m<n>.tcl`, a three-line file.
 - `bench/pump_load_*.sp` still uses `Cbp 0.24p`. The extracted value for cp5 is 0.155 pF per phase (bp 0.486 % of the stacked C).
+
+## LDO layout (milestone 3)
+
+`rung::ldo` (`tcl/rung/ldo.tcl`) builds the capless LDO from leaves; the row placer and channel router are in `tcl/rung/place_ldo.tcl`, the LDO's layout numbers in `tcl/rung/rules_ldo.tcl` (merged into `rung::rules`; a name already in `rules.tcl` is an error). `mk/ldo.mk` holds the targets.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build_ldo.tcl   # or make ldo-build; scripts/build.tcl also runs it
+make drc CELL=ldo45 ; make lvs CELL=ldo45 ; make pex CELL=ldo45
+make ldo-sch CELL=ldo45 && make lvs CELL=ldo45 FLAT=1 REF=build/ldo_layout/ldo45_sch.spice REFCELL=ldo
+make lrc CELL=ldo45 BLOCK='[MRC]*' BLOCKNAME=ldo
+make ldo-sweep            # tests/cases/ldo_sweep.txt, ~70 s
+make ldo-layout-test      # ~41 s
+```
+
+**Call.** `rung::ldo NAME ?-pass_fingers 16? ?-cc_um 20x20? ?-co_um 50x50? ?-co_m 8? ?-row_max 16? ?-outdir? ?-spicedir?`. `rung::ldo_check` runs first and draws nothing. It raises an error that names the option for: an unknown option, `-pass_fingers` outside 4..64, `-row_max`, `-co_m`, a malformed size, a cc side outside `ldo_cc_min`..`ldo_cc_max` ("does not fit"), or a cc/co size that has no `mimstk_WxL` leaf. It then calls `rung::size_ldo` with the same options and checks that every W/L and resistor model/W/L there equals the leaf that implements it. If `size_ldo` changes, the build stops with a message that names the key and the leaf, so a stale leaf can never produce a wrong layout.
+
+**Leaves** (`scripts/leaf/ldo_lib.tcl`: kit-generated primitives, guard 1, viagb 100, flattened; met1 ports found from the mcon rectangles). All are DRC 0 on both decks and LVS clean alone (`make leaf-drc leaf-lvs` now covers 21 leaves: 104 s / 14 s).
+
+| leaf | devices | role (size_ldo key) |
+|---|---|---|
+| `ldo_pass_w1l2p5` | pfet_g5v0d10v5 1/2.5 | pass finger (pass_block) |
+| `ldo_mirp_w2l4` | pfet_g5v0d10v5 2/4 | PMOS mirror unit Mb2 Mb5 Ml1 Ml2 (mp, ml) |
+| `ldo_mirn_w2l4` | nfet_g5v0d10v5 2/4 | NMOS mirror/tail unit Mb3 Mt (mt) |
+| `ldo_casn_w4l1` | nfet_g5v0d10v5 4/1 | cascodes Mb4 Mc1 Mc2 (mc) |
+| `ldo_nvt_w10l4` | nfet_05v0_nvt 10/4 | native bias device Mb1 (bn) |
+| `ldo_inpair_w10l4` | 6 × nfet_g5v0d10v5 10/4 in the order dummy A B B A dummy | input pair, common centroid (ABBA) with an end dummy on each side (in) |
+| `ldo_rb_hp0p35l71` | res_high_po_0p35 L 71 | Rb segment; 4 in series = one schematic unit W 0.35 L 284 |
+| `ldo_rd_hpw1l61p8` | res_high_po W 1 L 61.8 (drawn by the 0p35 generator with `wmax`) | Rd segment; 2 in series = one unit W 1 L 123.6 |
+| `mimstk_50x50` (`mim_lib.tcl`) | cap_mim_m3_1 + cap_mim_m3_2 stacked | output-cap footprint Co; Cc uses `mimstk_20x20/30x30/40x40` |
+
+- The kit guards in a multi-device leaf touch the same p-substrate and extract as one body net, so such a leaf has a single body port `B`.
+- Ports named G* and P* drop up into the channel above their row and all other ports drop down. Pins of different nets that drop the same way are at least `ldo_pin_sep` apart; the leaf script checks this.
+
+**Floorplan.** Rows from bottom to top:
+1. Mt ×6 around the Mb3 diode, then Mb1.
+2. Mc1 | pair | Mc2 Mb4.
+3. Rb then Rd as series segments, serpentine: the segment ends alternate, so each internal node stays in one channel.
+4. Mb2 Mb5 with Ml1 and Ml2 interleaved.
+5. The pass fingers, `-row_max` per row.
+
+Each row has a channel below it and one above it. A channel holds met3 tracks assigned by left-edge. Pins drop to them in met2, with via1/via2 from `rung::via`. Same-net via2 pads closer than a pad plus `met2_s` are bridged in met2. A net that appears in more than one channel, plus vp vref vout vss x2, gets a met4 spine to the right of the rows.
+
+Above the rows, four met3 feed lines run to the caps:
+- **Cc** (`T = x2`, `CB = CT = vout`): met4 riser into the tab; met3–met5 tie on the left.
+- **Co** (2 rows of `co_m/2` footprints, `T = vout` through a met4 bar under the tabs, `CB = CT = vss`): tie on the right.
+
+Every device sits in its own kit guard ring (p-tap = vss, n-tap = vp). A `guard_ring -kind p` (vss, tied to the vss spine by a met1–met4 stack) closes around everything. The pins vp, vref, vout and vss are met4 labels on the spines.
+
+**Reference vs schematic.** `rung::lnet_write` writes the LVS reference from the leaves' `.spice`. It holds exactly the devices of `spice/ldo.sp.tpl` as rendered by `size_ldo`, with these differences:
+- (a) It adds the 2 pair dummies (nfet 10/4, all terminals on vss).
+- (b) Each resistor unit is split into series segments (netgen merges them: `l` adds, `w` critical, tolerance 1 %).
+- (c) The m=3/m=6 devices appear as single units (netgen merges parallel devices).
+
+`scripts/ldo_sch.tcl` renders the schematic itself for the same options and appends the dummies. Flat LVS against that file is CLEAN with no property errors. It makes two textual substitutions, and the lead should fold both into the template:
+1. `res_high_po W=0.35` is written `res_high_po_0p35`, the class Magic extracts for that width (same kit model).
+2. **The `cap_mim_m3_2` ends are swapped** (`XCc2 vout x2`, `XCo2 vss vout`). The template writes both stacked caps as (x2, vout) and (vout, vss). On one footprint the met4 is shared: it is c0 of the m3_1 and c1 of the m3_2. So the template's order cannot be built, and netgen does not permute MiM terminals.
+
+**Results** (this machine, shared, one process):
+
+| check | result | time |
+|---|---|---|
+| build ldo45 (`-pass_fingers 16 -cc_um 20x20`) | 91 leaves (16 pass, 8 mirp, 7 mirn, 3 casn, 1 pair, 1 nvt, 16 Rb + 30 Rd segments, Cc, 8 Co), 76 tracks, 13 spines. 240.6 × 272.6 µm = **0.066 mm²**; devices and routing take 159 × 157 µm, the Co block (8 × 52 × 52) and Cc take the rest | 0.75 s + Magic start |
+| `make drc CELL=ldo45` | Magic drc(full) **0**, KLayout sky130A_mr (feol, beol, offgrid) **0** | 12 s (KLayout 9 s) |
+| `make lvs CELL=ldo45` | **CLEAN**: 91 devices, 57 nets, hierarchical, leaves compared | 2.1 s |
+| flat LVS vs schematic + dummies | **CLEAN**: 21 devices and 14 nets after netgen's series/parallel merge, no property errors | 2 s |
+| LRC (`BLOCK='[MRC]*'`) | PASS: p ring closed | 2.2 s |
+| `make pex CELL=ldo45` | 352 caps. vout–vss 3.30 pF and vout–x2 80 fF are mostly the extractor's MiM overlap double count (TOOLS §7, about 4.3 % of Co 80.5 pF and Cc 1.77 pF). pg–vss 33 fF, pg–vp 28 fF | 0.9 s |
+
+**Sweep** (`tests/cases/ldo_sweep.txt`, 70 s). Every ok case passes DRC on both decks, LVS against the lnet reference and flat LVS against the schematic with dummies:
+
+| case | options | size µm | mm² |
+|---|---|---|---|
+| ldo_p8 | 8 fingers, cc 20x20 | 240.6 × 272.6 | 0.066 |
+| ldo_p12 | 12, cc 30x30 | 250.6 × 272.6 | 0.068 |
+| ldo_p24 | 24 (2 pass rows), cc 40x40 | 260.6 × 282.6 | 0.074 |
+| ldo_p32 | 32 (2 rows), cc 30x30, co_m 4 | 164.6 × 282.6 | 0.047 |
+
+The 4 bad cases are refused with the expected text and write no file:
+- `-cc_um 50x50 does not fit`
+- `unknown option '-fingers'`
+- `-pass_fingers '2'`
+- `-cc_um 25x25 has no footprint leaf`
+
+**`make ldo-layout-test`** (41 s) runs the following and exits non-zero on any failure:
+- build ldo45;
+- DRC;
+- LVS (lnet and flat against the schematic);
+- LRC;
+- PEX;
+- sweep set ldo_p8;
+- the bad_cc and bad_opt cases;
+- one planted fault: the 8-finger layout against the 16-finger schematic gives `FAIL: json-properties,properties`.
+
+**Left / for the lead:**
+- **Area.** The brief's 0.12 mm² is not met with the pump: cp5 is 0.090 mm² and ldo45 is 0.066 mm². Co alone (80.5 pF stacked) is 0.022 mm², and the rows leave about 0.017 mm² of white space beside and under the caps. Putting Co beside the device rows, or using fewer and larger units, would recover part of it.
+- **Template fixes** (see the reference note above): the `cap_mim_m3_2` terminal order and `res_high_po_0p35`.
+- **Leaves are tied to the current sizing.** `size_ldo` changed from xhigh_po to high_po during this work, and new resistor leaves were drawn for it. A future change stops `rung::ldo` with a message; redraw with `scripts/leaf/mk_ldo_*.tcl` (`ldo_resmap` and `ldo_leafmap` in `ldo.tcl`).
+- **The lg variant** (`-variant lg`, loop opened at the divider) has no layout.
+- **Routing.** Spines and channels are in plain metal. No shielding of vref/fb from pg or the supply was done.
+- **Not in the top level yet.** The LDO is not yet placed in `rung::top`.
