@@ -46,7 +46,7 @@ XI2p en tcb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@iv_w@ L=@iv_l@ mult=1 m=1
 XI2n en tcb vss vss sky130_fd_pr__nfet_01v8 W=@iv_w@ L=@iv_l@ mult=1 m=1
 XSg mrg en pg vdd sky130_fd_pr__pfet_01v8_lvt W=@sw_w@ L=@sw_l@ mult=1 m=1
 XSu mrg tcb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@su_w@ L=@su_l@ mult=1 m=1
-XMr vr mrg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@rep_l@ mult=@rep_m@ m=@rep_m@
+XMr vr mrg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@mp_w@ L=@mp_l@ mult=@rep_m@ m=@rep_m@
 XR2r vr e3r vss sky130_fd_pr__res_high_po W=@r_w@ L=@r2r_l@ mult=1 m=1
 XQ3r vss vss e3r sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=@rep_q@ m=@rep_q@
 XSw vref en vr vdd sky130_fd_pr__pfet_01v8_lvt W=@sw_w@ L=@sw_l@ mult=1 m=1

@@ -98,7 +98,9 @@ proc rung::ldo_check {name args} {
     }
     dict for {key m} $ldo_resmap {
         foreach line [split [dict get $sz $key] \n] {
-            if {![regexp {^X\S+ \S+ \S+ \S+ (\S+) W=(\S+) L=(\S+)} $line -> model w l]} {error "$who: cannot read size_ldo $key line '$line'"}
+            if {[regexp {^X\S+ \S+ \S+ \S+ (\S+)_(\d)p(\d+) L=(\S+)} $line -> model wa wb l]} {
+                set w "$wa.$wb"   ;# fixed-width kit class, e.g. res_high_po_0p35 = res_high_po W=0.35
+            } elseif {![regexp {^X\S+ \S+ \S+ \S+ (\S+) W=(\S+) L=(\S+)} $line -> model w l]} {error "$who: cannot read size_ldo $key line '$line'"}
             set ns [dict get $m nseg]
             if {$model ne [dict get $m model] || abs($w - [dict get $m W]) > 1e-6 || abs($l/$ns - [dict get $m L]) > 1e-6} {
                 error "$who: size_ldo $key has $model W=$w L=$l but $ns x leaf [dict get $m leaf] is [dict get $m model] W=[dict get $m W] L=[expr {$ns*[dict get $m L]}]"

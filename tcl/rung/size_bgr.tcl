@@ -14,7 +14,7 @@ proc rung::size_bgr {args} {
         rsh_hpo   300.0
         r_w       1
         cf_pf     40
-        fc_hz     1000
+        fc_hz     1500
         rf_w      0.35
         t_fast    40e-6
         rep_k     8
@@ -77,6 +77,6 @@ proc rung::size_bgr {args} {
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \
-        sw_w 2 sw_l 0.5 su_w 0.42 su_l 20 iv_w 0.42 iv_l 2 rep_m [expr {max(1,$rep_k*$mp_m/8)}] rep_l [rung::num [expr {$mp_l*max(1,$rep_k*$mp_m/8)/double($rep_k*$mp_m)}]] r2r_l [rung::num $r2r_l] rep_q [expr {$rep_k*1}] \
+        sw_w 2 sw_l 0.5 su_w 0.42 su_l 20 iv_w 0.42 iv_l 2 rep_m [expr {$rep_k*$mp_m}] r2r_l [rung::num $r2r_l] rep_q [expr {$rep_k*1}] \
     ]
 }
