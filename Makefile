@@ -12,10 +12,21 @@ TAG ?= sch
 CI_POINTS := tt_27_1.8 ss_125_1.62 ff_-40_1.98
 STEP = scripts/step.sh
 
-.PHONY: all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
+.PHONY: all build setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
 all: setup netlist
+	$(STEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
+	$(STEP) "drc cp5" $(MAKE) --no-print-directory drc CELL=cp5
+	$(STEP) "lvs cp5" $(MAKE) --no-print-directory lvs CELL=cp5
+	$(STEP) "drc ldo45" $(MAKE) --no-print-directory drc CELL=ldo45
+	$(STEP) "lvs ldo45" $(MAKE) --no-print-directory lvs CELL=ldo45
 	$(STEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
 	$(STEP) "spec tt" tclsh spec/check.tcl -points tt_27_1.8 -tag $(TAG) -report build/reports/spec_tt.txt
+
+# the user's command line: cp5 and ldo45 (and lift once rung::top exists) into build/mag/
+build:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc scripts/build.tcl </dev/null > build/build.log 2>&1; \
+	  rc=$$?; grep -E '^(pump|ldo|build.tcl)' build/build.log | cut -c1-160; exit $$rc
 
 setup:
 	@scripts/setup.sh
@@ -59,12 +70,19 @@ thesis: netlist
 unit:
 	tclsh tests/run.tcl
 
+# every step runs; the target fails at the end if any step failed (build/failed_steps)
+TSTEP = scripts/step.sh -k
 test: setup netlist
-	$(STEP) "unit tests" $(MAKE) --no-print-directory unit
-	$(STEP) "benches x3 PVT + MC" $(MAKE) --no-print-directory ci-sim POINTS="$(CI_POINTS)" MCRUNS=$(RUNS)
-	$(STEP) "spec check" $(MAKE) --no-print-directory spec
-	$(STEP) "planted faults" $(MAKE) --no-print-directory faults
-	$(STEP) "thesis port" $(MAKE) --no-print-directory thesis
+	@rm -f build/failed_steps
+	@$(TSTEP) "unit tests" $(MAKE) --no-print-directory unit
+	@$(TSTEP) "benches x3 PVT + MC" $(MAKE) --no-print-directory ci-sim POINTS="$(CI_POINTS)" MCRUNS=$(RUNS)
+	@$(TSTEP) "spec check" $(MAKE) --no-print-directory spec
+	@$(TSTEP) "planted faults" $(MAKE) --no-print-directory faults
+	@$(TSTEP) "pump layout (cp5 DRC/LVS/LRC/PEX, sweep, bad options, layout faults)" $(MAKE) --no-print-directory pump-layout-test
+	@$(TSTEP) "LDO layout (ldo45 DRC/LVS/PEX, sweep, bad options)" $(MAKE) --no-print-directory ldo-layout-test
+	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
+	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; exit 1; fi
+	@echo "make test: all steps passed"
 
 clean:
 	rm -rf build

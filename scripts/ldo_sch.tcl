@@ -3,7 +3,7 @@
 # rendered from spice/ldo.sp.tpl by rung::size_ldo (the path of
 # scripts/netlist.tcl), plus the two input-pair dummies the layout adds
 # (nfet_g5v0d10v5 in_w/in_l, every terminal on vss; leaf ldo_inpair_w10l4).
-# cap_mim_m3_2 ends are swapped to the stack order (see below). A 0.35 um high_po is written as res_high_po_0p35 (the class Magic extracts
+# A 0.35 um high_po is written as res_high_po_0p35 (the class Magic extracts
 # for that width; same kit model). So: layout reference = schematic +
 # dummies, checked by flat LVS.
 #   tclsh scripts/ldo_sch.tcl -out build/ldo_layout/ldo45_sch.spice -pass_fingers 16 -cc_um 20x20
@@ -21,11 +21,6 @@ if {[catch {
     foreach i {1 2} { append dum "XMd$i vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=$w L=$l nf=1 mult=1 m=1\n" }
     # Magic extracts a 0.35 um wide high_po as its width-specific class (same model)
     set text [string map {"sky130_fd_pr__res_high_po W=0.35 " "sky130_fd_pr__res_high_po_0p35 "} $text]
-    # stacked MiM (mimstk leaf): met3 c1 / met4 shared / met5 c0, so the
-    # cap_mim_m3_2 (c0 = met5, c1 = met4) has its ends in the order opposite to
-    # the cap_mim_m3_1 on the same footprint; the template writes both as
-    # (top, bottom) net pairs, which one shared met4 cannot build. Swap them.
-    set text [regsub -all -line {^(X\S+) (\S+) (\S+) (sky130_fd_pr__cap_mim_m3_2 )} $text {\1 \3 \2 \4}]
     if {![regsub {\n\.ends ldo} $text "\n$dum.ends ldo" text]} { error "no '.ends ldo' in the rendered schematic" }
 } err]} { puts stderr "ldo_sch.tcl: $err"; exit 2 }
 rung::write_file $out "* rendered by scripts/ldo_sch.tcl ($a): spice/ldo.sp.tpl + 2 layout dummies\n$text"
