@@ -41,18 +41,18 @@ foreach ff [lsort [glob [file join $root faults sch_*.tcl]]] {
     set pf [file join $root build faults $name plan.txt]
     rung::write_file $pf "[join $plan \n]\n"
     catch {exec xargs -P $jobs -L 1 tclsh [file join $root bench run.tcl] < $pf >@stdout 2>@stderr}
-    set row $::f::row
+    set frow $::f::row
     set chk [file join $root spec check.tcl]
-    set rcf [catch {exec tclsh $chk -tag fault_$name -points $points -rows $row -sim $sim -label "fault $name" 2>@1} outf]
-    set rcg [catch {exec tclsh $chk -tag sch -points $points -rows $row -sim $sim 2>@1} outg]
-    set fl [lindex [lsearch -inline -all -regexp [split $outf \n] "^$row "] 0]
+    set rcf [catch {exec tclsh $chk -tag fault_$name -points $points -rows $frow -sim $sim -label "fault $name" 2>@1} outf]
+    set rcg [catch {exec tclsh $chk -tag sch -points $points -rows $frow -sim $sim 2>@1} outg]
+    set fl [lindex [lsearch -inline -all -regexp [split $outf \n] "^$frow "] 0]
     if {$rcg} {
-        lappend lines "MISSED $name: the unplanted design does not pass row $row in this run"; incr missed
+        lappend lines "MISSED $name: the unplanted design does not pass row $frow in this run"; incr missed
     } elseif {$rcf && [regexp {FAIL  \(worst: (.*)\)} $fl -> where]} {
         regexp {(\S+)\s+FAIL  \(worst} $fl -> margin
-        lappend lines "CAUGHT $name: spec $row fails on its value (margin $margin [lindex [split [dict get [rung::spec_show $row] show] :] 0], worst at $where); the unplanted design passes $row"
+        lappend lines "CAUGHT $name: spec $frow fails on its value (margin $margin [lindex [split [dict get [rung::spec_show $frow] show] :] 0], worst at $where); the unplanted design passes $frow"
     } else {
-        lappend lines "MISSED $name: row $row did not fail on its value: [string trim $fl]"; incr missed
+        lappend lines "MISSED $name: row $frow did not fail on its value: [string trim $fl]"; incr missed
     }
     puts [regsub {\nchild process exited abnormally$} $outf {}]
     namespace delete ::f

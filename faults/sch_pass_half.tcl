@@ -1,7 +1,7 @@
 # Planted fault: half of the LDO's pass-device fingers removed (16 -> 8).
 # Must fail: dropout.
-set row dropout
-set benches {ldo_dc {100e-6}}
+variable row dropout
+variable benches {ldo_dc {100e-6}}
 proc apply {dir} {
     foreach f {ldo.spice ldo_lg.spice} {
         set p [file join $dir $f]
