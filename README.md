@@ -10,7 +10,8 @@ capless low-noise LDO with its own bandgap reference. The user's brief is
 
 ```
 make setup     # checks the tools and the kit (everything is part of the machine; nothing is downloaded)
-make           # main job: render the netlists, run every bench at tt/27 C/1.8 V, print the spec table
+make           # main job: build the layout (scripts/build.tcl), DRC (Magic drc(full) + KLayout) and
+               # LVS of cp5 and ldo45, every bench at tt/27 C/1.8 V, the spec table
 make test      # the test suite (what CI runs): unit tests, every bench at the three PVT points,
                # the fixed-seed mismatch MC, the spec table, and the planted faults
 ```
@@ -25,7 +26,20 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 | `make spec` | the spec table for the three CI points from the results in `build/sim/` |
 | `make faults` | plants each fault in a copy of the netlists under `build/faults/` and requires its row to fail |
 
-Layout (`rung::pump`, `rung::ldo`, `rung::top`, `make drc lvs pex views`) is milestones 2 to 4.
+Layout:
+
+| target | what it does |
+|---|---|
+| `make build` | the user's command, `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build.tcl`: `rung::pump cp5 ...` and `rung::ldo ldo45 ...` into `build/mag/`, LVS references into `build/spice_layout/` |
+| `make drc CELL=cp5` | Magic `drc(full)` error count and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); both must be 0 |
+| `make lvs CELL=cp5 [FLAT=1 REF=.. REFCELL=..]` | Magic extraction + netgen with the kit setup; device, net, pin and property mismatches read from netgen's JSON |
+| `make pex CELL=cp5` | C extraction (flat) into `build/pex/` |
+| `make lrc CELL=cp5 BLOCK='[CM]*'` | our layout rule check: closed guard ring around the pump |
+| `make pump-layout-test`, `make ldo-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
+| `make leaf-drc leaf-lvs` | every hand-drawn leaf in `mag/leaf/`, DRC 0 and LVS against its own `.spice` |
+
+`rung::top lift cp5 ldo45` (milestone 4), post-layout benches and `make views` are not written yet.
+The layout flow is described in `docs/LAYOUT.md`.
 
 ## Where things are
 
@@ -37,7 +51,9 @@ Layout (`rung::pump`, `rung::ldo`, `rung::top`, `make drc lvs pex views`) is mil
 | `spec/` | `spec.txt` (the table: brief figure, our limit, reason) and `check.tcl` (tclsh checker) |
 | `faults/` | planted faults (`sch_*.tcl`) and their runner |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
-| `tests/` | `run.tcl` (unit tests of the mechanism), `cases/` (inputs we wrote), `fixtures/` (inputs from elsewhere) |
+| `tests/` | `run.tcl` (unit tests of the mechanism), `cases/` (inputs we wrote: sweeps, layout demos, checker cases), `fixtures/` (inputs from elsewhere; none yet) |
+| `mag/leaf/` | hand-drawn Magic leaves, one `.mag` each with its `.spice`; `scripts/leaf/mk_<leaf>.tcl` drew each once |
+| `mk/` | make fragments for the layout flow (included by the Makefile) |
 | `build/` | everything generated (ignored by git) |
 
 Results: `build/sim/<tag>/<bench>/<corner>_<temp>_<vin>_<load>.res`; reports in `build/reports/`.

@@ -28,14 +28,28 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
   that does not drift with process and temperature (an on-chip ring oscillator moves by
   about +-30 % over our corners) is what such a user wants. The pin takes a 0/VIN square
   wave, nominally 20 MHz (`fclk` in `tcl/rung/design.tcl`).
+* **Pump: 5 cross-coupled stages, 40x40 stacked MiM per pumped node.** The sizing
+  equation (`tcl/rung/size_pump.tcl`) alone would pick N = 4 as the fewest capacitor
+  footprints; the product uses the user's `-stages 5` (`cp5` in the brief, and `lift`
+  contains `cp5`). The fifth stage buys headroom against the bottom-plate and clock-driver
+  losses at 1.62 V/ss/125 C: measured 6.21 V at 130 uA with the regulation off, against the
+  4.9 V the LDO needs, which also let the clock driver be sized for 8 ns edges instead of
+  3 ns (a third of its width).
 * **Pump output bounded by clock gating.** An unloaded N-stage pump tends to (N+1)*VIN:
-  for the cross-coupled pump with N = 4 at 1.98 V that is 9.9 V, far above the 5.5 V oxide
-  limit. The regulator `pumpreg` divides vp down and compares it with vref; below
-  vp_set = 5.1 V it lets the clock through, above it stops both phases (phi1 low, phi2 high:
-  the cross-coupled pair then holds its charge without conducting backwards). The peak vp
-  is vp_set + hysteresis + the charge of the cycles that pass during the comparator delay;
-  `docs/hand_pump.md` and `docs/hand_ref.md` quantify it (target: peak <= 5.3 V at ff,
-  -40 C, 1.98 V, no load), which leaves >= 0.2 V to the 5.5 V oxide limit.
+  for N = 5 at 1.98 V that is 11.9 V (9.6 V measured at ss, no load, regulation off), far
+  above the 5.5 V oxide limit. The regulator `pumpreg` divides vp down and compares it with
+  vref; below vp_set = 5.1 V it lets the clock through, above it stops both phases (phi1 low,
+  phi2 high: the cross-coupled pair then holds its charge without conducting backwards).
+  The peak vp is vp_set + hysteresis (32 mV) + the charge of the cycles that pass during the
+  comparator delay (measured 10-16 ns, taken as 30 ns in the reservoir sizing: 10 stacked
+  footprints, 64.5 pF). Measured peak over the whole start-up and steady state:
+  **5.28 V** (tt, 0 and 100 uA), 5.28 V (ss), 5.25 V (ff) -- 0.22 V below the oxide limit.
+* **Soft start.** At power-up vref is still rising (the reference's RC filter is
+  precharged by a replica branch for its first ~50 us). A first version forced en high
+  while vref < 0.5 V and the pump ran to 9.8 V before vref arrived (measured: oxide scan
+  7.9 V on the LDO's bias device). The regulator's start override is now gated by the
+  divider tap (only while vp < ~3.4 V); above that, vp follows 4.25 x vref up, so the
+  LDO input never exceeds its regulated value during start-up.
   Alternatives rejected: amplitude control of the clock (needs an analog driver supply
   regulator, i.e. a second LDO); a shunt clamp (burns the full pump current at no load).
 * **Why vp_set = 5.1 V.** The LDO needs vp >= 4.5 V + dropout. Dropout is held to
@@ -60,8 +74,22 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
 | phase margin | >= 45 deg | designed >= 55 deg from 0 to 100 uA (0 uA is the worst case of a capless LDO) | `ldo_lg` |
 | load step | <= 100 mV | 5 -> 100 uA with a 100 ns edge; loop bandwidth + output cap | `ldo_step` |
 | start-up | <= 50 us | bgr < 5 us; pump charges reservoir + stage caps; LDO follows vp | `lift_tran` |
-| area | <= 0.12 mm2 | pump <= 0.06, LDO <= 0.03, bgr + regulator + driver <= 0.02 mm2, routing factor 1.6 on device footprints | `bench/area.tcl` (schematic estimate; layout box from milestone 2) |
+| area | <= 0.12 mm2 | per block: MOS x 1.6 (routing, rings) + max(poly resistors x 1.6, MiM footprint x 1.15), resistors under the block's own MiM; pump 0.045, LDO 0.029, bgr 0.032, regulator 0.008, driver 0.004 mm2 | `bench/area.tcl` (schematic estimate; the layout's bounding box replaces it at milestone 4: cp5 is drawn at 0.054 mm2, ldo45 at 0.066 mm2, so the LDO's layout must get denser) |
 | oxide | <= 5.5 V | vp <= 5.3 V peak by regulation; every MOS checked on every transient | every `.tran` bench |
+
+**Reference accuracy and trim.** The bandgap core gives 1.2214 V at tt; its R2 trim code
+-9 (0.5 % of R2 per step, 2.28 mV on vref) brings the typical die to 1.2009 V, so the LDO's
+exact 11:4 divider gives 4.50 V. Mismatch: vref sigma 7-10 mV (0.6-0.85 %) is too much for
++-2 % at 3 sigma untrimmed (MC: 3-sigma deviation of VOUT 2.5-7 % untrimmed), so the code is
+set per die at test; `bench/vout_mc.sp` models that trim (vout x vref_nom / vref, plus half a
+step of quantisation) and the `mc` row holds the trimmed figure (0.66 % at 3 sigma).
+
+**Resistors.** Every resistor in the signal path is `res_high_po` (linear). The kit's
+`res_xhigh_po` model multiplies its resistance by `1 - bp2 + bp2*sqrt(1+(bq2*V*Efac)^2)`
+with bp2 < 0, which turns negative at large trial voltages: ngspice then finds
+non-physical operating points (measured: vout = 6.1 V with vp = 5.1 V in one mismatch run,
+vout = -4.5 V at ff/-40 C, vref running to 1e9 V in a start-up). A careful design cannot
+rest on a model whose DC solution is not unique.
 
 The pump load used in its sizing is 130 uA: 100 uA load + LDO quiescent (<= 22 uA) +
 regulator divider (<= 3 uA) + margin.
@@ -80,3 +108,13 @@ precise measurement condition, which the table's note column states:
 
 The mismatch row (`mc`) is ours, added because VOUT accuracy is driven by matching: the
 fixed-seed MC's |mean +- 3 sigma - 4.5 V| must stay within 2 %.
+
+## 4. Results at schematic level (make test, three PVT points)
+
+`build/reports/spec.txt`, pasted in the milestone note. Every row passes; the tightest are
+VOUT at ss/125 C/1.62 V (4.468 V, 58 mV from the limit), PSRR at ss (35.9 dB) and the area
+estimate (0.116 mm2). Beside the table, the benches also report: total vout ripple p-p
+including the regulator's burst (2-8 mV p-p; the row is the fclk component, 0.04-0.47 mV),
+pump efficiency with the driver (about 60 % at 130 uA), the LDO line step (2-12 mV for
+5.0 -> 5.3 V in 1 us), the regulator's trip points and delay, and the thesis port
+(`make thesis`).
