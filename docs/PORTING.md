@@ -73,3 +73,15 @@ Still to come:
 - the real bottom-plate ratio and Cs from extraction
 - CCVD and Dickson deep-n-well layout
 - port runs at other corners
+
+## 5. Bottom-plate ratio from the layout (first extraction)
+
+`make pex CELL=cp5` then `tclsh tcl/rung/bp_ratio.tcl -file build/pex/cp5/cp5_pex_c.spice`
+reads the clock-side (met3 bottom plate) capacitance to substrate of the drawn pump:
+about 155 fF per phase on 32.2 pF of pump capacitance per phase, a ratio of **0.49 %**,
+half of the 0.91 % of a lone 40x40 cap_mim_m3_1 (TOOLS.md 7), because the stacked
+cap_mim_m3_2 doubles C on the same met3 footprint. The bottom plate hangs on the clock, so
+its effect on VOUT is indirect: it costs driver charge (0.49 % of the pumped charge per
+edge) and slows the phase edges, i.e. at most a few mV of VOUT at 130 uA. The sizing's
+default (`-bp_ratio 0.009`) is therefore pessimistic; milestone 2 feeds the extracted value
+back into `rung::size_pump` and the pump benches.
