@@ -12,7 +12,7 @@ TAG ?= sch
 CI_POINTS := tt_27_1.8 ss_125_1.62 ff_-40_1.98
 STEP = scripts/step.sh
 
-.PHONY: all build setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
+.PHONY: all build pex-sim setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
 all: setup netlist
 	$(STEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
 	$(STEP) "drc cp5" $(MAKE) --no-print-directory drc CELL=cp5
@@ -61,6 +61,19 @@ mc: netlist
 
 faults: netlist
 	tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS)
+
+# post-layout pump: extracted cp5 in place of the schematic pump, pump and whole-block
+# transients at the PVT points, table labelled post-layout (milestone 2 groundwork)
+pex-sim: netlist
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory pex CELL=cp5
+	tclsh scripts/pex_netlists.tcl -block pump_xcoupled -cell cp5
+	for pt in $(POINTS); do c=$${pt%%_*}; r=$${pt#*_}; t=$${r%%_*}; v=$${r#*_}; \
+	  for b in "pump_load_xcoupled 0" "pump_load_xcoupled 130e-6" "lift_tran 0" "lift_tran 100e-6"; do set -- $$b; \
+	    echo "-bench $$1 -corner $$c -temp $$t -vin $$v -load $$2 -tag pex -netlists build/spice_pex"; done; done \
+	  | xargs -P $(JOBS) -L 1 tclsh bench/run.tcl || true
+	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout pump (extracted cp5)" \
+	  -rows "vout load ripple startup oxide" -report build/reports/spec_pex_pump.txt
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
 thesis: netlist
