@@ -19,7 +19,7 @@ set spec_benches {
 }
 set info_benches {
     pump_load_xcoupled {0 50e-6 130e-6}
-    pump_load_dickson  {0 50e-6 130e-6}
+    pump_load_dickson  {0 130e-6}
     bgr                {0}
     pumpreg            {0}
 }
