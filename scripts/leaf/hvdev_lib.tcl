@@ -1,7 +1,7 @@
 # scripts/leaf/hvdev_lib.tcl -- one HV device leaf from the kit's Magic device
 # generator (guard 1, viagb 100), flattened, with met1 ports D S G B found from
 # the mcon (viali) rectangles: S = left source strip, D = right drain strip,
-# G = top gate pad, B = bottom guard strap. Same method as mk_hvnfet_w10l0p5.tcl.
+# G = top gate pad, B = bottom guard strap.
 source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
 
 proc rung::draw_hvdev_leaf {leaf dev w l} {
