@@ -12,7 +12,7 @@ TAG ?= sch
 CI_POINTS := tt_27_1.8 ss_125_1.62 ff_-40_1.98
 STEP = scripts/step.sh
 
-.PHONY: all build pex-sim setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
+.PHONY: all build pex-sim pex-netlists setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
 all: setup netlist
 	$(STEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
 	$(STEP) "drc cp5" $(MAKE) --no-print-directory drc CELL=cp5
@@ -26,7 +26,7 @@ all: setup netlist
 build:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc scripts/build.tcl </dev/null > build/build.log 2>&1; \
-	  rc=$$?; grep -E '^(pump|ldo|build.tcl)' build/build.log | cut -c1-160; exit $$rc
+	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |top|lift|build.tcl)' build/build.log | cut -c1-160; exit $$rc
 
 setup:
 	@scripts/setup.sh
@@ -59,8 +59,22 @@ mc: netlist
 	tclsh bench/run.tcl -bench vout_mc -corner $(CORNER)_mm -temp $(TEMP) -vin $(VIN) -load 0 -tag mc -params runs=$(RUNS)
 	@cat build/sim/mc/vout_mc/$(CORNER)_$(TEMP)_$(VIN)_0.res
 
-faults: netlist
-	tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS)
+# every planted fault: schematic (faults/sch_*.tcl), extracted layout (faults/pex_*.tcl)
+# and layout (faults/run_layout.tcl: LVS short/open/mis-size, DRC HV spacing, LRC ring)
+faults: netlist pex-netlists
+	@rc=0; tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS) > build/faults_spec.log 2>&1 || rc=1; \
+	tclsh faults/run_layout.tcl > build/faults_layout.log 2>&1 || rc=1; \
+	grep -h '^CAUGHT\|^MISSED' build/faults_spec.log build/faults_layout.log; \
+	n=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^CAUGHT'); \
+	m=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^MISSED'); \
+	echo "faults: $$n caught, $$m missed (logs build/faults_spec.log, build/faults_layout.log)"; \
+	test $$rc -eq 0 -a $$m -eq 0 -a $$n -ge 9
+
+# the post-layout netlist set: build/spice with the pump replaced by extracted cp5
+pex-netlists: netlist
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory pex CELL=cp5
+	tclsh scripts/pex_netlists.tcl -block pump_xcoupled -cell cp5
 
 # post-layout pump: extracted cp5 in place of the schematic pump, pump and whole-block
 # transients at the PVT points, table labelled post-layout (milestone 2 groundwork)
@@ -104,3 +118,6 @@ include mk/layout.mk
 -include mk/layout2.mk
 -include mk/pump.mk
 -include mk/ldo.mk
+-include mk/bgr.mk
+-include mk/preg.mk
+-include mk/clk.mk

@@ -20,13 +20,34 @@ proc rung::spec_show {row} {
 set o [rung::opts faults/run.tcl {points "tt_27_1.8 ss_125_1.62 ff_-40_1.98" jobs 2 only "" sim build/sim} $argv]
 dict with o {}
 set missed 0; set lines {}
-foreach ff [lsort [glob [file join $root faults sch_*.tcl]]] {
+set allpoints $points
+foreach ff [lsort [glob [file join $root faults sch_*.tcl] [file join $root faults pex_*.tcl]]] {
     set name [file rootname [file tail $ff]]
     if {$only ne "" && $name ne $only} continue
-    namespace eval ::f [list source $ff]   ;# defines ::f::row ::f::benches ::f::apply
+    # defines ::f::row ::f::benches ::f::apply; optional ::f::base (sch: the schematic
+    # netlists, tag sch; pex: the post-layout set build/spice_pex, tag pex) and ::f::points
+    namespace eval ::f { variable base sch }
+    namespace eval ::f [list source $ff]
+    set base $::f::base
+    set points [expr {[info exists ::f::points] ? $::f::points : $allpoints}]
+    set src [file join $root build [expr {$base eq "pex" ? "spice_pex" : "spice"}]]
     set dir [file join $root build faults $name spice]
     file delete -force $dir; file mkdir $dir
-    foreach n [glob [file join $root build spice *.spice]] { file copy $n $dir }
+    if {![llength [glob -nocomplain [file join $src *.spice]]]} {
+        lappend lines "MISSED $name: no netlists in $src (make pex-sim first)"; incr missed
+        namespace delete ::f; continue
+    }
+    foreach n [glob [file join $src *.spice]] { file copy $n $dir }
+    # the unplanted design, same benches and points (run here if this make run has not yet)
+    set plan0 {}
+    foreach pt $points {
+        lassign [split $pt _] c t v
+        foreach {b loads} $::f::benches { foreach l $loads {
+            if {![file exists [file join $sim $base $b ${c}_${t}_${v}_$l.res]]} {
+                lappend plan0 "-bench $b -corner $c -temp $t -vin $v -load $l -tag $base -out $sim[expr {$base eq "pex" ? " -netlists $src" : ""}]"
+            }
+        } }
+    }
     if {[catch {::f::apply $dir} err]} {
         lappend lines "MISSED $name: could not plant: $err"; incr missed
         namespace delete ::f; continue
@@ -39,18 +60,18 @@ foreach ff [lsort [glob [file join $root faults sch_*.tcl]]] {
         } }
     }
     set pf [file join $root build faults $name plan.txt]
-    rung::write_file $pf "[join $plan \n]\n"
+    rung::write_file $pf "[join [concat $plan0 $plan] \n]\n"
     catch {exec xargs -P $jobs -L 1 tclsh [file join $root bench run.tcl] < $pf >@stdout 2>@stderr}
     set frow $::f::row
     set chk [file join $root spec check.tcl]
     set rcf [catch {exec tclsh $chk -tag fault_$name -points $points -rows $frow -sim $sim -label "fault $name" 2>@1} outf]
-    set rcg [catch {exec tclsh $chk -tag sch -points $points -rows $frow -sim $sim 2>@1} outg]
+    set rcg [catch {exec tclsh $chk -tag $base -points $points -rows $frow -sim $sim 2>@1} outg]
     set fl [lindex [lsearch -inline -all -regexp [split $outf \n] "^$frow "] 0]
     if {$rcg} {
         lappend lines "MISSED $name: the unplanted design does not pass row $frow in this run"; incr missed
     } elseif {$rcf && [regexp {FAIL  \(worst: (.*)\)} $fl -> where]} {
         regexp {(\S+)\s+FAIL  \(worst} $fl -> margin
-        lappend lines "CAUGHT $name: spec $frow fails on its value (margin $margin [lindex [split [dict get [rung::spec_show $frow] show] :] 0], worst at $where); the unplanted design passes $frow"
+        lappend lines "CAUGHT $name: spec $frow fails on its value (margin $margin [lindex [split [dict get [rung::spec_show $frow] show] :] 0], worst at $where); the unplanted design ($base) passes $frow"
     } else {
         lappend lines "MISSED $name: row $frow did not fail on its value: [string trim $fl]"; incr missed
     }

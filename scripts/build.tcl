@@ -28,6 +28,10 @@ step pump { rung::pump cp5 -stages 5 -style xcoupled -cap_um 40x40 -clk twophase
 step ldo {
     if {[info commands ::rung::ldo] ne ""} { rung::ldo ldo45 -pass_fingers 16 -cc_um 20x20 } else { puts "build.tcl: rung::ldo not written yet (skipped)" }
 }
+# -- reference, pump regulation, clock driver (tcl/rung/{bgr,pumpreg,clkdrv}_lay.tcl) --
+step bgr  { rung::bgr bgr1 }
+step preg { rung::pumpreg preg1 }
+step clk  { rung::clkdrv clk1 }
 # -- top: hook for rung::top (other work) --------------------------------------
 step top {
     if {[info commands ::rung::top] ne ""} { rung::top lift cp5 ldo45 } else { puts "build.tcl: rung::top not written yet (skipped)" }

@@ -1,0 +1,4 @@
+* mag/leaf/bgr_n0p42l4.spice -- schematic of mag/leaf/bgr_n0p42l4.mag (scripts/leaf/mk_bgr_n0p42l4.tcl, bgr_lib.tcl)
+.subckt bgr_n0p42l4 D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 mult=1 m=1
+.ends

@@ -1,0 +1,4 @@
+* mag/leaf/preg_pl_w2l1.spice -- schematic of mag/leaf/preg_pl_w2l1.mag (scripts/leaf/mk_preg_pl_w2l1.tcl, preg_lib.tcl)
+.subckt preg_pl_w2l1 D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
+.ends

@@ -1,0 +1,4 @@
+# scripts/leaf/mk_bgr_n8l20.tcl -- mag/leaf/bgr_n8l20.mag (+ .spice): bandgap leaf, see rung::bgr_leaves in bgr_lib.tcl
+source [file join [file dirname [file normalize [info script]]] bgr_lib.tcl]
+rung::bgr_leaf bgr_n8l20
+quit -noprompt

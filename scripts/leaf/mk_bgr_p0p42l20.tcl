@@ -1,0 +1,4 @@
+# scripts/leaf/mk_bgr_p0p42l20.tcl -- mag/leaf/bgr_p0p42l20.mag (+ .spice): bandgap leaf, see rung::bgr_leaves in bgr_lib.tcl
+source [file join [file dirname [file normalize [info script]]] bgr_lib.tcl]
+rung::bgr_leaf bgr_p0p42l20
+quit -noprompt
