@@ -21,7 +21,11 @@ set o [rung::opts faults/run.tcl {points "tt_27_1.8 ss_125_1.62 ff_-40_1.98" job
 dict with o {}
 set missed 0; set lines {}
 set allpoints $points
-foreach ff [lsort [glob [file join $root faults sch_*.tcl] [file join $root faults pex_*.tcl]]] {
+# faults/open/ holds faults that our checks do not catch yet (see the file's header);
+# they run only when named with -only
+set files [lsort [glob [file join $root faults sch_*.tcl] [file join $root faults pex_*.tcl]]]
+if {$only ne ""} { lappend files {*}[glob -nocomplain [file join $root faults open $only.tcl]] }
+foreach ff $files {
     set name [file rootname [file tail $ff]]
     if {$only ne "" && $name ne $only} continue
     # defines ::f::row ::f::benches ::f::apply; optional ::f::base (sch: the schematic

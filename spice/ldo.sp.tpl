@@ -40,8 +40,8 @@ XMc2 pg vcas x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=@mc_w@ L=@mc_l@ nf=1 mult=1 m
 XMl1 d1 d1 vp vp sky130_fd_pr__pfet_g5v0d10v5 W=@ml_w@ L=@ml_l@ nf=1 mult=@ml_m@ m=@ml_m@
 XMl2 pg d1 vp vp sky130_fd_pr__pfet_g5v0d10v5 W=@ml_w@ L=@ml_l@ nf=1 mult=@ml_m@ m=@ml_m@
 * ---- compensation
-XCc x2 vout sky130_fd_pr__cap_mim_m3_1 W=@cc_w@ L=@cc_l@ mult=1 m=1
-XCc2 vout x2 sky130_fd_pr__cap_mim_m3_2 W=@cc_w@ L=@cc_l@ mult=1 m=1
+XCc x2 vout sky130_fd_pr__cap_mim_m3_1 W=@cc_w@ L=@cc_l@ mult=@cc_m@ m=@cc_m@
+XCc2 vout x2 sky130_fd_pr__cap_mim_m3_2 W=@cc_w@ L=@cc_l@ mult=@cc_m@ m=@cc_m@
 * ---- pass device fingers (source vp, drain vout, n-well vp)
 @pass_block@
 * ---- divider vout -> fb -> vss

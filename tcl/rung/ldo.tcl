@@ -1,6 +1,6 @@
 # tcl/rung/ldo.tcl -- rung::ldo: the capless LDO laid out from leaves.
 #
-#   rung::ldo NAME ?-pass_fingers 16? ?-cc_um 20x20? ?-co_um 50x50? ?-co_m 8?
+#   rung::ldo NAME ?-pass_fingers 16? ?-cc_um 20x20? ?-cc_m 2? ?-co_um 50x50? ?-co_m 8?
 #                  ?-row_max 16? ?-outdir build/mag? ?-spicedir build/spice_layout?
 #
 # Devices and sizes come from rung::size_ldo called with the same options
@@ -58,12 +58,14 @@ proc rung::ldo_check {name args} {
     variable ldo_leafmap
     variable ldo_resmap
     set who "rung::ldo $name"
-    set o [opts $who {pass_fingers 16 cc_um 20x20 co_um 50x50 co_m 8 row_max 16 outdir "" spicedir ""} $args]
+    set o [opts $who [list pass_fingers 16 cc_um 20x20 cc_m [dict get [size_ldo] cc_m] co_um 50x50 co_m 8 row_max 16 outdir "" spicedir ""] $args]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {error "$who: bad cell name '$name'"}
     set pf [dict get $o pass_fingers]
     if {![string is integer -strict $pf] || $pf < 4 || $pf > 64} {error "$who: -pass_fingers '$pf' must be an integer 4..64"}
     set rm [dict get $o row_max]
     if {![string is integer -strict $rm] || $rm < 4 || $rm > 64} {error "$who: -row_max '$rm' must be an integer 4..64"}
+    set ccm [dict get $o cc_m]
+    if {![string is integer -strict $ccm] || $ccm < 1 || $ccm > 4} {error "$who: -cc_m '$ccm' must be an integer 1..4"}
     set cm [dict get $o co_m]
     if {![string is integer -strict $cm] || $cm < 1 || $cm > 16} {error "$who: -co_m '$cm' must be an integer 1..16"}
     foreach k {cc_um co_um} {
@@ -80,7 +82,7 @@ proc rung::ldo_check {name args} {
         }
         dict set o ${k}_leaf $leaf
     }
-    set sz [size_ldo -pass_fingers $pf -cc_um [dict get $o cc_um] -co_um [dict get $o co_um] -co_m $cm]
+    set sz [size_ldo -pass_fingers $pf -cc_um [dict get $o cc_um] -cc_m $ccm -co_um [dict get $o co_um] -co_m $cm]
     dict for {role m} $ldo_leafmap {
         foreach {k K} {w W l L} {
             set want [dict get $sz [dict get $m $k]]
@@ -193,7 +195,8 @@ proc rung::ldo {name args} {
     set cm [dict get $o co_m]
     set corows [expr {$cm % 2 == 0 && $cm >= 4 ? 2 : 1}]
     set cocols [expr {$cm / $corows}]
-    set cox [snap [expr {$ccx + $ccw + [rule mim_block_gap]}]]
+    set ccm [dict get $o cc_m]
+    set cox [snap [expr {$ccx + $ccm*$ccw + [rule mim_block_gap]}]]
     set cox1 [snap [expr {$cox + $cocols*$cow}]]
     set tabx {}
     for {set c 0} {$c < $cocols} {incr c} { lappend tabx [snap [expr {$cox + $c*$cow + $cow/2.0}]] }
@@ -203,9 +206,13 @@ proc rung::ldo {name args} {
         if {abs($t - [dict get $spx vout]) >= $clr && abs($t - [dict get $spx vss]) >= $clr} { set rx $t; break }
     }
     if {$rx eq ""} {error "rung::ldo $name: no Co tab column clears the vout/vss spines by ldo_riser_clear"}
-    set cctab [snap [expr {$ccx + $ccw/2.0}]]
-    foreach n {x2 vout vss vp vref} {
-        if {abs($cctab - [dict get $spx $n]) < $clr} {error "rung::ldo $name: Cc tab riser at x=$cctab too close to the $n spine"}
+    # Cc: ccm footprints abutted in a row (their CB/CT plates merge, all vout), one x2 tab each
+    set cctabs {}
+    for {set i 0} {$i < $ccm} {incr i} { lappend cctabs [snap [expr {$ccx + ($i+0.5)*$ccw}]] }
+    foreach cctab $cctabs {
+        foreach n {x2 vout vss vp vref} {
+            if {abs($cctab - [dict get $spx $n]) < $clr} {error "rung::ldo $name: Cc tab riser at x=$cctab too close to the $n spine"}
+        }
     }
     set lastsp [tcl::mathfunc::max {*}[dict values $spx]]
     set vssx [snap [expr {max($cox1 + $ext/2.0, $lastsp + $clr)}]]
@@ -222,10 +229,17 @@ proc rung::ldo {name args} {
     via metal3 metal4 [dict get $spx vss] [lindex $fy 3]
     set trw [rule ldo_track_w]
     # Cc: T = x2 (met4 tab, riser from f0), CB = CT = vout (met3 riser from f2, met3-met5 tie left)
-    inst $ccleaf $ccx $capy -name Cc -nets {T x2 CB vout CT vout}
-    wire metal3 [list [dict get $spx x2] [lindex $fy 0] $cctab [lindex $fy 0]] -width $trw
-    via metal3 metal4 $cctab [lindex $fy 0]
-    paint_rect metal4 [snap [expr {$cctab-$tw/2.0}]] [snap [expr {[lindex $fy 0]-$tw/2.0}]] [snap [expr {$cctab+$tw/2.0}]] $capy
+    for {set i 0} {$i < $ccm} {incr i} {
+        inst $ccleaf [snap [expr {$ccx + $i*$ccw}]] $capy -name [expr {$i ? "Cc_$i" : "Cc"}] -nets {T x2 CB vout CT vout}
+    }
+    # the x2 feed runs from the spine to the farthest tab on each side
+    foreach t [lsort -unique [list [lindex $cctabs 0] [lindex $cctabs end]]] {
+        if {$t != [dict get $spx x2]} { wire metal3 [list [dict get $spx x2] [lindex $fy 0] $t [lindex $fy 0]] -width $trw }
+    }
+    foreach cctab $cctabs {
+        via metal3 metal4 $cctab [lindex $fy 0]
+        paint_rect metal4 [snap [expr {$cctab-$tw/2.0}]] [snap [expr {[lindex $fy 0]-$tw/2.0}]] [snap [expr {$cctab+$tw/2.0}]] $capy
+    }
     wire metal3 [list [dict get $spx vout] [lindex $fy 2] $cc_cbx [lindex $fy 2] $cc_cbx [snap [expr {$capy + $m/2.0}]]] -width $trw
     paint_rect metal3 $bx0 $capy $ccx [snap [expr {$capy+$cch}]]
     paint_rect metal5 $bx0 $capy $ccx [snap [expr {$capy+$cch}]]

@@ -10,6 +10,7 @@ proc rung::size_ldo {args} {
         pass_w      1
         pass_l      2.5
         cc_um       20x20
+        cc_m        2
         co_um       50x50
         co_m        8
         idiv        8e-6
@@ -112,11 +113,19 @@ proc rung::size_ldo {args} {
     dict set d in_w 10
     dict set d in_l 4
 
-    # ---- compensation cap: cc_um footprint, cap_mim_m3_1 and cap_mim_m3_2 stacked
-    # (2 x 0.88 pF for 20x20).  Removing it leaves PM < 0 (planted fault).
+    # ---- compensation cap: cc_m footprints of cc_um, cap_mim_m3_1 and cap_mim_m3_2
+    # stacked on each (2 x 2 x 0.81 pF = 3.25 pF for 2 x 20x20).  One footprint
+    # (1.6 pF) was enough at schematic level (PM 59 deg at 0 uA, tt), but the extracted
+    # layout adds ~60 fF on the pass gate pg (routing to 16 fingers), which alone costs
+    # 12 deg (diagnosed by adding 60 fF to the schematic: PM 59 -> 47 deg) and left
+    # 41.5 deg at ff/0 uA post-layout.  A larger Cc moves the output-side pole split
+    # further and also speeds the load step (measured post-layout: docs/hand_ldo.md).
+    # Removing Cc leaves PM < 0 (planted fault).
     lassign [split $cc_um x] ccw ccl
+    if {![string is integer -strict $cc_m] || $cc_m < 1 || $cc_m > 4} { error "rung::size_ldo: -cc_m '$cc_m' must be an integer 1..4" }
     dict set d cc_w $ccw
     dict set d cc_l $ccl
+    dict set d cc_m $cc_m
     # ---- output cap: co_m units of co_um per MiM layer, both layers stacked:
     # 8 x 50x50 x 2 = 80.5 pF on ~0.022 mm^2.  PSRR(fclk) ~ gm_pass*k/(2 pi fclk Co)
     # needs Co >~ 80 pF for 36 dB at 100 uA (pass in triode at vp 5.1 V).

@@ -15,3 +15,9 @@ proc apply {dir} {
     }}] 1]
     if {$n != 2} {error "pump_xcoupled.spice: expected the 2 stacked plates on C1x0.T/phi1, found $n"}
 }
+# OPEN (2026-12-16): not caught. Post-layout at ss/125 C/1.62 V/100 uA the faulted
+# lift gives vout 4.4682 V against 4.4683 V unplanted: the 5-stage stacked-MiM pump
+# keeps 1.44 V of open-loop headroom over what the LDO needs (vp 6.21 V at 130 uA
+# against vout + dropout = 4.77 V), and a quarter of one of the ten stage capacitors
+# costs about 1 V of it. The skip regulator then holds vp at 5.1 V. Run it with
+#   tclsh faults/run.tcl -only pex_pumpcap_quarter
