@@ -118,6 +118,10 @@ test: setup netlist
 	@$(TSTEP) "planted faults" $(MAKE) --no-print-directory faults
 	@$(TSTEP) "pump layout (cp5 DRC/LVS/LRC/PEX, sweep, bad options, layout faults)" $(MAKE) --no-print-directory pump-layout-test
 	@$(TSTEP) "LDO layout (ldo45 DRC/LVS/PEX, sweep, bad options)" $(MAKE) --no-print-directory ldo-layout-test
+	@$(TSTEP) "reference layout (bgr1 DRC/LVS, bad option)" $(MAKE) --no-print-directory bgr-layout-test
+	@$(TSTEP) "pump regulator layout (preg1 DRC/LVS, bad option)" $(MAKE) --no-print-directory preg-layout-test
+	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
+	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5 + ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; exit 1; fi
 	@echo "make test: all steps passed"

@@ -97,3 +97,27 @@ drains <= 1 V.  Transient scan is done by the runner (`* @OXIDE@` in ldo_step.sp
 * Load in ac/noise/dc benches: `B` current source iload*tanh(2 max(v,0)), equal to iload
   above 1.5 V, so it cannot drag vout below ground in a failed DC iteration.
 * Bench run time ~5 s each (model load dominates).
+
+## 6. Post-layout: Cc doubled (milestone 3)
+The first extraction of `ldo45` (Cc one 20x20 stacked footprint, 1.6 pF) lost 15 deg of
+phase margin at light load: tt/0 uA 59.5 -> 44.5 deg, ff/-40 C/0 uA 41.5 deg, and the
+load-step undershoot rose to 110 mV at ss/125 C (limits 45 deg, 100 mV).
+Diagnosis on the schematic, one parasitic at a time (bench-only diagnostic capacitor,
+tt/0 uA): +60 fF on the pass gate `pg` -> 47.4 deg; +80 fF on x2, +40 fF on x1, +60 fF
+on d1, +40 fF on tail -> no change (58.8-59.5 deg). The extraction puts 33 fF (to vss)
++ 28 fF (to vp) on `pg`, the met1/met4 route to 16 pass fingers. So the pole at `pg`
+is what moved. With that 60 fF kept in the schematic, the knobs:
+
+| change | PM tt 0 uA | PM tt 100 uA | undershoot tt |
+|---|---|---|---|
+| Cc 26x26 (x1.7) | 72.4 | 79.5 | 62 mV |
+| Cc 30x30 (x2.2) | 80.7 | 84.8 | 57 mV |
+| ib 1.2 uA | 39.3 | 55.0 | 70 mV |
+| co_m 10 | 43.0 | 58.6 | 70 mV |
+| tail ratio 3 | 64.5 | 75.7 | 112 mV at ss |
+
+Only a larger Cc improves both rows. The brief's command line keeps `-cc_um 20x20`, so Cc
+is now `-cc_m 2` footprints of 20x20 (default from `size_ldo`, 3.25 pF), abutted in one
+row (their vout plates merge; one x2 tab each). Post-layout (extracted ldo45):
+PM 74.8 deg minimum (ff/-40 C/0 uA), undershoot 88.6 mV maximum (ss/125 C). Area +22 um
+of width (0.0656 -> 0.0716 mm^2 for the block as drawn).
