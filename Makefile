@@ -15,10 +15,8 @@ STEP = scripts/step.sh
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
 all: setup netlist
 	$(STEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
-	$(STEP) "drc cp5" $(MAKE) --no-print-directory drc CELL=cp5
-	$(STEP) "lvs cp5" $(MAKE) --no-print-directory lvs CELL=cp5
-	$(STEP) "drc ldo45" $(MAKE) --no-print-directory drc CELL=ldo45
-	$(STEP) "lvs ldo45" $(MAKE) --no-print-directory lvs CELL=ldo45
+	$(STEP) "drc lift" $(MAKE) --no-print-directory drc CELL=lift
+	$(STEP) "lvs lift" $(MAKE) --no-print-directory lvs CELL=lift
 	$(STEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
 	$(STEP) "spec tt" tclsh spec/check.tcl -points tt_27_1.8 -tag $(TAG) -report build/reports/spec_tt.txt
 
@@ -121,6 +119,7 @@ test: setup netlist
 	@$(TSTEP) "reference layout (bgr1 DRC/LVS, bad option)" $(MAKE) --no-print-directory bgr-layout-test
 	@$(TSTEP) "pump regulator layout (preg1 DRC/LVS, bad option)" $(MAKE) --no-print-directory preg-layout-test
 	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
+	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
 	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5 + ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; exit 1; fi
@@ -136,3 +135,4 @@ include mk/layout.mk
 -include mk/bgr.mk
 -include mk/preg.mk
 -include mk/clk.mk
+-include mk/top.mk

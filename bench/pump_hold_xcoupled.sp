@@ -8,8 +8,8 @@ Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Xdrv clk vdd phi1 phi2 vdd 0 clkdrv
 Xpmp vdd phi1 phi2 vp 0 pump_xcoupled
 Vhold vp 0 5.1
-Cbp1 phi1 0 0.24p
-Cbp2 phi2 0 0.24p
+Cbp1 phi1 0 {cbp}
+Cbp2 phi2 0 {cbp}
 .control
 let tper = 1/fclk
 let tstop = 120*tper

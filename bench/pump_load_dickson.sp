@@ -8,8 +8,8 @@ Xpmp vdd phi1 phi2 vp 0 pump_dickson
 Iload vp 0 {iload}
 * bench-only bottom-plate parasitic of the pump caps (TOOLS.md 7: 0.91 % of a 40x40 unit,
 * Dickson: stage caps alternate phi1/phi2, ~3 x 6.45 pF per phase); the lead replaces it by the extracted value after PEX
-Cbp1 phi1 0 0.24p
-Cbp2 phi2 0 0.24p
+Cbp1 phi1 0 {cbp}
+Cbp2 phi2 0 {cbp}
 * start vp near the loaded output to keep the run short (the op fixes the stage nodes)
 .ic v(vp)=3
 .control

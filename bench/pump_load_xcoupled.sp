@@ -6,10 +6,11 @@ Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Xdrv clk vdd phi1 phi2 vdd 0 clkdrv
 Xpmp vdd phi1 phi2 vp 0 pump_xcoupled
 Iload vp 0 {iload}
-* bench-only bottom-plate parasitic of the pump caps (TOOLS.md 7: 0.91 % of a 40x40 unit,
-* 4 stages x 6.45 pF per phase); the lead replaces it by the extracted value after PEX
-Cbp1 phi1 0 0.24p
-Cbp2 phi2 0 0.24p
+* bottom-plate parasitic of the pump caps on each clock phase: cbp = bp_ratio x the MiM
+* on that phase, bp_ratio read from the extracted cp5 (rung::size_pump -bp_ratio auto,
+* bench/run.tcl); ~1e-18 when the pump netlist is the extraction itself
+Cbp1 phi1 0 {cbp}
+Cbp2 phi2 0 {cbp}
 * start vp near the loaded output to keep the run short (the op fixes the stage nodes)
 .ic v(vp)=6
 .control

@@ -34,6 +34,15 @@ set iload [expr {double($load)}]
 set hdr "* rung-lift bench $bench  corner=$corner temp=$temp vin=$vin load=$load tag=$tag\n"
 append hdr ".lib $lib $corner\n.temp $temp\n"
 set plist "vin=$vin iload=$iload fclk=$fclk vout_nom=[rung::dget vout_nom] vref_nom=[rung::dget vref_nom] vp_set=[rung::dget vp_set]"
+# bottom plate of the pump caps on each clock phase (bench capacitor cbp): from the
+# extracted ratio (rung::size_pump -bp_ratio auto); 0 when the pump netlist is itself
+# extracted (it holds its own bottom plates)
+set pumpf [lsearch -inline $nl */pump_xcoupled.spice]
+set extracted [expr {$pumpf ne "" && [regexp {post-layout} [read [set _fh [open $pumpf]]]]}]
+if {$pumpf ne ""} { close $_fh }
+if {[info commands ::rung::pump_info] eq ""} { source [file join $root tcl rung size_pump.tcl] }
+set cbp [expr {$extracted ? 1e-18 : max(1e-18, [dict get [rung::pump_info -style xcoupled -stages [rung::dget pump_stages]] cbp_phase])}]
+append plist " cbp=$cbp"
 foreach kv $params {
     if {![regexp {^[a-z_][a-z0-9_]*=[-+0-9.eE]+$} $kv]} {puts stderr "run.tcl: -params entry '$kv' is not name=number"; exit 1}
     append plist " $kv"

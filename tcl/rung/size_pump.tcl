@@ -8,7 +8,20 @@
 # Cs (top-plate parasitic per pumped node: transfer-device junctions/gates + wiring)
 # is taken as cs_frac*C.  The bottom plate (bp_ratio*C, on the clock side) does not
 # reduce the output; it only costs driver power, which the clkdrv sizing adds to its load.
-namespace eval rung {}
+namespace eval rung {
+    variable pump_root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+# Bottom-plate ratio (brief: "taken from the extracted netlist"): -bp_ratio auto reads
+# it with rung::bp_ratio from the C-only extraction of the pump, $RUNG_PEX_PUMP or
+# build/pex/cp5/cp5_pex_c.spice (make pex CELL=cp5). Before any extraction exists
+# (first pass of a fresh clone) it is 0 and bp_src says so; never a typed number.
+proc rung::pump_bp {} {
+    variable pump_root
+    set f [expr {[info exists ::env(RUNG_PEX_PUMP)] ? $::env(RUNG_PEX_PUMP) : [file join $pump_root build pex cp5 cp5_pex_c.spice]}]
+    if {![file readable $f]} { return [list 0.0 "none: no extraction yet ($f)"] }
+    if {[info commands ::rung::bp_ratio] eq ""} { source [file join $pump_root tcl rung bp_ratio.tcl] }
+    return [list [dict get [rung::bp_ratio -file $f] ratio] "extracted: $f"]
+}
 
 proc rung::size_pump {args} {
     set o [rung::opts size_pump [dict create \
@@ -18,7 +31,7 @@ proc rung::size_pump {args} {
         cap_m     auto \
         cap_stack 1 \
         clk       twophase \
-        bp_ratio  0.009 \
+        bp_ratio  auto \
         cs_frac   0.02 \
         vloss_x   0.10 \
         vt_diode  1.0 \
@@ -34,6 +47,7 @@ proc rung::size_pump {args} {
         dw 10 dl 0.5 dm auto \
         kp_n 55.8e-6 vov_d 0.4 \
         dbody     in \
+        info      0 \
         ] $args]
     dict with o {}
     if {$clk ne "twophase"} {error "size_pump: only -clk twophase is implemented"}
@@ -96,6 +110,10 @@ proc rung::size_pump {args} {
         set dm [expr {int(ceil(4.0*$iload/($kp_n*$vov_d*$vov_d)*$dl/$dw))}]
     }
     set C [expr {$cap_m*$per_fp*$cunit}]
+    set bp_src "option"
+    if {$bp_ratio eq "auto"} { lassign [rung::pump_bp] bp_ratio bp_src }
+    # bottom plate per clock phase: every stage cap on that phase times the ratio
+    set cbp [expr {$bp_ratio * $C * ($style eq "xcoupled" ? $N : ($N+1)/2)}]
     # Reservoir: during the comparator delay plus half a clock the pump keeps delivering
     # Imax - Imin; Imax at vin_max, vp = vp_set from the same model with k, C:
     set rout [expr {$N/($k*$f*$C)}]
@@ -150,15 +168,18 @@ proc rung::size_pump {args} {
     }
     set fps [expr {$N*$ncap_per_stage*$cap_m + $cres_fp}]
     set area [expr {$fps*$fp_area + $dev_area}]
-    return [dict create \
+    set d [dict create \
         nstages $N stages [join $L \n] \
         cap_w $cw cap_l $cl cres_m $cres_fp cres_m2 $cres_fp \
         area_um2 [format %.0f $area] dv_cycle_mv [format %.0f $dv_cycle]]
+    # numbers that are not template keys (rung::pump_info)
+    if {$info} { dict set d bp_ratio $bp_ratio; dict set d bp_src $bp_src; dict set d cbp_phase [format %.4g $cbp] }
+    return $d
 }
 
 # info for other blocks/docs: the numbers behind the sizes (not rendered)
 proc rung::pump_info {args} {
-    set d [rung::size_pump {*}$args]
+    set d [rung::size_pump -info 1 {*}$args]
     return [dict remove $d stages]
 }
 proc rung::size_pump_xcoupled {args} { rung::size_pump -style xcoupled {*}$args }
