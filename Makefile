@@ -78,7 +78,7 @@ pex-netlists: netlist
 # reference, regulation and clock driver stay schematic until lift is extracted whole),
 # every pump and LDO bench and the whole-block transient at the PVT points; the table
 # is labelled post-layout. PEXLOADS_LIFT trims the slow whole-block runs in CI.
-PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 ldo_step:5e-6 ldo_dc:0,100e-6 \
+PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6,0 ldo_step:5e-6 ldo_dc:0,100e-6 \
                ldo_noise:100e-6 ldo_psrr:100e-6 ldo_lg:0,1e-6,10e-6,100e-6
 PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup oxide
 pex-sim: pex-netlists-all
@@ -89,14 +89,15 @@ pex-sim: pex-netlists-all
 	  > build/sim/pex/plan.txt
 	@echo "post-layout: $$(wc -l < build/sim/pex/plan.txt) bench runs on $(JOBS) jobs"
 	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt || true
-	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout (extracted cp5 + ldo45)" \
+	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout (extracted cp5, cp5d, ldo45)" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
 
 pex-netlists-all: netlist
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory pex CELL=cp5
 	$(MAKE) --no-print-directory pex CELL=ldo45
-	tclsh scripts/pex_netlists.tcl -blocks "pump_xcoupled:cp5 ldo:ldo45"
+	$(MAKE) --no-print-directory pex CELL=cp5d
+	tclsh scripts/pex_netlists.tcl -blocks "pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d"
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
 thesis: netlist
@@ -136,3 +137,4 @@ include mk/layout.mk
 -include mk/preg.mk
 -include mk/clk.mk
 -include mk/top.mk
+-include mk/views.mk

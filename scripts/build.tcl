@@ -24,6 +24,8 @@ proc step {what script} {
 }
 # -- pump (tcl/rung/pump.tcl): the brief's line, -stages 5 as given ----------
 step pump { rung::pump cp5 -stages 5 -style xcoupled -cap_um 40x40 -clk twophase }
+# the same pump in the thesis's Dickson style, for the comparison benches (not in lift)
+step pump { rung::pump cp5d -stages 5 -style dickson -cap_um 40x40 -clk twophase }
 # -- LDO: hook for rung::ldo (other work) --------------------------------------
 step ldo {
     if {[info commands ::rung::ldo] ne ""} { rung::ldo ldo45 -pass_fingers 16 -cc_um 20x20 } else { puts "build.tcl: rung::ldo not written yet (skipped)" }

@@ -52,6 +52,12 @@ foreach bc $blocks {
         if {![file exists $f]} {puts stderr "pex_netlists.tcl: $f not found (make netlist / make pex CELL=$cell)"; exit 1}
     }
     set ptxt [slurp $pex]
+    # the wrapper keeps the schematic's name: an extracted cell of the same name is renamed
+    if {$cell eq $block} {
+        set ptxt [regsub -line "^\\.subckt\\s+$cell\\s" $ptxt ".subckt ${cell}_pex "]
+        set ptxt [regsub -line "^\\.ends\\s+$cell\\s*\$" $ptxt ".ends ${cell}_pex"]
+        set cell ${cell}_pex
+    }
     set sp [ports [slurp [file join $sch $block.spice]] $block]; set lp [ports $ptxt $cell]
     if {[lsort $sp] ne [lsort $lp]} {
         puts stderr "pex_netlists.tcl: ports differ: schematic $block {$sp}, layout $cell {$lp}"; exit 1

@@ -82,6 +82,20 @@ about 155 fF per phase on 32.2 pF of pump capacitance per phase, a ratio of **0.
 half of the 0.91 % of a lone 40x40 cap_mim_m3_1 (TOOLS.md 7), because the stacked
 cap_mim_m3_2 doubles C on the same met3 footprint. The bottom plate hangs on the clock, so
 its effect on VOUT is indirect: it costs driver charge (0.49 % of the pumped charge per
-edge) and slows the phase edges, i.e. at most a few mV of VOUT at 130 uA. The sizing's
-default (`-bp_ratio 0.009`) is therefore pessimistic; milestone 2 feeds the extracted value
-back into `rung::size_pump` and the pump benches.
+edge) and slows the phase edges, i.e. at most a few mV of VOUT at 130 uA. 
+Milestone 2 closes the loop: `rung::size_pump -bp_ratio auto` (the default) reads the ratio
+with `rung::bp_ratio` from `build/pex/cp5/cp5_pex_c.spice` (or `$RUNG_PEX_PUMP`); before any
+extraction exists it is 0 and `bp_src` says so. No number is typed. The schematic pump
+benches (`bench/pump_load_*.sp`, `pump_hold_xcoupled.sp`) get `cbp` = ratio x the MiM on
+each phase from `bench/run.tcl` (0.157 pF per phase for cp5; it was a typed 0.24 pF
+before). Benches on the extracted pump carry their own bottom plates (cbp ~ 0).
+Effect on VOUT, tt/27 C/1.8 V/130 uA, open-loop pump: see the table below.
+
+| bottom plate per phase | vp at 130 uA (open loop) |
+|---|---|
+| 0 (no parasitic) | 7.9807 V |
+| 0.157 pF (extracted ratio 0.486 %) | 7.9794 V |
+
+So the bottom plate moves VOUT of the pump by -1.3 mV at 130 uA (the clock driver holds its
+edges), and nothing at the LDO output, which regulates. Its cost is driver charge:
+0.157 pF x 1.8 V x 20 MHz x 2 phases = 11 uA of input current.
