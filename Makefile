@@ -79,7 +79,7 @@ pex-netlists: netlist
 # every pump and LDO bench and the whole-block transient at the PVT points; the table
 # is labelled post-layout. PEXLOADS_LIFT trims the slow whole-block runs in CI.
 PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6,0 ldo_step:5e-6 ldo_dc:0,100e-6 \
-               ldo_noise:100e-6 ldo_psrr:100e-6 ldo_lg:0,1e-6,10e-6,100e-6
+               ldo_noise:0,100e-6 ldo_psrr:0,100e-6 ldo_lg:0,1e-6,10e-6,100e-6
 PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup oxide
 pex-sim: pex-netlists-all
 	@mkdir -p build/sim/pex
@@ -123,6 +123,9 @@ test: setup netlist
 	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
 	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5 + ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
+	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
+	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex
+	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch"
 	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; exit 1; fi
 	@echo "make test: all steps passed"
 
@@ -138,3 +141,4 @@ include mk/layout.mk
 -include mk/clk.mk
 -include mk/top.mk
 -include mk/views.mk
+-include mk/views_va.mk

@@ -11,8 +11,8 @@
 //  * clkon: clock activity: V(clk) low-passed (tau_det) gives the duty; on for 0.2 < duty < 0.8
 //           (a stuck-low or stuck-high clock stops the pump). For a DC/op analysis hold clk at
 //           DC vin/2: the model then sees "clocking" (convenience, not physics).
-//  * r    : the reference (bgr + its RC filter, fast start) normalised 0..1, a ramp after en
-//           that ends sharply (a first-order tail would still move VOUT at 60 us); the soft start
+//  * r    : the reference (bgr + its RC filter, fast start) normalised 0..1, an S-shaped rise
+//           after en (six-pole, ends sharply; a single pole would still move VOUT at 60 us); the soft start
 //           of the real block (vp follows 4.25*vref, VOUT follows vref) makes VOUT start-up
 //           follow vref, independent of load (measured: ss 0 and 100 uA give 35.0 / 34.9 us).
 //           VOUT is at 99 % tstart after en.
@@ -45,7 +45,7 @@
 module lift(vin, clk, vout, vss);
     inout vin, clk, vout, vss;
     electrical vin, clk, vout, vss;
-    electrical vp, r, ck, lp;      // internal: pumped rail, reference state, clock average, PSRR high-pass
+    electrical vp, r, ck, lp, r1, r2, r3, r4, r5;  // internal: pumped rail, reference state (r1..r5: its poles), clock average, PSRR high-pass
 
     parameter integer vp_ext = 0 from [0:1];        // 1: vin port is the pumped rail (LDO-only view)
     parameter real vout_nom = 4.50189 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
@@ -73,20 +73,24 @@ module lift(vin, clk, vout, vss);
     parameter real tau_det  = 200e-9 from (0:inf);   // s, clock-activity filter (modelling choice)
 
     real vin_v, en, duty, clkon, vopen, greg, ip, ireg0, iload, x, kl, k_lf, k_f, ar, ai, a2, k_hf;
-    real iqvp, pdb, plf, rip, sq, vtgt, ireg, ido, iout, dd, smooth_i, hp, vset;
+    real tau_r, iqvp, pdb, plf, rip, sq, vtgt, ireg, ido, iout, dd, smooth_i, hp, vset;
 
     analog begin
         vin_v = V(vin, vss);
         smooth_i = 1e-7;                              // A, softness of the reg/dropout min
-        // ---- reference state r (0..1), first order after en
+        // ---- reference state r (0..1), six-pole rise after en
         if (vp_ext) en = 1.0;
         else en = 0.5*(1.0 + tanh((vin_v - von)/0.02));
-        // slew-limited: tr*(0.005 + |x|)*dr/dt = x, x = en - r: a linear ramp that ends with a
-        // short tail; 99 % is reached at (0.99 + 0.005*ln(100))*tr = 1.01303*tr, so
-        // tr = tstart/1.01303. Written as a state-dependent time constant, so that DC is
-        // simply r = en (linear, no Newton trouble).
-        if (vp_ext) I(r) <+ V(r) - 1.0;
-        else I(r) <+ tstart/1.01303*(0.005 + abs(en - V(r)))*ddt(V(r)) - (en - V(r));
+        // six equal first-order sections (Erlang-6 step response): linear, so DC is r = en with
+        // no Newton trouble, and the tail is short (a single pole would still move VOUT by
+        // ~200 V/s at 60 us and bias the fclk projection). 99 % at 13.1085*tau, tau = tstart/13.1085.
+        tau_r = tstart/13.1085;
+        I(r1) <+ V(r1) - en;     I(r1) <+ tau_r*ddt(V(r1));
+        I(r2) <+ V(r2) - V(r1);  I(r2) <+ tau_r*ddt(V(r2));
+        I(r3) <+ V(r3) - V(r2);  I(r3) <+ tau_r*ddt(V(r3));
+        I(r4) <+ V(r4) - V(r3);  I(r4) <+ tau_r*ddt(V(r4));
+        I(r5) <+ V(r5) - V(r4);  I(r5) <+ tau_r*ddt(V(r5));
+        I(r)  <+ V(r) - V(r5);   I(r)  <+ tau_r*ddt(V(r));
         // ---- clock activity
         I(ck) <+ V(ck) - V(clk, vss);
         I(ck) <+ tau_det*ddt(V(ck));
