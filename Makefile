@@ -78,7 +78,7 @@ pex-netlists: netlist
 # reference, regulation and clock driver stay schematic until lift is extracted whole),
 # every pump and LDO bench and the whole-block transient at the PVT points; the table
 # is labelled post-layout. PEXLOADS_LIFT trims the slow whole-block runs in CI.
-PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6,0 ldo_step:5e-6 ldo_dc:0,100e-6 \
+PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6 ldo_step:5e-6 ldo_dc:0,100e-6 \
                ldo_noise:0,100e-6 ldo_psrr:0,100e-6 ldo_lg:0,1e-6,10e-6,100e-6
 PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup oxide
 pex-sim: pex-netlists-all
