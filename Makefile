@@ -53,9 +53,10 @@ ci-sim:
 spec:
 	tclsh spec/check.tcl -points "$(CI_POINTS)" -tag $(TAG) -report build/reports/spec.txt
 
+# mismatch MC of every row matching drives (bench/mc.tcl, mk/mc.mk): VOUT trimmed and
+# untrimmed, VREF, the error-amp and pair offsets; mean, sigma, worst run, yield, progress
 mc: netlist
-	tclsh bench/run.tcl -bench vout_mc -corner $(CORNER)_mm -temp $(TEMP) -vin $(VIN) -load 0 -tag mc -params runs=$(RUNS)
-	@cat build/sim/mc/vout_mc/$(CORNER)_$(TEMP)_$(VIN)_0.res
+	$(MAKE) --no-print-directory mc-report RUNS=$(RUNS)
 
 # every planted fault: schematic (faults/sch_*.tcl), extracted layout (faults/pex_*.tcl)
 # and layout (faults/run_layout.tcl: LVS short/open/mis-size, DRC HV spacing, LRC ring)
@@ -142,3 +143,4 @@ include mk/layout.mk
 -include mk/top.mk
 -include mk/views.mk
 -include mk/views_va.mk
+-include mk/mc.mk
