@@ -118,3 +118,10 @@ including the regulator's burst (2-8 mV p-p; the row is the fclk component, 0.04
 pump efficiency with the driver (about 60 % at 130 uA), the LDO line step (2-12 mV for
 5.0 -> 5.3 V in 1 us), the regulator's trip points and delay, and the thesis port
 (`make thesis`).
+
+## Matching: Pelgrom against MC (milestone 3/4)
+The LDO input pair (nfet_g5v0d10v5 10/4, two units per side, ABBA): Pelgrom from the kit's
+8.2 mV um per device (11.6 mV um per pair) gives 1.297 mV; the fixed-seed mismatch MC of the
+pair alone gives 1.306 mV (N = 1000, ratio 1.007). The whole error amp, with its PMOS mirror
+load, is 2.05 mV. Details, kit file:line references and what common-centroid does not
+remove: `docs/matching.md`. The 200-run VOUT MC (`make mc RUNS=200`): `docs/mc_report.md`.
