@@ -214,8 +214,21 @@ foreach tag $tags {
 P "## Mismatch Monte Carlo"
 P ""
 set mcres [lsort [glob -nocomplain [file join $sim mc vout_mc *.res]]]
+# the short fixed-seed MC of the CI benches (tag sch) when no separate make mc run exists
+if {![llength $mcres]} { set mcres [lsort [glob -nocomplain [file join $sim sch vout_mc *.res]]] }
 set mcvals {}
-if {![llength $mcres]} {
+# the 200-run report of make mc (bench/mc.tcl), quoted when present
+set mcrep [file join $sim mc report.txt]
+if {[file exists $mcrep]} {
+    P "From `make mc` (bench/mc.tcl; full text in docs/mc_report.md):"
+    P ""
+    P "```"
+    foreach l [split [string trim [rd $mcrep]] \n] { P $l }
+    P "```"
+    P ""
+    foreach l [split [rd [file join $sim mc runs.txt]] \n] { if {[regexp {^\d+\s+([0-9.eE+-]+)\s} $l -> v]} { lappend mcvals $v } }
+}
+if {![llength $mcres] && ![llength $mcvals]} {
     P "[miss "MC results $sim/mc/vout_mc/*.res (make mc RUNS=200)"]: no `$sim/mc/vout_mc/*.res`."
 } else {
     P "| point | runs | VOUT mean (V) | sigma (mV) | VREF mean (V) | mean+-3 sigma after trim (%) | untrimmed (%) | status |"
