@@ -10,10 +10,14 @@ capless low-noise LDO with its own bandgap reference. The user's brief is
 
 ```
 make setup     # checks the tools and the kit (everything is part of the machine; nothing is downloaded)
-make           # main job: build the layout (scripts/build.tcl), DRC (Magic drc(full) + KLayout) and
-               # LVS of cp5 and ldo45, every bench at tt/27 C/1.8 V, the spec table
+make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1 and
+               # the top lift), DRC (Magic drc(full) + KLayout) and LVS of lift, every bench at
+               # tt/27 C/1.8 V, the spec table
 make test      # the test suite (what CI runs): unit tests, every bench at the three PVT points,
-               # the fixed-seed mismatch MC, the spec table, and the planted faults
+               # the fixed-seed mismatch MC, the spec table, the planted faults (schematic and
+               # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift,
+               # the post-layout benches at the three PVT points, the Verilog-A model against
+               # them, and the views (symbol, LEF, pin cross-check, datasheet)
 ```
 
 `make test` prints how long each step took. Other targets:
@@ -22,9 +26,12 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 |---|---|
 | `make netlist` | renders every block from `spice/<blk>.sp.tpl` + `tcl/rung/size_<blk>.tcl` into `build/spice/` |
 | `make sim CORNER=ss TEMP=125 [VIN=1.62]` | every bench at one PVT point, then its spec table |
-| `make mc RUNS=200 [CORNER=tt]` | mismatch Monte Carlo (kit `*_mm` sections, `mc_source`, fixed seed) of VOUT |
+| `make mc RUNS=200 [CORNER=tt]` | mismatch Monte Carlo (kit `*_mm` sections, `mc_source`, fixed seeds, parallel chunks): VOUT trimmed/untrimmed, VREF, error-amp and pair offset; mean, sigma, worst run, yield, histogram (`bench/mc.tcl`, report `build/sim/mc/report.txt`, last run in `docs/mc_report.md`) |
+| `make pex-sim [POINTS="tt_27_1.8 ..."]` | post-layout: extracted cp5, cp5d and ldo45 in place of the schematic pump and LDO, every pump/LDO bench and the whole-block transient, table labelled post-layout; the area row from the lift bounding box |
+| `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the post-layout set, `docs/signoff.md` (worst case per row and where) |
+| `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, `docs/datasheet.md` with PNG plots; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
 | `make spec` | the spec table for the three CI points from the results in `build/sim/` |
-| `make faults` | plants each fault in a copy of the netlists under `build/faults/` and requires its row to fail |
+| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
 
 Layout:
 
@@ -35,10 +42,10 @@ Layout:
 | `make lvs CELL=cp5 [FLAT=1 REF=.. REFCELL=..]` | Magic extraction + netgen with the kit setup; device, net, pin and property mismatches read from netgen's JSON |
 | `make pex CELL=cp5` | C extraction (flat) into `build/pex/` |
 | `make lrc CELL=cp5 BLOCK='[CM]*'` | our layout rule check: closed guard ring around the pump |
-| `make pump-layout-test`, `make ldo-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
+| `make pump-layout-test`, `make ldo-layout-test`, `bgr-`, `preg-`, `clk-`, `top-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
 | `make leaf-drc leaf-lvs` | every hand-drawn leaf in `mag/leaf/`, DRC 0 and LVS against its own `.spice` |
 
-`rung::top lift cp5 ldo45` (milestone 4), post-layout benches and `make views` are not written yet.
+`make drc`, `make lvs`, `make pex` with no CELL act on `lift`.
 The layout flow is described in `docs/LAYOUT.md`.
 
 ## Where things are
