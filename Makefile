@@ -149,3 +149,4 @@ include mk/layout.mk
 -include mk/views.mk
 -include mk/views_va.mk
 -include mk/mc.mk
+-include mk/signoff.mk
