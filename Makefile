@@ -35,11 +35,20 @@ stamp:
 netlist: stamp
 	tclsh scripts/netlist.tcl
 
-# one PVT point, every bench, then the table for that point
+# one PVT point, every bench, then the table for that point. POST=1 (default): on the
+# post-layout set (extracted cp5, cp5d, ldo45: make pex-netlists-all) via sim-point
+# (mk/signoff.mk); POST=0: on the schematic netlists. Any of tt ss ff sf fs.
+POST ?= 1
+SIM_BENCHES ?= lift_tran ldo_dc ldo_noise ldo_psrr ldo_lg ldo_step
 sim: netlist
+ifeq ($(POST),1)
+	$(MAKE) --no-print-directory pex-netlists-all
+	$(MAKE) --no-print-directory sim-point NETLISTS=build/spice_pex SIGNOFF_TAG=pex_sim CORNER=$(CORNER) TEMP=$(TEMP) VIN=$(VIN) BENCHES="$(SIM_BENCHES)"
+else
 	$(STEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
 	tclsh spec/check.tcl -points $(CORNER)_$(TEMP)_$(VIN) -tag $(TAG) -rows "vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide" \
 	   -report build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
+endif
 
 POINTS ?= $(CI_POINTS)
 MCRUNS ?= $(RUNS)

@@ -25,7 +25,7 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 | target | what it does |
 |---|---|
 | `make netlist` | renders every block from `spice/<blk>.sp.tpl` + `tcl/rung/size_<blk>.tcl` into `build/spice/` |
-| `make sim CORNER=ss TEMP=125 [VIN=1.62]` | every bench at one PVT point, then its spec table |
+| `make sim CORNER=ss TEMP=125 [VIN=1.62] [POST=0]` | every spec bench at one PVT point (tt ss ff sf fs) on the post-layout set (extracted cp5, cp5d, ldo45; POST=0: schematic), then its spec table (`build/reports/sim_<pt>.md`) |
 | `make mc RUNS=200 [CORNER=tt]` | mismatch Monte Carlo (kit `*_mm` sections, `mc_source`, fixed seeds, parallel chunks): VOUT trimmed/untrimmed, VREF, error-amp and pair offset; mean, sigma, worst run, yield, histogram (`bench/mc.tcl`, report `build/sim/mc/report.txt`, last run in `docs/mc_report.md`) |
 | `make pex-sim [POINTS="tt_27_1.8 ..."]` | post-layout: extracted cp5, cp5d and ldo45 in place of the schematic pump and LDO, every pump/LDO bench and the whole-block transient, table labelled post-layout; the area row from the lift bounding box |
 | `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the post-layout set, `docs/signoff.md` (worst case per row and where) |
