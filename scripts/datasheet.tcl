@@ -177,8 +177,11 @@ foreach tag $tags {
         set rpts [expr {$only ne "" ? [split $only ,] : $pts}]
         foreach pt $rpts {
             set td $tagdir
-            if {$bench eq "vout_mc" && ![file exists [file join $td $bench]] && [file exists [file join $sim mc $bench]]} {
-                set td [file join $sim mc]; set src mc
+            # matching MC is a schematic-level analysis: from make mc, else from the CI short MC (sch)
+            if {$bench eq "vout_mc" && ![file exists [file join $td $bench]]} {
+                foreach alt {mc sch} {
+                    if {[file exists [file join $sim $alt $bench]]} { set td [file join $sim $alt]; set src $alt; break }
+                }
             }
             lassign [measure $td $r $pt] x err
             if {$err ne ""} { if {$pt in $pts || $only ne ""} {lappend errs "$pt: $err"}; continue }

@@ -144,19 +144,28 @@ set vsecs [expr {([clock milliseconds]-$t0)/1000.0}]
 
 # ---- compare
 # tolerances: name -> {kind value}; rel = |m-r|/|r|, abs = |m-r|, fac = m/r within 1/x..x or |m-r| <= floor
+# At 0 uA the pump runs in short bursts (skip regulation) and two figures become
+# ill-conditioned: the same post-layout circuit extracted twice (identical devices and caps,
+# only the element order differs) gave iin 98.6 vs 122.3 uA at ss (2 us average window, 0
+# or 1 burst in it) and fclk ripple 66.7 vs 22.9 uV at tt. So at 0 uA the input current
+# gets 30 %, and the ripple an absolute floor of 100 uV (5 % of the 2 mV limit the figure
+# serves); at 100 uA (continuous pumping) the tight values stay.
 set tol {
     vout       {rel 0.01}
     load_reg   {abs 1e-3}
     t_startup  {rel 0.20}
     iin        {rel 0.15}
+    iin0       {rel 0.30}
     vp_avg     {rel 0.01}
-    ripple     {fac 2.0 20e-6}
+    ripple     {fac 2.0 100e-6}
     psrr_fclk  {abs 1.0}
 }
 set nfail 0
 proc line {q pt l ref mod} {
     global tol nfail
-    lassign [dict get $tol $q] kind x floor
+    set k $q
+    if {$q eq "iin" && $l == 0} { set k iin0 }
+    lassign [dict get $tol $k] kind x floor
     set what "[format %-10s $q] [format %-20s ${pt}_$l]"
     if {$ref eq "" || $mod eq "" || ![string is double -strict $ref] || ![string is double -strict $mod]} {
         puts "FAIL $what MISSING (transistor '$ref', model '$mod')"; incr nfail; return
