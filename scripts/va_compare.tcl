@@ -148,8 +148,10 @@ set vsecs [expr {([clock milliseconds]-$t0)/1000.0}]
 # ill-conditioned: the same post-layout circuit extracted twice (identical devices and caps,
 # only the element order differs) gave iin 98.6 vs 122.3 uA at ss (2 us average window, 0
 # or 1 burst in it) and fclk ripple 66.7 vs 22.9 uV at tt. So at 0 uA the input current
-# gets 30 %, and the ripple an absolute floor of 100 uV (5 % of the 2 mV limit the figure
-# serves); at 100 uA (continuous pumping) the tight values stay.
+# gets 30 %. The fclk ripple scatters at every load (three clean CI runs of the same layout,
+# tt 100 uA: 123.8, 123.8 and 259.5 uV; the burst pattern of the skip regulator is
+# sensitive to the element order), so it is compared within x2 or 300 uV absolute, 15 % of
+# the 2 mV limit the figure serves.
 set tol {
     vout       {rel 0.01}
     load_reg   {abs 1e-3}
@@ -157,7 +159,7 @@ set tol {
     iin        {rel 0.15}
     iin0       {rel 0.30}
     vp_avg     {rel 0.01}
-    ripple     {fac 2.0 100e-6}
+    ripple     {fac 2.0 300e-6}
     psrr_fclk  {abs 1.0}
 }
 set nfail 0
