@@ -18,6 +18,7 @@ meas tran vout_max MAX v(vout) from=$&tw0 to=$&tstop
 meas tran vout_min MIN v(vout) from=$&tw0 to=$&tstop
 meas tran vp_avg AVG v(xdut.vp) from=$&tw0 to=$&tstop
 meas tran vp_peak MAX v(xdut.vp)
+meas tran vout_peak MAX v(vout)
 let ripple_pp = vout_max - vout_min
 let v99 = 0.99*vout_avg
 meas tran t_startup WHEN v(vout)=$&v99 CROSS=LAST
@@ -38,6 +39,7 @@ echo "RESULT ripple_pp $&ripple_pp"
 echo "RESULT t_startup $&t_startup"
 echo "RESULT vp_avg $&vp_avg"
 echo "RESULT vp_peak $&vp_peak"
+echo "RESULT vout_peak $&vout_peak"
 echo "RESULT eff $&eff"
 quit
 .endc

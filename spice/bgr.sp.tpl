@@ -31,6 +31,9 @@ XMs2 x pg vss vss sky130_fd_pr__nfet_01v8 W=@sp_w@ L=@sp_l@ ad=@sp_a@ as=@sp_a@ 
 XMs3 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@yi_pw@ L=@yi_pl@ mult=1 m=1
 XMs4 y x vss vss sky130_fd_pr__nfet_01v8 W=@yi_nw@ L=@yi_nl@ mult=1 m=1
 XMst pg y vss vss sky130_fd_pr__nfet_01v8 W=@st_w@ L=@st_l@ mult=1 m=1
+*     kick: while y is high, Mk sources current into o1 (the amplifier alone slews o1
+*     at its start-up tail current into Co); off in operation (y = 0)
+XMk vdd y o1 vss sky130_fd_pr__nfet_01v8 W=@kk_w@ L=@kk_l@ mult=@kk_m@ m=@kk_m@
 * --- low-noise output filter: vref = vbg through Rf, Cf (two stacked MiM layers)
 XRf vbg vref vss sky130_fd_pr__res_high_po W=@rf_w@ L=@rf_l@ mult=1 m=1
 XCf1 vref vss sky130_fd_pr__cap_mim_m3_1 W=@cf_w@ L=@cf_l@ mult=@cf_m@ m=@cf_m@

@@ -60,7 +60,7 @@ namespace eval rung {
         bgr_ct       {mim ct_w ct_l W 21.45 L 21.45}
     }
     # multiplicities the row plan places (size_bgr key -> count)
-    variable bgr_counts {mp_m 2 pa_m 4 nl_m 4 n3_m 8 co_m 3 rn3_m 2 pd_m 2 s1_m 8 rep_m 16 q2_m 8 q1_m 1 rep_q 8 cf_m 1}
+    variable bgr_counts {mp_m 2 pa_m 4 nl_m 4 n3_m 8 co_m 3 rn3_m 2 pd_m 2 s1_m 8 kk_m 3 rep_m 16 q2_m 8 q1_m 1 rep_q 8 cf_m 1}
 }
 
 proc rung::bgr_check {name args} {
@@ -94,6 +94,9 @@ proc rung::bgr_check {name args} {
     if {[dict get $sz st_w] != [dict get $sz iv_w] || [dict get $sz st_l] != [dict get $sz iv_l]} {
         error "$who: size_bgr st_w/st_l differ from iv_w/iv_l; Mst and the inverter nfets share leaf bgr_n0p42l2"
     }
+    if {[dict get $sz kk_w] != [dict get $sz st_w] || [dict get $sz kk_l] != [dict get $sz st_l]} {
+        error "$who: size_bgr kk_w/kk_l differ from st_w/st_l; the kick Mk and Mst share leaf bgr_n0p42l2"
+    }
     dict set o sizes $sz
     return $o
 }
@@ -124,11 +127,12 @@ proc rung::bgr_rows {} {
     for {set i 0} {$i < 2} {incr i} { lappend it [list bgr_n8l20 Mn3_$i {D pg G o1 S sn3 B vss}] }
     lappend it {bgr_n0p5l20 Ms2 {D x G pg S vss B vss}}
     lappend rows [dict create gap $ng items $it]
-    # row 3: Mn3 2..7 and the small NMOS
+    # row 3: Mn3 2..7 and the small NMOS (Ms4, Mst, inverters, the start-up kick Mk 0..2)
     set it {}
     for {set i 2} {$i < 8} {incr i} { lappend it [list bgr_n8l20 Mn3_$i {D pg G o1 S sn3 B vss}] }
     lappend it {bgr_n0p42l4 Ms4 {D y G x S vss B vss}} {bgr_n0p42l2 Mst {D pg G y S vss B vss}} \
         {bgr_n0p42l2 I1n {D tcb G tc S vss B vss}} {bgr_n0p42l2 I2n {D en G tcb S vss B vss}}
+    for {set i 0} {$i < 3} {incr i} { lappend it [list bgr_n0p42l2 Mk_$i {D vdd G y S o1 B vss}] }
     lappend rows [dict create gap $ng items $it]
     # row 4: PMOS pair, ABBA ABBA, the switches, Mt1, Su
     set it {}

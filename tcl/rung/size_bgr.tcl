@@ -61,6 +61,11 @@ proc rung::size_bgr {args} {
     set rf_l [expr {($Rf - 345.8/($weff+0.1558))*$weff/$rsh_hpo - 0.247}]
     # --- fast start: tc rises at I_t/Ct; the replica (k x output branch) is cut
     #     once tc passes ~VDD-|Vtp|; I_t = I * (tm_w/tm_l)/(mp_w*mp_m/mp_l).
+    # --- start-up kick (Mk, kk_m x nfet W0.42/L2, gate y, vdd -> o1): while y is high
+    #     (core below ~1/4 of its current) it sources current into o1, which the amplifier
+    #     alone slews at its start-up tail current into Co (~10 pF): that slew set the
+    #     cold, slow-PMOS start-up (sf -40 C 1.62 V: 60+ us). y = 0 in operation, so Mk
+    #     is off with Vgs = -o1 and leaves vref untouched (docs/hand_ref.md, start-up).
     set mp_w 8; set mp_l 8; set mp_m 2
     set tm_w 0.42; set tm_l 20
     set It [expr {$ibias*($tm_w/$tm_l)/($mp_w*$mp_m/$mp_l)}]
@@ -73,7 +78,7 @@ proc rung::size_bgr {args} {
         pa_w 20 pa_l 8 pa_m 4 \
         nl_w 8 nl_l 20 nl_m 4 rn_w 1 rn_l 266 \
         co_w 20 co_l 20 co_m 3 \
-        sp_w 0.5 sp_l 20 sp_a [rung::num [expr {0.5*0.29}]] sp_p [rung::num [expr {2*(0.5+0.29)}]] s1_m [expr {4*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 \
+        sp_w 0.5 sp_l 20 sp_a [rung::num [expr {0.5*0.29}]] sp_p [rung::num [expr {2*(0.5+0.29)}]] s1_m [expr {4*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 kk_w 0.42 kk_l 2 kk_m 3 \
         rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \

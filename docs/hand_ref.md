@@ -60,6 +60,20 @@ va = vb, so
   nfet pull-down with gate at VDD: its floating internal nodes gave numerical spikes of
   7..10 V in the oxide scan; (c) presetting o1 to n1 or to x during start-up: no gain, or
   a relaxation oscillation at ff -40 C.
+* Start-up kick Mk (added in session 4, 3 x nfet W0.42/L2, drain vdd, gate y, source o1).
+  Why: at sf -40 C 1.62 V the start-up settles at pg = 0.90 V, y = 0.59 V, where the core
+  carries ~1/8 of its current and the amplifier tail the same; o1 must slew 0.65 V into
+  Co (3 x nfet W20/L20, ~10 pF) on that tail current, which took ~50 us (bgr bench: vref
+  still 0.25 V low at 60 us; whole lift 52.6 us to 99 %, the sign-off FAIL). Mk sources
+  current into o1 only while y is high; in operation y = 0 and Mk is off (Vgs = -o1), and
+  vref at the operating point is unchanged to 0.01 mV at every corner checked. Measured
+  (bench/bgr.sp, 99 % of vref): sf -40/1.62 18.8 us (was > 60), ss -40/1.62 28.9 us (> 60),
+  tt 27/1.8 20.6 us (26.2). Alternatives measured: Co 3 -> 2 units (loop phase margin
+  40 -> 18 deg, dropped), Ms1 8 -> 4 (sf -40: 55 us, not enough), Ms1 -> 2 (start-up never
+  releases at ff -40 1.98: vref +60 mV), a PMOS kick gated by x (x sags at fs 125 C:
+  vref +25 mV). Cost: start-up overshoot of vref (1 us VIN ramp) 1.24 -> up to 1.30 V
+  (fs -40 1.98), i.e. VOUT up to ~4.9 V for a few us; every gate stays far below the
+  5.5 V limit (oxide scan), and lift_tran now reports vout_peak.
 * Filter Cf = 40 pF charged by the 2 uA output branch would take 24 us and then 4.6*RC =
   1.5 ms to 99 %. Fast start: a timer (Mt1 lvt W0.42/L20, ~53 nA from pg, into Ct = 0.93 pF)
   and two inverters give en; while en is low an 8x replica of the output branch (Mr 8 units,
