@@ -76,7 +76,7 @@ faults: netlist pex-netlists
 	n=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^CAUGHT'); \
 	m=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^MISSED'); \
 	echo "faults: $$n caught, $$m missed (logs build/faults_spec.log, build/faults_layout.log)"; \
-	test $$rc -eq 0 -a $$m -eq 0 -a $$n -ge 8
+	test $$rc -eq 0 -a $$m -eq 0 -a $$n -ge 9
 
 # the post-layout netlist set: build/spice with the pump replaced by extracted cp5
 pex-netlists: netlist

@@ -21,7 +21,7 @@ set o [rung::opts faults/run.tcl {points "tt_27_1.8 ss_125_1.62 ff_-40_1.98" job
 dict with o {}
 set missed 0; set lines {}
 set allpoints $points
-# faults/open/ holds faults that our checks do not catch yet (see the file's header);
+# faults/open/ would hold faults that our checks do not catch yet (none at present);
 # they run only when named with -only
 set files [lsort [glob [file join $root faults sch_*.tcl] [file join $root faults pex_*.tcl]]]
 if {$only ne ""} { lappend files {*}[glob -nocomplain [file join $root faults open $only.tcl]] }

@@ -2,11 +2,11 @@
 # Magic extraction of cp5 in place of the schematic pump), the stage-1 phase-1 pump
 # capacitor -- the cap_mim_m3_1 and the cap_mim_m3_2 stacked on its footprint, both on
 # node C1x0.T and phi1 -- shrunk to a quarter of its area (w/2, l/2).
-# Must fail: VOUT under load (row 'load', 100 uA), at the slow corner where the pump's
+# Must fail: VOUT under load (row 'load', 100 uA), at the slow cold corner where the pump's
 # headroom is least (the schematic-level twin sch_pumpcap_quarter runs all three points).
 variable row load
 variable base pex
-variable points {ss_125_1.62}
+variable points {ss_-40_1.62}
 variable benches {lift_tran {100e-6}}
 proc apply {dir} {
     set f [file join $dir pump_xcoupled.spice]
@@ -15,9 +15,8 @@ proc apply {dir} {
     }}] 1]
     if {$n != 2} {error "pump_xcoupled.spice: expected the 2 stacked plates on C1x0.T/phi1, found $n"}
 }
-# OPEN (2026-12-16): not caught. Post-layout at ss/125 C/1.62 V/100 uA the faulted
-# lift gives vout 4.4682 V against 4.4683 V unplanted: the 5-stage stacked-MiM pump
-# keeps 1.44 V of open-loop headroom over what the LDO needs (vp 6.21 V at 130 uA
-# against vout + dropout = 4.77 V), and a quarter of one of the ten stage capacitors
-# costs about 1 V of it. The skip regulator then holds vp at 5.1 V. Run it with
-#   tclsh faults/run.tcl -only pex_pumpcap_quarter
+# Caught since session 4 at ss/-40 C/1.62 V: the open-loop headroom of the pump is least
+# cold (higher Vt of the g5v0d10v5 transfer devices), not hot. Measured post-layout,
+# 100 uA: faulted vout 4.275 V (vp 4.44 V) against 4.491 V unplanted (vp 5.09 V);
+# sf/-40/1.62 4.363 V; at ss/27/1.62 (4.499 V) and ss/125/1.62 (4.468 V, as unplanted)
+# the skip regulator still absorbs it, which is why the first choice of point missed.
