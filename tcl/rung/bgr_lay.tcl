@@ -12,7 +12,7 @@
 #   1..3  Co x3, NMOS load / second stage units W8/L20, the small NMOS
 #   4  PMOS pair Ma/Mb (ABBA ABBA), the switches Sg Sw, Mt1, Su
 #   5..7  PMOS W8/L8 units (M1..M3 interleaved, M4, Mpd, Ms1, Mr), small PMOS
-# The channels are met1 tracks / met2 drops and spines (rung::bgr_route), so
+# The channels are met1 tracks / met2 drops and spines (rung::ldo_draw -track metal1 -spine metal2), so
 # Ct (cap_mim_m3_1, T = tc) and Cf (stacked MiM, T = vref, CB = CT = vss)
 # sit over the rows (top left), fed by met3 lines from the spines through
 # met4 risers into their tabs. Every device sits in its kit guard
@@ -165,55 +165,6 @@ proc rung::bgr_rows {} {
     return $rows
 }
 
-# Draw a plan of rung::ldo_plan with the channels in met1/met2 instead of
-# met3/met4 (so met3..met5 stay free for the MiM caps over the rows): pin
-# drops met2 (via1 at both ends), tracks met1, spines met2. -extend {net {y ..}}
-# stretches a spine to extra y values (no via drawn there).
-proc rung::bgr_route {plan args} {
-    set o [opts bgr_route {extend {}} $args]
-    foreach it [dict get $plan items] {
-        lassign $it r leaf name nets x
-        inst $leaf $x [dict get $plan rowy $r] -name $name -nets $nets
-    }
-    set m2 [rule ldo_m2_w]
-    foreach p [dict get $plan pins] {
-        lassign $p r d n px py
-        set ty [ldo_track_y $plan $r $d $n]
-        via metal1 metal2 $px $py
-        wire metal2 [list $px $py $px $ty] -width $m2
-        via metal1 metal2 $px $ty
-    }
-    # same-net drops of one channel closer than a pad + met2_s: bridge the pads
-    set pw [via_pad metal2 [list [list [rule via1_w] [rule via1_m2_enc]]]]
-    set grp {}
-    foreach p [dict get $plan pins] { lassign $p r d n px; dict lappend grp [list $r $d $n] $px }
-    dict for {k xs} $grp {
-        set xs [lsort -real -unique $xs]
-        set ty [ldo_track_y $plan {*}$k]
-        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-            if {$b - $a < $pw + [rule met2_s] - 1e-6} { wire metal2 [list $a $ty $b $ty] -width $pw }
-        }
-    }
-    set tw [rule ldo_track_w]
-    set spy {}
-    foreach t [dict get $plan tracks] {
-        lassign $t r d n a b ty
-        if {$b - $a < 2*$tw} { set a [snap [expr {($a+$b)/2.0 - $tw}]]; set b [snap [expr {$a + 2*$tw}]] }
-        wire metal1 [list $a $ty $b $ty] -width $tw
-        if {[dict exists $plan spines $n]} { dict lappend spy $n $ty }
-    }
-    dict for {n ys} [dict get $o extend] { foreach yy $ys { dict lappend spy $n $yy } }
-    dict for {n sx} [dict get $plan spines] {
-        if {![dict exists $spy $n]} {error "bgr_route: spine $n has no track"}
-        set ys [lsort -real [dict get $spy $n]]
-        foreach yy $ys { if {[dict exists [dict get $o extend] $n] && $yy in [dict get $o extend $n]} continue; via metal1 metal2 $sx $yy }
-        if {[lindex $ys 0] != [lindex $ys end]} {
-            wire metal2 [list $sx [lindex $ys 0] $sx [lindex $ys end]] -width [rule ldo_spine_w]
-        }
-    }
-    return $spy
-}
-
 proc rung::bgr {name args} {
     set t0 [::tcl::clock::milliseconds]
     set o [bgr_check $name {*}$args]
@@ -249,7 +200,7 @@ proc rung::bgr {name args} {
     if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
     load $name -force
     lnet_reset $name
-    bgr_route $plan -extend [list vref [list $yv] tc [list $yt] vss [list $ymid]]
+    ldo_draw $plan -track metal1 -spine metal2 -extend [list vref [list $yv] tc [list $yt] vss [list $ymid]]
     foreach {n y} [list vref $yv tc $yt] { via metal2 metal3 [dict get $spx $n] $y }
     via metal2 metal3 $sv $ymid
     wire metal3 [list $cttab $yt [dict get $spx tc] $yt] -width $trw

@@ -125,8 +125,20 @@ proc rung::ldo_track_y {plan r dir n} {
 
 # draw: leaves (rung::inst, so the LVS reference records them), pin drops,
 # tracks, spines. -extend {net {y ...}} stretches a spine to extra y values.
+# Layers: -track metal3 -spine metal4 (the LDO, pump regulator: met1/met2 stay
+# inside the leaves) or -track metal1 -spine metal2 (the bandgap: met3..met5 stay
+# free for the MiM caps over the rows). Pin drops are met2 in both, with a via1
+# at the pin and, at the track, a via to the track layer.
 proc rung::ldo_draw {plan args} {
-    set o [opts ldo_draw {extend {}} $args]
+    set o [opts ldo_draw {extend {} track metal3 spine metal4} $args]
+    set trk [dict get $o track]; set spl [dict get $o spine]
+    set who "ldo_draw (-track $trk -spine $spl)"
+    switch -- $trk {
+        metal1 { set drop_via {metal1 metal2}; set pad_cut [list [rule via1_w] [rule via1_m2_enc]] }
+        metal3 { set drop_via {metal2 metal3}; set pad_cut [list [rule via2_w] [rule via2_m2_enc]] }
+        default { error "$who: -track must be metal1 or metal3" }
+    }
+    if {[list $trk $spl] ni {{metal1 metal2} {metal3 metal4}}} { error "$who: -spine must be the layer above -track" }
     foreach it [dict get $plan items] {
         lassign $it r leaf name nets x
         inst $leaf $x [dict get $plan rowy $r] -name $name -nets $nets
@@ -137,11 +149,11 @@ proc rung::ldo_draw {plan args} {
         set ty [ldo_track_y $plan $r $d $n]
         via metal1 metal2 $px $py
         wire metal2 [list $px $py $px $ty] -width $m2
-        via metal2 metal3 $px $ty
+        via {*}$drop_via $px $ty
     }
-    # same-net pins of one channel closer than a pad + met2_s: bridge their via2
-    # met2 pads (met2.2 counts spacing between pads of one net too)
-    set pw [via_pad metal2 [list [list [rule via2_w] [rule via2_m2_enc]]]]
+    # same-net pins of one channel closer than a pad + met2_s: bridge their met2
+    # pads (met2.2 counts spacing between pads of one net too)
+    set pw [via_pad metal2 [list $pad_cut]]
     set grp {}
     foreach p [dict get $plan pins] { lassign $p r d n px; dict lappend grp [list $r $d $n] $px }
     dict for {k xs} $grp {
@@ -156,16 +168,16 @@ proc rung::ldo_draw {plan args} {
     foreach t [dict get $plan tracks] {
         lassign $t r d n a b ty
         if {$b - $a < 2*$tw} { set a [snap [expr {($a+$b)/2.0 - $tw}]]; set b [snap [expr {$a + 2*$tw}]] }
-        wire metal3 [list $a $ty $b $ty] -width $tw
+        wire $trk [list $a $ty $b $ty] -width $tw
         if {[dict exists $plan spines $n]} { dict lappend spy $n $ty }
     }
     dict for {n ys} [dict get $o extend] { foreach yy $ys { dict lappend spy $n $yy } }
     dict for {n sx} [dict get $plan spines] {
-        if {![dict exists $spy $n]} {error "ldo_draw: spine $n has no track"}
+        if {![dict exists $spy $n]} {error "$who: spine $n has no track"}
         set ys [lsort -real [dict get $spy $n]]
-        foreach yy $ys { if {[dict exists [dict get $o extend] $n] && $yy in [dict get $o extend $n]} continue; via metal3 metal4 $sx $yy }
+        foreach yy $ys { if {[dict exists [dict get $o extend] $n] && $yy in [dict get $o extend $n]} continue; via $trk $spl $sx $yy }
         if {[lindex $ys 0] != [lindex $ys end]} {
-            wire metal4 [list $sx [lindex $ys 0] $sx [lindex $ys end]] -width [rule ldo_spine_w]
+            wire $spl [list $sx [lindex $ys 0] $sx [lindex $ys end]] -width [rule ldo_spine_w]
         }
     }
     return $spy
