@@ -18,7 +18,7 @@
 #   mim   : MiM footprint (drawn directly as mim_lib.tcl): stack 1 ->
 #           cap_mim_m3_1 + cap_mim_m3_2 (T CB CT), stack 0 -> cap_mim_m3_1
 #           only (T CB).
-source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
+source [file join [file dirname [file normalize [info script]]] leaf_lib.tcl]
 source [file join $rung::root tcl rung rules_ldo.tcl]
 source [file join $rung::root tcl rung rules_bgr.tcl]
 
@@ -58,8 +58,8 @@ proc rung::bgr_leaf {leaf} {
     }
 }
 
-# generate one kit device into scratch cell ${leaf}_g, flatten to $leaf,
-# return the viali rectangles of the flattened cell
+# generate one kit device into scratch cell ${leaf}_g, flatten it to $leaf
+# (leaf_lib.tcl); return the flattened scratch copy's path
 proc rung::_bgr_gen {leaf gen params} {
     load ${leaf}_g -force
     box values 0 0 0 0
@@ -67,27 +67,7 @@ proc rung::_bgr_gen {leaf gen params} {
     select cell ${leaf}_d
     move to 0um 0um
     select clear
-    flatten $leaf
-    load $leaf
-    cellname delete ${leaf}_g
-    set scratch [file join $rung::root build leaf]
-    file mkdir $scratch
-    save [file join $scratch $leaf]
-    return [file join $scratch $leaf.mag]
-}
-proc rung::_ctr {r} { lassign $r x0 y0 x1 y1; list [snap [expr {($x0+$x1)/2.0}]] [snap [expr {($y0+$y1)/2.0}]] }
-
-proc rung::_bgr_finish {leaf ports sp {note ""}} {
-    select top cell
-    property LEAF_SOURCE "scripts/leaf/mk_${leaf}.tcl"
-    save [file join $rung::leafdir $leaf]
-    set fh [open [file join $rung::leafdir $leaf.spice] w]
-    puts $fh "* mag/leaf/$leaf.spice -- schematic of mag/leaf/$leaf.mag (scripts/leaf/mk_$leaf.tcl, bgr_lib.tcl)$note"
-    puts $fh ".subckt $leaf [join $ports]"
-    puts $fh [join $sp \n]
-    puts $fh ".ends"
-    close $fh
-    puts "wrote [file join $rung::leafdir $leaf].mag"
+    return [leaf_flat $leaf]
 }
 
 # down-dropping pins must keep ldo_pin_sep in x
@@ -117,22 +97,22 @@ proc rung::bgr_draw_mos {leaf gen w l} {
         lassign $r x0 y0 x1 y1
         if {abs($y0-$ymin) < 1e-6} { lappend bot $r } elseif {abs($y1-$ymax) < 1e-6} { lappend top $r } else { lappend mid $r }
     }
-    set xs [lsort -real -unique [lmap r $mid {lindex [_ctr $r] 0}]]
+    set xs [lsort -real -unique [lmap r $mid {lindex [leaf_ctr $r] 0}]]
     if {[llength $xs] != 2} {error "$who: expected 2 source/drain contact columns, found [llength $xs] ($xs)"}
     lassign $xs sx dx
-    set sy [lindex [_ctr [lindex [lsort -real -index 1 [lmap r $mid {if {abs([lindex [_ctr $r] 0]-$sx)<1e-6} {set r} else continue}]] 0]] 1]
-    set dy [lindex [_ctr [lindex [lsort -real -index 1 [lmap r $mid {if {abs([lindex [_ctr $r] 0]-$dx)<1e-6} {set r} else continue}]] 0]] 1]
-    set g [_ctr [lindex [lsort -real -index 0 $top] [expr {[llength $top]/2}]]]
+    set sy [lindex [leaf_ctr [lindex [lsort -real -index 1 [lmap r $mid {if {abs([lindex [leaf_ctr $r] 0]-$sx)<1e-6} {set r} else continue}]] 0]] 1]
+    set dy [lindex [leaf_ctr [lindex [lsort -real -index 1 [lmap r $mid {if {abs([lindex [leaf_ctr $r] 0]-$dx)<1e-6} {set r} else continue}]] 0]] 1]
+    set g [leaf_ctr [lindex [lsort -real -index 0 $top] [expr {[llength $top]/2}]]]
     set best ""; set bd -1
     foreach r $bot {
-        lassign [_ctr $r] bx by
+        lassign [leaf_ctr $r] bx by
         set dd [expr {min(abs($bx-$sx), abs($bx-$dx))}]
         if {$dd > $bd} { set bd $dd; set best [list $bx $by] }
     }
     if {$bd < [rule ldo_pin_sep]} {
         # short device: run the guard strap out to the left in met1 for B
         lassign $best bx by
-        set lx [tcl::mathfunc::min {*}[lmap r $bot {lindex [_ctr $r] 0}]]
+        set lx [tcl::mathfunc::min {*}[lmap r $bot {lindex [leaf_ctr $r] 0}]]
         set nx [snap [expr {$sx - [rule ldo_pin_sep] - [rule bgr_b_ext]}]]
         wire metal1 [list $nx $by $lx $by] -width [rule bgr_jumper_w]
         set best [list $nx $by]
@@ -140,7 +120,7 @@ proc rung::bgr_draw_mos {leaf gen w l} {
     set pins [list S [list $sx $sy] D [list $dx $dy] G $g B $best]
     foreach {p xy} $pins { label_port $p metal1 {*}$xy }
     _bgr_pinsep $who $pins
-    _bgr_finish $leaf {D G S B} [list "XM1 D G S B sky130_fd_pr__$gen W=[rung::num $w] L=[rung::num $l] nf=1 mult=1 m=1"]
+    leaf_write $leaf bgr_lib.tcl {D G S B} [list "XM1 D G S B sky130_fd_pr__$gen W=[rung::num $w] L=[rung::num $l] nf=1 mult=1 m=1"]
 }
 
 proc rung::bgr_draw_snake {leaf w l nx} {
@@ -161,8 +141,8 @@ proc rung::bgr_draw_snake {leaf w l nx} {
         if {$y1-$y0 > $x1-$x0} { lappend heads $r } else { lappend flat $r }
     }
     if {[llength $heads] != 2*$nx} {error "$who: expected [expr {2*$nx}] head contacts, found [llength $heads]"}
-    set xs [lsort -real -unique [lmap r $heads {lindex [_ctr $r] 0}]]
-    set ys [lsort -real -unique [lmap r $heads {lindex [_ctr $r] 1}]]
+    set xs [lsort -real -unique [lmap r $heads {lindex [leaf_ctr $r] 0}]]
+    set ys [lsort -real -unique [lmap r $heads {lindex [leaf_ctr $r] 1}]]
     if {[llength $xs] != $nx || [llength $ys] != 2} {error "$who: head grid is [llength $xs] x [llength $ys]"}
     lassign $ys yb yt
     set jw [rule bgr_jumper_w]
@@ -176,7 +156,7 @@ proc rung::bgr_draw_snake {leaf w l nx} {
     set best ""; set bd -1
     foreach r $flat {
         if {abs([lindex $r 1]-$fy) > 1e-6} continue
-        lassign [_ctr $r] bx by
+        lassign [leaf_ctr $r] bx by
         set dd [expr {abs($bx-[lindex $xs 0])}]
         if {$dd > $bd} { set bd $dd; set best [list $bx $by] }
     }
@@ -189,7 +169,7 @@ proc rung::bgr_draw_snake {leaf w l nx} {
         set b [expr {$i == $nx ? "P" : "s$i"}]
         lappend sp "XR$i $a $b B $model ${wp}L=[rung::num $l] mult=1 m=1"
     }
-    _bgr_finish $leaf {P N B} $sp " -- $nx stripes in series"
+    leaf_write $leaf bgr_lib.tcl {P N B} $sp " -- $nx stripes in series"
 }
 
 proc rung::bgr_draw_pnp {leaf} {
@@ -203,7 +183,7 @@ proc rung::bgr_draw_pnp {leaf} {
     erase comment
     select clear
     # emitters: the pdiff contacts, one per device
-    set em [lmap r [mag_rects $f pdiffc] {_ctr $r}]
+    set em [lmap r [mag_rects $f pdiffc] {leaf_ctr $r}]
     if {[llength $em] != $n*$n} {error "$who: expected [expr {$n*$n}] emitter contacts, found [llength $em]"}
     set xs [lsort -real -unique [lmap p $em {lindex $p 0}]]
     set ys [lsort -real -unique [lmap p $em {lindex $p 1}]]
@@ -222,8 +202,8 @@ proc rung::bgr_draw_pnp {leaf} {
     wire metal1 [list $xc $yc $xe $yc $xe $yb] -width $ew
     # collector contact (li -> met1) in the bottom collector bar, left
     set c [mag_rects $f psubdiffcont]
-    set cy [tcl::mathfunc::min {*}[lmap r $c {lindex [_ctr $r] 1}]]
-    set cx [tcl::mathfunc::min {*}[lmap r $c {if {abs([lindex [_ctr $r] 1]-$cy)<1e-6} {lindex [_ctr $r] 0} else continue}]]
+    set cy [tcl::mathfunc::min {*}[lmap r $c {lindex [leaf_ctr $r] 1}]]
+    set cx [tcl::mathfunc::min {*}[lmap r $c {if {abs([lindex [leaf_ctr $r] 1]-$cy)<1e-6} {lindex [leaf_ctr $r] 0} else continue}]]
     set cx [snap [expr {$cx + [rule bgr_pnp_cdx]}]]
     via locali metal1 $cx $cy
     set pins [list E1 [list $xe $yb] E2 [list $xc $yb] B [list $cx $cy]]
@@ -236,7 +216,7 @@ proc rung::bgr_draw_pnp {leaf} {
         set e [expr {$x == $xc && $y == $yc ? "E1" : "E2"}]
         lappend sp "XQ$k B B $e sky130_fd_pr__pnp_05v5_W0p68L0p68 mult=1 m=1"
     } }
-    _bgr_finish $leaf {E1 E2 B} $sp " -- 3x3 array, E1 = centre"
+    leaf_write $leaf bgr_lib.tcl {E1 E2 B} $sp " -- 3x3 array, E1 = centre"
 }
 
 proc rung::bgr_draw_mim {leaf W L stack} {
@@ -268,5 +248,5 @@ proc rung::bgr_draw_mim {leaf W L stack} {
         lappend sp "XC2 CT T sky130_fd_pr__cap_mim_m3_2 W=[rung::num $W] L=[rung::num $L] mult=1 m=1"
     }
     cellname rename ${leaf}_d $leaf
-    _bgr_finish $leaf $ports $sp
+    leaf_write $leaf bgr_lib.tcl $ports $sp
 }

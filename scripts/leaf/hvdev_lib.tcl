@@ -2,7 +2,7 @@
 # generator (guard 1, viagb 100), flattened, with met1 ports D S G B found from
 # the mcon (viali) rectangles: S = left source strip, D = right drain strip,
 # G = top gate pad, B = bottom guard strap.
-source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
+source [file join [file dirname [file normalize [info script]]] leaf_lib.tcl]
 
 proc rung::draw_hvdev_leaf {leaf dev w l} {
     if {$dev ni {nfet pfet}} {error "draw_hvdev_leaf $leaf: dev '$dev' must be nfet or pfet"}
@@ -10,13 +10,7 @@ proc rung::draw_hvdev_leaf {leaf dev w l} {
     load ${leaf}_gen -force
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${dev}_g5v0d10v5 ${leaf}_dev w $w l $l nf 1 m 1 guard 1 viagb 100
-    flatten $leaf
-    load $leaf
-    cellname delete ${leaf}_gen
-    set scratch [file join $rung::root build leaf]
-    file mkdir $scratch
-    save [file join $scratch $leaf]
-    set cuts [rung::mag_rects [file join $scratch $leaf.mag] viali]
+    set cuts [rung::mag_rects [rung::leaf_flat $leaf ${leaf}_gen] viali]
     set tall {}; set flat {}
     foreach r $cuts {
         lassign $r x0 y0 x1 y1
@@ -25,16 +19,12 @@ proc rung::draw_hvdev_leaf {leaf dev w l} {
     if {[llength $tall] != 2} {error "draw_hvdev_leaf $leaf: expected 2 source/drain mcon strips, found [llength $tall]"}
     set tall [lsort -real -index 0 $tall]
     set flat [lsort -real -index 1 $flat]
-    set ctr {{r} { lassign $r x0 y0 x1 y1; list [rung::snap [expr {($x0+$x1)/2.0}]] [rung::snap [expr {($y0+$y1)/2.0}]] }}
     set ymin [lindex $flat 0 1]
     set row [lmap r $flat {if {abs([lindex $r 1]-$ymin) < 1e-6} {set r} else continue}]
     set row [lsort -real -decreasing -command {apply {{a b} {expr {([lindex $a 2]-[lindex $a 0]) < ([lindex $b 2]-[lindex $b 0]) ? -1 : 1}}}} $row]
-    rung::label_port S metal1 {*}[apply $ctr [lindex $tall 0]]
-    rung::label_port D metal1 {*}[apply $ctr [lindex $tall 1]]
-    rung::label_port G metal1 {*}[apply $ctr [lindex $flat end]]
-    rung::label_port B metal1 {*}[apply $ctr [lindex $row end]]
-    select top cell
-    property LEAF_SOURCE "scripts/leaf/mk_${leaf}.tcl"
-    save [file join $rung::leafdir $leaf]
-    puts "wrote [file join $rung::leafdir $leaf].mag"
+    rung::label_port S metal1 {*}[rung::leaf_ctr [lindex $tall 0]]
+    rung::label_port D metal1 {*}[rung::leaf_ctr [lindex $tall 1]]
+    rung::label_port G metal1 {*}[rung::leaf_ctr [lindex $flat end]]
+    rung::label_port B metal1 {*}[rung::leaf_ctr [lindex $row end]]
+    rung::leaf_write $leaf hvdev_lib.tcl {} {}
 }

@@ -11,7 +11,7 @@
 #   rung::draw_ldo_leaf leaf {{kind w l} ...}   kind: nfet pfet nvt rx0p35 rx1p41
 #   rp0p35 (res_high_po_0p35) rpw (res_high_po of width w, drawn by the 0p35
 #   generator with wmax = w; Magic extracts the generic res_high_po w=..)
-source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
+source [file join [file dirname [file normalize [info script]]] leaf_lib.tcl]
 source [file join $rung::root tcl rung rules_ldo.tcl]
 
 namespace eval rung {
@@ -60,13 +60,7 @@ proc rung::draw_ldo_leaf {leaf devs} {
         set x [snap [expr {[lindex $bb 2] + $gap}]]
         select clear
     }
-    flatten $leaf
-    load $leaf
-    cellname delete ${leaf}_g
-    set scratch [file join $rung::root build leaf]
-    file mkdir $scratch
-    save [file join $scratch $leaf]
-    set cuts [mag_rects [file join $scratch $leaf.mag] viali]
+    set cuts [mag_rects [leaf_flat $leaf] viali]
     set n [llength $devs]
     set sp {}
     set i 0
@@ -83,24 +77,23 @@ proc rung::draw_ldo_leaf {leaf devs} {
             if {$y1-$y0 > $x1-$x0} {lappend tall $r} else {lappend flat $r}
         }
         if {[llength $tall] != 2} {error "$who: device $i ($k): expected 2 contact strips, found [llength $tall]"}
-        set ctr {{r} { lassign $r x0 y0 x1 y1; list [rung::snap [expr {($x0+$x1)/2.0}]] [rung::snap [expr {($y0+$y1)/2.0}]] }}
         set flat [lsort -real -index 1 $flat]
         set ymin [lindex $flat 0 1]
         set row [lsort -real -index 0 [lmap r $flat {if {abs([lindex $r 1]-$ymin) < 1e-6} {set r} else continue}]]
-        lassign [apply $ctr [lindex $row 0]] -  yb
+        lassign [leaf_ctr [lindex $row 0]] -  yb
         set model [dict get $ldo_kinds $k model]
         if {[dict get $ldo_kinds $k class] eq "mos"} {
             set tall [lsort -real -index 0 $tall]
-            lassign [apply $ctr [lindex $tall 0]] sx sy
-            lassign [apply $ctr [lindex $tall 1]] dx dy
-            set g [apply $ctr [lindex $flat end]]
+            lassign [leaf_ctr [lindex $tall 0]] sx sy
+            lassign [leaf_ctr [lindex $tall 1]] dx dy
+            set g [leaf_ctr [lindex $flat end]]
             set pins [list S$sfx [list $sx $sy] D$sfx [list $dx $dy] G$sfx $g]
             if {$i == 1} { lappend pins B [list [snap [expr {($sx+$dx)/2.0}]] $yb] }
             lappend sp "XM$i D$sfx G$sfx S$sfx B $model W=[rung::num $w] L=[rung::num $l] nf=1 mult=1 m=1"
         } else {
             set tall [lsort -real -index 1 $tall]
-            set pins [list N$sfx [apply $ctr [lindex $tall 0]] P$sfx [apply $ctr [lindex $tall 1]]]
-            if {$i == 1} { lappend pins B [apply $ctr [lindex $row 0]] }
+            set pins [list N$sfx [leaf_ctr [lindex $tall 0]] P$sfx [leaf_ctr [lindex $tall 1]]]
+            if {$i == 1} { lappend pins B [leaf_ctr [lindex $row 0]] }
             set wp [expr {[dict exists $ldo_kinds $k wfree] ? "W=[rung::num $w] " : ""}]
             lappend sp "XR$i P$sfx N$sfx B $model ${wp}L=[rung::num $l] mult=1 m=1"
         }
@@ -120,20 +113,11 @@ proc rung::draw_ldo_leaf {leaf devs} {
             }
         }
     }
-    select top cell
-    property LEAF_SOURCE "scripts/leaf/mk_${leaf}.tcl"
-    save [file join $rung::leafdir $leaf]
     set ports [lmap {p xy} $allpins {set p}]
     set ports [lsort -command {apply {{a b} {
         regexp {^([A-Z])(\d*)$} $a - ka ia; regexp {^([A-Z])(\d*)$} $b - kb ib
         if {$ia eq ""} {set ia 0}; if {$ib eq ""} {set ib 0}
         if {$ia != $ib} {return [expr {$ia < $ib ? -1 : 1}]}
         return [expr {[string first $ka DPGNSB] - [string first $kb DPGNSB]}]}}} $ports]
-    set fh [open [file join $rung::leafdir $leaf.spice] w]
-    puts $fh "* mag/leaf/$leaf.spice -- schematic of mag/leaf/$leaf.mag (scripts/leaf/mk_$leaf.tcl, ldo_lib.tcl)"
-    puts $fh ".subckt $leaf [join $ports]"
-    puts $fh [join $sp \n]
-    puts $fh ".ends"
-    close $fh
-    puts "wrote [file join $rung::leafdir $leaf].mag"
+    leaf_write $leaf ldo_lib.tcl $ports $sp
 }

@@ -15,7 +15,7 @@
 #       bottom plate B over the whole footprint, met4 top plate T with a
 #       mim_tab_w tab to the bottom edge. Ports T (met4) and B (met3).
 # Every leaf is written to mag/leaf/<leaf>.mag with mag/leaf/<leaf>.spice.
-source [file join [file dirname [file normalize [info script]]] .. .. tcl rung place.tcl]
+source [file join [file dirname [file normalize [info script]]] leaf_lib.tcl]
 source [file join $rung::root tcl rung rules_preg.tcl]
 
 namespace eval rung {
@@ -26,29 +26,6 @@ namespace eval rung {
     }
 }
 
-# flatten the scratch cell into the leaf, save a scratch copy; return viali rects
-proc rung::_preg_flat {leaf} {
-    flatten $leaf
-    load $leaf
-    cellname delete ${leaf}_g
-    set scratch [file join $rung::root build leaf]
-    file mkdir $scratch
-    save [file join $scratch $leaf]
-    return [mag_rects [file join $scratch $leaf.mag] viali]
-}
-proc rung::_preg_ctr {r} { lassign $r x0 y0 x1 y1; list [snap [expr {($x0+$x1)/2.0}]] [snap [expr {($y0+$y1)/2.0}]] }
-proc rung::_preg_save {leaf ports lines} {
-    select top cell
-    property LEAF_SOURCE "scripts/leaf/mk_${leaf}.tcl"
-    save [file join $rung::leafdir $leaf]
-    set fh [open [file join $rung::leafdir $leaf.spice] w]
-    puts $fh "* mag/leaf/$leaf.spice -- schematic of mag/leaf/$leaf.mag (scripts/leaf/mk_$leaf.tcl, preg_lib.tcl)"
-    puts $fh ".subckt $leaf [join $ports]"
-    puts $fh [join $lines \n]
-    puts $fh ".ends"
-    close $fh
-    puts "wrote [file join $rung::leafdir $leaf].mag"
-}
 
 proc rung::draw_preg_mos {leaf kind w l} {
     variable preg_kinds
@@ -58,7 +35,7 @@ proc rung::draw_preg_mos {leaf kind w l} {
     load ${leaf}_g -force
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__[dict get $preg_kinds $kind gen] ${leaf}_d w $w l $l nf 1 m 1 guard 1 viagb 100
-    set cuts [_preg_flat $leaf]
+    set cuts [mag_rects [leaf_flat $leaf] viali]
     set tall {}; set flat {}
     foreach r $cuts {
         lassign $r x0 y0 x1 y1
@@ -70,9 +47,9 @@ proc rung::draw_preg_mos {leaf kind w l} {
     set ymin [lindex $flat 0 1]
     set strap [lsort -real -index 0 [lmap r $flat {if {abs([lindex $r 1]-$ymin) < 1e-6} {set r} else continue}]]
     set sx0 [lindex $strap 0 0]; set sx1 [lindex $strap end 2]
-    lassign [_preg_ctr [lindex $strap 0]] - yb
-    lassign [_preg_ctr [lindex $tall 0]] sx sy
-    lassign [_preg_ctr [lindex $tall 1]] dx dy
+    lassign [leaf_ctr [lindex $strap 0]] - yb
+    lassign [leaf_ctr [lindex $tall 0]] sx sy
+    lassign [leaf_ctr [lindex $tall 1]] dx dy
     # gate pads (top: pin G; bottom: unused) grown to a via1 met1 pad square,
     # away from the channel, so met1.6 (area) and met1.2 to the S/D strips hold
     set pw [rule preg_stub_w]; set e [rule met1_mcon_enc]
@@ -98,7 +75,7 @@ proc rung::draw_preg_mos {leaf kind w l} {
     label_port D metal1 $dpx $dy
     label_port G metal1 {*}$g
     label_port B metal1 $bx $yb
-    _preg_save $leaf {D G S B} [list "XM1 D G S B [dict get $preg_kinds $kind model] W=[format %g $w] L=[format %g $l] nf=1 mult=1 m=1"]
+    leaf_write $leaf preg_lib.tcl {D G S B} [list "XM1 D G S B [dict get $preg_kinds $kind model] W=[format %g $w] L=[format %g $l] nf=1 mult=1 m=1"]
 }
 
 proc rung::draw_preg_res {leaf n l} {
@@ -109,7 +86,7 @@ proc rung::draw_preg_res {leaf n l} {
     load ${leaf}_g -force
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${leaf}_d w 0.35 l $l nx $n guard 1 viagb 100
-    set cuts [_preg_flat $leaf]
+    set cuts [mag_rects [leaf_flat $leaf] viali]
     set tall {}; set flat {}
     foreach r $cuts {
         lassign $r x0 y0 x1 y1
@@ -134,7 +111,7 @@ proc rung::draw_preg_res {leaf n l} {
     set flat [lsort -real -index 1 $flat]
     set ymin [lindex $flat 0 1]
     set strap [lsort -real -index 0 [lmap r $flat {if {abs([lindex $r 1]-$ymin) < 1e-6} {set r} else continue}]]
-    label_port N metal1 {*}[_preg_ctr [lindex $cols 0 0]]
+    label_port N metal1 {*}[leaf_ctr [lindex $cols 0 0]]
     set model sky130_fd_pr__res_high_po_0p35
     set lines {}
     set prev N
@@ -144,12 +121,12 @@ proc rung::draw_preg_res {leaf n l} {
         set prev $nxt
     }
     if {$n % 2} {
-        label_port P metal1 {*}[_preg_ctr [lindex $cols end 1]]
+        label_port P metal1 {*}[leaf_ctr [lindex $cols end 1]]
     } else {
-        label_port E metal1 {*}[_preg_ctr [lindex $cols end 0]]
+        label_port E metal1 {*}[leaf_ctr [lindex $cols end 0]]
     }
-    label_port B metal1 {*}[_preg_ctr [lindex $strap 0]]
-    _preg_save $leaf [list N $prev B] $lines
+    label_port B metal1 {*}[leaf_ctr [lindex $strap 0]]
+    leaf_write $leaf preg_lib.tcl [list N $prev B] $lines
 }
 
 proc rung::draw_preg_mim {leaf W} {
@@ -171,7 +148,7 @@ proc rung::draw_preg_mim {leaf W} {
     label_port T metal4 $cx $y
     label_port B metal3 [snap [expr {$m/2.0}]] $y
     cellname rename ${leaf}_d $leaf
-    _preg_save $leaf {T B} [list "XC1 T B sky130_fd_pr__cap_mim_m3_1 W=[format %g $W] L=[format %g $W] mult=1 m=1"]
+    leaf_write $leaf preg_lib.tcl {T B} [list "XC1 T B sky130_fd_pr__cap_mim_m3_1 W=[format %g $W] L=[format %g $W] mult=1 m=1"]
 }
 
 # the leaves of rung::pumpreg: name -> draw call (mk_<leaf>.tcl runs one)
