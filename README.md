@@ -31,7 +31,7 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 | `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the post-layout set, `docs/signoff.md` (worst case per row and where) |
 | `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, `docs/datasheet.md` with PNG plots; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
 | `make spec` | the spec table for the three CI points from the results in `build/sim/` |
-| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
+| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the pump cap quarter again on the extracted cp5, at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
 
 Layout:
 
@@ -56,7 +56,7 @@ The layout flow is described in `docs/LAYOUT.md`.
 | `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area), `stamp.tcl` (tool/PDK versions) |
 | `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan; results file), `plan.tcl` (which runs), `area.tcl` |
 | `spec/` | `spec.txt` (the table: brief figure, our limit, reason) and `check.tcl` (tclsh checker) |
-| `faults/` | planted faults (`sch_*.tcl`) and their runner |
+| `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
 | `tests/` | `run.tcl` (unit tests of the mechanism), `cases/` (inputs we wrote: sweeps, layout demos, checker cases), `fixtures/` (inputs from elsewhere; none yet) |
 | `mag/leaf/` | hand-drawn Magic leaves, one `.mag` each with its `.spice`; `scripts/leaf/mk_<leaf>.tcl` drew each once |
