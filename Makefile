@@ -140,7 +140,7 @@ test: setup netlist
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex
-	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch"
+	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch" DS_POINTS="$(CI_POINTS)"
 	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; exit 1; fi
 	@echo "make test: all steps passed"
 

@@ -1,5 +1,5 @@
 # mk/views.mk -- generated hand-over views of a layout cell; `include mk/views.mk` from the Makefile.
-#   make views [CELL=lift] [TAGS="sch"] [ALLOW_MISSING=1]
+#   make views [CELL=lift] [TAGS="sch"] [ALLOW_MISSING=1] [DS_POINTS="tt_27_1.8 ..."] (datasheet points; default: every point found)
 #       build/views/<cell>.sym (xschem), <cell>.lef (+ .gds), the views check, the plot data
 #       (bench/plot_*.sp at tt/27/1.8), docs/datasheet.md with docs/datasheet/*.png; for
 #       CELL=lift also views/lift.sym, views/lift.lef and views/lift_cace.yaml (committed copies)
@@ -27,7 +27,7 @@ views: views-lef
 	tclsh scripts/views_check.tcl -cell $(CELL) -sym build/views/$(CELL).sym -lef build/views/$(CELL).lef \
 	  -spice "$(VIEWS_SPICE)" -report build/views/check_$(CELL).txt
 	@MAKEFLAGS= $(MAKE) --no-print-directory -k -j4 -f mk/views.mk views-plotdata || echo "views: some plot data not run"
-	tclsh scripts/datasheet.tcl -cell $(CELL) -tags "$(TAGS)" -allow_missing $(ALLOW_MISSING)
+	tclsh scripts/datasheet.tcl -cell $(CELL) -tags "$(TAGS)" -allow_missing $(ALLOW_MISSING)$(if $(DS_POINTS), -points "$(DS_POINTS)")
 
 # LEF (and GDS) of the built layout; Magic runs in build/
 views-lef:

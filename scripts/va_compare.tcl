@@ -25,13 +25,13 @@ set loads {0 100e-6}
 set osdi build/views/lift.osdi
 
 # ---- measured model cards, POST-LAYOUT (tag pex: extracted cp5 + ldo45), 2026-12-16 (refit in
-# session 4 after the bgr start-up kick moved tstart: 22.2 -> 16.2 us tt, 34.5 -> 18.8 us ss), produced
+# session 4 after the bgr start-up kick moved tstart: 22.2 -> 16.3 us tt, 34.5 -> 17.0 us ss; fitted on a clean-clone CI run), produced
 # by -fit 1 from build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/<pt>_*.res.
 # tt = the .va defaults. The model is card-based: CI compares it with the post-layout
 # results of the same run, so a design change that moves a figure fails the compare.
 set cards {
   tt_27_1.8   {}
-  ss_125_1.62 {vout_nom 4.47547 rout 72.6 rdo 2707 tstart 1.884e-05 iq 0.000127 eff 0.9632 kv 0.9831 rpump 2.533e+04 vp_set 5.086 psrr0_db 59.35 psrr_db 35.91 psrr0_lf_db 61.87 psrr_lf_db 45.08 ripple0 1.104e-05 ripple 5.694e-05 iq_ldo 1.332e-05}
+  ss_125_1.62 {vout_nom 4.47561 rout 75.3 rdo 2706 tstart 1.704e-05 iq 0.0001181 eff 0.9198 kv 0.9831 rpump 2.533e+04 vp_set 5.0813 psrr0_db 54.95 psrr_db 36.24 psrr0_lf_db 61.87 psrr_lf_db 45.1 ripple0 3.991e-05 ripple 5.393e-05 iq_ldo 1.32e-05}
 }
 
 # ---- helpers
