@@ -31,7 +31,7 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 | `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the post-layout set, `docs/signoff.md` (worst case per row and where) |
 | `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, `docs/datasheet.md` with PNG plots; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
 | `make spec` | the spec table for the three CI points from the results in `build/sim/` |
-| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the pump cap quarter again on the extracted cp5, at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
+| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the output-stage pump cap quarter again on the extracted cp5, at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
 
 Layout:
 

@@ -108,6 +108,14 @@ Bench: bench/pump_load_xcoupled.sp. Each run takes 16-18 s wall with two ngspice
   - ss/130 uA gives vp = **3.57 V**, which fails.
   - tt/100 uA gives 6.53 V, which still passes.
   - So the fault is caught only at the ss (low-VIN) corner.
+- Session 4, on the whole lift (lift_tran, 100 uA, 60 us): a quarter of one *inner* stage
+  capacitor costs less than the regulated pump's headroom once the loop has settled
+  (schematic ss/125/1.62: stage 1 4.438 V, stage 3 4.447 V, both inside 4.41..4.59 V).
+  The output stage's capacitor (stage 5) feeds vp directly and fails it: 4.337 V at
+  ss/125/1.62 and 4.251 V at ss/-40/1.62, settled (t_startup 41 us). Extracted cp5,
+  open loop at ss/-40/1.62 with stage 1 quartered: 5.45 V at 100 uA (6.99 V unplanted),
+  i.e. still above the 4.77 V the LDO needs. The planted faults therefore quarter stage 5
+  (faults/sch_pumpcap_quarter.tcl, faults/pex_pumpcap_quarter.tcl).
 
 ### Dickson pump
 

@@ -65,7 +65,7 @@ removed (spec pm), stage-node short (LVS nets 18 vs 19), net open (LVS nets 20 v
 mis-sized device (LVS property l 0.55 vs 0.5 on MN3y), HV spacing cut (Magic diff/tap.3
 "MV Diffusion to MV tap spacing", KLayout difftap.3), guard ring left out (LRC "missing
 guard ring around pump").
-CAUGHT (session 4): the pump cap quarter on the extracted layout (`faults/pex_pumpcap_quarter.tcl`) at ss/-40 C/1.62 V, where the pump's headroom is least: VOUT 4.275 V against 4.491 V unplanted (at ss/125 C it was 4.4682 V, not caught: the point was wrong, not the check)
+CAUGHT (session 4): the pump cap quarter on the extracted layout (`faults/pex_pumpcap_quarter.tcl`, output stage C5x0.T) at ss/-40 C/1.62 V, where the extracted pump's headroom is least: VOUT 4.109 V against 4.491 V unplanted (at ss/125 C it was not caught: the point was wrong, not the check)
 against 4.4683 V unplanted at ss/125 C/1.62 V/100 uA; the pump keeps 1.44 V of open-loop
 headroom and the skip regulator absorbs the loss.
 
