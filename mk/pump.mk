@@ -47,7 +47,7 @@ pump-layout-test:
 	$(LMAKE) lvs CELL=cp5 | grep '^LVS'; \
 	tclsh scripts/pump_sch.tcl -out build/pump_layout/cp5_sch.spice -style xcoupled -stages 5 -cap_um 40x40 -clk twophase >/dev/null; \
 	$(LMAKE) lvs CELL=cp5 FLAT=1 REF=build/pump_layout/cp5_sch.spice REFCELL=pump_xcoupled | sed 's/^LVS cp5:/LVS cp5 vs rendered schematic (flat):/' | grep '^LVS'; \
-	$(LMAKE) lvs CELL=cp5 | grep -q '^LVS cp5: CLEAN'; \
+	$(LMAKE) lvs CELL=cp5 | grep '^LVS cp5: CLEAN' >/dev/null; \
 	tclsh scripts/lrc.tcl -cell cp5 -block '[CM]*' -name pump -kind p; \
 	$(LMAKE) pex CELL=cp5; \
 	tclsh tcl/rung/bp_ratio.tcl -file build/pex/cp5/cp5_pex_c.spice | tail -1; \
