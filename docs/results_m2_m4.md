@@ -54,6 +54,7 @@ charges the 1.5 kHz filter capacitor through Rf (vbg 0.37 -> 0.74 V between 5 an
 vs 30 us to settle at tt). A stronger start-up pull-down (Mst 0.42/2 -> 2/0.5, 4/0.5) does
 not help (slower); the compensation cap Co does not set it either (co_m 3 -> 1: same slope).
 The next step is the replica precharge path (vr stays at 0.80 V while en is low).
+Session 4: fixed by the start-up kick Mk (docs/hand_ref.md section 2); see the end of this file.
 
 ## Mismatch (make mc RUNS=200; docs/mc_report.md, docs/matching.md)
 VOUT trimmed: mean 4.49973 V, sigma 8.24 mV, 3-sigma deviation 0.651 % (limit 2 %), yield
@@ -66,9 +67,23 @@ mis-sized device (LVS property l 0.55 vs 0.5 on MN3y), HV spacing cut (Magic dif
 "MV Diffusion to MV tap spacing", KLayout difftap.3), guard ring left out (LRC "missing
 guard ring around pump").
 CAUGHT (session 4): the pump cap quarter on the extracted layout (`faults/pex_pumpcap_quarter.tcl`, output stage C5x0.T) at ss/-40 C/1.62 V, where the extracted pump's headroom is least: VOUT 4.109 V against 4.491 V unplanted (at ss/125 C it was not caught: the point was wrong, not the check)
-against 4.4683 V unplanted at ss/125 C/1.62 V/100 uA; the pump keeps 1.44 V of open-loop
-headroom and the skip regulator absorbs the loss.
 
 ## LDO change after extraction
 Cc is now 2 footprints of the brief's 20x20 (docs/hand_ldo.md section 6): the extraction
 added ~60 fF on the pass gate and phase margin fell to 41.5 deg at ff/0 uA.
+
+## Session 4 (2026-12-16): start-up fixed, extracted pump-cap fault caught
+- bgr start-up kick Mk (3 x nfet W0.42/L2, drain vdd, gate y, source o1): the slow
+  cold start was o1 slewing 0.65 V into Co on the start-up tail current. bgr1 DRC 0/0,
+  LVS clean (lnet and flat vs schematic), 0.0475 -> 0.0504 mm2; lift DRC 0/0, LVS clean,
+  0.2347 -> 0.2389 mm2.
+- Post-layout start-up to 99 % (clean-clone extraction, 100 uA): tt/27/1.8 16.9 us,
+  ss/125/1.62 17.7 us, ff/-40/1.98 15.4 us, sf/-40/1.62 29.4 us (was 52.6 us, FAIL),
+  fs/125/1.98 16.4 us, ss/-40/1.62 28.1 us.
+- Cost: start-up overshoot, now reported as lift_tran `vout_peak`: up to 4.88 V at
+  tt/27/1.8/100 uA (4.60 V before the kick, same bench), for a few us around t = 11 us;
+  oxide scan unchanged in kind (every gate < 5.5 V). Not a spec row; a soft-start of the
+  reference is the next step if the switches need less.
+- Pump-capacitor quarter faults now on the output stage (stage 5): schematic caught at
+  ss/125/1.62 (4.337 V), extracted caught at ss/-40/1.62 (4.109 V vs 4.491 V unplanted).
+  Inner stages are not caught at any point tried (docs/hand_pump.md).
