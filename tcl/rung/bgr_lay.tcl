@@ -91,11 +91,11 @@ proc rung::bgr_check {name args} {
     dict for {k v} $bgr_counts {
         if {abs([dict get $sz $k] - $v) > 1e-6} {error "$who: size_bgr $k = [dict get $sz $k], the row plan places $v"}
     }
-    if {[dict get $sz st_w] != [dict get $sz iv_w] || [dict get $sz st_l] != [dict get $sz iv_l]} {
-        error "$who: size_bgr st_w/st_l differ from iv_w/iv_l; Mst and the inverter nfets share leaf bgr_n0p42l2"
-    }
-    if {[dict get $sz kk_w] != [dict get $sz st_w] || [dict get $sz kk_l] != [dict get $sz st_l]} {
-        error "$who: size_bgr kk_w/kk_l differ from st_w/st_l; the kick Mk and Mst share leaf bgr_n0p42l2"
+    # devices that share leaf bgr_n0p42l2 with Mst (st_w/st_l): the inverter nfets, the kick Mk
+    foreach {p what} {iv "the inverter nfets" kk "the kick Mk"} {
+        if {[dict get $sz ${p}_w] != [dict get $sz st_w] || [dict get $sz ${p}_l] != [dict get $sz st_l]} {
+            error "$who: size_bgr ${p}_w/${p}_l differ from st_w/st_l; Mst and $what share leaf bgr_n0p42l2"
+        }
     }
     dict set o sizes $sz
     return $o
