@@ -50,18 +50,17 @@ module lift(vin, clk, vout, vss);
     parameter integer vp_ext = 0 from [0:1];        // 1: vin port is the pumped rail (LDO-only view)
     // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex: extracted cp5 + ldo45), refitted by
     // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 4, after the bgr start-up
-    // kick: the values below are the refit; the numbers quoted in the comments are the
-    // earlier fit's); comments name the bench behind each
+    // kick, on a clean-clone CI run); comments name the bench behind each
     parameter real vout_nom = 4.50143 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
-    parameter real rout     = 37.1   from [0:inf);   // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50189-4.49805)/100 uA
-    parameter real rdo      = 1932   from (0:inf);   // ohm, dropout 0.193345 V at 100 uA [DC] / 100 uA
-    parameter real tstart   = 1.633e-05 from (0:inf); // s, en -> VOUT 99 %: t_startup 22.53 us [LT1] - 0.556 us (VIN ramp crosses von)
+    parameter real rout     = 37.1   from [0:inf);   // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50143-4.49772)/100 uA
+    parameter real rdo      = 1932   from (0:inf);   // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
+    parameter real tstart   = 1.633e-05 from (0:inf); // s, en -> VOUT 99 %: t_startup 16.89 us [LT1] - 0.556 us (VIN ramp crosses von)
     parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; bgr/pumpreg start 0.53..0.87 V, hand_ref.md)
     parameter real iq       = 0.0001195 from [0:inf);  // A, input current at 0 uA: -iin_avg [LT0 .log]
-    parameter real eff      = 0.9732  from (0:1];     // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg 710.9/96.5 uA [LT1,LT0 .log]
+    parameter real eff      = 0.9732  from (0:1];     // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg [LT1,LT0 .log]
     parameter integer nstages = 5 from [1:inf);      // pump stages (design.tcl pump_stages)
-    parameter real kv       = 0.9833 from (0:inf);   // vopen/((N+1)*VIN): vp_avg 10.6712 V unloaded [PL]
-    parameter real rpump    = 1.992e+04 from (0:inf);   // ohm, (10.6712-7.97927) V/130 uA [PL]
+    parameter real kv       = 0.9833 from (0:inf);   // vopen/((N+1)*VIN): vp_avg unloaded [PL]
+    parameter real rpump    = 1.992e+04 from (0:inf);   // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
     parameter real cpump    = 64.5e-12 from (0:inf); // F, vp reservoir (hand_analysis.md, 10 MiM footprints)
     parameter real vp_set   = 5.1149   from (0:inf);   // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
     parameter real vhys     = 0.016  from (0:inf);   // V, comparator smoothing = half the measured hysteresis 32 mV (hand_ref.md)
