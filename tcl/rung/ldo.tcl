@@ -183,99 +183,105 @@ proc rung::ldo {name args} {
     set plan [ldo_plan $rows -force {vp vref vout vss x2}]
     lassign [dict get $plan bbox] bx0 by0 bx1 by1
     set spx [dict get $plan spines]
-    # ---- cap geometry (checked before drawing)
+    # ---- cap geometry (checked before drawing). The rows are routed on met1
+    # tracks and met2 spines, so met3..met5 are free over them: the caps sit
+    # over the rows in a grid of Co footprints (abutted: CB/CT = vss merge along
+    # rows, the T = vout tabs along columns), the first slots of grid row 0
+    # holding the Cc row.
+    # Below the grid (a strip over the bottom channel): the met4 pins and the
+    # x2 / vout feeds of Cc; above it: the met4 bar joining the Co column tabs
+    # and the vout / vss feeds of Co.
     set m [rule mim_margin]; set ext [rule mim_end_ext]; set tw [rule mim_tab_w]; set P [rule ldo_track_pitch]
-    set f0 [snap [expr {$by1 + [rule ldo_feed_gap]}]]
-    set fy [list $f0 [snap [expr {$f0+$P}]] [snap [expr {$f0+2*$P}]] [snap [expr {$f0+3*$P}]]]
-    set capy [snap [expr {[lindex $fy 3] + [rule ldo_cap_gap]}]]
+    set trw [rule ldo_track_w]; set clr [rule ldo_riser_clear]
     set ccleaf [dict get $o cc_um_leaf]; set coleaf [dict get $o co_um_leaf]
     lassign [dict get [leaf_info $ccleaf] bbox] - - ccw cch
     lassign [dict get [leaf_info $coleaf] bbox] - - cow coh
-    set ccx [snap [expr {$bx0 + $ext}]]
-    set cm [dict get $o co_m]
-    set corows [expr {$cm % 2 == 0 && $cm >= 4 ? 2 : 1}]
-    set cocols [expr {$cm / $corows}]
-    set ccm [dict get $o cc_m]
-    set cox [snap [expr {$ccx + $ccm*$ccw + [rule mim_block_gap]}]]
-    set cox1 [snap [expr {$cox + $cocols*$cow}]]
+    set cm [dict get $o co_m]; set ccm [dict get $o cc_m]
+    # the Cc row and its tie take the first ncc slots of grid row 0
+    set ncc [expr {int(ceil(($ccm*$ccw + $ext + [rule mim_block_gap])/$cow - 1e-9))}]
+    if {$cch + [rule mim_block_gap] > $coh + 1e-6} {
+        error "rung::ldo $name: the Cc row ($ccm x $ccleaf) is taller than a Co slot $coleaf"
+    }
+    set ncol [expr {max($ncc, int(ceil(sqrt($cm + $ncc))))}]
+    set slots {}
+    for {set k $ncc} {$k < $cm + $ncc} {incr k} { lappend slots [list [expr {$k % $ncol}] [expr {$k / $ncol}]] }
+    set yp  [snap [expr {$by0 + [rule ldo_pin_y]}]]          ;# pins (met2-met4 stacks on the spines)
+    set ya  [snap [expr {$yp + $P}]]                         ;# x2 feed (Cc T)
+    set yb  [snap [expr {$ya + $P}]]                         ;# vout feed (Cc CB/CT)
+    set capy [snap [expr {$yb + $trw/2.0 + [rule ldo_grid_clear]}]]
+    set gx0 [snap $bx0]
+    set coltop {}
+    for {set c 0} {$c < $ncol} {incr c} { dict set coltop $c $capy }
+    foreach s $slots { lassign $s c r; dict set coltop $c [snap [expr {$capy + ($r+1)*$coh}]] }
+    dict for {c yt} $coltop { if {$yt == $capy} {error "rung::ldo $name: grid column $c holds no Co footprint (-co_m $cm, $ncol columns)"} }
+    set gtop [tcl::mathfunc::max {*}[dict values $coltop]]
+    set bar0 [snap [expr {$gtop + [rule ldo_bar_gap]}]]; set bar1 [snap [expr {$bar0 + $tw}]]
+    set y1 [snap [expr {$bar1 + [rule ldo_grid_clear] + $trw/2.0}]]  ;# vout feed (Co T)
+    set y2 [snap [expr {$y1 + $P}]]                                  ;# vss feed (Co CB/CT)
     set tabx {}
-    for {set c 0} {$c < $cocols} {incr c} { lappend tabx [snap [expr {$cox + $c*$cow + $cow/2.0}]] }
-    set clr [rule ldo_riser_clear]
-    set rx ""
-    foreach t $tabx {
-        if {abs($t - [dict get $spx vout]) >= $clr && abs($t - [dict get $spx vss]) >= $clr} { set rx $t; break }
-    }
-    if {$rx eq ""} {error "rung::ldo $name: no Co tab column clears the vout/vss spines by ldo_riser_clear"}
-    # Cc: ccm footprints abutted in a row (their CB/CT plates merge, all vout), one x2 tab each
+    for {set c 0} {$c < $ncol} {incr c} { lappend tabx [snap [expr {$gx0 + $c*$cow + $cow/2.0}]] }
+    set xc1 [snap [expr {$gx0 + $ncol*$cow}]]                ;# grid right edge: vss tie ext
+    set xe  [snap [expr {$xc1 + $ext/2.0}]]
     set cctabs {}
-    for {set i 0} {$i < $ccm} {incr i} { lappend cctabs [snap [expr {$ccx + ($i+0.5)*$ccw}]] }
-    foreach cctab $cctabs {
-        foreach n {x2 vout vss vp vref} {
-            if {abs($cctab - [dict get $spx $n]) < $clr} {error "rung::ldo $name: Cc tab riser at x=$cctab too close to the $n spine"}
-        }
-    }
+    for {set i 0} {$i < $ccm} {incr i} { lappend cctabs [snap [expr {$gx0 + ($i+0.5)*$ccw}]] }
+    set ccx1 [snap [expr {$gx0 + $ccm*$ccw}]]
+    set cce  [snap [expr {$ccx1 + $ext/2.0}]]
     set lastsp [tcl::mathfunc::max {*}[dict values $spx]]
-    set vssx [snap [expr {max($cox1 + $ext/2.0, $lastsp + $clr)}]]
-    set coext1 [snap [expr {$vssx + $ext/2.0}]]
-    set cc_cbx [snap [expr {$ccx + $ccw/4.0}]]
+    foreach n {vp vref vout vss x2} {
+        if {[dict get $spx $n] > $xc1 - $clr} {error "rung::ldo $name: spine $n (x [dict get $spx $n]) under the vss tie of the cap grid (right edge $xc1)"}
+    }
+    if {[lindex $tabx 1] > [dict get $spx vout] - $clr} {error "rung::ldo $name: Co riser column at x [lindex $tabx 1] not left of the vout spine"}
+    if {$cce > [tcl::mathfunc::min {*}[lmap n {vp vref vout vss} {dict get $spx $n}]] - $clr} {error "rung::ldo $name: the Cc tie reaches the pin spines"}
     # ---- draw
     if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
     load $name -force
     lnet_reset $name
-    ldo_draw $plan -extend [list x2 [list [lindex $fy 0]] vout [list [lindex $fy 1] [lindex $fy 2]] vss [list [lindex $fy 3]]]
-    via metal3 metal4 [dict get $spx x2] [lindex $fy 0]
-    via metal3 metal4 [dict get $spx vout] [lindex $fy 1]
-    via metal3 metal4 [dict get $spx vout] [lindex $fy 2]
-    via metal3 metal4 [dict get $spx vss] [lindex $fy 3]
-    set trw [rule ldo_track_w]
-    # Cc: T = x2 (met4 tab, riser from f0), CB = CT = vout (met3 riser from f2, met3-met5 tie left)
+    ldo_draw $plan -track metal1 -spine metal2 -extend [list x2 [list $ya] vout [list $yp $yb $y1] vss [list $yp $y2] vp [list $yp] vref [list $yp]]
+    foreach {n y} [list x2 $ya vout $yb vout $y1 vss $y2] { via metal2 metal3 [dict get $spx $n] $y }
+    # pins: met2-met4 stacks at the foot of the spines
+    foreach n {vp vref vout vss} { via metal2 metal4 [dict get $spx $n] $yp }
+    # Cc: T = x2 (met4 risers from the x2 feed), CB = CT = vout (met3/met5 tie right of it)
     for {set i 0} {$i < $ccm} {incr i} {
-        inst $ccleaf [snap [expr {$ccx + $i*$ccw}]] $capy -name [expr {$i ? "Cc_$i" : "Cc"}] -nets {T x2 CB vout CT vout}
+        inst $ccleaf [snap [expr {$gx0 + $i*$ccw}]] $capy -name [expr {$i ? "Cc_$i" : "Cc"}] -nets {T x2 CB vout CT vout}
     }
-    # the x2 feed runs from the spine to the farthest tab on each side
-    foreach t [lsort -unique [list [lindex $cctabs 0] [lindex $cctabs end]]] {
-        if {$t != [dict get $spx x2]} { wire metal3 [list [dict get $spx x2] [lindex $fy 0] $t [lindex $fy 0]] -width $trw }
+    wire metal3 [list [lindex $cctabs 0] $ya [dict get $spx x2] $ya] -width $trw
+    foreach t $cctabs {
+        via metal3 metal4 $t $ya
+        paint_rect metal4 [snap [expr {$t-$tw/2.0}]] [snap [expr {$ya-$tw/2.0}]] [snap [expr {$t+$tw/2.0}]] $capy
     }
-    foreach cctab $cctabs {
-        via metal3 metal4 $cctab [lindex $fy 0]
-        paint_rect metal4 [snap [expr {$cctab-$tw/2.0}]] [snap [expr {[lindex $fy 0]-$tw/2.0}]] [snap [expr {$cctab+$tw/2.0}]] $capy
-    }
-    wire metal3 [list [dict get $spx vout] [lindex $fy 2] $cc_cbx [lindex $fy 2] $cc_cbx [snap [expr {$capy + $m/2.0}]]] -width $trw
-    paint_rect metal3 $bx0 $capy $ccx [snap [expr {$capy+$cch}]]
-    paint_rect metal5 $bx0 $capy $ccx [snap [expr {$capy+$cch}]]
-    via metal3 metal5 [snap [expr {($bx0+$ccx)/2.0}]] [snap [expr {$capy+$cch/2.0}]]
-    # Co block: T = vout (met4 bar under the tabs, riser from f1), CB = CT = vss (f3, tie right)
+    set ccy1 [snap [expr {$capy + $cch}]]
+    paint_rect metal3 $ccx1 $capy [snap [expr {$ccx1+$ext}]] $ccy1
+    paint_rect metal5 $ccx1 $capy [snap [expr {$ccx1+$ext}]] $ccy1
+    via metal3 metal5 $cce [snap [expr {($capy+$ccy1)/2.0}]]
+    wire metal3 [list [dict get $spx vout] $yb $cce $yb $cce [snap [expr {$capy + $m/2.0}]]] -width $trw
+    # Co grid: T = vout (column tabs joined by the met4 bar above), CB = CT = vss
     set k 0
-    for {set r 0} {$r < $corows} {incr r} {
-        for {set c 0} {$c < $cocols} {incr c} {
-            inst $coleaf [snap [expr {$cox + $c*$cow}]] [snap [expr {$capy + $r*$coh}]] -name Co_$k -nets {T vout CB vss CT vss}
-            incr k
-        }
+    foreach s $slots {
+        lassign $s c r
+        inst $coleaf [snap [expr {$gx0 + $c*$cow}]] [snap [expr {$capy + $r*$coh}]] -name Co_$k -nets {T vout CB vss CT vss}
+        incr k
     }
-    set bar1 [snap [expr {$capy - [rule ldo_bar_gap]}]]; set bar0 [snap [expr {$bar1 - $tw}]]
     paint_rect metal4 [snap [expr {[lindex $tabx 0]-$tw/2.0}]] $bar0 [snap [expr {[lindex $tabx end]+$tw/2.0}]] $bar1
-    foreach t $tabx { paint_rect metal4 [snap [expr {$t-$tw/2.0}]] $bar0 [snap [expr {$t+$tw/2.0}]] $capy }
-    wire metal3 [list [dict get $spx vout] [lindex $fy 1] $rx [lindex $fy 1]] -width $trw
-    via metal3 metal4 $rx [lindex $fy 1]
-    wire metal4 [list $rx [lindex $fy 1] $rx $bar0] -width $tw
-    set coy1 [snap [expr {$capy + $corows*$coh}]]
-    paint_rect metal3 $cox1 $capy $coext1 $coy1
-    paint_rect metal5 $cox1 $capy $coext1 $coy1
-    via metal3 metal5 [snap [expr {($cox1+$coext1)/2.0}]] [snap [expr {($capy+$coy1)/2.0}]]
-    wire metal3 [list [dict get $spx vss] [lindex $fy 3] $vssx [lindex $fy 3] $vssx [snap [expr {$capy + $m/2.0}]]] -width $trw
+    dict for {c yt} $coltop { set t [lindex $tabx $c]; paint_rect metal4 [snap [expr {$t-$tw/2.0}]] $yt [snap [expr {$t+$tw/2.0}]] $bar0 }
+    set rx [lindex $tabx 1]
+    wire metal3 [list [dict get $spx vout] $y1 $rx $y1] -width $trw
+    via metal3 metal4 $rx $y1
+    paint_rect metal4 [snap [expr {$rx-$tw/2.0}]] $bar1 [snap [expr {$rx+$tw/2.0}]] [snap [expr {$y1+$tw/2.0}]]
+    set ey1 [dict get $coltop [expr {$ncol-1}]]
+    paint_rect metal3 $xc1 $capy [snap [expr {$xc1+$ext}]] $ey1
+    paint_rect metal5 $xc1 $capy [snap [expr {$xc1+$ext}]] $ey1
+    via metal3 metal5 $xe [snap [expr {($capy+$ey1)/2.0}]]
+    wire metal3 [list [dict get $spx vss] $y2 $xe $y2 $xe [snap [expr {$ey1 - $m/2.0}]]] -width $trw
     # ---- guard ring (vss) around everything, tied to the vss spine at the bottom
-    set top [expr {max($coy1, $capy + $cch)}]
-    set ring [guard_ring -kind p -bbox [list $bx0 $by0 [expr {max($bx1,$coext1)}] $top] -prefix gr]
+    set top [snap [expr {$y2 + $trw/2.0}]]
+    set ring [guard_ring -kind p -bbox [list $bx0 $by0 [expr {max($bx1,$xc1+$ext)}] [expr {max($by1,$top)}]] -prefix gr]
     lassign $ring g0 g1 g2 g3
     set gy [snap [expr {$g1 + [guard_width p]/2.0}]]
     set sv [dict get $spx vss]
-    set ys [lsort -real [lmap t [dict get $plan tracks] {if {[lindex $t 2] eq "vss"} {lindex $t 5} else continue}]]
-    wire metal4 [list $sv $gy $sv [lindex $ys 0]] -width [rule ldo_spine_w]
-    via metal1 metal4 $sv $gy
-    # ---- pins on the spines (at their lowest track)
+    wire metal2 [list $sv $gy $sv $yp] -width [rule ldo_spine_w]
+    via metal1 metal2 $sv $gy
     foreach n {vp vref vout vss} {
-        set ys [lsort -real [lmap t [dict get $plan tracks] {if {[lindex $t 2] eq $n} {lindex $t 5} else continue}]]
-        label_port $n metal4 [dict get $spx $n] [lindex $ys 0] -w [rule ldo_spine_w] -h [rule ldo_spine_w]
+        label_port $n metal4 [dict get $spx $n] $yp
     }
     set f [save_cell [file join $outdir $name]]
     set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports {vp vref vout vss}]

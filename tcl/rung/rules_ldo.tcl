@@ -18,9 +18,9 @@ namespace eval rung {
         ldo_spine_w   0.60  {# met4 spine width (>= met4_w; holds via3 met4 pad 0.49)} \
         ldo_spine_pitch 1.50 {# met4 spine pitch: spine_w + via3 pads + met4_s 0.3, rounded up} \
         ldo_spine_gap 2.00  {# widest row to the first spine (tracks run on to their spine)} \
-        ldo_feed_gap  2.00  {# top channel to the first cap feed line} \
-        ldo_cap_gap   5.00  {# last feed line to the cap footprints: holds the met4 vout bar (mim_tab_w) with a 1.0 gap each side, and capm.11 1.34 - mim_margin} \
-        ldo_bar_gap   1.00  {# MiM footprint bottom edge to the met4 bar joining the Co tabs (>= met4_s; bar is the tab net)} \
+        ldo_pin_y     1.00  {# rows' lower edge to the met2-met4 pin stacks at the foot of the spines (over the bottom channel, below the cap grid)} \
+        ldo_grid_clear 1.00 {# met3 feed line edge to a MiM footprint edge: capm.11 1.34 - mim_margin 1.0 and met3_s 0.3, rounded up} \
+        ldo_bar_gap   1.00  {# cap grid top edge to the met4 bar joining the Co column tabs (>= met4_s; bar is the tab net)} \
         ldo_riser_clear 2.00 {# x clearance of a met4 riser from a met4 spine of another net (>= met4_s + pads), rounded up} \
         ldo_cc_min    5.00  {# smallest cc footprint side that holds a mim_tab_w tab with cap2m_m4_s each side (mimstk leaf), rounded up} \
         ldo_cc_max    40.0  {# largest cc side: the largest mimstk leaf that is drawn (mimstk_40x40)} \
