@@ -15,10 +15,12 @@
 #   top row    : ldo | bgr | preg      (bottoms aligned; LDO spines and
 #                                       bgr/preg pins all face down)
 #   channel    : met3 tracks vss vin en vref vout vp (met4 drops onto them)
-#   bottom row : clk | phi1/phi2 met4 tracks | pump | vp riser (met4)
-#   left of clk: en riser (met4); above clk: vss / vin met4 rails up to the
-#                channel, met3 stubs to the pump (vin, vss ring) and to
-#                the left edge (vin, vss, vout ports); clk port at the bottom.
+#   bottom row : en riser | vss, vin rails | phi2, phi1 risers (met4) | pump | vp riser (met4)
+#   under pump : clk (mirrored: phi pins face the risers), lifted so the en
+#                return runs below it; met3 tracks between clk and pump take
+#                its vss / vdd to the rails. The rails run up to the channel,
+#                with met3 stubs to the pump (vin, vss ring) and to the left
+#                edge (vin, vss, vout ports); clk port at the bottom.
 # A closed p-tap guard ring (vss, rung::guard_ring) goes around everything.
 #
 # Writes <outdir>/NAME.mag and <spicedir>/NAME.spice (LVS reference: the
@@ -205,15 +207,23 @@ proc rung::top {name pump ldo args} {
     set I $info
 
     # ---------------- floorplan (all numbers from rules / block sizes) -------
-    # bottom row: clk at the left, lifted so the en return runs below it
+    # bottom: left column of vertical met4 (en riser, vss and vin rails, phi2
+    # and phi1 risers), then the pump; clk under the pump's left end, mirrored
+    # so its phi pins face the risers, lifted so the en return runs below it;
+    # two met3 tracks between clk and pump take clk vss / vdd to the rails
     set ylow  1.0                                  ;# en return track centre
-    set xen   -3.0                                 ;# en riser centre (left of clk)
-    set clk_x 0.0
-    set clk_y [snap [expr {$ylow + $wG/2.0 + $G}]]
-    set t2 [snap [expr {$clk_x + [_tW clk] + $G + $wP/2.0}]]            ;# phi2 riser
+    set xen   -3.0                                 ;# en riser centre
+    set xss [snap [expr {$xen + $wG/2.0 + $tS + $wS/2.0}]]              ;# vss rail
+    set xvi [snap [expr {$xss + $wS/2.0 + $tS + $wV/2.0}]]              ;# vin rail
+    set t2 [snap [expr {$xvi + $wV/2.0 + $tS + $wP/2.0}]]               ;# phi2 riser
     set t1 [snap [expr {$t2 + $wP + $tS}]]                            ;# phi1 riser
     set cp_x [snap [expr {$t1 + $wP/2.0 + $G}]]
-    set cp_y 0.0
+    set clk_x $cp_x
+    set clk_y [snap [expr {$ylow + $wG/2.0 + $G}]]
+    set clk_top [expr {$clk_y + [_tH clk]}]
+    set yj_ss [snap [expr {$clk_top + $G + 0.5}]]
+    set yj_vi [snap [expr {$yj_ss + 1.0 + $tS}]]
+    set cp_y [snap [expr {$yj_vi + 0.5 + $G}]]
     set xvp  [snap [expr {$cp_x + [_tW pump] + $G + $wG/2.0}]]         ;# vp riser right of the pump
     set bot_top [expr {$cp_y + [_tH pump]}]
     # channel tracks, bottom to top: {net width}
@@ -239,7 +249,7 @@ proc rung::top {name pump ldo args} {
     load $name
     if {[llength [cellname list childinst $name]] || [llength [cellname list children $name]]} {error "top $name: cell not empty after create"}
     set bbs {}
-    dict set bbs clk  [_top_place [dict get $I clk cell]  Xclk  $clk_x $clk_y]
+    dict set bbs clk  [_top_place [dict get $I clk cell]  Xclk  $clk_x $clk_y lr]
     dict set bbs pump [_top_place [dict get $I pump cell] Xpump $cp_x $cp_y]
     dict set bbs ldo  [_top_place [dict get $I ldo cell]  Xldo  $ldo_x $Yt]
     dict set bbs bgr  [_top_place [dict get $I bgr cell]  Xref  $bgr_x $Yt]
@@ -255,7 +265,7 @@ proc rung::top {name pump ldo args} {
     foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt] {
         dict for {pin v} [dict get $I $k pins] {
             if {[string first . $pin] >= 0} continue
-            dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y]
+            dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y [expr {$k eq "clk" ? "lr" : "none"}]]
         }
     }
 
@@ -288,13 +298,9 @@ proc rung::top {name pump ldo args} {
     lassign [dict get $bbs pump] pa pb pc pd
     wire metal4 [list $px $py $xvp $py] -width 2.0
     _tvdrop vp $xvp $py $wG
-    # left rails: vss at xss, vin at xvi (met4), from above clk up to the channel
-    set clk_top [lindex [dict get $bbs clk] 3]
-    set xss [snap [expr {$clk_x + 12.0}]]
-    set xvi [snap [expr {$clk_x + 22.0}]]
-    set yj_ss [snap [expr {$clk_top + $G + 1.0}]]
-    set yj_vi [snap [expr {$yj_ss + 1.0 + $tS + 1.0}]]
+    # left rails: vss at xss, vin at xvi (met4), from the tracks above clk up to the channel
     lassign [_tpin clk.vss] px py
+    if {$px > [lindex [_tpin clk.vdd] 0]} {error "top $name: clk vss pin right of vdd: the vss track (lower) would cross the vdd riser"}
     wire metal3 [list $px $py $px $yj_ss $xss $yj_ss] -width 1.0
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$yj_ss-0.5}] [expr {$xss+$wS/2}] [expr {$yj_ss+0.5}]
     lassign [_tpin clk.vdd] px py
@@ -323,18 +329,23 @@ proc rung::top {name pump ldo args} {
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$yps-0.5}] [expr {$xss+$wS/2}] [expr {$yps+0.5}]
     via metal1 metal3 $xps $yps
     wire metal1 [list $xps $yps [snap [expr {$cp_x + 0.2}]] $yps] -width 0.5
-    # phi1 / phi2: clk met4 pins (right edge) -> risers -> met3 into the pump sheets
-    foreach {ph t} [list phi1 $t1 phi2 $t2] {
+    # phi1 / phi2: clk met4 pins (left edge, clk mirrored) -> risers -> met3 into
+    # the pump sheets. phi1 leaves clk lower and enters the pump lower, so it takes
+    # the outer riser: its horizontal passes under the phi2 riser's start.
+    if {[lindex [_tpin clk.phi1] 1] >= [lindex [_tpin clk.phi2] 1] || [lindex [_tpin pump.phi1] 1] >= [lindex [_tpin pump.phi2] 1]} {
+        error "top $name: phi1 pins must lie below the phi2 pins on clk and pump (the risers would cross)"
+    }
+    foreach {ph t} [list phi1 $t2 phi2 $t1] {
         lassign [_tpin clk.$ph] px py
         lassign [_tpin pump.$ph] qx qy
-        wire metal4 [list [expr {$px - 1.0}] $py $t $py $t $qy] -width $wP
+        wire metal4 [list [expr {$px + 1.0}] $py $t $py $t $qy] -width $wP
         wire metal3 [list $t $qy [expr {$qx + 0.7}] $qy] -width $wP
         _top_vias metal3 metal4 [expr {$t-$wP/2}] [expr {$qy-$wP/2}] [expr {$t+$wP/2}] [expr {$qy+$wP/2}]
     }
     # ports at the outer edge: vout (track), vin / vss (stubs from the rails), clk (bottom)
     set xl [snap [expr {$xen - $wG/2.0 - $G}]]   ;# content left edge
-    set yv [snap [expr {$clk_top + 40.0}]]
-    set ys [snap [expr {$clk_top + 50.0}]]
+    set yv [snap [expr {$cp_y + 40.0}]]
+    set ys [snap [expr {$cp_y + 50.0}]]
     _tdrop vout $xl
     wire metal3 [list $xvi $yv $xl $yv] -width $wV
     _top_vias metal3 metal4 [expr {$xvi-$wV/2}] [expr {$yv-$wV/2}] [expr {$xvi+$wV/2}] [expr {$yv+$wV/2}]
