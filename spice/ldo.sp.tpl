@@ -18,7 +18,9 @@
 *          frequency it follows vp (PSRR), while Cc still splits the poles.
 *   pass : @pass_n@ identical pfet_g5v0d10v5 fingers, one instance each (m=1).
 *   div  : vout - fb - vss, xhigh_po unit segments (@div_top_n@ top, @div_bot_n@ bottom).
-*   cout : on-chip MiM output cap, cap_mim_m3_1 and cap_mim_m3_2 stacked.
+*   cout : on-chip MiM output cap, cap_mim_m3_1 and cap_mim_m3_2 stacked; the shared
+*          middle plate (met4) on vss, the outer plates (met3, met5) on vout: the met3
+*          plate lies over the LDO's rows and couples pg to vout, not to ground.
 .subckt @name@ vp vref vout vss @extra_ports@
 * ---- bias: Ib = (vref - Vgs_nvt)/Rb
 XMb1 pb vref nrb vss sky130_fd_pr__nfet_05v0_nvt W=@bn_w@ L=@bn_l@ nf=1 mult=1 m=1
@@ -47,6 +49,6 @@ XCc2 vout x2 sky130_fd_pr__cap_mim_m3_2 W=@cc_w@ L=@cc_l@ mult=@cc_m@ m=@cc_m@
 * ---- divider vout -> fb -> vss
 @div_block@
 * ---- on-chip output capacitor (two stacked MiM layers on one footprint)
-XCo1 vout vss sky130_fd_pr__cap_mim_m3_1 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
-XCo2 vss vout sky130_fd_pr__cap_mim_m3_2 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
+XCo1 vss vout sky130_fd_pr__cap_mim_m3_1 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
+XCo2 vout vss sky130_fd_pr__cap_mim_m3_2 W=@co_w@ L=@co_l@ mult=@co_m@ m=@co_m@
 .ends @name@

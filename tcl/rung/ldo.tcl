@@ -1,25 +1,29 @@
 # tcl/rung/ldo.tcl -- rung::ldo: the capless LDO laid out from leaves.
 #
-#   rung::ldo NAME ?-pass_fingers 16? ?-cc_um 20x20? ?-cc_m 2? ?-co_um 50x50? ?-co_m 8?
+#   rung::ldo NAME ?-pass_fingers 16? ?-cc_um 20x20? ?-cc_m 4? ?-co_um 50x50? ?-co_m 8?
 #                  ?-row_max 16? ?-outdir build/mag? ?-spicedir build/spice_layout?
 #
 # Devices and sizes come from rung::size_ldo called with the same options
 # (the schematic spice/ldo.sp.tpl); each one is a leaf in mag/leaf
 # (scripts/leaf/ldo_lib.tcl, mim_lib.tcl), checked against the sizing before
-# anything is drawn. Rows, bottom to top (tcl/rung/place_ldo.tcl routes them):
+# anything is drawn. Rows, bottom to top (tcl/rung/place_ldo.tcl routes them
+# on met1 tracks and met2 spines):
 #   0  NMOS mirror/tail units (Mt x6 around Mb3) and the native bias device Mb1
 #   1  cascodes Mc1 | input pair leaf (dummy A B B A dummy) | Mc2 Mb4
 #   2  poly resistors: Rb then the divider Rd, each schematic unit as nseg
 #      series segments (ldo_resmap), serpentine (ends alternate)
 #   3  PMOS mirror units: Mb2 Mb5, Ml1/Ml2 interleaved (3 + 3)
 #   4+ pass fingers, -row_max per row
-# Above: Cc (mimstk leaf, T = x2, CB = CT = vout) and the Co block (co_m
-# mimstk leaves, T = vout via a met4 bar, CB = CT = vss), fed by met3 lines
-# from the x2/vout/vss spines. A p-tap guard ring (vss) closes around all;
-# every device also sits in its own kit guard ring (p-tap = vss, n-tap = vp).
-# Pins vp vref vout vss (met4 spines). Writes <outdir>/NAME.mag and the LVS
-# reference <spicedir>/NAME.spice (rung::lnet_write): the schematic's devices
-# plus the two input-pair dummies (all terminals on vss).
+# Over the rows (met3..met5 are free there): a grid of mimstk footprints, the
+# Cc block (cc_m leaves, up to 2 x 2, T = x2, CB = CT = vout) in the first slots
+# of its bottom row, the co_m Co leaves (T = vss on the column tabs, CB = CT =
+# vout) in the rest. Feeds below the grid (x2, vout of Cc) and above it (the Co
+# tab bar, vss; the Co plates, vout). A p-tap guard ring (vss) closes around
+# all; every device also sits in its own kit guard ring (p-tap = vss, n-tap =
+# vp). Pins vp vref vout vss: met2-met4 stacks at the foot of their spines.
+# Writes <outdir>/NAME.mag and the LVS reference <spicedir>/NAME.spice
+# (rung::lnet_write): the schematic's devices plus the two input-pair dummies
+# (all terminals on vss).
 namespace eval rung {
     variable ldo_here [file dirname [file normalize [info script]]]
 }
@@ -185,22 +189,28 @@ proc rung::ldo {name args} {
     set spx [dict get $plan spines]
     # ---- cap geometry (checked before drawing). The rows are routed on met1
     # tracks and met2 spines, so met3..met5 are free over them: the caps sit
-    # over the rows in a grid of Co footprints (abutted: CB/CT = vss merge along
-    # rows, the T = vout tabs along columns), the first slots of grid row 0
+    # over the rows in a grid of Co footprints (abutted: CB/CT = vout merge along
+    # rows, the T = vss tabs along columns), the first slots of grid row 0
     # holding the Cc row.
     # Below the grid (a strip over the bottom channel): the met4 pins and the
     # x2 / vout feeds of Cc; above it: the met4 bar joining the Co column tabs
-    # and the vout / vss feeds of Co.
+    # and the vss / vout feeds of Co. Co's plates are turned so that the met3
+    # plane over the rows is vout, not vss: the pass gate pg couples to it
+    # (~90 fF of spine and tracks) and, tied to vout, that coupling pulls pg
+    # down when vout drops under a load step instead of loading pg to ground
+    # (measured: ss/125 undershoot 100.5 mV with a vss plane, docs/hand_ldo.md).
     set m [rule mim_margin]; set ext [rule mim_end_ext]; set tw [rule mim_tab_w]; set P [rule ldo_track_pitch]
     set trw [rule ldo_track_w]; set clr [rule ldo_riser_clear]
     set ccleaf [dict get $o cc_um_leaf]; set coleaf [dict get $o co_um_leaf]
     lassign [dict get [leaf_info $ccleaf] bbox] - - ccw cch
     lassign [dict get [leaf_info $coleaf] bbox] - - cow coh
     set cm [dict get $o co_m]; set ccm [dict get $o cc_m]
-    # the Cc row and its tie take the first ncc slots of grid row 0
-    set ncc [expr {int(ceil(($ccm*$ccw + $ext + [rule mim_block_gap])/$cow - 1e-9))}]
-    if {$cch + [rule mim_block_gap] > $coh + 1e-6} {
-        error "rung::ldo $name: the Cc row ($ccm x $ccleaf) is taller than a Co slot $coleaf"
+    # the Cc block (ccr rows x ccc columns of abutted footprints: T = x2 shared
+    # along columns, plates vout merged) and its tie take the first ncc slots of grid row 0
+    set ccr [expr {$ccm > 2 && 2*$cch + [rule mim_block_gap] <= $coh + 1e-6 ? 2 : 1}]; set ccc [expr {int(ceil(double($ccm)/$ccr))}]
+    set ncc [expr {int(ceil(($ccc*$ccw + $ext + [rule mim_block_gap])/$cow - 1e-9))}]
+    if {$ccr*$cch + [rule mim_block_gap] > $coh + 1e-6} {
+        error "rung::ldo $name: the Cc block ($ccr x $ccleaf high) is taller than a Co slot $coleaf"
     }
     set ncol [expr {max($ncc, int(ceil(sqrt($cm + $ncc))))}]
     set slots {}
@@ -216,62 +226,67 @@ proc rung::ldo {name args} {
     dict for {c yt} $coltop { if {$yt == $capy} {error "rung::ldo $name: grid column $c holds no Co footprint (-co_m $cm, $ncol columns)"} }
     set gtop [tcl::mathfunc::max {*}[dict values $coltop]]
     set bar0 [snap [expr {$gtop + [rule ldo_bar_gap]}]]; set bar1 [snap [expr {$bar0 + $tw}]]
-    set y1 [snap [expr {$bar1 + [rule ldo_grid_clear] + $trw/2.0}]]  ;# vout feed (Co T)
-    set y2 [snap [expr {$y1 + $P}]]                                  ;# vss feed (Co CB/CT)
+    set coT vss; set coB vout                                      ;# Co tabs / plates
+    set y1 [snap [expr {$bar1 + [rule ldo_grid_clear] + $trw/2.0}]]  ;# vss feed (Co T)
+    set y2 [snap [expr {$y1 + $P}]]                                  ;# vout feed (Co CB/CT)
     set tabx {}
     for {set c 0} {$c < $ncol} {incr c} { lappend tabx [snap [expr {$gx0 + $c*$cow + $cow/2.0}]] }
-    set xc1 [snap [expr {$gx0 + $ncol*$cow}]]                ;# grid right edge: vss tie ext
+    set xc1 [snap [expr {$gx0 + $ncol*$cow}]]                ;# grid right edge: plate tie ext
     set xe  [snap [expr {$xc1 + $ext/2.0}]]
     set cctabs {}
-    for {set i 0} {$i < $ccm} {incr i} { lappend cctabs [snap [expr {$gx0 + ($i+0.5)*$ccw}]] }
-    set ccx1 [snap [expr {$gx0 + $ccm*$ccw}]]
+    for {set i 0} {$i < $ccc} {incr i} { lappend cctabs [snap [expr {$gx0 + ($i+0.5)*$ccw}]] }
+    set ccx1 [snap [expr {$gx0 + $ccc*$ccw}]]
     set cce  [snap [expr {$ccx1 + $ext/2.0}]]
     set lastsp [tcl::mathfunc::max {*}[dict values $spx]]
     foreach n {vp vref vout vss x2} {
-        if {[dict get $spx $n] > $xc1 - $clr} {error "rung::ldo $name: spine $n (x [dict get $spx $n]) under the vss tie of the cap grid (right edge $xc1)"}
+        if {[dict get $spx $n] > $xc1 - $clr} {error "rung::ldo $name: spine $n (x [dict get $spx $n]) under the plate tie of the cap grid (right edge $xc1)"}
     }
-    if {[lindex $tabx 1] > [dict get $spx vout] - $clr} {error "rung::ldo $name: Co riser column at x [lindex $tabx 1] not left of the vout spine"}
+    if {[lindex $tabx 1] > [tcl::mathfunc::min [dict get $spx $coT] [dict get $spx $coB]] - $clr} {error "rung::ldo $name: Co riser column at x [lindex $tabx 1] not left of the $coT/$coB spines"}
+    if {[dict get $spx $coB] >= [dict get $spx $coT]} {error "rung::ldo $name: the $coB spine must lie left of the $coT spine (the $coT feed runs left, the $coB feed right)"}
     if {$cce > [tcl::mathfunc::min {*}[lmap n {vp vref vout vss} {dict get $spx $n}]] - $clr} {error "rung::ldo $name: the Cc tie reaches the pin spines"}
     # ---- draw
     if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
     load $name -force
     lnet_reset $name
-    ldo_draw $plan -track metal1 -spine metal2 -extend [list x2 [list $ya] vout [list $yp $yb $y1] vss [list $yp $y2] vp [list $yp] vref [list $yp]]
-    foreach {n y} [list x2 $ya vout $yb vout $y1 vss $y2] { via metal2 metal3 [dict get $spx $n] $y }
+    set ext_y [dict create x2 [list $ya] vout [list $yp $yb] vss [list $yp] vp [list $yp] vref [list $yp]]
+    dict lappend ext_y $coT $y1
+    dict lappend ext_y $coB $y2
+    ldo_draw $plan -track metal1 -spine metal2 -extend $ext_y
+    foreach {n y} [list x2 $ya vout $yb $coT $y1 $coB $y2] { via metal2 metal3 [dict get $spx $n] $y }
     # pins: met2-met4 stacks at the foot of the spines
     foreach n {vp vref vout vss} { via metal2 metal4 [dict get $spx $n] $yp }
     # Cc: T = x2 (met4 risers from the x2 feed), CB = CT = vout (met3/met5 tie right of it)
     for {set i 0} {$i < $ccm} {incr i} {
-        inst $ccleaf [snap [expr {$gx0 + $i*$ccw}]] $capy -name [expr {$i ? "Cc_$i" : "Cc"}] -nets {T x2 CB vout CT vout}
+        inst $ccleaf [snap [expr {$gx0 + ($i % $ccc)*$ccw}]] [snap [expr {$capy + ($i / $ccc)*$cch}]] -name [expr {$i ? "Cc_$i" : "Cc"}] -nets {T x2 CB vout CT vout}
     }
     wire metal3 [list [lindex $cctabs 0] $ya [dict get $spx x2] $ya] -width $trw
     foreach t $cctabs {
         via metal3 metal4 $t $ya
         paint_rect metal4 [snap [expr {$t-$tw/2.0}]] [snap [expr {$ya-$tw/2.0}]] [snap [expr {$t+$tw/2.0}]] $capy
     }
-    set ccy1 [snap [expr {$capy + $cch}]]
+    set ccy1 [snap [expr {$capy + $ccr*$cch}]]
     paint_rect metal3 $ccx1 $capy [snap [expr {$ccx1+$ext}]] $ccy1
     paint_rect metal5 $ccx1 $capy [snap [expr {$ccx1+$ext}]] $ccy1
     via metal3 metal5 $cce [snap [expr {($capy+$ccy1)/2.0}]]
     wire metal3 [list [dict get $spx vout] $yb $cce $yb $cce [snap [expr {$capy + $m/2.0}]]] -width $trw
-    # Co grid: T = vout (column tabs joined by the met4 bar above), CB = CT = vss
+    # Co grid: T = coT (column tabs joined by the met4 bar above), CB = CT = coB
     set k 0
     foreach s $slots {
         lassign $s c r
-        inst $coleaf [snap [expr {$gx0 + $c*$cow}]] [snap [expr {$capy + $r*$coh}]] -name Co_$k -nets {T vout CB vss CT vss}
+        inst $coleaf [snap [expr {$gx0 + $c*$cow}]] [snap [expr {$capy + $r*$coh}]] -name Co_$k -nets [list T $coT CB $coB CT $coB]
         incr k
     }
     paint_rect metal4 [snap [expr {[lindex $tabx 0]-$tw/2.0}]] $bar0 [snap [expr {[lindex $tabx end]+$tw/2.0}]] $bar1
     dict for {c yt} $coltop { set t [lindex $tabx $c]; paint_rect metal4 [snap [expr {$t-$tw/2.0}]] $yt [snap [expr {$t+$tw/2.0}]] $bar0 }
     set rx [lindex $tabx 1]
-    wire metal3 [list [dict get $spx vout] $y1 $rx $y1] -width $trw
+    wire metal3 [list [dict get $spx $coT] $y1 $rx $y1] -width $trw
     via metal3 metal4 $rx $y1
     paint_rect metal4 [snap [expr {$rx-$tw/2.0}]] $bar1 [snap [expr {$rx+$tw/2.0}]] [snap [expr {$y1+$tw/2.0}]]
     set ey1 [dict get $coltop [expr {$ncol-1}]]
     paint_rect metal3 $xc1 $capy [snap [expr {$xc1+$ext}]] $ey1
     paint_rect metal5 $xc1 $capy [snap [expr {$xc1+$ext}]] $ey1
     via metal3 metal5 $xe [snap [expr {($capy+$ey1)/2.0}]]
-    wire metal3 [list [dict get $spx vss] $y2 $xe $y2 $xe [snap [expr {$ey1 - $m/2.0}]]] -width $trw
+    wire metal3 [list [dict get $spx $coB] $y2 $xe $y2 $xe [snap [expr {$ey1 - $m/2.0}]]] -width $trw
     # ---- guard ring (vss) around everything, tied to the vss spine at the bottom
     set top [snap [expr {$y2 + $trw/2.0}]]
     set ring [guard_ring -kind p -bbox [list $bx0 $by0 [expr {max($bx1,$xc1+$ext)}] [expr {max($by1,$top)}]] -prefix gr]

@@ -10,7 +10,7 @@ proc rung::size_ldo {args} {
         pass_w      1
         pass_l      2.5
         cc_um       20x20
-        cc_m        2
+        cc_m        4
         co_um       50x50
         co_m        8
         idiv        8e-6
@@ -114,12 +114,16 @@ proc rung::size_ldo {args} {
     dict set d in_l 4
 
     # ---- compensation cap: cc_m footprints of cc_um, cap_mim_m3_1 and cap_mim_m3_2
-    # stacked on each (2 x 2 x 0.81 pF = 3.25 pF for 2 x 20x20).  One footprint
+    # stacked on each (4 x 2 x 0.81 pF = 6.5 pF for 4 x 20x20).  One footprint
     # (1.6 pF) was enough at schematic level (PM 59 deg at 0 uA, tt), but the extracted
     # layout adds ~60 fF on the pass gate pg (routing to 16 fingers), which alone costs
     # 12 deg (diagnosed by adding 60 fF to the schematic: PM 59 -> 47 deg) and left
     # 41.5 deg at ff/0 uA post-layout.  A larger Cc moves the output-side pole split
     # further and also speeds the load step (measured post-layout: docs/hand_ldo.md).
+    # Session 5: with the caps over the rows (met1 tracks, met2 spines under the Co
+    # plane) pg carries ~135 fF; 2 footprints gave 97.8 mV undershoot at ss/125 C
+    # post-layout, 3 gave 90.2, 4 (a 2 x 2 block, 6.5 pF) 86.0 mV with PM >= 88.8 deg
+    # and PSRR/noise unchanged (docs/hand_ldo.md). Default 4.
     # Removing Cc leaves PM < 0 (planted fault).
     lassign [split $cc_um x] ccw ccl
     if {![string is integer -strict $cc_m] || $cc_m < 1 || $cc_m > 4} { error "rung::size_ldo: -cc_m '$cc_m' must be an integer 1..4" }
