@@ -121,3 +121,31 @@ is now `-cc_m 2` footprints of 20x20 (default from `size_ldo`, 3.25 pF), abutted
 row (their vout plates merge; one x2 tab each). Post-layout (extracted ldo45):
 PM 74.8 deg minimum (ff/-40 C/0 uA), undershoot 88.6 mV maximum (ss/125 C). Area +22 um
 of width (0.0656 -> 0.0716 mm^2 for the block as drawn).
+
+## 7. Caps over the rows, Co turned, Cc 2 -> 4 (milestone 4, session 5)
+The area row (0.12 mm^2 for lift) cannot be met with the MiM beside the devices: Co and
+Cc were a 262 x 110 um block above the rows. The rows are now routed on met1 tracks and
+met2 spines (`rung::ldo_draw -track metal1 -spine metal2`, as the bandgap), so met3..met5
+are free over them, and the caps sit in a 3 x 3 grid of 52 um footprints over the rows
+(Cc block in the first slot, 8 Co in the others). ldo45: 262.58 x 272.58 um (0.0716 mm^2)
+-> 162.58 x 168.58 um (**0.0274 mm^2**); lift 0.2389 -> 0.2214 mm^2 with the old floorplan.
+
+That put the pass gate `pg` (met2 spine over all rows, met1 track along the 16 pass
+gates) under Co's met3 plate. Extracted `pg`: 94 fF before (33 to vss, 28 to vp), 135 fF
+after. Post-layout at the CI points (pex-sim, extracted cp5 + ldo45):
+
+| layout | pg to vss / vout | undershoot ss/125 | tt | ff/-40 | PM min |
+|---|---|---|---|---|---|
+| caps beside the rows (session 4) | 33 / 2 fF | 88.6 mV | 66.1 | 51.6 | 74.8 deg |
+| caps over the rows, Co plate on vss | 87 / 3 fF | **100.5 mV** (FAIL) | 76.1 | 60.0 | 70.6 deg |
+| Co turned: plate (met3, met5) on vout, tabs on vss | 40 / 49 fF | 97.8 mV | 73.7 | 57.7 | 73.8 deg |
+| + Cc 3 footprints (L-shaped block) | | 90.2 mV | 67.5 | 52.5 | 84.6 deg |
+| + Cc 4 footprints (2 x 2 block, 6.5 pF) | | **86.0 mV** | 64.3 | 49.6 | 88.8 deg |
+
+(ldo_step 5 -> 100 uA and ldo_lg at 0 and 100 uA, `bench/run.tcl` on the extracted
+netlists; PSRR at fclk 35.9/36.6/38.1 dB and noise 156/136/120 uV at ss/tt/ff are the
+same for 2, 3 and 4 Cc footprints.) Turning Co makes the plane over the rows vout: a
+load step pulls `pg` down with vout through that coupling, which turns the pass device
+on sooner, instead of the plane loading `pg` to ground. A larger Cc is again the knob
+that improves both rows (section 6). The Cc block fits in one Co slot (2 x 22 um + tie
++ gap <= 52 um), so the area does not change. `size_ldo` default `-cc_m` is now 4.
