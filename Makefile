@@ -36,7 +36,8 @@ netlist: stamp
 	tclsh scripts/netlist.tcl
 
 # one PVT point, every bench, then the table for that point. POST=1 (default): on the
-# post-layout set (extracted cp5, cp5d, ldo45: make pex-netlists-all) via sim-point
+# post-layout set (the whole extracted lift for lift_tran, extracted blocks for the block
+# benches: make pex-netlists-all) via sim-point
 # (mk/signoff.mk); POST=0: on the schematic netlists. Any of tt ss ff sf fs.
 POST ?= 1
 SIM_BENCHES ?= lift_tran ldo_dc ldo_noise ldo_psrr ldo_lg ldo_step
@@ -78,16 +79,12 @@ faults: netlist pex-netlists
 	echo "faults: $$n caught, $$m missed (logs build/faults_spec.log, build/faults_layout.log)"; \
 	test $$rc -eq 0 -a $$m -eq 0 -a $$n -ge 9
 
-# the post-layout netlist set: build/spice with the pump replaced by extracted cp5
-pex-netlists: netlist
-	$(MAKE) --no-print-directory build
-	$(MAKE) --no-print-directory pex CELL=cp5
-	tclsh scripts/pex_netlists.tcl -block pump_xcoupled -cell cp5
+# the post-layout netlist set build/spice_pex (pex-netlists-all below)
+pex-netlists: pex-netlists-all
 
-# post-layout: extracted cp5 and ldo45 in place of the schematic pump and LDO (the
-# reference, regulation and clock driver stay schematic until lift is extracted whole),
-# every pump and LDO bench and the whole-block transient at the PVT points; the table
-# is labelled post-layout. PEXLOADS_LIFT trims the slow whole-block runs in CI.
+# post-layout: the whole-block transient on the whole extracted lift (flat C extraction,
+# top wiring included), every block bench on its extracted block (cp5, cp5d, ldo45; bgr1,
+# preg1, clk1 are in the set too), at the PVT points; the table is labelled post-layout.
 PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6 ldo_step:5e-6 ldo_dc:0,100e-6 \
                ldo_noise:0,100e-6 ldo_psrr:0,100e-6 ldo_lg:0,1e-6,10e-6,100e-6
 PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup oxide
@@ -99,7 +96,7 @@ pex-sim: pex-netlists-all
 	  > build/sim/pex/plan.txt
 	@echo "post-layout: $$(wc -l < build/sim/pex/plan.txt) bench runs on $(JOBS) jobs"
 	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt || true
-	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout (extracted cp5, cp5d, ldo45)" \
+	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout (extracted lift; block benches on extracted cp5, cp5d, ldo45)" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
 	@# the area row from the layout bounding box of lift: printed, but it FAILS (0.235 mm2
 	@# against 0.12 mm2) and is left out of this step's verdict: it is the open item of issue 5
@@ -107,12 +104,11 @@ pex-sim: pex-netlists-all
 	-tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout area (lift bounding box; not gating, issue 5 open)" \
 	  -rows area -report build/reports/spec_pex_area.txt
 
+PEX_CELLS := pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d bgr:bgr1 pumpreg:preg1 clkdrv:clk1 lift:lift
 pex-netlists-all: netlist
 	$(MAKE) --no-print-directory build
-	$(MAKE) --no-print-directory pex CELL=cp5
-	$(MAKE) --no-print-directory pex CELL=ldo45
-	$(MAKE) --no-print-directory pex CELL=cp5d
-	tclsh scripts/pex_netlists.tcl -blocks "pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d"
+	@set -e; for bc in $(PEX_CELLS); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
+	tclsh scripts/pex_netlists.tcl -blocks "$(PEX_CELLS)"
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
 thesis: netlist
@@ -136,7 +132,7 @@ test: setup netlist
 	@$(TSTEP) "pump regulator layout (preg1 DRC/LVS, bad option)" $(MAKE) --no-print-directory preg-layout-test
 	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
 	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
-	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5 + ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
+	@$(TSTEP) "post-layout benches x3 PVT (extracted lift; extracted blocks)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex

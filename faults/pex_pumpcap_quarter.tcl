@@ -1,5 +1,5 @@
-# Planted fault on the EXTRACTED layout: in the post-layout netlist set (build/spice_pex,
-# Magic extraction of cp5 in place of the schematic pump), the output stage's phase-1
+# Planted fault on the EXTRACTED layout: in the post-layout netlist set (build/spice_pex:
+# the whole extracted lift, and the extracted cp5 for the pump benches), the output stage's phase-1
 # pump capacitor -- the cap_mim_m3_1 and the cap_mim_m3_2 stacked on its footprint, both
 # on node C5x0.T and phi1 -- shrunk to a quarter of its area (w/2, l/2); the same
 # capacitor as the schematic twin sch_pumpcap_quarter.
@@ -14,9 +14,14 @@ variable base pex
 variable points {ss_-40_1.62}
 variable benches {lift_tran {100e-6}}
 proc apply {dir} {
-    set f [file join $dir pump_xcoupled.spice]
-    set n [fault::edit_lines $f {^X\S+\s+(C5x0\.T\s+phi1|phi1\s+C5x0\.T)\s+sky130_fd_pr__cap_mim_m3_[12]\s} [list apply {{l} {
-        fault::scale_param l 0.5 [fault::scale_param w 0.5 $l]
-    }}] 1]
-    if {$n != 2} {error "pump_xcoupled.spice: expected the 2 stacked plates on C5x0.T/phi1, found $n"}
+    # lift_tran runs the whole extracted lift (build/spice_pex/lift.spice, flat: the
+    # node is Xpump.S5.X, the clock Xclk.phi1); the block benches run the extracted
+    # cp5 (pump_xcoupled.spice: C5x0.T, phi1). Both copies get the same fault.
+    foreach {f node ph} {lift.spice Xpump\.S5\.X Xclk\.phi1 pump_xcoupled.spice C5x0\.T phi1} {
+        set f [file join $dir $f]
+        set n [fault::edit_lines $f "^X\\S+\\s+($node\\s+$ph|$ph\\s+$node)\\s+sky130_fd_pr__cap_mim_m3_\[12\]\\s" [list apply {{l} {
+            fault::scale_param l 0.5 [fault::scale_param w 0.5 $l]
+        }}] 1]
+        if {$n != 2} {error "[file tail $f]: expected the 2 stacked plates on $node/$ph, found $n"}
+    }
 }

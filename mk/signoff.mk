@@ -30,9 +30,9 @@ signoff:
 signoff-report:
 	tclsh scripts/signoff.tcl $(SIGNOFF_ARGS) -run 0
 
-# Proposed replacement for the Makefile's `sim`: one PVT point on any netlist set (e.g.
-# NETLISTS=build/spice_lift for the whole extracted lift), spec benches only, own tag,
-# no re-render of build/spice; report build/reports/sim_<point>.md.
+# One PVT point (the Makefile's `make sim`) on any netlist set (default build/spice_pex:
+# lift_tran on the whole extracted lift, block benches on the extracted blocks), spec
+# benches only, own tag, no re-render of build/spice; report build/reports/sim_<point>.md.
 CORNER ?= tt
 TEMP ?= 27
 VIN ?= $(if $(filter ss,$(CORNER)),1.62,$(if $(filter ff,$(CORNER)),1.98,1.8))

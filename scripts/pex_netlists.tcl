@@ -12,7 +12,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 set o [rung::opts pex_netlists.tcl [list blocks "" block "" cell "" out [file join $root build spice_pex] \
-        sch [file join $root build spice]] $argv]
+        sch [file join $root build spice] expose {lift vp}] $argv]
 dict with o {}
 if {$block ne ""} { lappend blocks "$block:$cell" }
 if {![llength $blocks]} { puts stderr "pex_netlists.tcl: give -blocks \"blk:cell ...\""; exit 2 }
@@ -62,8 +62,22 @@ foreach bc $blocks {
     if {[lsort $sp] ne [lsort $lp]} {
         puts stderr "pex_netlists.tcl: ports differ: schematic $block {$sp}, layout $cell {$lp}"; exit 1
     }
+    # internal nets a bench probes (lift_tran: v(xdut.vp)): the extracted net
+    # (named after a block port, e.g. Xldo.vp) becomes an extra port of the
+    # extracted subckt, tied to a wrapper node of the probed name
+    set xp {}
+    foreach n [expr {[dict exists $expose $block] ? [dict get $expose $block] : {}}] {
+        set cands [lsort -unique [regexp -all -inline "\\m\\S+\\.$n\\M" $ptxt]]
+        set cands [lmap c $cands {expr {[regexp "^\\S+\\.$n\$" $c] ? $c : [continue]}}]
+        if {[llength $cands] < 1} { puts stderr "pex_netlists.tcl: $cell: no extracted net for '$n' to expose"; exit 1 }
+        # Magic names a net after one of its labels: two candidates would be two nets
+        if {[llength $cands] > 1} { puts stderr "pex_netlists.tcl: $cell: '$n' is split over nets {$cands}"; exit 1 }
+        set net [lindex $cands 0]
+        set ptxt [regsub -line "^(\\.subckt\\s+$cell\\s+.*)\$" $ptxt "\\1 $net"]
+        lappend xp $n
+    }
     set w "* post-layout $block: Magic extraction of $cell ($pex)\n$ptxt\n"
-    append w ".subckt $block $sp\nXpex $lp $cell\n.ends $block\n"
+    append w ".subckt $block $sp\nXpex $lp $xp $cell\n.ends $block\n"
     rung::write_file [file join $out $block.spice] $w
     puts "pex_netlists: $out/$block.spice = extracted $cell ([regexp -all -line {^C} $ptxt] parasitic caps)"
     if {$block eq "ldo"} {
