@@ -12,15 +12,16 @@
 # outer p-tap ring). Internal nets vref vp en phi1 phi2.
 #
 # Floorplan (y up):
-#   top row    : ldo | bgr | preg      (bottoms aligned; LDO spines and
-#                                       bgr/preg pins all face down)
+#   left column: en riser, vss / vin rails, outer / inner phi risers (met4),
+#                full height; met3 stubs from the rails to the pump (vin, vss
+#                ring) and to the left edge (vin, vss, vout ports)
+#   top row    : ldo (clk over it) | bgr | preg   (bottoms aligned; LDO spines
+#                and bgr/preg pins all face down)
 #   channel    : met3 tracks vss vin en vref vout vp (met4 drops onto them)
-#   bottom row : en riser | vss, vin rails | phi2, phi1 risers (met4) | pump | vp riser (met4)
-#   under pump : clk (mirrored: phi pins face the risers), lifted so the en
-#                return runs below it; met3 tracks between clk and pump take
-#                its vss / vdd to the rails. The rails run up to the channel,
-#                with met3 stubs to the pump (vin, vss ring) and to the left
-#                edge (vin, vss, vout ports); clk port at the bottom.
+#   bottom row : pump | vp riser (met4)
+#   clk        : over the LDO, turned 180 degrees: phi pins face the risers,
+#                vdd / vss pins drop onto two met3 tracks to the rails, en
+#                returns over it to the en riser, clk port at the top edge.
 # A closed p-tap guard ring (vss, rung::guard_ring) goes around everything.
 #
 # Writes <outdir>/NAME.mag and <spicedir>/NAME.spice (LVS reference: the
@@ -123,6 +124,9 @@ proc rung::_top_xf {info u v x y mirror} {
     switch $mirror {
         lr { set u [expr {$x0 + $x1 - $u}] }
         ud { set v [expr {$y0 + $y1 - $v}] }
+        both { set u [expr {$x0 + $x1 - $u}]; set v [expr {$y0 + $y1 - $v}] }
+        none {}
+        default { error "top: mirror '$mirror' is not none, lr, ud or both" }
     }
     return [list [snap [expr {$u - $x0 + $x}]] [snap [expr {$v - $y0 + $y}]]]
 }
@@ -136,7 +140,7 @@ proc rung::_top_place {cell name x y {mirror none}} {
     box values [_um $x] [_um $y] [_um $x] [_um $y]
     set use [getcell $cell]
     select cell $use
-    switch $mirror { lr {sideways} ud {upsidedown} }
+    switch $mirror { lr {sideways} ud {upsidedown} both {sideways; select cell $use; upsidedown} }
     select cell $use
     move to [_um $x] [_um $y]
     select cell $use
@@ -207,23 +211,18 @@ proc rung::top {name pump ldo args} {
     set I $info
 
     # ---------------- floorplan (all numbers from rules / block sizes) -------
-    # bottom: left column of vertical met4 (en riser, vss and vin rails, phi2
-    # and phi1 risers), then the pump; clk under the pump's left end, mirrored
-    # so its phi pins face the risers, lifted so the en return runs below it;
-    # two met3 tracks between clk and pump take clk vss / vdd to the rails
-    set ylow  1.0                                  ;# en return track centre
+    # left column of vertical met4, full height (en riser, vss and vin rails,
+    # the outer and inner phi risers); right of it the pump (bottom) and the top
+    # row, both starting at cp_x. clk sits over the LDO, turned 180 degrees: its
+    # phi pins face the risers, its vdd / vss pins face down onto two met3
+    # tracks over the LDO (to the rails), its clk / en pins face up.
     set xen   -3.0                                 ;# en riser centre
     set xss [snap [expr {$xen + $wG/2.0 + $tS + $wS/2.0}]]              ;# vss rail
     set xvi [snap [expr {$xss + $wS/2.0 + $tS + $wV/2.0}]]              ;# vin rail
-    set t2 [snap [expr {$xvi + $wV/2.0 + $tS + $wP/2.0}]]               ;# phi2 riser
-    set t1 [snap [expr {$t2 + $wP + $tS}]]                            ;# phi1 riser
+    set t2 [snap [expr {$xvi + $wV/2.0 + $tS + $wP/2.0}]]               ;# outer phi riser
+    set t1 [snap [expr {$t2 + $wP + $tS}]]                            ;# inner phi riser
     set cp_x [snap [expr {$t1 + $wP/2.0 + $G}]]
-    set clk_x $cp_x
-    set clk_y [snap [expr {$ylow + $wG/2.0 + $G}]]
-    set clk_top [expr {$clk_y + [_tH clk]}]
-    set yj_ss [snap [expr {$clk_top + $G + 0.5}]]
-    set yj_vi [snap [expr {$yj_ss + 1.0 + $tS}]]
-    set cp_y [snap [expr {$yj_vi + 0.5 + $G}]]
+    set cp_y 0.0
     set xvp  [snap [expr {$cp_x + [_tW pump] + $G + $wG/2.0}]]         ;# vp riser right of the pump
     set bot_top [expr {$cp_y + [_tH pump]}]
     # channel tracks, bottom to top: {net width}
@@ -237,10 +236,20 @@ proc rung::top {name pump ldo args} {
     }
     set Yt [snap [expr {$y - $tS + $G}]]
     # top row
-    set ldo_x 0.0
+    set ldo_x $cp_x
     set bgr_x [snap [expr {$ldo_x + [_tW ldo] + $G}]]
     set xvr   [snap [expr {$bgr_x + [_tW bgr] + $G + $wG/2.0}]]        ;# vref riser
     set preg_x [snap [expr {$xvr + $wG/2.0 + $G}]]
+    # clk over the LDO: two junction tracks (vss upper, vdd lower) between them
+    set yj_vi [snap [expr {$Yt + [_tH ldo] + $G + 0.5}]]
+    set yj_ss [snap [expr {$yj_vi + 1.0 + $tS}]]
+    set clk_x $ldo_x
+    set clk_y [snap [expr {$yj_ss + 0.5 + $G}]]
+    set clk_top [expr {$clk_y + [_tH clk]}]
+    set yen [snap [expr {$clk_top + $G + $wG/2.0}]]      ;# en track over clk
+    if {$yen + $wG/2.0 > $Yt + max([_tH bgr],[_tH preg]) + 1e-6} {
+        error "top $name: clk over the LDO ([_tH ldo] um) reaches above the top row ([_tH bgr] um)"
+    }
 
     # ---------------- draw --------------------------------------------------
     # a fresh empty cell (never the NAME.mag already on disk)
@@ -249,7 +258,7 @@ proc rung::top {name pump ldo args} {
     load $name
     if {[llength [cellname list childinst $name]] || [llength [cellname list children $name]]} {error "top $name: cell not empty after create"}
     set bbs {}
-    dict set bbs clk  [_top_place [dict get $I clk cell]  Xclk  $clk_x $clk_y lr]
+    dict set bbs clk  [_top_place [dict get $I clk cell]  Xclk  $clk_x $clk_y both]
     dict set bbs pump [_top_place [dict get $I pump cell] Xpump $cp_x $cp_y]
     dict set bbs ldo  [_top_place [dict get $I ldo cell]  Xldo  $ldo_x $Yt]
     dict set bbs bgr  [_top_place [dict get $I bgr cell]  Xref  $bgr_x $Yt]
@@ -265,7 +274,7 @@ proc rung::top {name pump ldo args} {
     foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt] {
         dict for {pin v} [dict get $I $k pins] {
             if {[string first . $pin] >= 0} continue
-            dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y [expr {$k eq "clk" ? "lr" : "none"}]]
+            dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y [expr {$k eq "clk" ? "both" : "none"}]]
         }
     }
 
@@ -298,24 +307,29 @@ proc rung::top {name pump ldo args} {
     lassign [dict get $bbs pump] pa pb pc pd
     wire metal4 [list $px $py $xvp $py] -width 2.0
     _tvdrop vp $xvp $py $wG
-    # left rails: vss at xss, vin at xvi (met4), from the tracks above clk up to the channel
+    # left rails: vss at xss, vin at xvi (met4), from the junction tracks under clk
+    # down through the channel to the pump stubs and the left-edge ports
     lassign [_tpin clk.vss] px py
-    if {$px > [lindex [_tpin clk.vdd] 0]} {error "top $name: clk vss pin right of vdd: the vss track (lower) would cross the vdd riser"}
+    if {$px > [lindex [_tpin clk.vdd] 0]} {error "top $name: clk vss pin right of vdd: the vdd track (lower) would cross the vss drop"}
     wire metal3 [list $px $py $px $yj_ss $xss $yj_ss] -width 1.0
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$yj_ss-0.5}] [expr {$xss+$wS/2}] [expr {$yj_ss+0.5}]
     lassign [_tpin clk.vdd] px py
     wire metal3 [list $px $py $px $yj_vi $xvi $yj_vi] -width 1.0
     _top_vias metal3 metal4 [expr {$xvi-$wV/2}] [expr {$yj_vi-0.5}] [expr {$xvi+$wV/2}] [expr {$yj_vi+0.5}]
+    set yps [snap [expr {$cp_y + [_tH pump] - 30.0}]]   ;# pump vss stub
+    set yv [snap [expr {$cp_y + 40.0}]]                 ;# vin port stub
+    set ys [snap [expr {$cp_y + 50.0}]]                 ;# vss port stub
+    set ybot [expr {min($yv, $ys, $yps, [lindex [_tpin pump.vin] 1]) - 1.5}]
     foreach {n x y0 w} [list vss $xss $yj_ss $wS vin $xvi $yj_vi $wV] {
         set yt [dict get $ty $n]
-        wire metal4 [list $x [expr {$y0 - 0.5}] $x $yt] -width $w
+        wire metal4 [list $x [expr {$y0 + 0.5}] $x $ybot] -width $w
         _top_vias metal3 metal4 [expr {$x-$w/2}] [expr {$yt-$w/2}] [expr {$x+$w/2}] [expr {$yt+$w/2}]
         _tdrop $n $x
     }
-    # en: clk pin (met3, bottom) -> via3 -> met4 down, left, up to the channel
+    # en: clk pin (met3, top) -> via3 -> met4 up, left, down to the channel
     lassign [_tpin clk.en] px py
     via metal3 metal4 $px $py
-    wire metal4 [list $px $py $px $ylow $xen $ylow $xen [dict get $ty en]] -width $wG
+    wire metal4 [list $px $py $px $yen $xen $yen $xen [dict get $ty en]] -width $wG
     via metal3 metal4 $xen [dict get $ty en]
     _tdrop en $xen
     # pump vin: met3 stub from the vin rail at the pin's height
@@ -323,36 +337,33 @@ proc rung::top {name pump ldo args} {
     wire metal3 [list $xvi $py [expr {$px + 0.5}] $py] -width 2.0
     _top_vias metal3 metal4 [expr {$xvi-$wV/2}] [expr {$py-1.0}] [expr {$xvi+$wV/2}] [expr {$py+1.0}]
     # pump vss: met3 from the vss rail to a met3-met1 stack beside its ring
-    set yps [snap [expr {$bot_top - 30.0}]]
     set xps [snap [expr {$cp_x - 1.0}]]
     wire metal3 [list $xss $yps $xps $yps] -width 1.0
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$yps-0.5}] [expr {$xss+$wS/2}] [expr {$yps+0.5}]
     via metal1 metal3 $xps $yps
     wire metal1 [list $xps $yps [snap [expr {$cp_x + 0.2}]] $yps] -width 0.5
-    # phi1 / phi2: clk met4 pins (left edge, clk mirrored) -> risers -> met3 into
-    # the pump sheets. phi1 leaves clk lower and enters the pump lower, so it takes
-    # the outer riser: its horizontal passes under the phi2 riser's start.
-    if {[lindex [_tpin clk.phi1] 1] >= [lindex [_tpin clk.phi2] 1] || [lindex [_tpin pump.phi1] 1] >= [lindex [_tpin pump.phi2] 1]} {
-        error "top $name: phi1 pins must lie below the phi2 pins on clk and pump (the risers would cross)"
-    }
-    foreach {ph t} [list phi1 $t2 phi2 $t1] {
+    # phi1 / phi2: clk met4 pins (left edge, clk turned) -> risers down -> met3 into
+    # the pump sheets. The phase whose clk pin is higher takes the outer riser, so
+    # its met4 horizontal passes above the inner riser's top.
+    set po [expr {[lindex [_tpin clk.phi1] 1] > [lindex [_tpin clk.phi2] 1] ? "phi1" : "phi2"}]
+    set pi [expr {$po eq "phi1" ? "phi2" : "phi1"}]
+    foreach {ph t} [list $po $t2 $pi $t1] {
         lassign [_tpin clk.$ph] px py
         lassign [_tpin pump.$ph] qx qy
         wire metal4 [list [expr {$px + 1.0}] $py $t $py $t $qy] -width $wP
         wire metal3 [list $t $qy [expr {$qx + 0.7}] $qy] -width $wP
         _top_vias metal3 metal4 [expr {$t-$wP/2}] [expr {$qy-$wP/2}] [expr {$t+$wP/2}] [expr {$qy+$wP/2}]
     }
-    # ports at the outer edge: vout (track), vin / vss (stubs from the rails), clk (bottom)
+    # ports at the outer edge: vout (track), vin / vss (stubs from the rails), clk (top)
     set xl [snap [expr {$xen - $wG/2.0 - $G}]]   ;# content left edge
-    set yv [snap [expr {$cp_y + 40.0}]]
-    set ys [snap [expr {$cp_y + 50.0}]]
     _tdrop vout $xl
     wire metal3 [list $xvi $yv $xl $yv] -width $wV
     _top_vias metal3 metal4 [expr {$xvi-$wV/2}] [expr {$yv-$wV/2}] [expr {$xvi+$wV/2}] [expr {$yv+$wV/2}]
     wire metal3 [list $xss $ys $xl $ys] -width $wS
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$ys-$wS/2}] [expr {$xss+$wS/2}] [expr {$ys+$wS/2}]
     lassign [_tpin clk.clk] cx cy
-    wire metal3 [list $cx $cy $cx [expr {$ylow - $wG/2.0 - $G}]] -width 1.0
+    set ytop [expr {$Yt + max([_tH bgr],[_tH preg])}]
+    wire metal3 [list $cx $cy $cx $ytop] -width 1.0
     # channel tracks
     foreach {n w} $tracks {
         set x [lsort -real [dict get $xs $n]]
@@ -371,8 +382,8 @@ proc rung::top {name pump ldo args} {
         wire metal3 [list $xl $y [snap [expr {$rx0 + $w/2.0}]] $y] -width $w
         label_port $n metal3 [snap [expr {$rx0 + $L/2}]] $y -w $L -h [expr {min($L,$w)}]
     }
-    wire metal3 [list $cx $cy $cx [snap [expr {$ry0 + 0.5}]]] -width 1.0
-    label_port clk metal3 $cx [snap [expr {$ry0 + $L/2}]] -w 1.0 -h $L -dir input
+    wire metal3 [list $cx $cy $cx [snap [expr {$ry1 - 0.5}]]] -width 1.0
+    label_port clk metal3 $cx [snap [expr {$ry1 - $L/2}]] -w 1.0 -h $L -dir input
     select top cell
     set fb [box_um]
     set f [save_cell [file join [dict get $o outdir] $name]]
