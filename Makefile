@@ -98,7 +98,7 @@ pex-sim: pex-netlists-all
 	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt || true
 	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout (extracted lift; block benches on extracted cp5, cp5d, ldo45)" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
-	@# the area row from the layout bounding box of lift: printed, but it FAILS (0.235 mm2
+	@# the area row from the layout bounding box of lift: printed, but it FAILS (0.19 mm2, docs/area.md
 	@# against 0.12 mm2) and is left out of this step's verdict: it is the open item of issue 5
 	tclsh bench/area_layout.tcl -cell lift -tag pex -points "$(POINTS)"
 	-tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout area (lift bounding box; not gating, issue 5 open)" \

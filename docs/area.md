@@ -1,0 +1,70 @@
+# Area of `lift`: where it stands, and what the 0.12 mm² row needs
+
+The area row is the lift layout's bounding box (`bench/area_layout.tcl`), against the
+brief's ≤ 0.12 mm². It is the one post-layout row that still fails.
+
+## Session 5: 0.2389 → 0.1908 mm²
+
+| step | lift | block change |
+|---|---|---|
+| session 4 | 562.68 × 424.58 µm = 0.2389 | — |
+| LDO caps over its rows | 552.68 × 400.58 = 0.2214 | ldo45 0.0716 → 0.0274 mm² |
+| clk under the pump's left end | 462.68 × 436.58 = 0.2020 | — |
+| clk over the LDO, turned 180° | 478.68 × 398.58 = **0.1908** | — |
+
+- The LDO rows are now routed on met1 tracks and met2 spines. That leaves met3..met5 free,
+  so Co and Cc sit in a 3 × 3 grid of footprints over the rows.
+- The electrical cost and its fix are in `docs/hand_ldo.md` §7: Co is turned (plane on
+  vout) and Cc goes from 2 to 4 footprints.
+- The top keeps one full-height column of met4 at the left: the en riser, the vss and vin
+  rails, and both phi risers.
+  - The pump and the top row start right of that column.
+  - clk sits over the LDO, turned 180°, so that its phi pins face the risers.
+
+## Blocks (drawn, session 5)
+
+| block | size µm | mm² | MiM footprint (capm) mm² | poly + diff mm² | MiM over devices? |
+|---|---|---|---|---|---|
+| cp5 (pump) | 430.58 × 124.58 | 0.0536 | 0.0320 (20 stacked 40 × 40: 10 stage, 10 reservoir) | 0.0005 | no: caps in two rows, devices in a strip between |
+| ldo45 | 162.58 × 168.58 | 0.0274 | 0.0216 (8 Co 50 × 50, 4 Cc 20 × 20) | 0.0035 | yes, all |
+| bgr1 | 192.58 × 246.58 | 0.0475 | 0.0104 (Cf 100 × 100, Ct) | 0.0185 | partly: Cf/Ct over the top-left rows; about 0.036 mm² of rows have nothing above met2 |
+| preg1 | 78.58 × 122.58 | 0.0096 | 0.0002 | 0.0014 | — |
+| clk1 | 96.58 × 26.58 | 0.0026 | — | 0.0003 | — |
+| sum | | 0.1407 | 0.0642 | | |
+
+The blocks alone add up to 0.141 mm². That is more than the limit before any channel,
+rail or ring, so no floorplan of these five cells can reach 0.12 mm². The lift bbox is
+0.1908, which puts 74 % of it in the blocks.
+
+## What 0.12 mm² needs
+
+The design holds 0.064 mm² of MiM. Stacking doubles the density, but it is already used
+everywhere. The devices, with their kit guard rings and routing, take about 0.06–0.07 mm²
+beside that. The design therefore fits 0.12 mm² only if nearly all MiM lies over devices,
+as it now does in the LDO. Planned, largest gain first:
+
+1. **Pump reservoir to the top level, over the bandgap rows.**
+   - The vp–vss reservoir (10 footprints, 0.0176 mm²) closes the regulation loop with
+     preg, and that loop only closes in lift anyway. The bandgap has about 0.036 mm² of rows
+     with nothing above met2.
+   - The pump then keeps its 10 stage footprints: 5 columns, about 220 × 130 µm instead of
+     431 × 125 µm.
+   - Schematic: `spice/pump_*.sp.tpl` lose XCR1/XCR2 and lift gains a `vpres` block. The
+     pump-only benches instantiate `vpres`.
+   - Estimate: about 0.165 mm² with a two-column floorplan: pump and clk, then the LDO, in
+     one column; bgr and preg in the other.
+2. **Pump stage caps over devices.**
+   - The pump's own devices are small: 0.0005 mm² of poly and diff.
+   - The stage caps could sit over the LDO or bandgap rows only if those blocks give up
+     their own caps' place. That requires a top level that owns one MiM "roof" over every
+     block's device rows (blocks routed on li/met1/met2 only).
+3. **Bandgap rows.**
+   - About 40 % of bgr1 is channels and the spine field (20 spines). Row 0's resistor
+     stripes (45–53 µm long) set a 70 µm row.
+   - Shorter stripes in more columns would cut about 20 µm of height. That is worth about 5 %
+     of lift.
+
+Items 1 and 2 change the block partition (the reservoir leaves the pump subckt), so the
+schematics, the LVS references, the pump benches and the pump faults all follow. They
+are the next step for issue 5. The spec row stays at 0.12 mm², because the brief's table
+is fixed after the first milestone.
