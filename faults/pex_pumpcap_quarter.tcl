@@ -15,9 +15,10 @@ variable points {ss_-40_1.62}
 variable benches {lift_tran {100e-6}}
 proc apply {dir} {
     # lift_tran runs the whole extracted lift (build/spice_pex/lift.spice, flat: the
-    # node is Xpump.S5.X, the clock Xclk.phi1); the block benches run the extracted
-    # cp5 (pump_xcoupled.spice: C5x0.T, phi1). Both copies get the same fault.
-    foreach {f node ph} {lift.spice Xpump\.S5\.X Xclk\.phi1 pump_xcoupled.spice C5x0\.T phi1} {
+    # node is e.g. Xpump.S5.X, the clock Xpump.phi1 or Xclk.phi1, as Magic picks the
+    # label); the block benches run the extracted cp5 (pump_xcoupled.spice: C5x0.T,
+    # phi1). Both copies get the same fault; exactly 2 plates must match in each.
+    foreach {f node ph} {lift.spice {\S*\.S5\.X} {\S*phi1} pump_xcoupled.spice C5x0\.T phi1} {
         set f [file join $dir $f]
         set n [fault::edit_lines $f "^X\\S+\\s+($node\\s+$ph|$ph\\s+$node)\\s+sky130_fd_pr__cap_mim_m3_\[12\]\\s" [list apply {{l} {
             fault::scale_param l 0.5 [fault::scale_param w 0.5 $l]
