@@ -149,3 +149,29 @@ load step pulls `pg` down with vout through that coupling, which turns the pass 
 on sooner, instead of the plane loading `pg` to ground. A larger Cc is again the knob
 that improves both rows (section 6). The Cc block fits in one Co slot (2 x 22 um + tie
 + gap <= 52 um), so the area does not change. `size_ldo` default `-cc_m` is now 4.
+
+**Known weakness found in this step: the LDO's supply rejection dips to a few dB at
+2-4 MHz, and the pump regulation cycles right there.** The pump regulator (preg) runs
+the pump in bursts, and vp swings about 0.16-0.26 V p-p at 2-4 MHz. Near the LDO loop's
+crossover the rejection of vp is weak. AC sweep on the extracted ldo45, tt/27 C, 100 uA:
+
+| Cc footprints | PSRR 1 MHz | 2 MHz | 3 MHz | 4 MHz | minimum 0.1-20 MHz | at fclk 20 MHz |
+|---|---|---|---|---|---|---|
+| 2 | 15.2 dB | 8.6 | 10.1 | 15.4 | 8.0 | 36.5 |
+| 3 | 16.5 | 7.8 | 8.0 | 14.9 | 5.4 | 36.6 |
+| 4 | 17.1 | 7.5 | 6.6 | 14.7 | 3.4 | 36.6 |
+
+Whole extracted lift, tt/27 C/1.8 V, 100 uA:
+- vout moves +-30 mV, in components at 2-4 MHz: `ripple_pp` 46 mV in the 2 us window of
+  lift_tran and 64 mV over 10 us.
+- The ripple at the clock fundamental (the spec row) is 0.23-0.25 mV.
+- Earlier figures: 16 mV with the session-4 LDO on the blocks-only set, and 27 mV with
+  every block extracted.
+
+Neither is a row of the brief's table: the ripple row is at fclk, and the mean stays
+inside 4.5 V +-2 %. For a clean rail, though, the next step is one of:
+- shape the regulator (smaller vp steps: a faster comparator, a finer hysteresis, or a
+  bigger reservoir, which costs area);
+- or widen the LDO loop so that its crossover sits above the regulation band.
+
+Cc = 4 was kept for the undershoot row (86 mV, limit 100).
