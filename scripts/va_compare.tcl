@@ -24,14 +24,16 @@ set fclk [rung::dget fclk]
 set loads {0 100e-6}
 set osdi build/views/lift.osdi
 
-# ---- measured model cards, POST-LAYOUT (tag pex: extracted cp5 + ldo45), 2026-12-16 (refit in
-# session 4 after the bgr start-up kick moved tstart: 22.2 -> 16.3 us tt, 34.5 -> 17.0 us ss; fitted on a clean-clone CI run), produced
+# ---- measured model cards, POST-LAYOUT (tag pex: lift_tran on the whole extracted lift, the
+# LDO/pump benches on extracted ldo45/cp5), 2026-12-16 (refit in session 5 after the LDO caps
+# moved over its rows with Cc 4 footprints, and clk moved over the LDO: psrr0 53.5 -> 50.2 dB,
+# tstart 16.3 -> 18.8 us tt; fitted on a clean-clone CI run), produced
 # by -fit 1 from build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/<pt>_*.res.
 # tt = the .va defaults. The model is card-based: CI compares it with the post-layout
 # results of the same run, so a design change that moves a figure fails the compare.
 set cards {
   tt_27_1.8   {}
-  ss_125_1.62 {vout_nom 4.47561 rout 75.3 rdo 2706 tstart 1.704e-05 iq 0.0001181 eff 0.9198 kv 0.9831 rpump 2.533e+04 vp_set 5.0813 psrr0_db 54.95 psrr_db 36.24 psrr0_lf_db 61.87 psrr_lf_db 45.1 ripple0 3.991e-05 ripple 5.393e-05 iq_ldo 1.32e-05}
+  ss_125_1.62 {vout_nom 4.47086 rout 88.2 rdo 2706 tstart 1.814e-05 iq 0.0001286 eff 0.9604 kv 0.9828 rpump 2.534e+04 vp_set 5.095 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 0.0001601 ripple 0.000297 iq_ldo 1.32e-05}
 }
 
 # ---- helpers
@@ -114,7 +116,7 @@ if {$run} {
 # ---- the model: build (if stale), one deck per point and load, run in parallel
 if {![file exists $osdi] || [file mtime $osdi] < [file mtime views/lift.va]} {
     file mkdir [file dirname $osdi]
-    exec openvaf views/lift.va -o $osdi
+    exec -ignorestderr openvaf views/lift.va -o $osdi
 }
 set fh [open bench/va_lift.sp]; set body [read $fh]; close $fh
 foreach kv $set {

@@ -48,30 +48,30 @@ module lift(vin, clk, vout, vss);
     electrical vp, r, ck, lp, r1, r2, r3, r4, r5;  // internal: pumped rail, reference state (r1..r5: its poles), clock average, PSRR high-pass
 
     parameter integer vp_ext = 0 from [0:1];        // 1: vin port is the pumped rail (LDO-only view)
-    // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex: extracted cp5 + ldo45), refitted by
-    // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 4, after the bgr start-up
-    // kick, on a clean-clone CI run); comments name the bench behind each
-    parameter real vout_nom = 4.50143 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
-    parameter real rout     = 37.1   from [0:inf);   // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50143-4.49772)/100 uA
-    parameter real rdo      = 1932   from (0:inf);   // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
-    parameter real tstart   = 1.633e-05 from (0:inf); // s, en -> VOUT 99 %: t_startup 16.89 us [LT1] - 0.556 us (VIN ramp crosses von)
+    // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex: whole extracted lift, extracted blocks), refitted by
+    // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 5, after the LDO caps over the rows,
+    // Cc 4 and clk over the LDO, on a clean-clone CI run); comments name the bench behind each
+    parameter real vout_nom = 4.49754 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
+    parameter real rout     = 33.7   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.49754-4.49417)/100 uA
+    parameter real rdo      = 1932   from (0:inf);  // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
+    parameter real tstart   = 1.884e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 19.39 us [LT1] - 0.556 us (VIN ramp crosses von)
     parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; bgr/pumpreg start 0.53..0.87 V, hand_ref.md)
-    parameter real iq       = 0.0001195 from [0:inf);  // A, input current at 0 uA: -iin_avg [LT0 .log]
-    parameter real eff      = 0.9732  from (0:1];     // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg [LT1,LT0 .log]
+    parameter real iq       = 0.0001347 from [0:inf);  // A, input current at 0 uA: -iin_avg [LT0 .log]
+    parameter real eff      = 0.9708  from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg [LT1,LT0 .log]
     parameter integer nstages = 5 from [1:inf);      // pump stages (design.tcl pump_stages)
-    parameter real kv       = 0.9833 from (0:inf);   // vopen/((N+1)*VIN): vp_avg unloaded [PL]
-    parameter real rpump    = 1.992e+04 from (0:inf);   // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
+    parameter real kv       = 0.9833 from (0:inf);  // vopen/((N+1)*VIN): vp_avg unloaded [PL]
+    parameter real rpump    = 1.993e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
     parameter real cpump    = 64.5e-12 from (0:inf); // F, vp reservoir (hand_analysis.md, 10 MiM footprints)
-    parameter real vp_set   = 5.1149   from (0:inf);   // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
+    parameter real vp_set   = 5.1375   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
     parameter real vhys     = 0.016  from (0:inf);   // V, comparator smoothing = half the measured hysteresis 32 mV (hand_ref.md)
-    parameter real psrr0_db = 53.48  from [0:inf);   // dB at fclk, 0 uA [PS0]
-    parameter real psrr_db  = 36.91  from [0:inf);   // dB at fclk, iref [PS1]
-    parameter real psrr0_lf_db = 69.27 from [0:inf); // dB at 1 kHz, 0 uA [PS0]
-    parameter real psrr_lf_db  = 52.71 from [0:inf); // dB at 1 kHz, iref [PS1]
-    parameter real ripple0  = 6.568e-05 from [0:inf);   // V p-p at fclk, 0 uA, ripple_fclk [LT0]
-    parameter real ripple   = 8.741e-05 from [0:inf);// V p-p at fclk, iref, ripple_fclk [LT1]
+    parameter real psrr0_db = 50.18  from [0:inf);  // dB at fclk, 0 uA [PS0]
+    parameter real psrr_db  = 36.62  from [0:inf);  // dB at fclk, iref [PS1]
+    parameter real psrr0_lf_db = 69.26 from [0:inf);  // dB at 1 kHz, 0 uA [PS0]
+    parameter real psrr_lf_db  = 52.7 from [0:inf);  // dB at 1 kHz, iref [PS1]
+    parameter real ripple0  = 0.0001407 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk [LT0]
+    parameter real ripple   = 0.0002286 from [0:inf);  // V p-p at fclk, iref, ripple_fclk [LT1]
     parameter real iref     = 100e-6 from (0:inf);   // A, load at which psrr_db/ripple were measured
-    parameter real iq_ldo   = 1.327e-05 from [0:inf); // A, LDO quiescent from vp, iq [DC] (vp load; its input share is in iq)
+    parameter real iq_ldo   = 1.327e-05 from [0:inf);  // A, LDO quiescent from vp, iq [DC] (vp load; its input share is in iq)
     parameter real fclk     = 20e6   from (0:inf);   // Hz, clock frequency the PSRR/ripple figures refer to
     parameter real tau_det  = 200e-9 from (0:inf);   // s, clock-activity filter (modelling choice)
 
