@@ -36,15 +36,15 @@ netlist: stamp
 	tclsh scripts/netlist.tcl
 
 # one PVT point, every bench, then the table for that point. POST=1 (default): on the
-# post-layout set (the whole extracted lift for lift_tran, extracted blocks for the block
-# benches: make pex-netlists-all) via sim-point
+# post-layout set build/spice_pex_lift (the whole extracted lift for lift_tran, extracted
+# blocks for the block benches: make pex-netlists-lift) via sim-point
 # (mk/signoff.mk); POST=0: on the schematic netlists. Any of tt ss ff sf fs.
 POST ?= 1
 SIM_BENCHES ?= lift_tran ldo_dc ldo_noise ldo_psrr ldo_lg ldo_step
 sim: netlist
 ifeq ($(POST),1)
-	$(MAKE) --no-print-directory pex-netlists-all
-	$(MAKE) --no-print-directory sim-point NETLISTS=build/spice_pex SIGNOFF_TAG=pex_sim CORNER=$(CORNER) TEMP=$(TEMP) VIN=$(VIN) BENCHES="$(SIM_BENCHES)"
+	$(MAKE) --no-print-directory pex-netlists-lift
+	$(MAKE) --no-print-directory sim-point NETLISTS=build/spice_pex_lift SIGNOFF_TAG=pex_sim CORNER=$(CORNER) TEMP=$(TEMP) VIN=$(VIN) BENCHES="$(SIM_BENCHES)"
 else
 	$(STEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
 	tclsh spec/check.tcl -points $(CORNER)_$(TEMP)_$(VIN) -tag $(TAG) -rows "vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide" \
@@ -79,24 +79,43 @@ faults: netlist pex-netlists
 	echo "faults: $$n caught, $$m missed (logs build/faults_spec.log, build/faults_layout.log)"; \
 	test $$rc -eq 0 -a $$m -eq 0 -a $$n -ge 9
 
-# the post-layout netlist set build/spice_pex (pex-netlists-all below)
-pex-netlists: pex-netlists-all
+# Two post-layout netlist sets (scripts/pex_netlists.tcl, Magic C extraction, flat):
+#  build/spice_pex       (pex-netlists, CI): extracted cp5, cp5d and ldo45 in place of the
+#                        schematic pump and LDO; bgr, pumpreg, clkdrv and the top stay schematic.
+#                        lift_tran on it takes ~170 s (one thread).
+#  build/spice_pex_lift  (pex-netlists-lift: make sim, make signoff): also bgr1, preg1, clk1,
+#                        and lift.spice = the whole extracted lift (top wiring included), so
+#                        lift_tran runs on the extracted lift; ~550-1000 s per lift_tran.
+PEX_CELLS      := pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d
+PEX_CELLS_LIFT := $(PEX_CELLS) bgr:bgr1 pumpreg:preg1 clkdrv:clk1 lift:lift
+pex-netlists: netlist
+	$(MAKE) --no-print-directory build
+	@set -e; for bc in $(PEX_CELLS); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
+	tclsh scripts/pex_netlists.tcl -blocks "$(PEX_CELLS)" -out build/spice_pex
+pex-netlists-lift: netlist
+	$(MAKE) --no-print-directory build
+	@set -e; for bc in $(PEX_CELLS_LIFT); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
+	tclsh scripts/pex_netlists.tcl -blocks "$(PEX_CELLS_LIFT)" -out build/spice_pex_lift
+pex-netlists-all: pex-netlists pex-netlists-lift
 
-# post-layout: the whole-block transient on the whole extracted lift (flat C extraction,
-# top wiring included), every block bench on its extracted block (cp5, cp5d, ldo45; bgr1,
-# preg1, clk1 are in the set too), at the PVT points; the table is labelled post-layout.
+# post-layout benches at the PVT points on one of the sets (PEXSET=ci: build/spice_pex,
+# the CI default; PEXSET=lift: build/spice_pex_lift, lift_tran on the whole extracted lift);
+# the table is labelled post-layout.
+PEXSET ?= ci
+PEXDIR  = $(if $(filter lift,$(PEXSET)),build/spice_pex_lift,build/spice_pex)
+PEXLABEL = $(if $(filter lift,$(PEXSET)),extracted lift; block benches on extracted cp5 cp5d ldo45,extracted cp5 cp5d ldo45 in the schematic top)
 PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6 ldo_step:5e-6 ldo_dc:0,100e-6 \
                ldo_noise:0,100e-6 ldo_psrr:0,100e-6 ldo_lg:0,1e-6,10e-6,100e-6
 PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup oxide
-pex-sim: pex-netlists-all
+pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	@mkdir -p build/sim/pex
 	@for bl in $(PEX_BENCHES); do for pt in $(POINTS); do c=$${pt%%_*}; r=$${pt#*_}; t=$${r%%_*}; v=$${r#*_}; \
 	  b=$${bl%%:*}; for l in $$(echo $${bl#*:} | tr , ' '); do \
-	    echo "-bench $$b -corner $$c -temp $$t -vin $$v -load $$l -tag pex -netlists build/spice_pex"; done; done; done \
+	    echo "-bench $$b -corner $$c -temp $$t -vin $$v -load $$l -tag pex -netlists $(PEXDIR)"; done; done; done \
 	  > build/sim/pex/plan.txt
 	@echo "post-layout: $$(wc -l < build/sim/pex/plan.txt) bench runs on $(JOBS) jobs"
 	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt || true
-	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout (extracted lift; block benches on extracted cp5, cp5d, ldo45)" \
+	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout ($(PEXLABEL))" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
 	@# the area row from the layout bounding box of lift: printed, but it FAILS (0.19 mm2, docs/area.md
 	@# against 0.12 mm2) and is left out of this step's verdict: it is the open item of issue 5
@@ -104,11 +123,6 @@ pex-sim: pex-netlists-all
 	-tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout area (lift bounding box; not gating, issue 5 open)" \
 	  -rows area -report build/reports/spec_pex_area.txt
 
-PEX_CELLS := pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d bgr:bgr1 pumpreg:preg1 clkdrv:clk1 lift:lift
-pex-netlists-all: netlist
-	$(MAKE) --no-print-directory build
-	@set -e; for bc in $(PEX_CELLS); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
-	tclsh scripts/pex_netlists.tcl -blocks "$(PEX_CELLS)"
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
 thesis: netlist
@@ -132,7 +146,7 @@ test: setup netlist
 	@$(TSTEP) "pump regulator layout (preg1 DRC/LVS, bad option)" $(MAKE) --no-print-directory preg-layout-test
 	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
 	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
-	@$(TSTEP) "post-layout benches x3 PVT (extracted lift; extracted blocks)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
+	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5, cp5d, ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex

@@ -9,16 +9,24 @@
 # against 4.491 V unplanted; ss/125/1.62 4.468 V, the same as unplanted (the extracted
 # pump keeps more headroom hot than the schematic one). Stage 1 quartered gave 4.275 V
 # at ss/-40/1.62 but only through a slower start-up (open loop it still gives 5.45 V).
+# Session 5, on the whole extracted lift (build/spice_pex_lift): 4.111 V faulted against
+# 4.491 V unplanted at ss/-40/1.62, 100 uA.
 variable row load
 variable base pex
 variable points {ss_-40_1.62}
 variable benches {lift_tran {100e-6}}
 proc apply {dir} {
-    # lift_tran runs the whole extracted lift (build/spice_pex/lift.spice, flat: the
-    # node is e.g. Xpump.S5.X, the clock Xpump.phi1 or Xclk.phi1, as Magic picks the
-    # label); the block benches run the extracted cp5 (pump_xcoupled.spice: C5x0.T,
-    # phi1). Both copies get the same fault; exactly 2 plates must match in each.
-    foreach {f node ph} {lift.spice {\S*\.S5\.X} {\S*phi1} pump_xcoupled.spice C5x0\.T phi1} {
+    # The CI set (build/spice_pex) has the extracted cp5 as pump_xcoupled.spice (node
+    # C5x0.T, clock phi1), which the schematic top of lift_tran instantiates. The lift set
+    # (build/spice_pex_lift) also has lift.spice = the whole extracted lift (flat: e.g.
+    # Xpump.S5.X and Xpump.phi1 or Xclk.phi1, as Magic picks the label); it gets the same
+    # fault. Exactly the 2 stacked plates must match in each file edited.
+    set edits {pump_xcoupled.spice C5x0\.T phi1}
+    set lf [file join $dir lift.spice]
+    if {[file exists $lf] && [regexp -line {^\* post-layout lift:} [fault::slurp $lf]]} {
+        lappend edits lift.spice {\S*\.S5\.X} {\S*phi1}
+    }
+    foreach {f node ph} $edits {
         set f [file join $dir $f]
         set n [fault::edit_lines $f "^X\\S+\\s+($node\\s+$ph|$ph\\s+$node)\\s+sky130_fd_pr__cap_mim_m3_\[12\]\\s" [list apply {{l} {
             fault::scale_param l 0.5 [fault::scale_param w 0.5 $l]

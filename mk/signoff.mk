@@ -1,5 +1,5 @@
 # mk/signoff.mk -- full PVT sign-off (scripts/signoff.tcl) -> docs/signoff.md
-#   make signoff [TAG=signoff] [NETLISTS=build/spice_pex] [JOBS=4] [BENCHES="..."] [LIFT_POINTS="..."]
+#   make signoff [TAG=signoff] [NETLISTS=build/spice_pex_lift] [JOBS=4] [BENCHES="..."] [LIFT_POINTS="..."]
 #   make signoff-report            only rewrite docs/signoff.md from existing results
 #   make sim-point CORNER=sf TEMP=-40 VIN=1.62 [NETLISTS=...] [BENCHES=...]   one point, any netlist set
 # 45 points = {tt ss ff sf fs} x {-40 27 125} C x VIN {1.62 1.8 1.98}; every spec bench in
@@ -14,7 +14,7 @@ export PDK_ROOT PDK
 # when given on the command line
 SIGNOFF_TAG  ?= $(if $(filter command line,$(origin TAG)),$(TAG),signoff)
 SIGNOFF_JOBS ?= $(if $(filter command line,$(origin JOBS)),$(JOBS),4)
-NETLISTS ?= build/spice_pex
+NETLISTS ?= build/spice_pex_lift
 BENCHES ?= lift_tran ldo_dc ldo_noise ldo_psrr ldo_lg ldo_step
 # lift_tran subset: typical plus each skewed corner at its extreme temperature and VIN
 LIFT_POINTS ?= tt_27_1.8 ss_125_1.62 ff_-40_1.98 sf_-40_1.62 fs_125_1.98
@@ -24,13 +24,13 @@ SIGNOFF_ARGS = -tag $(SIGNOFF_TAG) -netlists $(NETLISTS) -jobs $(SIGNOFF_JOBS) -
 
 .PHONY: signoff signoff-report sim-point
 signoff:
-	@test -d $(NETLISTS) || { echo "signoff: no netlist set $(NETLISTS) (make pex-netlists-all, or NETLISTS=build/spice after make netlist)"; exit 1; }
+	@test -d $(NETLISTS) || { echo "signoff: no netlist set $(NETLISTS) (make pex-netlists-lift, or NETLISTS=build/spice after make netlist)"; exit 1; }
 	tclsh scripts/signoff.tcl $(SIGNOFF_ARGS) -run 1
 
 signoff-report:
 	tclsh scripts/signoff.tcl $(SIGNOFF_ARGS) -run 0
 
-# One PVT point (the Makefile's `make sim`) on any netlist set (default build/spice_pex:
+# One PVT point (the Makefile's `make sim`) on any netlist set (default build/spice_pex_lift:
 # lift_tran on the whole extracted lift, block benches on the extracted blocks), spec
 # benches only, own tag, no re-render of build/spice; report build/reports/sim_<point>.md.
 CORNER ?= tt

@@ -24,16 +24,18 @@ set fclk [rung::dget fclk]
 set loads {0 100e-6}
 set osdi build/views/lift.osdi
 
-# ---- measured model cards, POST-LAYOUT (tag pex: lift_tran on the whole extracted lift, the
-# LDO/pump benches on extracted ldo45/cp5), 2026-12-16 (refit in session 5 after the LDO caps
-# moved over its rows with Cc 4 footprints, and clk moved over the LDO: psrr0 53.5 -> 50.2 dB,
-# tstart 16.3 -> 18.8 us tt; fitted on a clean-clone CI run), produced
-# by -fit 1 from build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/<pt>_*.res.
+# ---- measured model cards, POST-LAYOUT (tag pex, the CI set build/spice_pex: extracted cp5 +
+# ldo45 in the schematic top), 2026-12-16, refit in session 5 after the LDO caps moved over its
+# rows with Cc 4 footprints (psrr0 53.5 -> 50.2 dB at tt). Produced by -fit 1 from
+# build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/<pt>_*.res.
+# On the whole extracted lift (build/spice_pex_lift) the input current at 0 uA is 135 uA
+# instead of 97 uA (the extracted clock driver and the phi lines to the pump) and t_startup
+# 19.4 instead of 17.1 us at tt; the card follows the set CI compares against.
 # tt = the .va defaults. The model is card-based: CI compares it with the post-layout
 # results of the same run, so a design change that moves a figure fails the compare.
 set cards {
   tt_27_1.8   {}
-  ss_125_1.62 {vout_nom 4.47086 rout 88.2 rdo 2706 tstart 1.814e-05 iq 0.0001286 eff 0.9604 kv 0.9828 rpump 2.534e+04 vp_set 5.095 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 0.0001601 ripple 0.000297 iq_ldo 1.32e-05}
+  ss_125_1.62 {vout_nom 4.47587 rout 77 rdo 2706 tstart 1.723e-05 iq 0.0001165 eff 0.9404 kv 0.9831 rpump 2.533e+04 vp_set 5.079 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 1.554e-05 ripple 7.528e-05 iq_ldo 1.32e-05}
 }
 
 # ---- helpers

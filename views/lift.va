@@ -48,28 +48,28 @@ module lift(vin, clk, vout, vss);
     electrical vp, r, ck, lp, r1, r2, r3, r4, r5;  // internal: pumped rail, reference state (r1..r5: its poles), clock average, PSRR high-pass
 
     parameter integer vp_ext = 0 from [0:1];        // 1: vin port is the pumped rail (LDO-only view)
-    // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex: whole extracted lift, extracted blocks), refitted by
+    // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex, the CI set: extracted cp5 + ldo45), refitted by
     // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 5, after the LDO caps over the rows,
-    // Cc 4 and clk over the LDO, on a clean-clone CI run); comments name the bench behind each
-    parameter real vout_nom = 4.49754 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
-    parameter real rout     = 33.7   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.49754-4.49417)/100 uA
+    // Cc 4); comments name the bench behind each
+    parameter real vout_nom = 4.50157 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
+    parameter real rout     = 40.2   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50157-4.49755)/100 uA
     parameter real rdo      = 1932   from (0:inf);  // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
-    parameter real tstart   = 1.884e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 19.39 us [LT1] - 0.556 us (VIN ramp crosses von)
+    parameter real tstart   = 1.657e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.13 us [LT1] - 0.556 us (VIN ramp crosses von)
     parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; bgr/pumpreg start 0.53..0.87 V, hand_ref.md)
-    parameter real iq       = 0.0001347 from [0:inf);  // A, input current at 0 uA: -iin_avg [LT0 .log]
-    parameter real eff      = 0.9708  from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg [LT1,LT0 .log]
+    parameter real iq       = 9.676e-05 from [0:inf);  // A, input current at 0 uA: -iin_avg [LT0 .log]
+    parameter real eff      = 0.9431  from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg [LT1,LT0 .log]
     parameter integer nstages = 5 from [1:inf);      // pump stages (design.tcl pump_stages)
     parameter real kv       = 0.9833 from (0:inf);  // vopen/((N+1)*VIN): vp_avg unloaded [PL]
-    parameter real rpump    = 1.993e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
+    parameter real rpump    = 1.992e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
     parameter real cpump    = 64.5e-12 from (0:inf); // F, vp reservoir (hand_analysis.md, 10 MiM footprints)
-    parameter real vp_set   = 5.1375   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
+    parameter real vp_set   = 5.1092   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
     parameter real vhys     = 0.016  from (0:inf);   // V, comparator smoothing = half the measured hysteresis 32 mV (hand_ref.md)
     parameter real psrr0_db = 50.18  from [0:inf);  // dB at fclk, 0 uA [PS0]
     parameter real psrr_db  = 36.62  from [0:inf);  // dB at fclk, iref [PS1]
     parameter real psrr0_lf_db = 69.26 from [0:inf);  // dB at 1 kHz, 0 uA [PS0]
     parameter real psrr_lf_db  = 52.7 from [0:inf);  // dB at 1 kHz, iref [PS1]
-    parameter real ripple0  = 0.0001407 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk [LT0]
-    parameter real ripple   = 0.0002286 from [0:inf);  // V p-p at fclk, iref, ripple_fclk [LT1]
+    parameter real ripple0  = 0.0001995 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk [LT0]
+    parameter real ripple   = 0.0001638 from [0:inf);  // V p-p at fclk, iref, ripple_fclk [LT1]
     parameter real iref     = 100e-6 from (0:inf);   // A, load at which psrr_db/ripple were measured
     parameter real iq_ldo   = 1.327e-05 from [0:inf);  // A, LDO quiescent from vp, iq [DC] (vp load; its input share is in iq)
     parameter real fclk     = 20e6   from (0:inf);   // Hz, clock frequency the PSRR/ripple figures refer to
