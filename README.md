@@ -25,13 +25,13 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 | target | what it does |
 |---|---|
 | `make netlist` | renders every block from `spice/<blk>.sp.tpl` + `tcl/rung/size_<blk>.tcl` into `build/spice/` |
-| `make sim CORNER=ss TEMP=125 [VIN=1.62] [POST=0]` | every spec bench at one PVT point (tt ss ff sf fs) on the post-layout set (lift_tran on the whole extracted lift, block benches on the extracted blocks; POST=0: schematic), then its spec table (`build/reports/sim_<pt>.md`) |
+| `make sim CORNER=ss TEMP=125 [VIN=1.62] [POST=0]` | every spec bench at one PVT point (tt ss ff sf fs) on the whole extracted lift (`build/spice_pex_lift`: lift_tran on the flat extraction of lift, block benches on the extracted blocks; POST=0: schematic), then its spec table (`build/reports/sim_<pt>.md`) |
 | `make mc RUNS=200 [CORNER=tt]` | mismatch Monte Carlo (kit `*_mm` sections, `mc_source`, fixed seeds, parallel chunks): VOUT trimmed/untrimmed, VREF, error-amp and pair offset; mean, sigma, worst run, yield, histogram (`bench/mc.tcl`, report `build/sim/mc/report.txt`, last run in `docs/mc_report.md`) |
-| `make pex-sim [POINTS="tt_27_1.8 ..."]` | post-layout: the whole-block transient on the whole extracted lift (flat C extraction, top wiring included), every pump/LDO bench on its extracted block (cp5, cp5d, ldo45), table labelled post-layout; the area row from the lift bounding box |
-| `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the post-layout set, `docs/signoff.md` (worst case per row and where) |
+| `make pex-sim [POINTS="tt_27_1.8 ..."] [PEXSET=ci\|lift]` | post-layout: every pump/LDO bench on its extracted block (cp5, cp5d, ldo45) and the whole-block transient: with PEXSET=ci (CI) in the schematic top with those blocks extracted, with PEXSET=lift on the whole extracted lift (flat C extraction, top wiring included; ~5x slower), table labelled post-layout; the area row from the lift bounding box |
+| `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the whole extracted lift (`build/spice_pex_lift`), `docs/signoff.md` (worst case per row and where) |
 | `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, `docs/datasheet.md` with PNG plots; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
 | `make spec` | the spec table for the three CI points from the results in `build/sim/` |
-| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the output-stage pump cap quarter again on the extracted lift, at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
+| `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the output-stage pump cap quarter again on the extracted cp5 (and on the whole extracted lift when that set is used), at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
 
 Layout:
 

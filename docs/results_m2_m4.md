@@ -10,11 +10,11 @@ made by the targets named; nothing is typed.
 |---|---|---|---|---|---|---|---|
 | cp5 | pump, xcoupled, 5 stages, 40x40 stacked | 430.58 x 124.58 | 0.0536 | 0 | 0 | clean | clean |
 | cp5d | pump, Dickson, 5 stages | 178.58 x 200.58 | 0.0358 | 0 | 0 | clean | clean |
-| ldo45 | LDO, 16 fingers, Cc 2 x 20x20 | 262.58 x 272.58 | 0.0716 | 0 | 0 | clean | clean (+2 dummies) |
+| ldo45 | LDO, 16 fingers, Cc 4 x 20x20, caps over the rows (session 5; was 262.58 x 272.58, 0.0716) | 162.58 x 168.58 | 0.0274 | 0 | 0 | clean | clean (+2 dummies) |
 | bgr1 | bandgap | 192.58 x 246.58 | 0.0475 | 0 | 0 | clean | clean |
 | preg1 | pump regulator | 78.58 x 122.58 | 0.0096 | 0 | 0 | clean | clean |
 | clk1 | clock driver | 96.58 x 26.58 | 0.0026 | 0 | 0 | clean | clean |
-| lift | the whole block (rung::top lift cp5 ldo45) | 552.68 x 424.58 | **0.2347** | 0 | 0 | clean | clean (143 devices, 70 nets) |
+| lift | the whole block (rung::top lift cp5 ldo45), clk over the LDO (session 5; was 552.68 x 424.58, 0.2347) | 478.68 x 398.58 | **0.1908** | 0 | 0 | clean | clean |
 
 Guard rings (our LRC): closed around cp5, ldo45, bgr1, preg1, clk1 and lift.
 Sweeps: pump 12 cases (7 built, 5 refused), LDO 8 cases (4 built, 4 refused), all built
