@@ -179,7 +179,8 @@ Cc = 4 was kept for the undershoot row (86 mV, limit 100).
 Sign-off on the whole extracted lift (`docs/signoff.md`):
 - ripple_pp runs 22-70 mV over the five lift_tran points.
 - At fs/125 C/1.98 V and 100 uA, vout wanders 4.402-4.475 V around its 4.447 V mean, so
-  the instantaneous minimum is 8 mV inside the 4.41 V limit of +-2 %.
+  the instantaneous minimum lies 8 mV below the 4.41 V lower limit of +-2 %
+  (the vout row uses the mean: 4.447 V).
 - The start-up row reads 44.2 us there. That is the last 99 % crossing, made by one of
   these dips, not a slow start: vout reaches 4.49 V by 20 us.
 
