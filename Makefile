@@ -88,14 +88,16 @@ faults: netlist pex-netlists
 #                        lift_tran runs on the extracted lift; ~550-1000 s per lift_tran.
 PEX_CELLS      := pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d
 PEX_CELLS_LIFT := $(PEX_CELLS) bgr:bgr1 pumpreg:preg1 clkdrv:clk1 lift:lift
+# $(1): block:cell pairs to extract, $(2): output folder
+define pex_set
+	$(MAKE) --no-print-directory build
+	@set -e; for bc in $(1); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
+	tclsh scripts/pex_netlists.tcl -blocks "$(1)" -out $(2)
+endef
 pex-netlists: netlist
-	$(MAKE) --no-print-directory build
-	@set -e; for bc in $(PEX_CELLS); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
-	tclsh scripts/pex_netlists.tcl -blocks "$(PEX_CELLS)" -out build/spice_pex
+	$(call pex_set,$(PEX_CELLS),build/spice_pex)
 pex-netlists-lift: netlist
-	$(MAKE) --no-print-directory build
-	@set -e; for bc in $(PEX_CELLS_LIFT); do $(MAKE) --no-print-directory pex CELL=$${bc#*:} | grep '^PEX'; done
-	tclsh scripts/pex_netlists.tcl -blocks "$(PEX_CELLS_LIFT)" -out build/spice_pex_lift
+	$(call pex_set,$(PEX_CELLS_LIFT),build/spice_pex_lift)
 pex-netlists-all: pex-netlists pex-netlists-lift
 
 # post-layout benches at the PVT points on one of the sets (PEXSET=ci: build/spice_pex,

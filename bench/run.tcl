@@ -78,18 +78,8 @@ set deckf [file join $dir $pt.sp]
 rung::write_file $deckf $deck
 set logf [file join $dir $pt.log]
 set t0 [clock milliseconds]
-# one OpenMP thread per ngspice: the benches already run in parallel (xargs -P JOBS),
-# and ngspice's default of 2 threads oversubscribes the cores (measured: lift_tran
-# alone 90 s wall / 174 s CPU with 2 threads, 115 s / 114 s with 1). ngspice reads
-# .spiceinit from HOME, so the run gets a HOME holding only "set num_threads=N"
-# (RUNG_NGSPICE_THREADS, default 1); the working directory stays the caller's.
-set nth [expr {[info exists ::env(RUNG_NGSPICE_THREADS)] ? $::env(RUNG_NGSPICE_THREADS) : 1}]
-if {![string is integer -strict $nth] || $nth < 1} {puts stderr "run.tcl: RUNG_NGSPICE_THREADS '$nth' is not a positive integer"; exit 1}
-set nhome [file join [file normalize $out] .ngspice_home_$nth]
-if {![file exists [file join $nhome .spiceinit]]} {
-    file mkdir $nhome
-    rung::write_file [file join $nhome .spiceinit] "* written by bench/run.tcl\nset num_threads=$nth\n"
-}
+# one OpenMP thread per ngspice (rung::ngspice_home, tcl/rung/netlist.tcl)
+if {[catch {rung::ngspice_home $out} nhome]} {puts stderr "run.tcl: $nhome"; exit 1}
 set rc [catch {exec env HOME=$nhome ngspice -b $deckf >& $logf} err]
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
 set fh [open $logf]; set log [read $fh]; close $fh

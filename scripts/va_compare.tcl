@@ -126,9 +126,7 @@ foreach kv $set {
 }
 set vdir [simdir $tag va_lift]
 file mkdir $vdir
-set nhome [file normalize [file join $vdir .ngspice_home]]
-file mkdir $nhome
-rung::write_file [file join $nhome .spiceinit] "* written by scripts/va_compare.tcl\nset num_threads=1\n"
+set nhome [rung::ngspice_home $vdir]
 set pids {}
 set t0 [clock milliseconds]
 foreach pt $points {
@@ -144,7 +142,7 @@ foreach pt $points {
         set base [file join $vdir ${pt}_$l]
         rung::write_file $base.sp $deck
         # a pipe per run: all start now, close waits for each (and reaps it)
-        # one OpenMP thread per ngspice, as bench/run.tcl: the four decks run at once
+        # one OpenMP thread per ngspice (rung::ngspice_home): the four decks run at once
         lappend pids [open [list | sh -c "HOME='$nhome' ngspice -b '$base.sp' > '$base.log' 2>&1"] r]
     }
 }

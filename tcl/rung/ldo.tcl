@@ -237,7 +237,6 @@ proc rung::ldo {name args} {
     for {set i 0} {$i < $ccc} {incr i} { lappend cctabs [snap [expr {$gx0 + ($i+0.5)*$ccw}]] }
     set ccx1 [snap [expr {$gx0 + $ccc*$ccw}]]
     set cce  [snap [expr {$ccx1 + $ext/2.0}]]
-    set lastsp [tcl::mathfunc::max {*}[dict values $spx]]
     foreach n {vp vref vout vss x2} {
         if {[dict get $spx $n] > $xc1 - $clr} {error "rung::ldo $name: spine $n (x [dict get $spx $n]) under the plate tie of the cap grid (right edge $xc1)"}
     }

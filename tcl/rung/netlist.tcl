@@ -49,6 +49,21 @@ proc rung::write_file {path text} {
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
 }
 
+# A HOME for ngspice holding only a .spiceinit with "set num_threads=N": ngspice reads
+# .spiceinit from HOME, so `HOME=<dir> ngspice -b ...` runs N OpenMP threads while the
+# working directory stays the caller's. N = $RUNG_NGSPICE_THREADS, default 1: the benches
+# already run in parallel and ngspice's default of 2 threads oversubscribes the cores
+# (measured: lift_tran alone 90 s wall / 174 s CPU with 2 threads, 115 s / 114 s with 1).
+proc rung::ngspice_home {base} {
+    set n [expr {[info exists ::env(RUNG_NGSPICE_THREADS)] ? $::env(RUNG_NGSPICE_THREADS) : 1}]
+    if {![string is integer -strict $n] || $n < 1} {error "RUNG_NGSPICE_THREADS '$n' is not a positive integer"}
+    set home [file join [file normalize $base] .ngspice_home_$n]
+    if {![file exists [file join $home .spiceinit]]} {
+        rung::write_file [file join $home .spiceinit] "* written by rung::ngspice_home (tcl/rung/netlist.tcl)\nset num_threads=$n\n"
+    }
+    return $home
+}
+
 # The blocks of the design: output file, template, sizing proc, its options.
 proc rung::netlist_blocks {style} {
     return [list \
