@@ -24,7 +24,7 @@ all: setup netlist
 build:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc scripts/build.tcl </dev/null > build/build.log 2>&1; \
-	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |top|lift|build.tcl)' build/build.log | cut -c1-160; exit $$rc
+	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |vpres|top|lift|build.tcl)' build/build.log | cut -c1-160; exit $$rc
 
 setup:
 	@scripts/setup.sh

@@ -3,7 +3,7 @@
 # Sources tcl/rung/*.tcl and builds the blocks into build/mag/<cell>.mag with
 # their LVS references in build/spice_layout/<cell>.spice. Then:
 #   make drc CELL=cp5 ; make lvs CELL=cp5 ; make pex CELL=cp5 ; make lrc CELL=cp5 BLOCK='C* MN* MP* gd*'
-# Optional: BUILD_ONLY=pump|ldo|top (env) builds one block.
+# Optional: BUILD_ONLY=pump|ldo|bgr|preg|clk|res|top (env) builds one block.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 file mkdir [file join $root build]
@@ -34,6 +34,8 @@ step ldo {
 step bgr  { rung::bgr bgr1 }
 step preg { rung::pumpreg preg1 }
 step clk  { rung::clkdrv clk1 }
+# the second vp reservoir, laid over the bandgap's rows by rung::top (tcl/rung/vpres.tcl)
+step res  { rung::vpres vpres1 -cols 4 -rows 3 -cap_um 40x40 }
 # -- top: hook for rung::top (other work) --------------------------------------
 step top {
     if {[info commands ::rung::top] ne ""} { rung::top lift cp5 ldo45 } else { puts "build.tcl: rung::top not written yet (skipped)" }

@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # scripts/lift_sch.tcl -- flat-LVS schematic of the top block `lift`:
 # build/spice/lift.spice (spice/lift.sp.tpl rendered by `make netlist`) plus
-# the five block subckts as laid out, each from its own schematic script
+# the six block subckts as laid out, each from its own schematic script
 # (they add the layout dummies and write the extracted class names):
 #   pump_xcoupled  scripts/pump_sch.tcl   (options of rung::pump in scripts/build.tcl)
 #   ldo            scripts/ldo_sch.tcl    (options of rung::ldo in scripts/build.tcl)
 #   bgr            scripts/bgr_sch.tcl
 #   pumpreg        scripts/preg_sch.tcl
 #   clkdrv         scripts/clk_sch.tcl
+#   vpres          build/spice/vpres.spice (MiM only, as rendered)
 #   tclsh scripts/lift_sch.tcl -out build/top_layout/lift_sch.spice
 # Then: make lvs CELL=lift FLAT=1 REF=build/top_layout/lift_sch.spice REFCELL=lift
 # Subckt lift, ports vin clk vout vss. A subckt defined twice must be identical.
@@ -39,6 +40,8 @@ foreach {s opts} [list pump $pump_o ldo $ldo_o bgr {} preg {} clk {}] {
     }
     lappend parts $f
 }
+# vpres (MiM only, no layout dummies): its rendered schematic as it is
+lappend parts [file join $root build spice vpres.spice]
 set seen {}
 set body {}
 foreach f $parts {
@@ -68,7 +71,7 @@ foreach f $parts {
         }
     }
 }
-foreach need {pump_xcoupled ldo bgr pumpreg clkdrv} {
+foreach need {pump_xcoupled ldo bgr pumpreg clkdrv vpres} {
     if {![dict exists $seen $need]} { puts stderr "lift_sch.tcl: no subckt $need in the block schematics"; exit 1 }
 }
 set fh [open $top]; set tt [read $fh]; close $fh

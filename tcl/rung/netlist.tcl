@@ -74,5 +74,6 @@ proc rung::netlist_blocks {style} {
         pump_xcoupled pump_xcoupled rung::size_pump    [list -style xcoupled -stages [rung::dget pump_stages]] \
         ldo           ldo           rung::size_ldo     {} \
         ldo_lg        ldo           rung::size_ldo     {-variant lg} \
+        vpres         vpres         rung::size_vpres   {} \
         lift          lift          rung::size_lift    [list -style $style] ]
 }

@@ -1,13 +1,13 @@
 # tcl/rung/top.tcl -- the top block `lift` (issue 5 items 1-2).
 #
-#   rung::top NAME PUMPCELL LDOCELL ?-bgr bgr1? ?-preg preg1? ?-clk clk1?
+#   rung::top NAME PUMPCELL LDOCELL ?-bgr bgr1? ?-preg preg1? ?-clk clk1? ?-res vpres1?
 #             ?-magdir build/mag? ?-spicedir build/spice_layout? ?-outdir build/mag?
 #
-# Places the five block cells already written by scripts/build.tcl into
+# Places the six block cells already written by scripts/build.tcl into
 # <magdir> and wires them per spice/lift.sp.tpl:
 #   Xref vin vref vss bgr ; Xreg vp vref en vin vss pumpreg
 #   Xclk clk en phi1 phi2 vin vss clkdrv ; Xpump vin phi1 phi2 vp vss pump_xcoupled
-#   Xldo vp vref vout vss ldo
+#   Xldo vp vref vout vss ldo ; Xres vp vss vpres
 # Top ports vin clk vout vss (metal3, labelled at the outer edge, over the
 # outer p-tap ring). Internal nets vref vp en phi1 phi2.
 #
@@ -19,6 +19,8 @@
 #                and bgr/preg pins all face down)
 #   channel    : met3 tracks vss vin en vref vout vp (met4 drops onto them)
 #   bottom row : pump | vp riser (met4)
+#   res        : the second vp reservoir (MiM only) over the bgr's lower rows, from its
+#                lower-left corner; vp and vss drop in met4 to their channel tracks
 #   clk        : over the LDO, turned 180 degrees: phi pins face the risers,
 #                vdd / vss pins drop onto two met3 tracks to the rails, en
 #                returns over it to the en riser, clk port at the top edge.
@@ -43,6 +45,7 @@ namespace eval rung {
         top_via_pitch 0.80 {# pitch of the via arrays on rails (via2/via3 0.2 + spacing 0.2, pads 0.4-0.49 merge on one net)} \
         top_ring_clear 1.50 {# outer p-tap ring to the content bbox: the blocks end in their own MV p-tap rings, whose hvi (grown around the MV tap) must keep hvi.2a 0.7 um from the outer ring's hvi; guard_clear_p 0.5 gave a 0.155 um hvi notch (KLayout hvi.2a), 1.5 leaves > 0.7} \
         top_edge_len  1.00 {# port label square at the outer edge} \
+        top_res_clear 4.00 {# vpres (MiM over the bgr rows) to the bgr's bottom pins and their met4 drops: capm.11 1.34 to unrelated met3 and met5_s 1.6 from the footprint edge, rounded up} \
     ]
     variable top_rule_keys
     if {![info exists top_rule_keys]} { set top_rule_keys {} }
@@ -60,6 +63,7 @@ namespace eval rung {
         bgr  {inst Xref  ports {vdd vin vref vref vss vss}}
         preg {inst Xreg  ports {vp vp vref vref en en vdd vin vss vss}}
         clk  {inst Xclk  ports {clk clk en en phi1 phi1 phi2 phi2 vdd vin vss vss}}
+        res  {inst Xres  ports {vp vp vss vss}}
     }
 }
 
@@ -106,6 +110,8 @@ proc rung::_bbadd {bbv a b c d} {
 # helpers of rung::top (they work on its local variables info, P, ty, xs)
 proc rung::_tW {k} { upvar info info; lassign [dict get $info $k bbox] a b c d; return [expr {$c-$a}] }
 proc rung::_tH {k} { upvar info info; lassign [dict get $info $k bbox] a b c d; return [expr {$d-$b}] }
+# a block pin in the block's own coordinates (before placement)
+proc rung::_tpin0 {k pin} { upvar info info; if {![dict exists $info $k pins $pin]} {error "top: block $k has no pin $pin"}; return [dict get $info $k pins $pin] }
 proc rung::_tpin {k} { upvar P P; if {![dict exists $P $k]} {error "top: no pin $k"}; return [dict get $P $k] }
 proc rung::_tdrop {net x} { upvar xs xs; dict lappend xs $net $x }
 # vertical met4 drop from a block pin (px,py) to the net's channel track, via3 there
@@ -171,11 +177,11 @@ proc rung::_top_vias {from to x0 y0 x1 y1} {
 
 proc rung::top_check {name pump ldo args} {
     variable root
-    set o [opts "top $name" [list bgr bgr1 preg preg1 clk clk1 \
+    set o [opts "top $name" [list bgr bgr1 preg preg1 clk clk1 res vpres1 \
         magdir [file join $root build mag] spicedir [file join $root build spice_layout] \
         outdir [file join $root build mag]] $args]
     if {![_netname_ok $name]} {error "top: bad cell name '$name'"}
-    set cells [dict create pump $pump ldo $ldo bgr [dict get $o bgr] preg [dict get $o preg] clk [dict get $o clk]]
+    set cells [dict create pump $pump ldo $ldo bgr [dict get $o bgr] preg [dict get $o preg] clk [dict get $o clk] res [dict get $o res]]
     variable top_blocks
     set info {}
     dict for {role cell} $cells {
@@ -193,7 +199,7 @@ proc rung::top_check {name pump ldo args} {
         dict set i cell $cell
         dict set info $role $i
     }
-    if {[llength [lsort -unique [dict values $cells]]] != 5} {error "top $name: the five block cells must differ ([dict values $cells])"}
+    if {[llength [lsort -unique [dict values $cells]]] != 6} {error "top $name: the six block cells must differ ([dict values $cells])"}
     return [dict create opts $o info $info]
 }
 
@@ -250,6 +256,14 @@ proc rung::top {name pump ldo args} {
     if {$yen + $wG/2.0 > $Yt + max([_tH bgr],[_tH preg]) + 1e-6} {
         error "top $name: clk over the LDO ([_tH ldo] um) reaches above the top row ([_tH bgr] um)"
     }
+    # vpres over the bgr from its lower-left corner: it must stay left of the bgr's bottom
+    # pins (met3, met4 drops) and inside the bgr
+    set res_x $bgr_x
+    set res_y $Yt
+    set bpx [expr {min([lindex [_tpin0 bgr vdd] 0], [lindex [_tpin0 bgr vss] 0]) - [lindex [dict get $I bgr bbox] 0]}]
+    if {[_tW res] + [rule top_res_clear] > $bpx || [_tH res] > [_tH bgr]} {
+        error "top $name: vpres ([_tW res] x [_tH res] um) does not fit over the bgr left of its bottom pins ($bpx um from its left edge, [_tH bgr] um high)"
+    }
 
     # ---------------- draw --------------------------------------------------
     # a fresh empty cell (never the NAME.mag already on disk)
@@ -263,15 +277,16 @@ proc rung::top {name pump ldo args} {
     dict set bbs ldo  [_top_place [dict get $I ldo cell]  Xldo  $ldo_x $Yt]
     dict set bbs bgr  [_top_place [dict get $I bgr cell]  Xref  $bgr_x $Yt]
     dict set bbs preg [_top_place [dict get $I preg cell] Xreg  $preg_x $Yt]
+    dict set bbs res  [_top_place [dict get $I res cell]  Xres  $res_x $res_y]
     # placement check: Magic's bbox = the one computed from the .mag
-    foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt] {
+    foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt res $res_x $res_y] {
         lassign [dict get $bbs $k] a b c d
         if {abs($a-$x) > 0.006 || abs($b-$y) > 0.006 || abs(($c-$a)-[_tW $k]) > 0.006 || abs(($d-$b)-[_tH $k]) > 0.006} {
             error "top $name: block $k placed at [dict get $bbs $k], expected $x $y size [_tW $k] x [_tH $k]"
         }
     }
     set P {}
-    foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt] {
+    foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt res $res_x $res_y] {
         dict for {pin v} [dict get $I $k pins] {
             if {[string first . $pin] >= 0} continue
             dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y [expr {$k eq "clk" ? "both" : "none"}]]
@@ -297,6 +312,12 @@ proc rung::top {name pump ldo args} {
         via metal3 metal4 $px $py
         _tvdrop $n $px $py [expr {max($wD,[rule met4_w])}]
     }
+    # vpres: vp (met4 bar) and vss (met3 patch, via3) straight down to their tracks
+    lassign [_tpin res.vp] px py
+    _tvdrop vp $px $py $wG
+    lassign [_tpin res.vss] px py
+    via metal3 metal4 $px $py
+    _tvdrop vss $px $py [expr {max($wD,[rule met4_w])}]
     # bgr vref (met3 at its right edge): met3 out to the riser, met4 down
     lassign [_tpin bgr.vref] px py
     wire metal3 [list $px $py $xvr $py] -width $m3w
@@ -391,7 +412,7 @@ proc rung::top {name pump ldo args} {
     set fh [open $f]; set txt [read $fh]; close $fh
     set out {}
     foreach line [split $txt \n] {
-        if {[regexp {^use (\S+)\s+(\S+)} $line -> c i] && $c in [lmap k {pump ldo bgr preg clk} {dict get $I $k cell}]} {
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> c i] && $c in [lmap k {pump ldo bgr preg clk res} {dict get $I $k cell}]} {
             set md [file normalize [dict get $o magdir]]
             set line [expr {$md eq [file normalize [file dirname $f]] ? "use $c  $i" : "use $c  $i [_relpath [file dirname $f] $md]"}]
         }
@@ -414,7 +435,7 @@ proc rung::top_lnet {name info file} {
     set seen {}
     set out [list "* $name -- top layout reference written by rung::top (tcl/rung/top.tcl)" \
                   "* block reference netlists (rung::lnet_write) included; netgen compares every block hierarchically"]
-    foreach k {bgr preg clk pump ldo} {
+    foreach k {bgr preg clk pump ldo res} {
         set fh [open [dict get $info $k spice]]; set txt [read $fh]; close $fh
         set txt [regsub -all {\n\+} $txt " "]
         set cur ""; set body {}
@@ -437,7 +458,7 @@ proc rung::top_lnet {name info file} {
         if {![dict exists $seen [dict get $info $k cell]]} {error "top_lnet $name: [dict get $info $k spice] defines no .subckt [dict get $info $k cell]"}
     }
     lappend out "" ".subckt $name vin clk vout vss"
-    foreach k {bgr preg clk pump ldo} {
+    foreach k {bgr preg clk pump ldo res} {
         set inst [dict get $top_blocks $k inst]
         set cell [dict get $info $k cell]
         # port order of the block subckt
