@@ -7,7 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 source [file join $root tcl rung flat.tcl]
 set o [rung::opts area.tcl {netlists build/spice out build/sim tag sch points "tt_27_1.8"
-        route_factor 1.6 cap_factor 1.15 top lift} $argv]
+        route_factor 1.6 cap_factor 1.15 top lift overlay {vpres bgr}} $argv]
 dict with o {}
 set text ""
 foreach f [glob -directory $netlists *.spice] { set fh [open $f]; append text [read $fh] \n; close $fh }
@@ -51,7 +51,11 @@ foreach l [lindex [dict get $subs $top] 1] {
     lassign [rung::xnodes $l] inst nodes sub
     if {[string match sky130_fd_pr__* $sub]} { lappend blocks [list $inst __self__] } else { lappend blocks [list $inst $sub] }
 }
-set adev 0.0; set amim 0.0
+# Overlay blocks (-overlay {block host ...}): a block of MiM only that rung::top lays over
+# the host's rows (vpres over bgr, tcl/rung/top.tcl). The host's MOS rows carry no MiM in
+# this model, so they are the room it may claim: the overlay adds only the MiM (x
+# cap_factor) beyond the host's MOS x route_factor, never less than nothing.
+set kb {}
 foreach b $blocks {
     lassign $b inst sub
     set k {mos 0.0 res 0.0 mim1 0.0 mim2 0.0}
@@ -60,9 +64,26 @@ foreach b $blocks {
         lassign [footprint [lindex $d 1] [lindex $d 2]] kk ar
         dict set k $kk [expr {[dict get $k $kk] + $ar}]
     }
+    dict set kb $sub $k
+}
+foreach {ov host} $overlay {
+    if {![dict exists $kb $ov] || ![dict exists $kb $host]} {puts stderr "area.tcl: -overlay $ov on $host: no such block under $top"; exit 1}
+    if {[dict get $kb $ov mos] > 0 || [dict get $kb $ov res] > 0} {puts stderr "area.tcl: overlay block $ov holds devices other than MiM"; exit 1}
+}
+set adev 0.0; set amim 0.0
+foreach b $blocks {
+    lassign $b inst sub
+    set k [dict get $kb $sub]
     set mim [expr {max([dict get $k mim1],[dict get $k mim2])}]
     set ba [expr {[dict get $k mos]*$route_factor + max([dict get $k res]*$route_factor, $mim*$cap_factor)}]
-    lappend rows [format "# %-8s %-14s mos %7.0f res %7.0f mim %7.0f um2 -> %.4f mm2" $inst $sub [dict get $k mos] [dict get $k res] $mim [expr {$ba*1e-6}]]
+    set note ""
+    if {[dict exists $overlay $sub]} {
+        set host [dict get $overlay $sub]
+        set room [expr {[dict get $kb $host mos]*$route_factor}]
+        set ba [expr {max(0.0, $mim*$cap_factor - $room)}]
+        set note [format " (over %s's MOS rows, %.0f um2 of room)" $host $room]
+    }
+    lappend rows [format "# %-8s %-14s mos %7.0f res %7.0f mim %7.0f um2 -> %.4f mm2%s" $inst $sub [dict get $k mos] [dict get $k res] $mim [expr {$ba*1e-6}] $note]
     set tot [expr {$tot + $ba}]
     set adev [expr {$adev + [dict get $k mos] + [dict get $k res]}]
     set amim [expr {$amim + $mim}]

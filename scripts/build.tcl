@@ -35,7 +35,7 @@ step bgr  { rung::bgr bgr1 }
 step preg { rung::pumpreg preg1 }
 step clk  { rung::clkdrv clk1 }
 # the second vp reservoir, laid over the bandgap's rows by rung::top (tcl/rung/vpres.tcl)
-step res  { rung::vpres vpres1 -cols 4 -rows 3 -cap_um 40x40 }
+step res  { rung::vpres vpres1 -cols 3 -rows 3 -cap_um 40x40 }
 # -- top: hook for rung::top (other work) --------------------------------------
 step top {
     if {[info commands ::rung::top] ne ""} { rung::top lift cp5 ldo45 } else { puts "build.tcl: rung::top not written yet (skipped)" }

@@ -1,5 +1,5 @@
 * vpres -- second reservoir on the pump output vp, laid over the bandgap's rows (top level).
-* Rendered by rung::render vpres [rung::size_vpres]; reasoning in docs/hand_pump.md section 9.
+* Rendered by rung::render vpres [rung::size_vpres]; reasoning in docs/hand_pump.md section 8.
 * The pump regulator runs the pump in bursts; vp's swing in one burst falls as 1/C on vp,
 * and the LDO passes that swing almost unattenuated at 2-10 MHz. The bandgap is routed on
 * met1/met2 only, so the MiM above its rows is free: each footprint is one stacked pair

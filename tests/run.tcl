@@ -50,5 +50,21 @@ t check-empty   {chk empty -rows "dropout"} "rc=1*FAIL (*dropout=*"
 t check-simerr  {chk simerr -rows "dropout"} "rc=1*FAIL (*error simulator*"
 t check-unknown {chk good -rows "bogus"} "rc=1*unknown row 'bogus'*"
 t check-table   {chk good -table [file join $cases check bad_table.txt]} "rc=1*check.tcl:*"
+# area estimate: an overlay block adds only the MiM beyond its host's MOS rows
+proc area_ov {top ov} {
+    global root cases
+    set out [file join $root build tests_area]
+    file delete -force $out
+    set rc [catch {exec tclsh [file join $root bench area.tcl] -netlists [file join $cases area] -out $out \
+        -tag t -top $top -overlay $ov 2>@1} msg]
+    if {$rc} { return "rc=$rc $msg" }
+    set fh [open [file join $out t area tt_27_1.8_0.res]]; set t [read $fh]; close $fh
+    regexp {area_mm2 (\S+)} $t -> a
+    return [format "rc=0 %.0f" [expr {$a*1e6}]]
+}
+t area-overlay-fits {area_ov topok {small host}} "rc=0 330"
+t area-overlay-over {area_ov topbig {big host}} "rc=0 450"
+t area-overlay-none {area_ov topbig {}} "rc=0 780"
+t area-overlay-bad  {area_ov topok {small nohost}} "rc=1 *no such block*"
 puts "unit tests: [expr {$n-$fails}]/$n passed"
 exit [expr {$fails ? 1 : 0}]

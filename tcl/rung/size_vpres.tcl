@@ -1,9 +1,11 @@
 # rung::size_vpres -- the second vp reservoir (spice/vpres.sp.tpl), a cols x rows grid of
 # stacked MiM footprints over the bandgap's rows (laid out by rung::vpres, tcl/rung/vpres.tcl).
-# The grid is what the free met3..met5 area over bgr1's lower rows holds (docs/hand_pump.md
-# section 9): 4 x 3 footprints of 42 um in 170 x 137 um below bgr1's first met3 route.
+# Laid over bgr1's lower rows (free above met2 there: 170 x 137 um, room for 4 x 3 footprints
+# of 42 um). The pre-layout area estimate (bench/area.tcl -overlay) lets an overlay claim
+# only the host's MOS rows, 18600 um2 for bgr: 9 footprints x 1681 um2 x 1.15 = 17400 um2
+# fit, 12 would not. So 3 x 3 (docs/hand_pump.md section 8).
 proc rung::size_vpres {args} {
-    set o [rung::opts size_vpres [dict create cols 4 rows 3 cap_um 40x40] $args]
+    set o [rung::opts size_vpres [dict create cols 3 rows 3 cap_um 40x40] $args]
     dict with o {}
     foreach k {cols rows} {
         set v [dict get $o $k]

@@ -1,6 +1,6 @@
 # tcl/rung/vpres.tcl -- the second vp reservoir `vpres` (spice/vpres.sp.tpl).
 #
-#   rung::vpres NAME ?-cols 4? ?-rows 3? ?-cap_um 40x40? ?-outdir build/mag? ?-spicedir dir?
+#   rung::vpres NAME ?-cols 3? ?-rows 3? ?-cap_um 40x40? ?-outdir build/mag? ?-spicedir dir?
 #
 # A cols x rows grid of the pump's stacked MiM footprint leaf (mag/leaf/mimstk_<W>x<L>),
 # abutted: the met3 plates (CB) merge into one plane, the met5 frames (CT) into one grid,
@@ -14,7 +14,7 @@ namespace eval rung {}
 
 proc rung::vpres_plan {name args} {
     variable leafdir
-    set o [opts "vpres $name" {cols 4 rows 3 cap_um 40x40 outdir "" spicedir ""} $args]
+    set o [opts "vpres $name" {cols 3 rows 3 cap_um 40x40 outdir "" spicedir ""} $args]
     if {![_netname_ok $name]} {error "vpres: bad cell name '$name'"}
     set sz [size_vpres -cols [dict get $o cols] -rows [dict get $o rows] -cap_um [dict get $o cap_um]]
     set leaf mimstk_[dict get $sz cap_w]x[dict get $sz cap_l]
