@@ -10,8 +10,8 @@ capless low-noise LDO with its own bandgap reference. The user's brief is
 
 ```
 make setup     # checks the tools and the kit (everything is part of the machine; nothing is downloaded)
-make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1 and
-               # the top lift), DRC (Magic drc(full) + KLayout) and LVS of lift, every bench at
+make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1, vpres1
+               # and the top lift), DRC (Magic drc(full) + KLayout) and LVS of lift, every bench at
                # tt/27 C/1.8 V, the spec table
 make test      # the test suite (what CI runs): unit tests, every bench at the three PVT points,
                # the fixed-seed mismatch MC, the spec table, the planted faults (schematic and
@@ -53,8 +53,8 @@ The layout flow is described in `docs/LAYOUT.md`.
 
 | folder | holds |
 |---|---|
-| `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `lift`); sizes are `@key@` placeholders |
-| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area), `stamp.tcl` (tool/PDK versions) |
+| `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
+| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
 | `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan; results file), `plan.tcl` (which runs), `area.tcl` |
 | `spec/` | `spec.txt` (the table: brief figure, our limit, reason) and `check.tcl` (tclsh checker) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |

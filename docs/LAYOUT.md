@@ -314,3 +314,18 @@ The 4 bad cases are refused with the expected text and write no file:
 - **The lg variant** (`-variant lg`, loop opened at the divider) has no layout.
 - **Routing.** Spines and channels are in plain metal. No shielding of vref/fb from pg or the supply was done.
 - **Not in the top level yet.** The LDO is not yet placed in `rung::top`.
+
+## Second vp reservoir `vpres` (milestone 4, session 6)
+
+`rung::vpres NAME ?-cols 3? ?-rows 3? ?-cap_um 40x40?` (`tcl/rung/vpres.tcl`, sizes from
+`rung::size_vpres`, schematic `spice/vpres.sp.tpl`) tiles the pump's stacked MiM footprint
+leaf `mimstk_40x40` by abutment: the met3 plates merge (vss), the met5 frames merge (vss),
+and the met4 tabs of each column meet (vp). A met4 bar under the grid joins the columns
+(port vp); a met3 + met5 patch under the last column, right of its tab, carries the
+met3-met5 stack (port vss). No device, so no guard ring of its own.
+
+`rung::top ... -res vpres1` lays it at bgr1's lower-left corner, over rows routed on
+met1/met2 only, and drops vp and vss in met4 to their channel tracks. Before drawing it
+checks that the grid, with `top_res_clear`, stays left of bgr1's bottom pins and inside
+bgr1. Magic extracts the overlap without trouble: lift DRC 0 on both decks, LVS clean
+hierarchical and flat against `scripts/lift_sch.tcl` (which adds build/spice/vpres.spice).

@@ -30,6 +30,7 @@ brief's ≤ 0.12 mm². It is the one post-layout row that still fails.
 | bgr1 | 192.58 × 246.58 | 0.0475 | 0.0104 (Cf 100 × 100, Ct) | 0.0185 | partly: Cf/Ct over the top-left rows; about 0.036 mm² of rows have nothing above met2 |
 | preg1 | 78.58 × 122.58 | 0.0096 | 0.0002 | 0.0014 | — |
 | clk1 | 96.58 × 26.58 | 0.0026 | — | 0.0003 | — |
+| vpres1 (session 6) | 126.00 × 130.00 | 0 (over bgr1) | 0.0151 (9 stacked 40 × 40, vp–vss) | — | yes: over bgr1's lower rows |
 | sum | | 0.1407 | 0.0642 | | |
 
 The blocks alone add up to 0.141 mm². That is more than the limit before any channel,
@@ -42,6 +43,16 @@ The design holds 0.064 mm² of MiM. Stacking doubles the density, but it is alre
 everywhere. The devices, with their kit guard rings and routing, take about 0.06–0.07 mm²
 beside that. The design therefore fits 0.12 mm² only if nearly all MiM lies over devices,
 as it now does in the LDO. Planned, largest gain first:
+
+**Session 6: the bandgap's free rows now hold `vpres1`** (9 footprints, the second vp
+reservoir, docs/hand_pump.md section 8): it halves the vp swing of the burst regulation,
+and the worst post-layout vout p-p with it, at no area cost. That room is therefore no
+longer free for item 1 as written: about 3 footprints' worth is left there. Moving the
+pump's own 10 reservoir footprints into the top level now means finding other room (the
+empty 80 × 126 µm over preg1 holds 3, the 163 × 46 µm over clk1 none with the bar), or
+giving back the ripple gain. The two rows pull the reservoir in opposite directions while
+the pump is regulated in bursts; a linear (burst-free) pump regulation would let both
+reservoirs shrink and is the change that serves area and ripple together.
 
 1. **Pump reservoir to the top level, over the bandgap rows.**
    - The vp–vss reservoir (10 footprints, 0.0176 mm²) closes the regulation loop with

@@ -185,3 +185,9 @@ Sign-off on the whole extracted lift (`docs/signoff.md`):
   these dips, not a slow start: vout reaches 4.49 V by 20 us.
 
 This is the next circuit item after the area.
+
+**Session 6:** a second vp reservoir over the bandgap's rows (`vpres`, 58 pF, no area)
+halves the vp swing; post-layout (CI set) vout p-p falls 17.7 -> 9.3 mV at tt and
+13.0 -> 8.4 mV at ss/125, and moves 4.5 -> 6.8 mV at ff/-40, where the bursts had locked
+to two clock periods. Numbers and the remaining options in docs/hand_pump.md section 8;
+whole-lift figures in docs/signoff.md.

@@ -171,3 +171,51 @@ The values agree with TOOLS.md 1.2.
 
 - Real bottom-plate and wiring parasitics come from PEX. The benches add 0.24 pF per phase to represent the bottom plate (bench-only ideal C).
 - Whether the regulator's delay is 100 ns is the pumpreg helper's figure. C_res scales with it (`-tdelay`, `-dv_over`).
+
+## 8. Second reservoir over the bandgap (`vpres`, milestone 4, session 6)
+
+**Why.** The pump regulator (`pumpreg`) runs the pump in bursts. Between its trips vp
+rises at s_u = (I_pump - I_load)/C_vp and falls at s_d = I_load/C_vp, and the comparator
+and clock-gate delay tau adds overshoot both ways:
+
+    vp p-p ~ h + (s_u + s_d)*tau,  period ~ vp p-p * (1/s_u + 1/s_d)
+
+(h = 30 mV hysteresis at vp). With the pump's own 10 reservoir footprints (64.5 pF) the
+post-layout vp swing is 115-147 mV p-p, with bursts every ~110 ns that beat against the
+20 MHz clock (the gate cuts clock pulses at arbitrary phases), so vp carries components
+at 1-4 MHz as well as at ~9 MHz. The LDO rejects only 3-17 dB at 1-4 MHz
+(docs/hand_ldo.md section 7), so that beat reaches vout. Both delay terms fall as 1/C_vp.
+
+**What.** `rung::vpres vpres1 -cols 3 -rows 3` (tcl/rung/vpres.tcl, spice/vpres.sp.tpl):
+9 of the pump's stacked 40x40 footprints (met4 on vp, met3 and met5 on vss), 58 pF, in
+lift as `Xres vp vss vpres`. `rung::top` lays it over bgr1's lower rows, which are routed
+on met1/met2 only: the area does not change (lift 478.68 x 398.58 um = 0.1908 mm2), and
+the met3 plate facing the bandgap's rows is vss, a grounded shield. The free region there
+(below bgr1's first met3 route, left of its bottom pins) holds 4 x 3 footprints; the
+pre-layout area estimate lets an overlay claim only its host's MOS rows
+(`bench/area.tcl -overlay`, 18 600 um2 for bgr), which is 9 footprints, so 3 x 3.
+C_vp: 64.5 -> 122.5 pF.
+
+**Measured** (CI netlist set: extracted cp5 and ldo45, schematic top; lift_tran 60 us,
+100 uA, statistics over the last 20 us; scratch decks, same circuit as bench/lift_tran.sp):
+
+| point | vp p-p before / after | vout p-p before / after | vout rms before / after |
+|---|---|---|---|
+| tt 27 C 1.8 V | 147 / 79 mV | 17.7 / 9.3 mV | 4.14 / 2.55 mV |
+| ss 125 C 1.62 V | 115 / 69 mV | 13.0 / 8.4 mV | 2.51 / 1.58 mV |
+| ff -40 C 1.98 V | 122 / 71 mV | 4.5 / 6.8 mV | 1.18 / 1.31 mV |
+
+- The vp swing roughly halves everywhere, and the worst vout p-p (tt) halves.
+- At ff/-40 C the bursts had locked to exactly two clock periods (en period 98-102 ns,
+  vout energy at 10 MHz where the LDO rejects 31 dB). With the larger C the burst period
+  wanders (77-109 ns) and a 2-4 MHz component appears (1.2 mV): vout rms 1.18 -> 1.31 mV.
+- Hysteresis 30 -> 15 or 5 mV (same netlists) moved vout rms by less than 0.3 mV
+  (tt 2.43 / 2.48, ff 1.00 / 0.91 mV): not worth a new resistor leaf.
+- Start-up: ss 17.9 -> 20.2 us (more C to charge; limit 50 us). The start-up overshoot
+  of vp falls (tt 5.39 -> 5.16 V, ff 5.53 -> 5.48 V), which helps the oxide row.
+
+**What is left.** The beat is a property of asynchronous burst gating. The ways to remove
+it, rather than shrink it: gate the clock only on whole periods (a latch on en in clkdrv,
+so bursts lock to integer clock periods), or regulate the pump linearly (clock-driver
+drive strength set by an error amplifier, no bursts) -- the second would also let the
+reservoirs shrink, which the area row needs (docs/area.md).
