@@ -115,12 +115,33 @@ proc rung::_tpin0 {k pin} { upvar info info; if {![dict exists $info $k pins $pi
 proc rung::_tpin {k} { upvar P P; if {![dict exists $P $k]} {error "top: no pin $k"}; return [dict get $P $k] }
 proc rung::_tdrop {net x} { upvar xs xs; dict lappend xs $net $x }
 # vertical met4 drop from a block pin (px,py) to the net's channel track, via3 there
+# (every drop is also recorded in vsegs for rung::_tvcheck)
 proc rung::_tvdrop {net px py w} {
-    upvar ty ty xs xs
+    upvar ty ty xs xs vsegs vsegs
     set yt [dict get $ty $net]
+    lappend vsegs [list $net $px [expr {min($py,$yt)}] [expr {max($py,$yt)}] $w]
     wire metal4 [list $px $py $px $yt] -width $w
     dict lappend xs $net $px
     via metal3 metal4 $px $yt
+}
+# two met4 drops of different nets whose y ranges overlap must keep met4 spacing
+# (plus the via3 pad at a track end): a block pin that lands on another net's drop
+# would short them; say which and where
+proc rung::_tvcheck {name vsegs} {
+    set pad [expr {max([rule met4_w], 0.49)}]
+    set n [llength $vsegs]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $vsegs $i] na xa ya0 ya1 wa
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $vsegs $j] nb xb yb0 yb1 wb
+            if {$na eq $nb} continue
+            if {$ya1 + $pad < $yb0 || $yb1 + $pad < $ya0} continue
+            set need [expr {(max($wa,$pad) + max($wb,$pad))/2.0 + [rule met4_s]}]
+            if {abs($xa - $xb) < $need} {
+                error "top $name: met4 drop of $na at x=$xa (y $ya0..$ya1) and of $nb at x=$xb (y $yb0..$yb1) are [format %.3f [expr {abs($xa-$xb)}]] um apart, need $need: move a block or a riser"
+            }
+        }
+    }
 }
 
 # where pin lands for a block placed with its bbox lower-left at (x,y)
@@ -246,6 +267,11 @@ proc rung::top {name pump ldo args} {
     set bgr_x [snap [expr {$ldo_x + [_tW ldo] + $G}]]
     set xvr   [snap [expr {$bgr_x + [_tW bgr] + $G + $wG/2.0}]]        ;# vref riser
     set preg_x [snap [expr {$xvr + $wG/2.0 + $G}]]
+    # the pump's vp riser rises through the channel under the preg's spine field: put the
+    # preg's own vp spine on it when that moves the preg right (same net, one drop), so
+    # that no other preg spine can land on the riser (rung::_tvcheck proves it)
+    set vpo [expr {[lindex [_tpin0 preg vp] 0] - [lindex [dict get $I preg bbox] 0]}]
+    if {$xvp - $vpo > $preg_x} { set preg_x [snap [expr {$xvp - $vpo}]] }
     # clk over the LDO: two junction tracks (vss upper, vdd lower) between them
     set yj_vi [snap [expr {$Yt + [_tH ldo] + $G + 0.5}]]
     set yj_ss [snap [expr {$yj_vi + 1.0 + $tS}]]
@@ -295,6 +321,7 @@ proc rung::top {name pump ldo args} {
 
     # --- channel tracks (met3); x extents collected from their drops ---
     set xs {}
+    set vsegs {}
     set topb [expr {$Yt}]
     # LDO spines (met4) straight down
     foreach n {vp vref vout vss} {
@@ -385,6 +412,7 @@ proc rung::top {name pump ldo args} {
     lassign [_tpin clk.clk] cx cy
     set ytop [expr {$Yt + max([_tH bgr],[_tH preg])}]
     wire metal3 [list $cx $cy $cx $ytop] -width 1.0
+    _tvcheck $name $vsegs
     # channel tracks
     foreach {n w} $tracks {
         set x [lsort -real [dict get $xs $n]]
