@@ -171,7 +171,7 @@ namespace eval rung {
         preg_rt           {res 32 60.19}
         preg_rb           {res 10 59.17}
         preg_rh           {res 1 3.895}
-        preg_rbias        {res 14 55.32}
+        preg_rbias        {res 6 42.92}
         preg_ct           {mim 6.92}
         preg_cb           {mim 12.2}
     }

@@ -58,7 +58,7 @@ namespace eval rung {
         Rt    {leaf preg_rt    l rt_l    w rd_w    nseg 32 L 60.19}
         Rb    {leaf preg_rb    l rb_l    w rd_w    nseg 10 L 59.17}
         Rh    {leaf preg_rh    l rh_l    w rh_w    nseg 1  L 3.895}
-        Rbias {leaf preg_rbias l rbias_l w rbias_w nseg 14 L 55.32}
+        Rbias {leaf preg_rbias l rbias_l w rbias_w nseg 6 L 42.92}
     }
     variable preg_res_w 0.35
     variable preg_capmap {

@@ -11,7 +11,7 @@ proc rung::size_pumpreg {args} {
         hyst    30e-3 \
         idiv    2.2e-6 \
         rd_w    0.35 \
-        ibias   1.5e-6 \
+        ibias   4.5e-6 \
         rsh     300.0 \
         ron_h   300.0 \
     ] $args]
@@ -44,7 +44,10 @@ proc rung::size_pumpreg {args} {
     dict set s cft_w [rung::num [expr {sqrt($Ct/2e-15) - 0.15}]]
     dict set s cfb_w [rung::num [expr {sqrt($Cb/2e-15) - 0.15}]]
     # bias: I = (VIN_min - Vgs)/Rbias, Vgs ~ 0.55 V (nfet W2/L4 at ~1.5 uA, measured)
-    # (res_high_po like the divider, same weff/head formula)
+    # (res_high_po like the divider, same weff/head formula). ibias 4.5 uA (was 1.5): the
+    # burst loop's delay sets vp's swing and the burst rate; on the extracted lift the
+    # 1.5 uA comparator left the bursts at 2-4 MHz, where the LDO rejects only 3-17 dB
+    # (docs/hand_pump.md section 9). The real Vgs at 4.5 uA is ~0.6 V: ~4.2 uA at VIN_min.
     set rbias_w $rd_w
     set Rbias [expr {([rung::dget vin_min] - 0.55)/$ibias}]
     set rbias_l [expr {($Rbias - $rhd)*$weff/$rsh - 0.247}]

@@ -143,7 +143,8 @@ measured at code +15: 1.2556 / 1.2649 / 1.2407 (tt/ss125/ff-40). Trimmed 3-sigma
   RC (Rt||Rb ~ 420 kohm x ~60 fF) cost ~50 ns and the delay was 108 ns.
 * Comparator: NMOS pair nfet W2/L0.5 x2 (input CM 1.22 V, PMOS pair would need 1.85 V),
   lvt PMOS mirror W1/L1, PMOS CS second stage lvt W2/L1 with nfet current-source load,
-  two inverters -> en. Bias 1.5 uA/branch from res_high_po (VIN - Vgs)/Rbias (Rbias 713 kohm).
+  two inverters -> en. Bias 1.5 uA/branch from res_high_po (VIN - Vgs)/Rbias (Rbias 713 kohm); 4.5 uA (Rbias
+  237 kohm, 6 segments) since session 6, for the burst loop's speed (docs/hand_pump.md section 9).
   Offset hand: 3.36 mV/sqrt(1) per device -> 2.4 mV pair x vp/vref (4.2) = 10 mV sigma at vp.
 * Start-up default: while vref < ~0.5 V an inverter (pfet_01v8 W1/L1, nfet W0.42/L4) on vref
   pulls o low -> en HIGH. Measured with the real bgr: en follows VIN from VIN = 0.72 V (tt) /
