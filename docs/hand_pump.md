@@ -219,3 +219,37 @@ it, rather than shrink it: gate the clock only on whole periods (a latch on en i
 so bursts lock to integer clock periods), or regulate the pump linearly (clock-driver
 drive strength set by an error amplifier, no bursts) -- the second would also let the
 reservoirs shrink, which the area row needs (docs/area.md).
+
+## 9. A faster burst comparator (pumpreg bias 1.5 -> 4.5 uA, session 6)
+
+**Finding.** On the CI netlist set (schematic pumpreg, clkdrv and bgr) the bursts come
+every ~110 ns; on the whole extracted lift they come at 2-4 MHz, right in the LDO's
+rejection dip. Swapping only the top-level wiring back to the schematic (blocks still
+extracted) gives the same 2-4 MHz bursts (vout rms 10.8 mV against 11.7), so the slow
+loop is in the extracted blocks, not in the channel: the comparator's internal nodes
+carry their layout capacitance at a 1.5 uA bias.
+
+**Change.** `size_pumpreg -ibias` 1.5 -> 4.5 uA: Rbias 713 -> 237 kohm (6 segments of
+42.92 um instead of 14 of 55.32, leaf preg_rbias redrawn by scripts/leaf/preg_lib.tcl).
+The tail (2 units) and the second stage (1 unit) mirror the bias, so both carry 3x the
+current. bench/pumpreg.sp: large-step delay 11 -> 5.5 ns (tt), trip points within 3 mV,
+hysteresis 24-33 mV (was 30-32), start-up default unchanged; current from VIN
++9.5 uA (bgr + preg 16 -> 25.5 uA at tt), nothing next to the pump's mA. preg1 is 2 um
+narrower (76.58 um); lift's bbox is unchanged. Tripling the tail and second-stage units at
+1.5 uA instead (tail_m 6, cs_m 3) gave vout rms 4.1 mV but widened preg1 to 104.58 um and
+lift to 0.2012 mm2, so the bias was raised instead.
+
+**Measured on the whole extracted lift** (build/spice_pex_lift, tt 27 C 1.8 V, 100 uA,
+lift_tran 60 us, statistics over the last 20 us; rms by band from an FFT):
+
+| design | vp p-p | vout p-p | vout rms | vout rms 2-4 MHz | vout rms 4-8 MHz |
+|---|---|---|---|---|---|
+| session 5 (no vpres, bias 1.5 uA) | 261 mV | 69.8 mV | 14.4 mV | 17.3 (peak) | 4.1 |
+| + vpres (section 8) | 161 mV | 58.6 mV | 11.7 mV | 14.4 | 1.3 |
+| + vpres, tail_m 6 / cs_m 3 (not taken: area) | 112 mV | 22.9 mV | 4.1 mV | 4.3 | 1.5 |
+| + vpres, bias 4.5 uA (this design) | 106 mV | 22.2 mV | 6.8 mV | 8.4 | 1.8 |
+
+(the band columns are FFT amplitudes in mV.) The rail now moves 22 mV p-p instead of 70
+at tt; docs/signoff.md has the five lift_tran points. It is still a burst regulator: the
+remaining 2-4 MHz component is the beat of the bursts against the clock, and the ways to
+remove it are those of section 8 (whole-period gating, or linear pump regulation).
