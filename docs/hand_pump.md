@@ -242,14 +242,14 @@ lift to 0.2012 mm2, so the bias was raised instead.
 **Measured on the whole extracted lift** (build/spice_pex_lift, tt 27 C 1.8 V, 100 uA,
 lift_tran 60 us, statistics over the last 20 us; rms by band from an FFT):
 
-| design | vp p-p | vout p-p | vout rms | vout rms 2-4 MHz | vout rms 4-8 MHz |
+| design | vp p-p | vout p-p | vout rms | vout 2-4 MHz band | vout 4-8 MHz band |
 |---|---|---|---|---|---|
-| session 5 (no vpres, bias 1.5 uA) | 261 mV | 69.8 mV | 14.4 mV | 17.3 (peak) | 4.1 |
+| session 5 (no vpres, bias 1.5 uA) | 261 mV | 69.8 mV | 14.4 mV | 17.3 | 4.1 |
 | + vpres (section 8) | 161 mV | 58.6 mV | 11.7 mV | 14.4 | 1.3 |
 | + vpres, tail_m 6 / cs_m 3 (not taken: area) | 112 mV | 22.9 mV | 4.1 mV | 4.3 | 1.5 |
 | + vpres, bias 4.5 uA (this design) | 106 mV | 22.2 mV | 6.8 mV | 8.4 | 1.8 |
 
-(the band columns are FFT amplitudes in mV.) The rail now moves 22 mV p-p instead of 70
+(band columns: rms of the FFT bins in the band, Hanning window, mV.) The rail now moves 22 mV p-p instead of 70
 at tt; docs/signoff.md has the five lift_tran points. It is still a burst regulator: the
 remaining 2-4 MHz component is the beat of the bursts against the clock, and the ways to
 remove it are those of section 8 (whole-period gating, or linear pump regulation).
