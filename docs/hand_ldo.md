@@ -189,5 +189,7 @@ This is the next circuit item after the area.
 **Session 6:** a second vp reservoir over the bandgap's rows (`vpres`, 58 pF, no area)
 halves the vp swing; post-layout (CI set) vout p-p falls 17.7 -> 9.3 mV at tt and
 13.0 -> 8.4 mV at ss/125, and moves 4.5 -> 6.8 mV at ff/-40, where the bursts had locked
-to two clock periods. Numbers and the remaining options in docs/hand_pump.md section 8;
-whole-lift figures in docs/signoff.md.
+to two clock periods. Numbers and the remaining options in docs/hand_pump.md section 8.
+On the whole extracted lift the bursts sat at 2-4 MHz because the extracted comparator was
+slow at 1.5 uA; at 4.5 uA (docs/hand_pump.md section 9) tt/100 uA vout moves 22.2 mV p-p
+(rms 6.8 mV) against 69.8 mV (rms 14.4 mV) in session 5. Sign-off: docs/signoff.md.
