@@ -223,6 +223,26 @@ lappend md ""
 set ntot [dict size $res]
 set overall [expr {$nfail ? "FAIL: $nfail row(s) fail" : ($nincomp || !$complete ? "INCOMPLETE" : "PASS: all $ntot rows pass at every point")}]
 lappend md "**Sign-off: $overall.**"
+# the rail between the fclk ripple row and the mean: lift_tran's peak-to-peak over its last
+# 40 clock periods, which holds the pump regulation's burst ripple (not a row of the brief:
+# printed so that it is watched, docs/hand_pump.md sections 8-9)
+set lr {}
+foreach p $lift_points {
+    foreach f [lsort [glob -nocomplain [file join $sim $tag lift_tran ${p}_*.res]]] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        set v {}
+        foreach k {vout ripple_pp vp_avg vp_peak vout_peak} {
+            if {[regexp -line "^$k (\\S+)" $t -> x] && [string is double -strict $x]} { dict set v $k $x } else { dict set v $k - }
+        }
+        set ld [string range [file rootname [file tail $f]] [string length $p]+1 end]
+        set pp [dict get $v ripple_pp]
+        lappend lr "| $p | $ld | [dict get $v vout] | [expr {$pp eq "-" ? "-" : [format %.1f [expr {$pp*1e3}]]}] | [dict get $v vp_avg] | [dict get $v vp_peak] | [dict get $v vout_peak] |"
+    }
+}
+if {[llength $lr]} {
+    lappend md "" "Rail detail from lift_tran (not a row of the brief): vout mean and peak-to-peak over the last 40 clock periods (2 us; the pump regulation's burst ripple), vp mean, and the start-up peaks of vp and vout." ""
+    lappend md "| point | load A | vout V | vout p-p mV | vp V | vp peak V | vout peak V |" "|---|---|---|---|---|---|---|" {*}$lr
+}
 if {[llength $missing]} { lappend md "" "Missing results ([llength $missing]): [join [lrange $missing 0 39] {, }][expr {[llength $missing] > 40 ? ", ..." : ""}]" }
 if {[llength $errored]} { lappend md "" "Errored runs ([llength $errored]): [join [lrange $errored 0 39] {, }]" }
 lappend md "" "Full per-point tables: build/reports/signoff_all.txt, build/reports/signoff_lift.txt (not committed, nor are the waveforms)." ""
