@@ -87,3 +87,31 @@ added ~60 fF on the pass gate and phase margin fell to 41.5 deg at ff/0 uA.
 - Pump-capacitor quarter faults now on the output stage (stage 5): schematic caught at
   ss/125/1.62 (4.337 V), extracted caught at ss/-40/1.62 (4.109 V vs 4.491 V unplanted).
   Inner stages are not caught at any point tried (docs/hand_pump.md).
+
+## Session 6 (2026-12-16): the regulation-burst ripple on the rail
+
+The ripple at fclk (the brief's row) was always small; what moved the rail was the pump
+regulation's bursts, which the LDO passes at 2-4 MHz (not a row of the brief; now printed
+in docs/signoff.md as "rail detail"). Two changes, both without area:
+
+| step | what | whole extracted lift, tt/27 C/1.8 V/100 uA, 20 us window |
+|---|---|---|
+| session 5 | — | vp 261 mV p-p, vout 69.8 mV p-p, 14.4 mV rms |
+| vpres | 9 stacked 40x40 MiM footprints (58 pF) on vp, laid over bgr1's lower rows (`rung::vpres`, `rung::top -res`) | vp 161, vout 58.6 p-p, 11.7 rms |
+| comparator bias | pumpreg bias 1.5 -> 4.5 uA (Rbias 6 x 42.92 um) | vp 106, vout 22.2 p-p, 6.8 rms |
+
+- Layout: lift 478.68 x 398.58 um = 0.1908 mm2 (unchanged), Magic drc(full) 0 and
+  KLayout 0, LVS clean hierarchical and flat against the schematic, LRC closed; every
+  leaf DRC 0 / LVS clean (63 leaves).
+- Sign-off, 45 points on the whole extracted lift (docs/signoff.md): every row passes but
+  area; ripple at fclk worst 0.756 -> 0.212 mV, start-up worst 44.2 -> 34.5 us, vout p-p
+  over 40 clock periods 8.8-20.6 mV at the five lift_tran points (session 5: 22-70 mV).
+- `rung::top` now checks every met4 drop through the channel against the others: the
+  smaller preg1 had put its en drop 1.06 um from the pump's vp riser (a short that LVS
+  would have reported only as a merged net); the preg's vp spine is now put on that riser.
+- `bench/area.tcl -overlay`: the schematic-stage estimate lets a MiM-only block claim only
+  its host's MOS rows (unit-tested); it is what limits vpres to 9 footprints.
+- Open: area 0.1908 against 0.12 mm2 (docs/area.md); the remaining 2-4 MHz beat of the
+  bursts against the clock (docs/hand_pump.md sections 8-9); start-up peaks of vout up to
+  4.64 V (sf/-40, ss/125) and of vp up to 5.62 V (fs/125/1.98; every gate oxide stays
+  below 4.31 V).
