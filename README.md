@@ -18,7 +18,7 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
                # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift,
                # the post-layout benches at the three PVT points, the Verilog-A model against
                # them, and the views (symbol, LEF, pin cross-check, datasheet).
-               # Measured: 40 min on 2 cores (clean clone, taskset -c 6,7, 2026-12-16).
+               # Measured: 38 min on 2 cores (clean clone, taskset -c 0,1, 2026-12-16, session 6).
 ```
 
 `make test` prints how long each step took. Other targets:
