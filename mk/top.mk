@@ -10,14 +10,19 @@ TMAKE = $(MAKE) --no-print-directory
 top-sch:
 	tclsh scripts/lift_sch.tcl -out build/top_layout/lift_sch.spice
 
-# a bad option must be refused, name the option and write nothing
+# a bad option must be refused, name the option and write nothing; two met4 drops of
+# different nets 1.06 um apart in the channel (the preg1 en drop on the pump's vp riser,
+# session 6) must be refused by rung::_tvcheck
 top-bad:
 	@mkdir -p build/top_layout; rm -f build/top_layout/badtop.mag build/spice_layout/badtop.spice; \
 	printf '%s\n' 'source ../tcl/rung/place.tcl' 'foreach f [lsort [glob ../tcl/rung/*.tcl]] { if {[file tail $$f] ni {place.tcl stamp.tcl}} { source $$f } }' \
 	  'if {[catch {rung::top badtop cp5 ldo45 -fingers 3} e]} { puts "REFUSED: $$e" } else { puts "ACCEPTED" }' \
-	  'if {[catch {rung::top badtop cp5 nosuchcell} e]} { puts "REFUSED: $$e" } else { puts "ACCEPTED" }' 'quit -noprompt' > build/top_layout/bad.tcl; \
+	  'if {[catch {rung::top badtop cp5 nosuchcell} e]} { puts "REFUSED: $$e" } else { puts "ACCEPTED" }' \
+	  'if {[catch {rung::_tvcheck badtop {{en 448.745 135.08 144.98 0.6} {vp 447.685 46.3 142.08 1.0}}} e]} { puts "REFUSED: $$e" } else { puts "ACCEPTED" }' \
+	  'quit -noprompt' > build/top_layout/bad.tcl; \
 	cd build && $(MAGIC) top_layout/bad.tcl </dev/null 2>&1 | grep -E '^(REFUSED|ACCEPTED)' | tee top_layout/bad.log; cd ..; \
 	test $$(grep -c "^REFUSED: .*-fingers" build/top_layout/bad.log) -eq 1 && test $$(grep -c "^REFUSED: .*nosuchcell" build/top_layout/bad.log) -eq 1 \
+	  && test $$(grep -c "^REFUSED: .*met4 drop of en at x=448.745" build/top_layout/bad.log) -eq 1 \
 	  && test ! -e build/mag/badtop.mag && test ! -e build/spice_layout/badtop.spice && echo "top bad options: refused, nothing written"
 
 top-layout-test:

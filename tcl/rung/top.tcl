@@ -65,6 +65,8 @@ namespace eval rung {
         clk  {inst Xclk  ports {clk clk en en phi1 phi1 phi2 phi2 vdd vin vss vss}}
         res  {inst Xres  ports {vp vp vss vss}}
     }
+    # the block roles, in the order the LVS reference lists them
+    variable top_roles {bgr preg clk pump ldo res}
 }
 
 # -- block cell info, read from the saved .mag (pure Tcl) ----------------------
@@ -128,7 +130,7 @@ proc rung::_tvdrop {net px py w} {
 # (plus the via3 pad at a track end): a block pin that lands on another net's drop
 # would short them; say which and where
 proc rung::_tvcheck {name vsegs} {
-    set pad [expr {max([rule met4_w], 0.49)}]
+    set pad [via_pad metal4 [list [list [rule via3_w] [rule via3_m4_enc]]]]
     set n [llength $vsegs]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $vsegs $i] na xa ya0 ya1 wa
@@ -202,6 +204,7 @@ proc rung::top_check {name pump ldo args} {
         magdir [file join $root build mag] spicedir [file join $root build spice_layout] \
         outdir [file join $root build mag]] $args]
     if {![_netname_ok $name]} {error "top: bad cell name '$name'"}
+    variable top_roles
     set cells [dict create pump $pump ldo $ldo bgr [dict get $o bgr] preg [dict get $o preg] clk [dict get $o clk] res [dict get $o res]]
     variable top_blocks
     set info {}
@@ -220,12 +223,13 @@ proc rung::top_check {name pump ldo args} {
         dict set i cell $cell
         dict set info $role $i
     }
-    if {[llength [lsort -unique [dict values $cells]]] != 6} {error "top $name: the six block cells must differ ([dict values $cells])"}
+    if {[llength [lsort -unique [dict values $cells]]] != [llength $top_roles]} {error "top $name: the [llength $top_roles] block cells must differ ([dict values $cells])"}
     return [dict create opts $o info $info]
 }
 
 proc rung::top {name pump ldo args} {
     variable top_blocks
+    variable top_roles
     set t0 [::tcl::clock::milliseconds]
     set chk [top_check $name $pump $ldo {*}$args]
     set o [dict get $chk opts]; set info [dict get $chk info]
@@ -304,15 +308,16 @@ proc rung::top {name pump ldo args} {
     dict set bbs bgr  [_top_place [dict get $I bgr cell]  Xref  $bgr_x $Yt]
     dict set bbs preg [_top_place [dict get $I preg cell] Xreg  $preg_x $Yt]
     dict set bbs res  [_top_place [dict get $I res cell]  Xres  $res_x $res_y]
+    set at [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt res $res_x $res_y]
     # placement check: Magic's bbox = the one computed from the .mag
-    foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt res $res_x $res_y] {
+    foreach {k x y} $at {
         lassign [dict get $bbs $k] a b c d
         if {abs($a-$x) > 0.006 || abs($b-$y) > 0.006 || abs(($c-$a)-[_tW $k]) > 0.006 || abs(($d-$b)-[_tH $k]) > 0.006} {
             error "top $name: block $k placed at [dict get $bbs $k], expected $x $y size [_tW $k] x [_tH $k]"
         }
     }
     set P {}
-    foreach {k x y} [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt res $res_x $res_y] {
+    foreach {k x y} $at {
         dict for {pin v} [dict get $I $k pins] {
             if {[string first . $pin] >= 0} continue
             dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y [expr {$k eq "clk" ? "both" : "none"}]]
@@ -440,7 +445,7 @@ proc rung::top {name pump ldo args} {
     set fh [open $f]; set txt [read $fh]; close $fh
     set out {}
     foreach line [split $txt \n] {
-        if {[regexp {^use (\S+)\s+(\S+)} $line -> c i] && $c in [lmap k {pump ldo bgr preg clk res} {dict get $I $k cell}]} {
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> c i] && $c in [lmap k $top_roles {dict get $I $k cell}]} {
             set md [file normalize [dict get $o magdir]]
             set line [expr {$md eq [file normalize [file dirname $f]] ? "use $c  $i" : "use $c  $i [_relpath [file dirname $f] $md]"}]
         }
@@ -460,10 +465,11 @@ proc rung::top {name pump ldo args} {
 # a subckt met twice must be identical) and the top subckt.
 proc rung::top_lnet {name info file} {
     variable top_blocks
+    variable top_roles
     set seen {}
     set out [list "* $name -- top layout reference written by rung::top (tcl/rung/top.tcl)" \
                   "* block reference netlists (rung::lnet_write) included; netgen compares every block hierarchically"]
-    foreach k {bgr preg clk pump ldo res} {
+    foreach k $top_roles {
         set fh [open [dict get $info $k spice]]; set txt [read $fh]; close $fh
         set txt [regsub -all {\n\+} $txt " "]
         set cur ""; set body {}
@@ -486,7 +492,7 @@ proc rung::top_lnet {name info file} {
         if {![dict exists $seen [dict get $info $k cell]]} {error "top_lnet $name: [dict get $info $k spice] defines no .subckt [dict get $info $k cell]"}
     }
     lappend out "" ".subckt $name vin clk vout vss"
-    foreach k {bgr preg clk pump ldo res} {
+    foreach k $top_roles {
         set inst [dict get $top_blocks $k inst]
         set cell [dict get $info $k cell]
         # port order of the block subckt
