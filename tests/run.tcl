@@ -1,70 +1,23 @@
 #!/usr/bin/env tclsh
-# tests/run.tcl -- unit tests of the mechanism: options, template render, flattener,
-# and that the spec checker FAILS on a bad value, a missing/empty/errored result,
-# an unknown row and a malformed table. Cases live in tests/cases/.
+# tests/run.tcl -- the unit tests: every tests/t_*.tcl in its own tclsh (each sources
+# tests/lib.tcl and ends with one "TESTS <file>: P passed, F failed" line). A file that
+# dies or prints no TESTS line counts as one failed check.
+#   tclsh tests/run.tcl [-only t_spec]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
-source [file join $root tcl rung design.tcl]
-source [file join $root tcl rung flat.tcl]
-set fails 0; set n 0
-proc t {name script expect} {
-    global fails n; incr n
-    set rc [catch {uplevel #0 $script} res]
-    set got [expr {$rc ? "error: $res" : $res}]
-    if {![string match $expect $got]} { incr fails; puts "FAIL $name: got '[string range $got 0 300]' want '$expect'" } else { puts "ok   $name" }
+set o [rung::opts tests/run.tcl {only ""} $argv]
+set files [lsort [glob [file join $root tests t_*.tcl]]]
+set p 0; set f 0
+foreach tf $files {
+    set name [file rootname [file tail $tf]]
+    if {[dict get $o only] ne "" && $name ne [dict get $o only]} continue
+    set rc [catch {exec tclsh $tf 2>@1} out]
+    set out [regsub {\nchild process exited abnormally$} $out {}]
+    puts $out
+    if {[regexp -line {^TESTS \S+: (\d+) passed, (\d+) failed$} $out -> a b]} {
+        incr p $a; incr f $b
+        if {$rc && !$b} { incr f; puts "FAIL $name: exit $rc with no failed check" }
+    } else { incr f; puts "FAIL $name: no TESTS line (died?)" }
 }
-set cases [file join $root tests cases]
-
-# options
-t opts-merge  {dict get [rung::opts x {a 1 b 2} -b 3] b} 3
-t opts-unknown {rung::opts x {a 1} -zz 3} "error: x: unknown option '-zz'*"
-t opts-odd    {rung::opts x {a 1} -a} "error: x: options must be*"
-# render
-t render-missing {
-    set rung::root [file join $cases render]; rung::render blk {w 1}
-} "error: render blk: placeholder @l@*"
-t render-extra {
-    set rung::root [file join $cases render]; rung::render blk {w 1 l 2 q 3}
-} "error: render blk: sizing key 'q'*"
-t render-ok {
-    set rung::root [file join $cases render]; string trim [rung::render blk {w 1 l 2}]
-} "*W=1 L=2*"
-set rung::root $root
-# flattener: two levels, port mapping, ground
-t flat {
-    set fh [open [file join $cases flat.spice]]; set txt [read $fh]; close $fh
-    lsort [lmap d [rung::mos_devices $txt] {lrange $d 0 4}]
-} "{x1.xa.xm1 x1.y a 0 0} {x1.xb.xm1 out x1.y 0 0}"
-
-# spec checker against prepared result sets
-proc chk {sub args} {
-    global root cases
-    set rc [catch {exec tclsh [file join $root spec check.tcl] -sim [file join $cases check $sub] \
-        -tag t -points tt_27_1.8 -stamp /nonexistent {*}$args 2>@1} out]
-    return "rc=$rc [join [lmap l [split $out \n] {expr {[regexp {PASS|FAIL|check.tcl:} $l] ? $l : [continue]}}] { / }]"
-}
-t check-pass    {chk good -rows "dropout iq"} "rc=0*PASS*PASS*"
-t check-value   {chk bad -rows "dropout"} "rc=1*dropout*FAIL  (worst*"
-t check-missing {chk good -rows "pm"} "rc=1*pm*FAIL (missing ldo_lg*"
-t check-empty   {chk empty -rows "dropout"} "rc=1*FAIL (*dropout=*"
-t check-simerr  {chk simerr -rows "dropout"} "rc=1*FAIL (*error simulator*"
-t check-unknown {chk good -rows "bogus"} "rc=1*unknown row 'bogus'*"
-t check-table   {chk good -table [file join $cases check bad_table.txt]} "rc=1*check.tcl:*"
-# area estimate: an overlay block adds only the MiM beyond its host's MOS rows
-proc area_ov {top ov} {
-    global root cases
-    set out [file join $root build tests_area]
-    file delete -force $out
-    set rc [catch {exec tclsh [file join $root bench area.tcl] -netlists [file join $cases area] -out $out \
-        -tag t -top $top -overlay $ov 2>@1} msg]
-    if {$rc} { return "rc=$rc $msg" }
-    set fh [open [file join $out t area tt_27_1.8_0.res]]; set t [read $fh]; close $fh
-    regexp {area_mm2 (\S+)} $t -> a
-    return [format "rc=0 %.0f" [expr {$a*1e6}]]
-}
-t area-overlay-fits {area_ov topok {small host}} "rc=0 330"
-t area-overlay-over {area_ov topbig {big host}} "rc=0 450"
-t area-overlay-none {area_ov topbig {}} "rc=0 780"
-t area-overlay-bad  {area_ov topok {small nohost}} "rc=1 *no such block*"
-puts "unit tests: [expr {$n-$fails}]/$n passed"
-exit [expr {$fails ? 1 : 0}]
+puts "CHECKS unit: $p passed, $f failed"
+exit [expr {$f ? 1 : 0}]
