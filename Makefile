@@ -1,4 +1,4 @@
-# rung-lift -- make setup | make (main job) | make test (CI) | make sim CORNER= TEMP= VIN= | make mc RUNS= | make spec | make faults
+# rung-lift -- make setup | make (main job) | make test (CI) | make sim CORNER= TEMP= VIN= | make mc RUNS= | make spec | make faults | make release
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -9,16 +9,42 @@ TEMP ?= 27
 VIN ?= $(if $(filter ss,$(CORNER)),1.62,$(if $(filter ff,$(CORNER)),1.98,1.8))
 RUNS ?= 20
 TAG ?= sch
-CI_POINTS := tt_27_1.8 ss_125_1.62 ff_-40_1.98
+# the PVT points CI runs: the "points:" line of spec/spec.txt (tests/t_brief.tcl holds it
+# against the brief: typical, two extreme corners, the three VIN values)
+CI_POINTS := $(shell sed -n 's/^points: *//p' spec/spec.txt)
 STEP = scripts/step.sh
+UNMET = tclsh spec/unmet.tcl
 
-.PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis
+.PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
+        area-layout unmet release ci-points
 all: setup netlist
+	@rm -f build/tally.txt
 	$(STEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
 	$(STEP) "drc lift" $(MAKE) --no-print-directory drc CELL=lift
 	$(STEP) "lvs lift" $(MAKE) --no-print-directory lvs CELL=lift
 	$(STEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
-	$(STEP) "spec tt" tclsh spec/check.tcl -points tt_27_1.8 -tag $(TAG) -report build/reports/spec_tt.txt
+	$(STEP) "spec tt" $(MAKE) --no-print-directory spec POINTS=tt_27_1.8 SPEC_REPORT=build/reports/spec_tt.txt
+	@$(UNMET)
+	@scripts/tally.sh build/tally.txt
+
+# the spec's area row: the bounding box of the lift layout (rebuilt when a layout source changed)
+LAYOUT_SRC := scripts/build.tcl $(wildcard tcl/rung/*.tcl mag/leaf/*.mag)
+build/mag/lift.mag: $(LAYOUT_SRC)
+	$(MAKE) --no-print-directory build
+area-layout: build/mag/lift.mag
+	tclsh bench/area_layout.tcl -cell lift -tag $(TAG) -points "$(POINTS)"
+
+# the list of figures not yet met (spec/unmet.txt); make release refuses while it holds a row
+unmet:
+	@$(UNMET)
+release:
+	@$(UNMET) -release 1
+	$(MAKE) --no-print-directory test
+	@mkdir -p build/release
+	tar czf build/release/rung-lift-$$(git describe --always --dirty).tar.gz README.md spec views docs/datasheet.md docs/datasheet
+	@echo "release: build/release/rung-lift-$$(git describe --always --dirty).tar.gz"
+ci-points:
+	@echo $(CI_POINTS)
 
 # the user's command line: cp5 and ldo45 (and lift once rung::top exists) into build/mag/
 build:
@@ -47,9 +73,11 @@ ifeq ($(POST),1)
 	$(MAKE) --no-print-directory sim-point NETLISTS=build/spice_pex_lift SIGNOFF_TAG=pex_sim CORNER=$(CORNER) TEMP=$(TEMP) VIN=$(VIN) BENCHES="$(SIM_BENCHES)"
 else
 	$(STEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
-	tclsh spec/check.tcl -points $(CORNER)_$(TEMP)_$(VIN) -tag $(TAG) -rows "vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide" \
+	$(MAKE) --no-print-directory area-layout POINTS=$(CORNER)_$(TEMP)_$(VIN)
+	tclsh spec/check.tcl -points $(CORNER)_$(TEMP)_$(VIN) -tag $(TAG) -rows "vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8" \
 	   -report build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
 endif
+	@$(UNMET)
 
 POINTS ?= $(CI_POINTS)
 MCRUNS ?= $(RUNS)
@@ -58,10 +86,12 @@ ci-sim:
 	tclsh bench/area.tcl -points "$(POINTS)" -tag $(TAG)
 	tclsh bench/plan.tcl -points "$(POINTS)" -tag $(TAG) -mc_runs $(MCRUNS) > build/sim/$(TAG)/plan.txt
 	@echo "running $$(wc -l < build/sim/$(TAG)/plan.txt) bench runs on $(JOBS) jobs"
-	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/$(TAG)/plan.txt || true
+	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/$(TAG)/plan.txt
 
+SPEC_REPORT ?= build/reports/spec.txt
 spec:
-	tclsh spec/check.tcl -points "$(CI_POINTS)" -tag $(TAG) -report build/reports/spec.txt
+	$(MAKE) --no-print-directory area-layout POINTS="$(POINTS)"
+	tclsh spec/check.tcl -points "$(POINTS)" -tag $(TAG) -report $(SPEC_REPORT)
 
 # mismatch MC of every row matching drives (bench/mc.tcl, mk/mc.mk): VOUT trimmed and
 # untrimmed, VREF, the error-amp and pair offsets; mean, sigma, worst run, yield, progress
@@ -108,7 +138,7 @@ PEXDIR  = $(if $(filter lift,$(PEXSET)),build/spice_pex_lift,build/spice_pex)
 PEXLABEL = $(if $(filter lift,$(PEXSET)),extracted lift; block benches on extracted cp5 cp5d ldo45,extracted cp5 cp5d ldo45 in the schematic top)
 PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6 ldo_step:5e-6 ldo_dc:0,100e-6 \
                ldo_noise:0,100e-6 ldo_psrr:0,100e-6 ldo_lg:0,1e-6,10e-6,100e-6
-PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup oxide
+PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8
 pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	@mkdir -p build/sim/pex
 	@for bl in $(PEX_BENCHES); do for pt in $(POINTS); do c=$${pt%%_*}; r=$${pt#*_}; t=$${r%%_*}; v=$${r#*_}; \
@@ -116,14 +146,10 @@ pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	    echo "-bench $$b -corner $$c -temp $$t -vin $$v -load $$l -tag pex -netlists $(PEXDIR)"; done; done; done \
 	  > build/sim/pex/plan.txt
 	@echo "post-layout: $$(wc -l < build/sim/pex/plan.txt) bench runs on $(JOBS) jobs"
-	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt || true
+	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt
+	tclsh bench/area_layout.tcl -cell lift -tag pex -points "$(POINTS)"
 	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout ($(PEXLABEL))" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
-	@# the area row from the layout bounding box of lift: printed, but it FAILS (0.19 mm2, docs/area.md
-	@# against 0.12 mm2) and is left out of this step's verdict: it is the open item of issue 5
-	tclsh bench/area_layout.tcl -cell lift -tag pex -points "$(POINTS)"
-	-tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout area (lift bounding box; not gating, issue 5 open)" \
-	  -rows area -report build/reports/spec_pex_area.txt
 
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
@@ -137,10 +163,10 @@ unit:
 # every step runs; the target fails at the end if any step failed (build/failed_steps)
 TSTEP = scripts/step.sh -k
 test: setup netlist
-	@rm -f build/failed_steps
+	@rm -f build/failed_steps build/tally.txt
 	@$(TSTEP) "unit tests" $(MAKE) --no-print-directory unit
 	@$(TSTEP) "benches x3 PVT + MC" $(MAKE) --no-print-directory ci-sim POINTS="$(CI_POINTS)" MCRUNS=$(RUNS)
-	@$(TSTEP) "spec check" $(MAKE) --no-print-directory spec
+	@$(TSTEP) "spec check (schematic, area from the layout)" $(MAKE) --no-print-directory spec POINTS="$(CI_POINTS)"
 	@$(TSTEP) "planted faults" $(MAKE) --no-print-directory faults
 	@$(TSTEP) "pump layout (cp5 DRC/LVS/LRC/PEX, sweep, bad options, layout faults)" $(MAKE) --no-print-directory pump-layout-test
 	@$(TSTEP) "LDO layout (ldo45 DRC/LVS/PEX, sweep, bad options)" $(MAKE) --no-print-directory ldo-layout-test
@@ -153,21 +179,23 @@ test: setup netlist
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex
 	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch" DS_POINTS="$(CI_POINTS)"
-	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; exit 1; fi
+	@$(UNMET)
+	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; scripts/tally.sh build/tally.txt; exit 1; fi
 	@echo "make test: all steps passed"
+	@scripts/tally.sh build/tally.txt
 
 clean:
 	rm -rf build
 
 include mk/layout.mk
--include mk/layout2.mk
--include mk/pump.mk
--include mk/ldo.mk
--include mk/bgr.mk
--include mk/preg.mk
--include mk/clk.mk
--include mk/top.mk
--include mk/views.mk
--include mk/views_va.mk
--include mk/mc.mk
--include mk/signoff.mk
+include mk/layout2.mk
+include mk/pump.mk
+include mk/ldo.mk
+include mk/bgr.mk
+include mk/preg.mk
+include mk/clk.mk
+include mk/top.mk
+include mk/views.mk
+include mk/views_va.mk
+include mk/mc.mk
+include mk/signoff.mk

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# bench/area.tcl -- schematic-stage area estimate of 'lift' from the rendered netlists:
+# bench/area.tcl -- schematic-stage area ESTIMATE of 'lift' from the rendered netlists:
 # every primitive's drawn footprint (device plus its own rules' surround) summed, times
-# a routing/guard-ring factor. Replaced by the layout bounding box from milestone 2 on.
+# a routing/guard-ring factor. A planning figure only, written to <tag>/area_est/ and
+# printed as an aside: the spec's area row is the layout bounding box (bench/area_layout.tcl).
 #   tclsh bench/area.tcl [-netlists build/spice] [-out build/sim] [-tag sch] -points "..."
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
@@ -92,6 +93,6 @@ set mm2 [expr {$tot*1e-6}]
 set lines [list "# bench area: per block, MOS x $route_factor + max(resistors x $route_factor, MiM x $cap_factor)" {*}$rows]
 lappend lines "area_mm2 [format %.5f $mm2]" "status ok"
 foreach pt $points {
-    rung::write_file [file join $out $tag area ${pt}_0.res] "[join $lines \n]\n"
+    rung::write_file [file join $out $tag area_est ${pt}_0.res] "[join $lines \n]\n"
 }
-puts "area: [format %.4f $mm2] mm2 (devices [format %.0f $adev] um2 x $route_factor, MiM [format %.0f $amim] um2 x $cap_factor)"
+puts "area estimate (planning, not the spec figure): [format %.4f $mm2] mm2 (devices [format %.0f $adev] um2 x $route_factor, MiM [format %.0f $amim] um2 x $cap_factor)"

@@ -2,8 +2,8 @@
 # bench/area_layout.tcl -- the area row from the LAYOUT: the bounding box of the top cell
 # (build/mag/<cell>.mag) computed in tclsh from its own paint rectangles and the boxes of its
 # instances after their transforms (Magic writes each `use` with `transform a b c d e f` and
-# `box x0 y0 x1 y1` in the child's coordinates). Writes <out>/<tag>/area/<pt>_0.res for
-# each point (the bbox does not depend on PVT), like bench/area.tcl does for the estimate.
+# `box x0 y0 x1 y1` in the child's coordinates). Writes <out>/<tag>/area_layout/<pt>_0.res
+# for each point (the bbox does not depend on PVT): the spec's area row in every table.
 #   tclsh bench/area_layout.tcl [-cell lift] [-mag build/mag] [-tag pex] [-out build/sim] -points "..."
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
@@ -41,7 +41,7 @@ if {!$n} { puts stderr "area_layout.tcl: no geometry in $f"; exit 1 }
 set w [expr {($x1-$x0)*$um}]; set h [expr {($y1-$y0)*$um}]
 set a [expr {$w*$h*1e-6}]
 foreach pt $points {
-    set d [file join $root $out $tag area]; file mkdir $d
+    set d [file join $root $out $tag area_layout]; file mkdir $d
     set r [open [file join $d ${pt}_0.res] w]
     puts $r "# layout bounding box of $cell ($f): [format %.2f $w] x [format %.2f $h] um"
     puts $r "area_mm2 [format %.5f $a]"

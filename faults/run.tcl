@@ -7,15 +7,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 source [file join $root faults lib.tcl]
-# unit of a row, for the message
+# unit of a row, for the message (tcl/rung/spec.tcl)
+source [file join $root tcl rung spec.tcl]
 proc rung::spec_show {row} {
-    global root
-    set fh [open [file join $root spec spec.txt]]; set t [read $fh]; close $fh
-    foreach l [split $t \n] {
-        set f [lmap x [split $l |] {string trim $x}]
-        if {[lindex $f 0] eq $row} {return [dict create show [lindex $f 5]]}
-    }
-    return {show ?:1}
+    return [dict create show [dict get [rung::spec_read [file join $::root spec spec.txt]] rows $row show]]
 }
 set o [rung::opts faults/run.tcl {points "tt_27_1.8 ss_125_1.62 ff_-40_1.98" jobs 2 only "" sim build/sim} $argv]
 dict with o {}

@@ -19,19 +19,11 @@ if {$out eq ""} {set out [file join $root views ${cell}_cace.yaml]}
 proc q {s} { return "'[string map {' ''} $s]'" }
 proc num {x} { set v [format %.6g $x]; return $v }
 if {[catch {views::pins $cell} pins]} {puts stderr "cace_yaml.tcl: $pins"; exit 2}
-set fh [open $spec]; set lines [split [read $fh] \n]; close $fh
-set rows {}
-foreach l $lines {
-    if {[string trim $l] eq "" || [string index [string trim $l] 0] eq "#"} continue
-    set f [lmap x [split $l |] {string trim $x}]
-    if {[llength $f] < 7} {puts stderr "cace_yaml.tcl: $spec: bad line '$l'"; exit 2}
-    lassign $f row src brief lo hi show
-    set note [string trim [join [lrange [split $l |] 6 end] |]]
-    if {![regexp {^([a-z_*0-9]+)\.([a-z_0-9]+)(?:@([-0-9e.,]+))?(?:#(\S+))?$} $src -> b k loads only]} {
-        puts stderr "cace_yaml.tcl: $spec: source '$src'"; exit 2
-    }
-    lappend rows [list $row $b $k [split $loads ,] $only $brief $lo $hi $show $note]
-}
+source [file join [file dirname [info script]] .. tcl rung spec.tcl]
+if {[catch {rung::spec_read $spec} sp]} {puts stderr "cace_yaml.tcl: $sp"; exit 2}
+set rows [lmap row [dict get $sp order] { set r [dict get $sp rows $row]
+    list $row [dict get $r bench] [dict get $r key] [dict get $r loads] [join [dict get $r only] ,] \
+        [dict get $r brief] [dict get $r lo] [dict get $r hi] [dict get $r show] [dict get $r note] }]
 # vin limits for the pin and the condition come from the vin row
 foreach r $rows { if {[lindex $r 0] eq "vin"} { set vmin [lindex $r 6]; set vmax [lindex $r 7] } }
 set y {}

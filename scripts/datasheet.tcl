@@ -90,18 +90,10 @@ P "Pin order = port order of `.subckt $cell` (held by `scripts/views_check.tcl`)
 P ""
 
 # ---------------------------------------------------------------- spec tables
-set spec_rows {}
-foreach l [split [rd $spec] \n] {
-    if {[string trim $l] eq "" || [string index [string trim $l] 0] eq "#"} continue
-    set f [lmap x [split $l |] {string trim $x}]
-    if {[llength $f] < 7} { puts stderr "datasheet.tcl: $spec: bad line '$l'"; exit 2 }
-    lassign $f row src brief lo hi show
-    set note [string trim [join [lrange [split $l |] 6 end] |]]
-    if {![regexp {^([a-z_*0-9]+)\.([a-z_0-9]+)(?:@([-0-9e.,]+))?(?:#(\S+))?$} $src -> b k loads only]} {
-        puts stderr "datasheet.tcl: $spec: source '$src'"; exit 2
-    }
-    lappend spec_rows [dict create row $row bench $b key $k loads [split $loads ,] only $only brief $brief lo $lo hi $hi show $show note $note]
-}
+source [file join [file dirname [info script]] .. tcl rung spec.tcl]
+if {[catch {rung::spec_read $spec} sp]} { puts stderr "datasheet.tcl: $sp"; exit 2 }
+set spec_rows [lmap row [dict get $sp order] {
+    set r [dict get $sp rows $row]; dict set r row $row; dict set r only [join [dict get $r only] ,]; set r }]
 proc margin {r x} {
     set m Inf
     if {[dict get $r lo] ne "-"} {set m [expr {min($m, $x - [dict get $r lo])}]}
@@ -118,7 +110,7 @@ proc measure {tagdir r pt} {
     dict with r {}
     if {$bench eq "point"} { return [list [lindex [split $pt _] 2] ""] }
     if {$bench eq "*"} {
-        set files [lmap f [glob -nocomplain [file join $tagdir * ${pt}_*.res]] {expr {[string match *oxide_max* [rd $f]] ? $f : [continue]}}]
+        set files [lmap f [glob -nocomplain [file join $tagdir * ${pt}_*.res]] {expr {[regexp -line "^(oxide_classes|$key) " [rd $f]] ? $f : [continue]}}]
         if {![llength $files]} {return [list "" "no transient result"]}
     } else {
         set files {}
@@ -132,7 +124,7 @@ proc measure {tagdir r pt} {
     foreach f $files {
         set d [readres $f]
         if {![resok $f]} {return [list "" "[file tail [file dirname $f]]/[file tail $f]: error"]}
-        if {![dict exists $d $key]} {return [list "" "[file tail $f]: no $key"]}
+        if {![dict exists $d $key]} { if {$bench eq "*"} continue; return [list "" "[file tail $f]: no $key"] }
         set x [lindex [dict get $d $key] 0]
         if {$best eq "" || [margin $r $x] < [margin $r $best]} {set best $x}
     }

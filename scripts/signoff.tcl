@@ -69,23 +69,20 @@ if {$run} {
     }
 }
 
-# ---- spec table
-set spec {}
-set fh [open spec/spec.txt]
-foreach l [split [read $fh] \n] {
-    if {[string trim $l] eq "" || [string index [string trim $l] 0] eq "#"} continue
-    set f [lmap x [split $l |] {string trim $x}]
-    lassign $f row src brief lo hi show
-    dict set spec $row [dict create src $src brief $brief lo $lo hi $hi show $show]
+# ---- spec table (tcl/rung/spec.tcl)
+source [file join $root tcl rung spec.tcl]
+if {[catch {rung::spec_read spec/spec.txt} sp]} { die $sp }
+set spec [dict create]
+dict for {row r} [dict get $sp rows] {
+    dict set spec $row [dict merge $r [dict create src [dict get $r bench].[dict get $r key]]]
 }
-close $fh
 proc lifted {row} { string match lift_tran.* [dict get $::spec $row src] }
 # rows: every spec row whose bench was run; mc (fixed-seed MC, make mc) is not a PVT row
 set rows_all {}; set rows_lift {}; set skipped {}
 dict for {row r} $spec {
     if {$row eq "mc"} continue
     set b [lindex [split [dict get $r src] .] 0]
-    if {$b ni {point area *} && $b ni $benches} { lappend skipped $row; continue }
+    if {$b ni {point area_layout *} && $b ni $benches} { lappend skipped $row; continue }
     if {[lifted $row]} { lappend rows_lift $row } else { lappend rows_all $row }
 }
 if {![llength $lift_points]} { lappend skipped {*}$rows_lift; set rows_lift {} }

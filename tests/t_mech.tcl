@@ -33,7 +33,7 @@ proc area_ov {top ov} {
     set rc [catch {exec tclsh [file join $root bench area.tcl] -netlists [file join $cases area] -out $out \
         -tag t -top $top -overlay $ov 2>@1} msg]
     if {$rc} { return "rc=$rc $msg" }
-    set fh [open [file join $out t area tt_27_1.8_0.res]]; set t [read $fh]; close $fh
+    set fh [open [file join $out t area_est tt_27_1.8_0.res]]; set t [read $fh]; close $fh
     regexp {area_mm2 (\S+)} $t -> a
     return [format "rc=0 %.0f" [expr {$a*1e6}]]
 }
