@@ -14,18 +14,20 @@ TAG ?= sch
 CI_POINTS := $(shell sed -n 's/^points: *//p' spec/spec.txt)
 STEP = scripts/step.sh
 UNMET = tclsh spec/unmet.tcl
+TSTEP = scripts/step.sh -k
+# the end of make and make test: the unmet list, the failed steps, "N passed, N failed"
+CLOSE = scripts/close.sh
 
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
         area-layout unmet release ci-points
 all: setup netlist
-	@rm -f build/tally.txt
-	$(STEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
-	$(STEP) "drc lift" $(MAKE) --no-print-directory drc CELL=lift
-	$(STEP) "lvs lift" $(MAKE) --no-print-directory lvs CELL=lift
-	$(STEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
-	$(STEP) "spec tt" $(MAKE) --no-print-directory spec POINTS=tt_27_1.8 SPEC_REPORT=build/reports/spec_tt.txt
-	@$(UNMET)
-	@scripts/tally.sh build/tally.txt
+	@rm -f build/failed_steps build/tally.txt
+	@$(TSTEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
+	@$(TSTEP) "drc lift" $(MAKE) --no-print-directory drc CELL=lift
+	@$(TSTEP) "lvs lift" $(MAKE) --no-print-directory lvs CELL=lift
+	@$(TSTEP) "sim tt" $(MAKE) --no-print-directory ci-sim POINTS=tt_27_1.8 MCRUNS=$(RUNS)
+	@$(TSTEP) "spec tt" $(MAKE) --no-print-directory spec POINTS=tt_27_1.8 SPEC_REPORT=build/reports/spec_tt.txt
+	@$(CLOSE) make
 
 # the spec's area row: the bounding box of the lift layout (rebuilt when a layout source changed)
 LAYOUT_SRC := scripts/build.tcl $(wildcard tcl/rung/*.tcl mag/leaf/*.mag)
@@ -68,16 +70,17 @@ netlist: stamp
 POST ?= 1
 SIM_BENCHES ?= lift_tran ldo_dc ldo_noise ldo_psrr ldo_lg ldo_step
 sim: netlist
+	@rm -f build/failed_steps build/tally.txt
 ifeq ($(POST),1)
-	$(MAKE) --no-print-directory pex-netlists-lift
-	$(MAKE) --no-print-directory sim-point NETLISTS=build/spice_pex_lift SIGNOFF_TAG=pex_sim CORNER=$(CORNER) TEMP=$(TEMP) VIN=$(VIN) BENCHES="$(SIM_BENCHES)"
+	@$(TSTEP) "post-layout netlists (whole extracted lift)" $(MAKE) --no-print-directory pex-netlists-lift
+	@$(TSTEP) "sim $(CORNER)_$(TEMP)_$(VIN) post-layout" $(MAKE) --no-print-directory sim-point NETLISTS=build/spice_pex_lift SIGNOFF_TAG=pex_sim \
+	   CORNER=$(CORNER) TEMP=$(TEMP) VIN=$(VIN) BENCHES="$(SIM_BENCHES)"
 else
-	$(STEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
-	$(MAKE) --no-print-directory area-layout POINTS=$(CORNER)_$(TEMP)_$(VIN)
-	tclsh spec/check.tcl -points $(CORNER)_$(TEMP)_$(VIN) -tag $(TAG) -rows "vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8" \
-	   -report build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
+	@$(TSTEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
+	@$(TSTEP) "spec $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory spec POINTS=$(CORNER)_$(TEMP)_$(VIN) \
+	   SPEC_ROWS="vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8" SPEC_REPORT=build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
 endif
-	@$(UNMET)
+	@$(CLOSE) "make sim"
 
 POINTS ?= $(CI_POINTS)
 MCRUNS ?= $(RUNS)
@@ -89,9 +92,10 @@ ci-sim:
 	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/$(TAG)/plan.txt
 
 SPEC_REPORT ?= build/reports/spec.txt
+SPEC_ROWS ?=
 spec:
 	$(MAKE) --no-print-directory area-layout POINTS="$(POINTS)"
-	tclsh spec/check.tcl -points "$(POINTS)" -tag $(TAG) -report $(SPEC_REPORT)
+	tclsh spec/check.tcl -points "$(POINTS)" -tag $(TAG) -report $(SPEC_REPORT)$(if $(SPEC_ROWS), -rows "$(SPEC_ROWS)")
 
 # mismatch MC of every row matching drives (bench/mc.tcl, mk/mc.mk): VOUT trimmed and
 # untrimmed, VREF, the error-amp and pair offsets; mean, sigma, worst run, yield, progress
@@ -107,6 +111,7 @@ faults: netlist pex-netlists
 	n=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^CAUGHT'); \
 	m=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^MISSED'); \
 	echo "faults: $$n caught, $$m missed (logs build/faults_spec.log, build/faults_layout.log)"; \
+	echo "CHECKS faults: $$n passed, $$((m + (rc != 0 && m == 0))) failed"; \
 	test $$rc -eq 0 -a $$m -eq 0 -a $$n -ge 9
 
 # Two post-layout netlist sets (scripts/pex_netlists.tcl, Magic C extraction, flat):
@@ -161,7 +166,6 @@ unit:
 	tclsh tests/run.tcl
 
 # every step runs; the target fails at the end if any step failed (build/failed_steps)
-TSTEP = scripts/step.sh -k
 test: setup netlist
 	@rm -f build/failed_steps build/tally.txt
 	@$(TSTEP) "unit tests" $(MAKE) --no-print-directory unit
@@ -179,10 +183,7 @@ test: setup netlist
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex
 	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch" DS_POINTS="$(CI_POINTS)"
-	@$(UNMET)
-	@if [ -s build/failed_steps ]; then echo "make test: FAILED steps:"; sed 's/^/  - /' build/failed_steps; scripts/tally.sh build/tally.txt; exit 1; fi
-	@echo "make test: all steps passed"
-	@scripts/tally.sh build/tally.txt
+	@$(CLOSE) "make test"
 
 clean:
 	rm -rf build

@@ -55,7 +55,9 @@ pump-layout-test:
 	(cd build && $(MAGIC) ../tests/cases/pump_faults.tcl </dev/null > faults_pump.log 2>&1) || { tail -3 build/faults_pump.log; exit 1; }; \
 	grep '^pump_faults' build/faults_pump.log; \
 	if $(LMAKE) lvs CELL=cp5_short MAGDIR=build/faults_pump REF=build/faults_pump/cp5.spice REFCELL=cp5 >/dev/null 2>&1; then echo "FAULT NOT CAUGHT: x2-y2 short"; exit 1; fi; \
-	grep -q 'FAIL: .*badnets' build/reports/lvs_cp5_short.txt && echo "caught: x2-y2 short -> $$(grep -m1 FAIL build/reports/lvs_cp5_short.txt)"; \
+	grep -q 'FAIL: .*badnets' build/reports/lvs_cp5_short.txt || { echo "x2-y2 short failed LVS for another reason: $$(grep -m1 FAIL build/reports/lvs_cp5_short.txt)"; exit 1; }; \
+	echo "caught: x2-y2 short -> $$(grep -m1 FAIL build/reports/lvs_cp5_short.txt)"; \
 	if out=$$(tclsh scripts/lrc.tcl -cell cp5_noring -magdir build/faults_pump -block '[CM]*' -name pump -kind p 2>&1); then echo "FAULT NOT CAUGHT: no ring"; exit 1; fi; \
-	echo "$$out" | grep -q 'missing guard ring around pump' && echo "caught: $$out"; \
+	echo "$$out" | grep -q 'missing guard ring around pump' || { echo "no ring failed LRC for another reason: $$out"; exit 1; }; \
+	echo "caught: $$out"; \
 	echo "pump-layout-test: cp5 DRC/LVS/LRC/PEX pass, $(words $(PUMP_TEST_OK)) sweep sets clean, $(words $(PUMP_TEST_BAD)) bad options rejected, 2 planted faults caught, $$(( $$(date +%s) - t0 )) s"

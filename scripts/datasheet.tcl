@@ -92,6 +92,8 @@ P ""
 # ---------------------------------------------------------------- spec tables
 source [file join [file dirname [info script]] .. tcl rung spec.tcl]
 if {[catch {rung::spec_read $spec} sp]} { puts stderr "datasheet.tcl: $sp"; exit 2 }
+set unmet [dict create]
+foreach u [rung::unmet_read [file join [file dirname [info script]] .. spec unmet.txt] $sp] { dict set unmet [dict get $u row] $u }
 set spec_rows [lmap row [dict get $sp order] {
     set r [dict get $sp rows $row]; dict set r row $row; dict set r only [join [dict get $r only] ,]; set r }]
 proc margin {r x} {
@@ -187,7 +189,7 @@ foreach tag $tags {
             continue
         }
         set mn [tcl::mathfunc::min {*}$vals]; set mx [tcl::mathfunc::max {*}$vals]
-        set res [expr {$worst >= 0 ? "PASS" : "**FAIL**"}]
+        set res [expr {$worst >= 0 ? "PASS" : ([dict exists $unmet $row] ? "**UNMET** (spec/unmet.txt, issue [dict get $unmet $row issue])" : "**FAIL**")}]
         if {[llength $errs]} { append res " ([llength $errs] point(s) not run)"; miss "spec row $row, tag $tag: [join $errs {; }]" }
         if {$src ne $tag} { append res " (tag $src)" }
         set cond [string map {| \\|} $note]

@@ -115,7 +115,7 @@ foreach {grp pts rows} [list all $points $rows_all lift $lift_points $rows_lift]
         foreach p $pts {
             set x [string trim [string range $l [dict get $off $p]+1 [dict get $off $p]+14]]
             if {$x eq "n/a"} continue
-            if {$x eq "MISSING" || ![string is double -strict $x]} { incr nm; continue }
+            if {$x in {MISSING ERROR} || ![string is double -strict $x]} { incr nm; continue }
             lappend vals $x
             if {$p eq "tt_27_1.8"} { set typ $x }
             set y [expr {$x*$s}]; set lo [dict get $r lo]; set hv [dict get $r hi]
@@ -124,12 +124,13 @@ foreach {grp pts rows} [list all $points $rows_all lift $lift_points $rows_lift]
             if {$ok} {incr np} else {incr nf}
         }
         set verdict FAIL; set worst -; set where -; set why ""
-        if {[regexp {\s(PASS|FAIL)\s+\(worst: (.*)\)\s*$} $l -> verdict w]} {
+        if {[regexp {\s(PASS|FAIL|UNMET|STALE)\s+\(worst: ([^)]*)\)(.*)$} $l -> verdict w why]} {
+            set why [string trim $why]
             # "pt pt_load" -> point, load; oxide: "pt bench device pair t=..."
             set wp [lindex $w 0]; set rest [lrange $w 1 end]
             if {[regexp "^${wp}_(\\S+)\$" $rest -> ld]} { set where "$wp, load $ld A" } elseif {$rest eq ""} { set where $wp } else { set where "$wp, $rest" }
-            regexp {\s(-?[0-9.eE+-]+)\s+(PASS|FAIL)\s+\(worst} $l -> mg
-        } elseif {[regexp {FAIL \((.*)\)\s*$} $l -> why]} { set verdict FAIL }
+            regexp {\s(-?[0-9.eE+-]+)\s+(PASS|FAIL|UNMET|STALE)\s+\(worst} $l -> mg
+        } elseif {[regexp {\sERROR\s+(.*)$} $l -> why]} { set verdict FAIL }
         # the worst value printed for the worst point
         if {$where ne "-"} { set worst [string trim [string range $l [dict get $off $wp]+1 [dict get $off $wp]+14]] }
         # only missing results (no measured failure): incomplete, worst over what exists
@@ -169,9 +170,9 @@ proc fmtlim {r} {
     return "[{*}$f $lo $s]..[{*}$f $hi $s] $u"
 }
 set stamp [exec tclsh tcl/rung/stamp.tcl]
-set nfail 0; set nincomp 0
+set nfail 0; set nincomp 0; set nunmet 0
 foreach row [dict keys $res] {
-    switch [dict get $res $row verdict] { FAIL {incr nfail} INCOMPLETE {incr nincomp} }
+    switch [dict get $res $row verdict] { FAIL - STALE {incr nfail} INCOMPLETE {incr nincomp} UNMET {incr nunmet} }
 }
 set complete [expr {![llength $missing] && ![llength $skipped]}]
 set md {}
@@ -218,7 +219,7 @@ dict for {row r} $spec {
 }
 lappend md ""
 set ntot [dict size $res]
-set overall [expr {$nfail ? "FAIL: $nfail row(s) fail" : ($nincomp || !$complete ? "INCOMPLETE" : "PASS: all $ntot rows pass at every point")}]
+set overall [expr {$nfail ? "FAIL: $nfail row(s) fail" : ($nincomp || !$complete ? "INCOMPLETE" : ($nunmet ? "every row passes but $nunmet UNMET, as spec/unmet.txt lists" : "PASS: all $ntot rows pass at every point"))}]
 lappend md "**Sign-off: $overall.**"
 # the rail between the fclk ripple row and the mean: lift_tran's peak-to-peak over its last
 # 40 clock periods, which holds the pump regulation's burst ripple (not a row of the brief:
@@ -248,7 +249,7 @@ puts $tables
 puts "signoff: wrote $report -- $overall"
 set bad 0
 foreach row [dict keys $res] {
-    if {[dict get $res $row verdict] ne "PASS"} {
+    if {[dict get $res $row verdict] ni {PASS UNMET}} {
         puts stderr "signoff: row $row [dict get $res $row verdict] (worst [dict get $res $row worst] at [dict get $res $row where]) [dict get $res $row why]"
         set bad 1
     }

@@ -13,15 +13,39 @@ make setup     # checks the tools and the kit (everything is part of the machine
 make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1, vpres1
                # and the top lift), DRC (Magic drc(full) + KLayout) and LVS of lift, every bench at
                # tt/27 C/1.8 V, the spec table
-make test      # the test suite (what CI runs): unit tests, every bench at the three PVT points,
+make test      # the test suite (what CI runs): unit tests (every gate's edge cases, the spec
+               # table held against the brief), every bench at the three PVT points,
                # the fixed-seed mismatch MC, the spec table, the planted faults (schematic and
                # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift,
                # the post-layout benches at the three PVT points, the Verilog-A model against
                # them, and the views (symbol, LEF, pin cross-check, datasheet).
-               # Measured: 38 min on 2 cores (clean clone, taskset -c 0,1, 2026-12-16, session 6).
+               # Measured: @CITIME@
 ```
 
-`make test` prints how long each step took. Other targets:
+`make test` prints how long each step took and how many checks it ran, then the unmet list
+and one closing line `N passed, N failed` (every check of every step: unit tests, spec rows
+per table, faults, compares; a step with no finer count is one check). `make` and `make sim`
+end the same way. Both exit non-zero if any step or check failed.
+
+## What is not met yet: `spec/unmet.txt`
+
+One list holds every figure of `spec/spec.txt` that the design does not meet yet; every run
+prints it, and nothing else is skipped, waived or non-gating. Today:
+
+```
+@UNMET@
+```
+
+How to read it: each row names the spec row, our limit and the brief's figure (both from
+`spec/spec.txt`), the value as last measured, where (PVT point, load, run), the issue meant to
+close it, and the cause. In a spec table such a row prints **UNMET** instead of FAIL and does
+not fail the run, but only at the points the list names (`*` = every point, patterns such as
+`*_*_1.98` allowed): a failure anywhere else is a FAIL, and a listed row that now passes is
+**STALE** and fails the run until it is taken off the list. A result that is missing, empty,
+errored, or of the wrong physical sign (`sense` column) is an **ERROR**, listed or not.
+`make release` refuses, naming the rows, while the list holds any.
+
+Other targets:
 
 | target | what it does |
 |---|---|
@@ -31,7 +55,8 @@ make test      # the test suite (what CI runs): unit tests, every bench at the t
 | `make pex-sim [POINTS="tt_27_1.8 ..."] [PEXSET=ci\|lift]` | post-layout: every pump/LDO bench on its extracted block (cp5, cp5d, ldo45) and the whole-block transient: with PEXSET=ci (CI) in the schematic top with those blocks extracted, with PEXSET=lift on the whole extracted lift (flat C extraction, top wiring included; ~5x slower), table labelled post-layout; the area row from the lift bounding box |
 | `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the whole extracted lift (`build/spice_pex_lift`), `docs/signoff.md` (worst case per row and where) |
 | `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, `docs/datasheet.md` with PNG plots; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
-| `make spec` | the spec table for the three CI points from the results in `build/sim/` |
+| `make spec` | the spec table for the CI points (the `points:` line of `spec/spec.txt`) from the results in `build/sim/`; the area row from the lift layout's bounding box (rebuilt if a layout source changed) |
+| `make unmet`, `make release` | print `spec/unmet.txt`; `make release` refuses while it holds a row, else runs `make test` and packs the views and datasheet into `build/release/` |
 | `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the output-stage pump cap quarter again on the extracted cp5 (and on the whole extracted lift when that set is used), at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
 
 Layout:
@@ -56,10 +81,10 @@ The layout flow is described in `docs/LAYOUT.md`.
 | `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
 | `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
 | `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan; results file), `plan.tcl` (which runs), `area.tcl` |
-| `spec/` | `spec.txt` (the table: brief figure, our limit, reason) and `check.tcl` (tclsh checker) |
+| `spec/` | `spec.txt` (the table: brief figure, our limit, sense, reason; the CI `points:`), `unmet.txt` (the one list of figures not yet met), `check.tcl` (tclsh checker), `unmet.tcl` (prints the list; `-release 1` refuses), `brief.tcl` (holds the table against the brief and against what CI runs) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
-| `tests/` | `run.tcl` (unit tests of the mechanism), `cases/` (inputs we wrote: sweeps, layout demos, checker cases), `fixtures/` (inputs from elsewhere; none yet) |
+| `tests/` | `run.tcl` runs every `t_*.tcl` (each sources `lib.tcl`): `t_mech` (mechanism), `t_spec` (every spec row's edges, result kinds, the unmet list), `t_brief` (the table against the brief); `cases/` (inputs we wrote: sweeps, layout demos, checker cases), `fixtures/` (inputs from elsewhere: `BRIEF.md`, a byte copy of `../shared/BRIEF.md`) |
 | `mag/leaf/` | hand-drawn Magic leaves, one `.mag` each with its `.spice`; `scripts/leaf/mk_<leaf>.tcl` drew each once |
 | `mk/` | make fragments for the layout flow (included by the Makefile) |
 | `build/` | everything generated (ignored by git) |

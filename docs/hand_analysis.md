@@ -82,7 +82,9 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
 exact 11:4 divider gives 4.50 V. Mismatch: vref sigma 7-10 mV (0.6-0.85 %) is too much for
 +-2 % at 3 sigma untrimmed (MC: 3-sigma deviation of VOUT 2.5-7 % untrimmed), so the code is
 set per die at test; `bench/vout_mc.sp` models that trim (vout x vref_nom / vref, plus half a
-step of quantisation) and the `mc` row holds the trimmed figure (0.66 % at 3 sigma).
+step of quantisation). lift has no trim hardware yet (issue 19), so since issue 14 the `mc` row
+holds the UNTRIMMED figure (2.12 % at 3 sigma over 200 runs; 2.70 % in CI's 20 runs) and is on
+`spec/unmet.txt`; the trimmed figure (0.66 %) is printed beside it as a model only.
 
 **Resistors.** Every resistor in the signal path is `res_high_po` (linear). The kit's
 `res_xhigh_po` model multiplies its resistance by `1 - bp2 + bp2*sqrt(1+(bq2*V*Efac)^2)`
@@ -107,7 +109,17 @@ precise measurement condition, which the table's note column states:
 * **Dropout** is vp - vout at the vp where vout has fallen 1 % below its value at vp = 5.1 V.
 
 The mismatch row (`mc`) is ours, added because VOUT accuracy is driven by matching: the
-fixed-seed MC's |mean +- 3 sigma - 4.5 V| must stay within 2 %.
+fixed-seed MC's |mean +- 3 sigma - 4.5 V| must stay within 2 %, untrimmed until a trim exists
+in hardware.
+
+Since issue 14 the table also has a `sense` column (a dropout, iq, noise, undershoot or PSRR
+attenuation of the wrong sign is an error, not a pass), the area row is the layout's bounding
+box in every table (the sizing estimate is printed beside it as a planning figure), the oxide
+row is split per device class (`oxide`: 5 V class at the brief's 5.5 V; `oxide_1v8`: the 1.8 V
+devices at the kit's documented 1.95 V, `tcl/rung/oxide.tcl`), and every figure not yet met is
+in the one list `spec/unmet.txt` with its issue. `spec/brief.tcl` (run by the unit tests) holds
+each limit against the brief: any limit that differs needs `revised:` and a reason in its note,
+and may differ by a factor of 2 at most.
 
 ## 4. Results at schematic level (make test, three PVT points)
 
