@@ -83,9 +83,9 @@ foreach r $rows {
     lappend y "        maximum:" "          value: [expr {$hi eq "-" ? "any" : [num [expr {$hi/$s}]]}]"
     switch -- $b {
         point { lappend y "    tool:" "      ngspice:" "        template: bench/lift_tran.sp" "        format: ascii" "        suffix: .data" "        variables: \[$k\]" }
-        area  { lappend y "    tool:" "      magic_area:" "        gds_file: build/drc/$cell/$cell.gds" }
+        area_layout { lappend y "    tool:" "      magic_area:" "        gds_file: build/drc/$cell/$cell.gds" }
         *     { lappend y "    # worst over every transient bench (bench/run.tcl oxide scan); no CACE equivalent" \
-                          "    tool:" "      ngspice:" "        template: bench/lift_tran.sp" "        format: ascii" "        suffix: .data" "        variables: \[oxide_max\]" }
+                          "    tool:" "      ngspice:" "        template: bench/lift_tran.sp" "        format: ascii" "        suffix: .data" "        variables: \[$k\]" }
         default { lappend y "    tool:" "      ngspice:" "        template: bench/$b.sp" "        format: ascii" "        suffix: .data" "        variables: \[$k\]" }
     }
     lappend y "    conditions:"

@@ -39,7 +39,7 @@ proc rung::spec_read {file} {
         }
         set f [lmap x [split $l |] {string trim $x}]
         if {[llength $f] < 8} { error "$file:$n: want 8 fields (row|source|brief|min|max|sense|show|note), got [llength $f]" }
-        set f [concat [lrange $f 0 6] [list [join [lrange $f 7 end] |]]]
+        set f [concat [lrange $f 0 6] [list [string trim [join [lrange [split $l |] 7 end] |]]]]
         lassign $f row src brief lo hi sense show note
         if {$row ni [concat $spec_brief_rows $spec_own_rows]} { error "$file:$n: unknown row '$row'" }
         if {[dict exists $rows $row]} { error "$file:$n: row '$row' given twice" }
