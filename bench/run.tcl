@@ -1,21 +1,28 @@
 #!/usr/bin/env tclsh
 # bench/run.tcl -- run one ngspice bench at one PVT/load point and write its results.
 #   tclsh bench/run.tcl -bench ldo_lg -corner tt -temp 27 -vin 1.8 -load 0 \
-#         [-netlists build/spice] [-out build/sim] [-tag sch]
+#         [-netlists build/spice] [-out build/sim] [-tag sch] [-bench_dir bench]
 # Writes <out>/<tag>/<bench>/<corner>_<temp>_<vin>_<load>.res with lines "key value",
 # plus "status ok" or "status error <why>". Exits 1 on any error: simulator error,
 # non-convergence, missing or empty RESULT, or an unparsable value.
+# Transient benches (a "* @OXIDE@" line) get the oxide-stress scan: |Vgs| |Vgd| |Vgb| of
+# every MOS of the flattened deck, worst per oxide class (tcl/rung/oxide.tcl) as
+# ox<class>_max <V> and ox<class>_where {<device> <pair> t=<time>} (ox5v_*, ox1v8_*; no
+# key for a class with no device in the deck). A MOS model in no class, or an X line of
+# an unknown subcircuit, is a status error before ngspice runs.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 source [file join $root tcl rung design.tcl]
 source [file join $root tcl rung flat.tcl]
+source [file join $root tcl rung oxide.tcl]
 
 set o [rung::opts run.tcl {bench "" corner tt temp 27 vin 1.8 load 0 netlists build/spice
-                           out build/sim tag sch pdk "" lib "" params ""} $argv]
+                           out build/sim tag sch pdk "" lib "" params "" bench_dir ""} $argv]
 dict with o {}
 if {$pdk eq ""} {set pdk [file join $::env(PDK_ROOT) $::env(PDK)]}
 if {$lib eq ""} {set lib [file join $pdk libs.tech combined sky130.lib.spice]}
-set body [file join $root bench $bench.sp]
+if {$bench_dir eq ""} {set bench_dir [file join $root bench]}
+set body [file join [file normalize $bench_dir] $bench.sp]
 foreach {what f} [list bench $body models $lib] {
     if {![file exists $f]} {puts stderr "run.tcl: $what file $f not found"; exit 1}
 }
@@ -53,24 +60,21 @@ append hdr ".options method=gear\n"
 set fh [open $body]; set btxt [read $fh]; close $fh
 set deck "$hdr$btxt"
 
-# Oxide-stress scan: every MOS of the flattened deck, |Vgs| |Vgd| |Vgb|.
+# Oxide-stress scan: every MOS of the flattened deck, |Vgs| |Vgd| |Vgb|, per oxide class
+# (tcl/rung/oxide.tcl). A deck the scan cannot read (unknown subcircuit, MOS model in no
+# class, no MOS at all) is a status error in the .res, before ngspice runs.
 set oxmap {}
 if {[string first "@OXIDE@" $deck] >= 0} {
     set alltext $btxt
     foreach f $nl { set fh [open $f]; append alltext \n [read $fh]; close $fh }
-    set devs [rung::mos_devices $alltext]
-    if {![llength $devs]} {puts stderr "run.tcl: oxide scan found no MOS devices in $bench"; exit 1}
-    set ox "* oxide-stress scan, [llength $devs] devices\n"
-    set i 0
-    foreach d $devs {
-        lassign $d name nd ng ns nb
-        foreach {pair a b} [list gs $ng $ns gd $ng $nd gb $ng $nb] {
-            set va [expr {$a eq "0" ? "0" : "v($a)"}]
-            set vb [expr {$b eq "0" ? "0" : "v($b)"}]
-            append ox "let oxv = abs($va-$vb)\nmeas tran ox${i}_$pair MAX oxv\n"
-            dict set oxmap "ox${i}_$pair" "$name $pair"
-        }
-        incr i
+    if {[catch {
+        set devs [rung::mos_devices $alltext]
+        if {![llength $devs]} {error "oxide scan found no MOS devices in $bench"}
+        lassign [rung::oxide_scan $devs] ox oxmap
+    } why]} {
+        rung::write_file [file join $dir $pt.res] "# bench $bench point $pt tag $tag  (not run)\nstatus error $why\n"
+        puts "[format %-14s $bench] $pt  ERROR: $why"
+        exit 1
     }
     set deck [string map [list "* @OXIDE@" $ox] $deck]
 }
@@ -110,14 +114,9 @@ foreach line [split $log \n] {
 }
 if {![dict size $res]} {lappend errs "no RESULT lines"}
 if {[dict size $oxmap]} {
-    set worst -1; set where ""
-    dict for {k who} $oxmap {
-        if {[regexp -line "^$k\\s*=\\s*(\\S+)\\s+at=\\s*(\\S+)" $log -> v t]} {
-            if {$v > $worst} {set worst $v; set where "$who t=$t"}
-        } else { lappend errs "oxide meas $k ($who) missing"; break }
-    }
-    dict set res oxide_max $worst
-    dict set res oxide_where "{$where}"
+    lassign [rung::oxide_results $oxmap $log] oxres oxerrs
+    set res [dict merge $res $oxres]
+    lappend errs {*}$oxerrs
 }
 set out [list "# bench $bench point $pt tag $tag  ngspice [lindex [regexp -inline {ngspice-\d+} $log] 0]  time ${secs}s"]
 dict for {k v} $res { lappend out "$k $v" }

@@ -92,8 +92,8 @@ foreach r $rows {
     switch -- $b {
         point { lappend y "    tool:" "      ngspice:" "        template: bench/lift_tran.sp" "        format: ascii" "        suffix: .data" "        variables: \[$k\]" }
         area  { lappend y "    tool:" "      magic_area:" "        gds_file: build/drc/$cell/$cell.gds" }
-        *     { lappend y "    # worst over every transient bench (bench/run.tcl oxide scan); no CACE equivalent" \
-                          "    tool:" "      ngspice:" "        template: bench/lift_tran.sp" "        format: ascii" "        suffix: .data" "        variables: \[oxide_max\]" }
+        *     { lappend y "    # worst over every transient bench (bench/run.tcl oxide scan, per oxide class); no CACE equivalent" \
+                          "    tool:" "      ngspice:" "        template: bench/lift_tran.sp" "        format: ascii" "        suffix: .data" "        variables: \[$k\]" }
         default { lappend y "    tool:" "      ngspice:" "        template: bench/$b.sp" "        format: ascii" "        suffix: .data" "        variables: \[$k\]" }
     }
     lappend y "    conditions:"

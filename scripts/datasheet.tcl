@@ -118,7 +118,9 @@ proc measure {tagdir r pt} {
     dict with r {}
     if {$bench eq "point"} { return [list [lindex [split $pt _] 2] ""] }
     if {$bench eq "*"} {
-        set files [lmap f [glob -nocomplain [file join $tagdir * ${pt}_*.res]] {expr {[string match *oxide_max* [rd $f]] ? $f : [continue]}}]
+        # every transient bench whose oxide scan wrote this row's key (ox<class>_max: a
+        # bench with no device of that class has none, tcl/rung/oxide.tcl)
+        set files [lmap f [glob -nocomplain [file join $tagdir * ${pt}_*.res]] {expr {[regexp -line "^$key\\s" [rd $f]] ? $f : [continue]}}]
         if {![llength $files]} {return [list "" "no transient result"]}
     } else {
         set files {}

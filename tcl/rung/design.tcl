@@ -8,7 +8,6 @@ namespace eval rung {
         iload_max 100e-6  \
         vref_nom  1.2     \
         vp_set    5.1     \
-        oxide_max 5.5     \
         pump_style xcoupled \
         pump_stages 5 \
     ]
@@ -16,6 +15,7 @@ namespace eval rung {
     # fclk     : pump clock, from the CLK pin, 0/VIN levels (hand analysis: docs/hand_analysis.md)
     # vref_nom : reference voltage the LDO divider and the pump regulator divide down to
     # vp_set   : pump-regulation set point: 4.5 V + LDO dropout (<=0.4 V) + margin,
-    #            and far enough below oxide_max for ripple and overshoot
+    #            and far enough below the 5 V-class oxide limit (rung::oxide_limit 5v,
+    #            tcl/rung/oxide.tcl) for ripple and overshoot
 }
 proc rung::dget {key} { variable design; return [dict get $design $key] }

@@ -1,7 +1,28 @@
 # rung::mos_devices -- flatten a SPICE deck (our subcircuits only) and list every
-# MOS primitive as {name d g s b} with ngspice's hierarchical node names, for the
-# oxide-stress scan. Kit subcircuits (sky130_fd_pr__*fet*) are the leaves.
-namespace eval rung {}
+# MOS primitive as {name d g s b model} with ngspice's hierarchical node names, for the
+# oxide-stress scan. Kit subcircuits (rung::kit_prims) are the leaves. An X line whose
+# subcircuit is neither defined in the deck nor a kit primitive is an error, in both
+# rung::mos_devices and rung::prim_devices (a silent skip would hide devices).
+namespace eval rung {
+    # kit primitives an X line may instantiate without a .subckt in our decks: lower-case
+    # globs -> kind (mos = a 4-terminal MOS, d g s b). The netlists use nfet/pfet 01v8,
+    # 01v8_lvt, g5v0d10v5, nfet_05v0_nvt, cap_mim_m3_1/2, res_high_po(_0p35) and
+    # pnp_05v5; diodes are listed for the kit's diode_* subcircuits.
+    variable kit_prims {
+        sky130_fd_pr__*fet_*       mos
+        sky130_fd_pr__cap_mim_m3_* cap
+        sky130_fd_pr__res_*        res
+        sky130_fd_pr__pnp_*        bjt
+        sky130_fd_pr__diode_*      diode
+    }
+}
+
+# kind of a kit primitive (rung::kit_prims), "" if the name is none
+proc rung::kit_prim {sub} {
+    set s [string tolower $sub]
+    foreach {p kind} $rung::kit_prims { if {[string match $p $s]} { return $kind } }
+    return ""
+}
 
 proc rung::spice_lines {text} {
     set out {}
@@ -61,9 +82,7 @@ proc rung::_flat {subs lines prefix map devsVar} {
         if {[string index $l 0] ne "x"} continue
         lassign [xnodes $l] inst nodes sub
         set full [lmap n $nodes {_node $n $prefix $map}]
-        if {[regexp {^sky130_fd_pr__[np]fet} $sub]} {
-            lappend devs [list "$prefix$inst" {*}[lrange $full 0 3] $sub]
-        } elseif {[dict exists $subs $sub]} {
+        if {[dict exists $subs $sub]} {
             lassign [dict get $subs $sub] ports body
             if {[llength $ports] != [llength $full]} {
                 error "flat: instance $prefix$inst of $sub has [llength $full] nodes, subckt has [llength $ports] ports"
@@ -71,6 +90,13 @@ proc rung::_flat {subs lines prefix map devsVar} {
             set m {}
             foreach p $ports n $full { dict set m $p $n }
             _flat $subs $body "$prefix$inst." $m devs
+        } elseif {[set kind [kit_prim $sub]] eq "mos"} {
+            if {[llength $full] != 4} {
+                error "flat: MOS instance $prefix$inst of $sub has [llength $full] nodes, want 4 (d g s b)"
+            }
+            lappend devs [list "$prefix$inst" {*}$full $sub]
+        } elseif {$kind eq ""} {
+            error "flat: instance $prefix$inst instantiates subckt $sub, which is neither defined in the deck nor a kit primitive (rung::kit_prims, tcl/rung/flat.tcl)"
         }
     }
 }
@@ -94,12 +120,14 @@ proc rung::_prims {subs lines prefix outVar} {
     foreach l $lines {
         if {[string index $l 0] ne "x"} continue
         lassign [xnodes $l] inst nodes sub
-        if {[string match sky130_fd_pr__* $sub]} {
+        if {[dict exists $subs $sub]} {
+            _prims $subs [lindex [dict get $subs $sub] 1] "$prefix$inst." out
+        } elseif {[kit_prim $sub] ne ""} {
             set p {}
             foreach t $l { if {[regexp {^([a-z_]+)=(\S+)$} $t -> k v]} {dict set p $k $v} }
             lappend out [list "$prefix$inst" $sub $p]
-        } elseif {[dict exists $subs $sub]} {
-            _prims $subs [lindex [dict get $subs $sub] 1] "$prefix$inst." out
+        } else {
+            error "flat: instance $prefix$inst instantiates subckt $sub, which is neither defined in the deck nor a kit primitive (rung::kit_prims, tcl/rung/flat.tcl)"
         }
     }
 }

@@ -54,8 +54,8 @@ The layout flow is described in `docs/LAYOUT.md`.
 | folder | holds |
 |---|---|
 | `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
-| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
-| `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan; results file), `plan.tcl` (which runs), `area.tcl` |
+| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area; refuses an unknown subcircuit), `oxide.tcl` (MOS oxide classes 5v/1v8, their limits and source), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
+| `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan per class: `ox5v_max`/`ox5v_where`, `ox1v8_max`/`ox1v8_where`; results file), `plan.tcl` (which runs), `area.tcl` |
 | `spec/` | `spec.txt` (the table: brief figure, our limit, reason) and `check.tcl` (tclsh checker) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
