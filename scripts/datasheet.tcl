@@ -112,7 +112,9 @@ proc measure {tagdir r pt} {
     dict with r {}
     if {$bench eq "point"} { return [list [lindex [split $pt _] 2] ""] }
     if {$bench eq "*"} {
-        set files [lmap f [glob -nocomplain [file join $tagdir * ${pt}_*.res]] {expr {[regexp -line "^(oxide_classes|$key) " [rd $f]] ? $f : [continue]}}]
+        # every transient bench the oxide scan ran on (oxide_classes; ox<class>_max is absent
+        # where a bench has no device of that class, tcl/rung/oxide.tcl)
+        set files [lmap f [glob -nocomplain [file join $tagdir * ${pt}_*.res]] {expr {[regexp -line "^(oxide_classes|$key)\\s" [rd $f]] ? $f : [continue]}}]
         if {![llength $files]} {return [list "" "no transient result"]}
     } else {
         set files {}
@@ -130,6 +132,7 @@ proc measure {tagdir r pt} {
         set x [lindex [dict get $d $key] 0]
         if {$best eq "" || [margin $r $x] < [margin $r $best]} {set best $x}
     }
+    if {$best eq ""} { return [list "" "no result holds $key"] }
     return [list $best ""]
 }
 proc ptsort {pts} {
