@@ -10,8 +10,12 @@
 #  2. netgen -batch lvs with $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl,
 #     -json -> build/lvs/<cell>/<cell>.out and .json
 #  3. parse: netgen always exits 0, so the verdict is read from the .out
-#     (last "Final result", property errors, pin matching) and the .json
-#     (device/net counts, badnets, badelements, properties of the top cell).
+#     (last "Final result", property errors, pin matching, the top cell's
+#     device/net counts) and the .json of the top cell (device counts per
+#     class row, net count, unmatched pins, badnets, badelements, properties).
+#     Each failing check adds its kind to the FAIL: list (final-result,
+#     devices-count, nets-count, pins, properties, json-<key>, blackbox);
+#     tests/t_layout.tcl has one planted case per kind.
 # Writes build/reports/lvs_<cell>.txt. Exit 0 clean, 1 mismatch, 2 tool/input error.
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -108,6 +112,45 @@ if {![file exists $out]} { die "netgen wrote no $out (see [file join $work netge
 set json [file rootname $out].json
 
 # --- verdict ---------------------------------------------------------------
+# the text of a JSON value after "key": (bracketed list, up to its closing bracket)
+proc json_value {txt key} {
+    set k [string first "\"$key\":" $txt]
+    if {$k < 0} { return "" }
+    set i [string first \[ $txt $k]
+    if {$i < 0} { return "" }
+    set depth 0; set instr 0
+    for {set n [string length $txt]} {$i < $n} {incr i} {
+        set ch [string index $txt $i]
+        if {$instr} {
+            if {$ch eq "\\"} { incr i } elseif {$ch eq "\""} { set instr 0 }
+            continue
+        }
+        switch -- $ch {
+            \" { set instr 1 }
+            \[ { if {[incr depth] == 1} { set start $i } }
+            \] { if {[incr depth -1] == 0} { return [string range $txt $start $i] } }
+        }
+    }
+    return ""
+}
+# the elements at depth 1 of a bracketed list's text, each as text
+proc json_sides {txt} {
+    set out {}; set depth 0; set instr 0
+    set n [string length $txt]
+    for {set i 0} {$i < $n} {incr i} {
+        set ch [string index $txt $i]
+        if {$instr} {
+            if {$ch eq "\\"} { incr i } elseif {$ch eq "\""} { set instr 0 }
+            continue
+        }
+        switch -- $ch {
+            \" { set instr 1 }
+            \[ { if {[incr depth] == 2} { set start $i } }
+            \] { if {[incr depth -1] == 1} { lappend out [string range $txt $start $i] } }
+        }
+    }
+    return $out
+}
 set fh [open $out]; set txt [read $fh]; close $fh
 set fails {}
 set detail {}
@@ -130,7 +173,8 @@ foreach l [split $txt \n] {
     }
     if {[regexp {Mismatch|no matching (net|element|pin)} $l]} { lappend detail [string trim $l] }
     # per-subcircuit summary: the last one seen is the top cell
-    if {[regexp {^Number of (devices|nets): (\d+)\s*\|Number of \S+: (\d+)} $l -> what a b]} {
+    # (netgen appends "**Mismatch**" to both sides when the counts differ)
+    if {[regexp {^Number of (devices|nets): (\d+)(?:\s+\*\*Mismatch\*\*)?\s*\|Number of \S+: (\d+)} $l -> what a b]} {
         set summ($what) [list $a $b]
     }
     if {[regexp {^Flattening unmatched subcell (\S+)} $l -> c]} { lappend detail "flattened (no reference subckt): $c" }
@@ -156,9 +200,39 @@ if {[file exists $json]} {
             lappend fails json-$key
         }
     }
-    foreach key {devices nets pins} {
-        if {[regexp "\"$key\":\\s*\\\[\\s*(\\d+)\\s*,\\s*(\\d+)\\s*\\\]" $top -> a b] && $a != $b} {
-            lappend fails json-$key
+    if {[regexp {"nets":\s*\[\s*(\d+)\s*,\s*(\d+)\s*\]} $top -> a b] && $a != $b} {
+        lappend fails json-nets
+    }
+    # "devices": [[[class, n], ...], [[class, n], ...]] -- layout and
+    # reference rows as netgen paired them (a class without partner is
+    # "(no matching element)" with 0); any row whose counts differ fails
+    set sides [json_sides [json_value $top devices]]
+    if {[llength $sides] == 2} {
+        lassign [lmap side $sides {
+            regexp -all -inline {\[\s*"[^"]*"\s*,\s*\d+\s*\]} $side
+        }] rl rr
+        set nl 0; set nr 0
+        if {[llength $rl] != [llength $rr]} { lappend fails json-devices }
+        foreach a $rl b $rr {
+            regexp {"([^"]*)"\s*,\s*(\d+)} $a -> ca na
+            regexp {"([^"]*)"\s*,\s*(\d+)} $b -> cb nb
+            if {$a eq ""} { set ca "(none)"; set na 0 }
+            if {$b eq ""} { set cb "(none)"; set nb 0 }
+            incr nl $na; incr nr $nb
+            if {$na != $nb} { lappend fails json-devices; lappend detail "json devices: layout $ca $na, reference $cb $nb" }
+        }
+        if {$nl != $nr} { lappend detail "json devices total: layout $nl reference $nr" }
+    }
+    # "pins": [[layout pins], [reference pins]], paired row by row; an
+    # unmatched pin shows as "(no matching pin)", "(no pin)" or "(no pin, node is X)"
+    set sides [json_sides [json_value $top pins]]
+    if {[llength $sides] == 2} {
+        lassign [lmap side $sides {regexp -all -inline {"[^"]*"} $side}] pl pr
+        if {[llength $pl] != [llength $pr]} { lappend fails json-pins }
+        foreach a $pl b $pr {
+            if {[string match {"(no*} $a] || [string match {"(no*} $b]} {
+                lappend fails json-pins; lappend detail "json pin: layout $a reference $b"
+            }
         }
     }
 } else { lappend fails json-missing }
