@@ -2,10 +2,12 @@
 # HV nfet leaf, a closed p-tap guard ring and, around it, a closed HV n-tap
 # ring, tied and labelled with rung::place_leaf / guard_ring / wire /
 # label_port. Writes build/layout_test/ring_demo.mag. Reference netlist:
-# tests/cases/layout/ring_demo.spice.
+# tests/cases/layout/ring_demo.spice. $RING_DEMO_OUT, if set, names another
+# output folder (tests/t_layout.tcl draws it into build/tests/layout_gates).
 #   cd build/layout_test && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../tests/cases/layout/ring_demo.tcl
 source [file join [file dirname [file normalize [info script]]] .. .. .. tcl rung place.tcl]
 set out [file join $rung::root build layout_test]
+if {[info exists ::env(RING_DEMO_OUT)] && $::env(RING_DEMO_OUT) ne ""} { set out [file normalize $::env(RING_DEMO_OUT)] }
 file mkdir $out
 load ring_demo -force
 set dev hvnfet_w10l0p5
