@@ -59,7 +59,7 @@ The layout flow is described in `docs/LAYOUT.md`.
 | `spec/` | `spec.txt` (the table: brief figure, our limit, reason) and `check.tcl` (tclsh checker) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
-| `tests/` | `run.tcl` (unit tests of the mechanism), `cases/` (inputs we wrote: sweeps, layout demos, checker cases), `fixtures/` (inputs from elsewhere; none yet) |
+| `tests/` | `run.tcl` runs every `t_*.tcl` (`t_mech`, `t_spec`: the mechanism; `t_layout`: each layout gate, DRC Magic/KLayout, LVS, LRC, with a just-past case that must fail and a just-inside one that must pass, about 20 s with magic/netgen/klayout), `cases/` (inputs we wrote: sweeps, layout demos, checker cases, `layout_gates/`), `fixtures/` (inputs from elsewhere; none yet) |
 | `mag/leaf/` | hand-drawn Magic leaves, one `.mag` each with its `.spice`; `scripts/leaf/mk_<leaf>.tcl` drew each once |
 | `mk/` | make fragments for the layout flow (included by the Makefile) |
 | `build/` | everything generated (ignored by git) |

@@ -13,7 +13,7 @@ the Makefile.
 | `mag/leaf/guard_{p,n}tap_{straight,corner}.mag` | HV guard segments. The MV tap is 0.29 µm wide with tap, li and met1 running to the segment ends, so abutted segments merge. Tap contacts and mcons stop 0.2 µm short of each end. Straights are 2.0 µm long (`guard_pitch`). The n segments sit in a 0.95 µm nwell (tap.19 enclosure 0.33). The corner is the lower-left L; the other three corners are mirrored copies. |
 | `mag/leaf/hvnfet_w10l0p5.mag` | nfet_g5v0d10v5 W=10 L=0.5 made by the kit generator (`guard 1 viagb 100`), flattened, with met1 ports S D G B |
 | `scripts/drc.tcl`, `scripts/lyrdb_count.tcl` | Magic `drc(full)`: the error tiles from `drc listall why` (the hierarchy included) are counted per rule, and the GDS is written to `build/drc/<cell>/`. KLayout runs `sky130A_mr.drc` with feol/beol/offgrid true; `lyrdb_count.tcl` counts items per rule. A missing or truncated `.lyrdb` exits 2, so a crashed run cannot pass. |
-| `scripts/lvs.tcl` | `tclsh scripts/lvs.tcl -cell C [-ref N] [-refcell S] [-flat 0/1] [-magdir D]`. Magic extracts into `build/lvs/C/` (`extract path` = cwd, so no `.ext` files are written beside the `.mag`). netgen then runs with `-json`. The verdict comes from the .out and the .json: final result, property errors, pin matching, device/net counts, badnets/badelements/properties, and black boxes of own cells. |
+| `scripts/lvs.tcl` | `tclsh scripts/lvs.tcl -cell C [-ref N] [-refcell S] [-flat 0/1] [-magdir D]`. Magic extracts into `build/lvs/C/` (`extract path` = cwd, so no `.ext` files are written beside the `.mag`). netgen then runs with `-json`. The verdict comes from the .out and the .json: final result, property errors, pin matching, device/net counts (the .out summary rows, also when netgen marks them `**Mismatch**`), the JSON top cell's device rows as netgen paired them and its unmatched pins, badnets/badelements/properties, and black boxes of own cells. Each failed check names its kind in `FAIL:` (`final-result`, `devices-count`, `nets-count`, `pins`, `properties`, `json-<key>`, `blackbox`). |
 | `scripts/pex.tcl` | C-only extraction (`cthresh 0`, no extresist: TOOLS §2/§7 double counting) into `build/pex/C/C_pex_c.spice`, plus a summary of the largest caps. The default is FLAT=1. Hierarchical extraction drops the caps inside port-less leaves: on ring_demo the 12.5 fF well cap was lost and a −0.97 fF correction cap appeared. |
 
 All reports go to `build/reports/{drc_C_magic,drc_C_klayout,lvs_C,pex_C}.txt`, and each one starts with the line from `tclsh tcl/rung/stamp.tcl`.
@@ -49,6 +49,31 @@ Results of `make layout-test`:
   - S–D met1 short in ring_demo: `FAIL: final-result,pins,json-badnets,json-nets`.
 - The argument checks of place.tcl (`tests/cases/layout/place_args.tcl`): 15/15 raise the expected error.
 - A lone guard segment is not DRC-clean (nwell.4, tap.19 at the open ends). Only closed rings are checked.
+
+### Gate self-test: `tests/t_layout.tcl` (issue 14 item 4)
+
+Every gate gets a just-past case that must fail and a just-inside case that must pass. Each verdict is read from real tool output, through the project's own gate scripts. `tclsh tests/run.tcl -only t_layout` builds everything it needs into `build/tests/layout_gates/`. It needs nothing built beforehand, and `make unit`/`make test` run it. It takes 13–15 s on one core, including from a fresh clone. Fixtures are in `tests/cases/layout_gates/`.
+
+| gate | case | verdict |
+|---|---|---|
+| Magic `scripts/drc.tcl` | met1 strip 1.0 µm long, 0.135 µm wide (`mk_drc_pair.tcl`, gates_m1_bad) | exit 1, `total 1`, `Metal1 width < 0.14um (met1.1)` |
+| | the same strip, 0.140 µm wide (gates_m1_ok) | exit 0, `total 0` |
+| KLayout `make drc-klayout` + `lyrdb_count.tcl` | GDS of gates_m1_bad | target fails; lyrdb_count exit 1, `total 1`, `m1.1` |
+| | GDS of gates_m1_ok | target passes; exit 0, `total 0` |
+| | the bad .lyrdb cut in half / a .mag file / a missing file | exit 2 |
+| `scripts/lvs.tcl` | copy of clkinv_n2p4 vs its own reference | exit 0 `CLEAN` |
+| | pfet missing in the reference (`inv_dev_missing.spice`) | `FAIL: devices-count,…,json-devices,…` |
+| | extra nfet XMX in the reference (`inv_dev_extra.spice`) | `FAIL: devices-count,final-result,json-badelements,json-badnets,json-devices` |
+| | nfet gate on a new net GN (`inv_net.spice`) | `FAIL: …json-nets,…,nets-count,…` (no device kind) |
+| | pin OUT renamed Y / extra pin EN / VDD not a pin | each `FAIL: final-result,json-pins,pins` |
+| | nfet W 2 → 2.024 (delta 1.19 %; the kit's tolerance on w is 1 %, read from `sky130A_setup.tcl` by the test) | `FAIL: json-properties,properties` |
+| | nfet W 2 → 2.016 (delta 0.80 %) | exit 0 `CLEAN` |
+| `scripts/lrc.tcl` | ring_demo (copied as gates_ring), p ring around M1 | `PASS: … closed (94 tap rectangles)` |
+| | all gp_* removed / gp_b1 removed / gp_cul removed (`mk_lrc_faults.tcl -src … -out …`) | `missing guard ring around pump` / `open at (2.390,-0.970)` / `open at (-0.640,13.320)` |
+| | gp_b1 moved 5 nm along the ring (_slit) | `open at (1.393,-0.970)` |
+| | gp_b1 moved 5 nm across the ring, ends still touching (_offset) | `PASS` |
+
+Before this test, `lvs.tcl` failed all these cases, but it did not always give the reason. When netgen marks a count row `**Mismatch**`, the summary regex missed it, so `devices-count` and `nets-count` never appeared. The JSON checks for `devices` and `pins` expected `[n, m]`, but netgen writes per-class rows and name lists, so those checks never fired. Both are fixed. With the fix, the leaves, the demos and every block stay CLEAN, hierarchically and flat. The blocks checked are cp5, px4s30, pd3s30, ldo45, bgr1, preg1, clk1 and lift, through `make layout-test layout2-test pump- ldo- bgr- preg- clk- top-layout-test`.
 
 ## Next step: pump stage leaves and `rung::pump`
 
