@@ -112,45 +112,6 @@ if {![file exists $out]} { die "netgen wrote no $out (see [file join $work netge
 set json [file rootname $out].json
 
 # --- verdict ---------------------------------------------------------------
-# the text of a JSON value after "key": (bracketed list, up to its closing bracket)
-proc json_value {txt key} {
-    set k [string first "\"$key\":" $txt]
-    if {$k < 0} { return "" }
-    set i [string first \[ $txt $k]
-    if {$i < 0} { return "" }
-    set depth 0; set instr 0
-    for {set n [string length $txt]} {$i < $n} {incr i} {
-        set ch [string index $txt $i]
-        if {$instr} {
-            if {$ch eq "\\"} { incr i } elseif {$ch eq "\""} { set instr 0 }
-            continue
-        }
-        switch -- $ch {
-            \" { set instr 1 }
-            \[ { if {[incr depth] == 1} { set start $i } }
-            \] { if {[incr depth -1] == 0} { return [string range $txt $start $i] } }
-        }
-    }
-    return ""
-}
-# the elements at depth 1 of a bracketed list's text, each as text
-proc json_sides {txt} {
-    set out {}; set depth 0; set instr 0
-    set n [string length $txt]
-    for {set i 0} {$i < $n} {incr i} {
-        set ch [string index $txt $i]
-        if {$instr} {
-            if {$ch eq "\\"} { incr i } elseif {$ch eq "\""} { set instr 0 }
-            continue
-        }
-        switch -- $ch {
-            \" { set instr 1 }
-            \[ { if {[incr depth] == 2} { set start $i } }
-            \] { if {[incr depth -1] == 1} { lappend out [string range $txt $start $i] } }
-        }
-    }
-    return $out
-}
 set fh [open $out]; set txt [read $fh]; close $fh
 set fails {}
 set detail {}
@@ -190,48 +151,42 @@ foreach what {devices nets} {
         if {$a != $b} { lappend fails "$what-count" }
     }
 }
-# JSON: the top cell is the last entry; check badnets/badelements/properties
+# JSON (tcllib json): a list of one entry per subcircuit, the top cell last; its badnets,
+# badelements and properties must be empty, its net counts equal, its device rows (layout
+# and reference, as netgen paired them; a class without partner is missing on one side)
+# equal, and no pin unmatched ("(no matching pin)", "(no pin)", "(no pin, node is X)")
 if {[file exists $json]} {
+    package require json
     set fh [open $json]; set j [read $fh]; close $fh
-    set last [string last {"name":} $j]
-    set top [string range $j $last end]
-    foreach key {badnets badelements properties} {
-        if {[regexp "\"$key\":\\s*\\\[(\[^\\\]\]*)\\\]" $top -> body] && [string trim $body] ne ""} {
-            lappend fails json-$key
+    if {[catch {lindex [json::json2dict $j] end} top] || ![dict exists $top name]} {
+        lappend fails json-unreadable
+    } else {
+        foreach key {badnets badelements properties} {
+            if {[dict exists $top $key] && [llength [dict get $top $key]]} { lappend fails json-$key }
         }
-    }
-    if {[regexp {"nets":\s*\[\s*(\d+)\s*,\s*(\d+)\s*\]} $top -> a b] && $a != $b} {
-        lappend fails json-nets
-    }
-    # "devices": [[[class, n], ...], [[class, n], ...]] -- layout and
-    # reference rows as netgen paired them (a class without partner is
-    # "(no matching element)" with 0); any row whose counts differ fails
-    set sides [json_sides [json_value $top devices]]
-    if {[llength $sides] == 2} {
-        lassign [lmap side $sides {
-            regexp -all -inline {\[\s*"[^"]*"\s*,\s*\d+\s*\]} $side
-        }] rl rr
-        set nl 0; set nr 0
-        if {[llength $rl] != [llength $rr]} { lappend fails json-devices }
-        foreach a $rl b $rr {
-            regexp {"([^"]*)"\s*,\s*(\d+)} $a -> ca na
-            regexp {"([^"]*)"\s*,\s*(\d+)} $b -> cb nb
-            if {$a eq ""} { set ca "(none)"; set na 0 }
-            if {$b eq ""} { set cb "(none)"; set nb 0 }
-            incr nl $na; incr nr $nb
-            if {$na != $nb} { lappend fails json-devices; lappend detail "json devices: layout $ca $na, reference $cb $nb" }
+        if {[dict exists $top nets]} {
+            lassign [dict get $top nets] a b
+            if {$a != $b} { lappend fails json-nets }
         }
-        if {$nl != $nr} { lappend detail "json devices total: layout $nl reference $nr" }
-    }
-    # "pins": [[layout pins], [reference pins]], paired row by row; an
-    # unmatched pin shows as "(no matching pin)", "(no pin)" or "(no pin, node is X)"
-    set sides [json_sides [json_value $top pins]]
-    if {[llength $sides] == 2} {
-        lassign [lmap side $sides {regexp -all -inline {"[^"]*"} $side}] pl pr
-        if {[llength $pl] != [llength $pr]} { lappend fails json-pins }
-        foreach a $pl b $pr {
-            if {[string match {"(no*} $a] || [string match {"(no*} $b]} {
-                lappend fails json-pins; lappend detail "json pin: layout $a reference $b"
+        if {[dict exists $top devices]} {
+            lassign [dict get $top devices] rl rr
+            set nl 0; set nr 0
+            if {[llength $rl] != [llength $rr]} { lappend fails json-devices }
+            foreach a $rl b $rr {
+                lassign [expr {$a eq "" ? {(none) 0} : $a}] ca na
+                lassign [expr {$b eq "" ? {(none) 0} : $b}] cb nb
+                incr nl $na; incr nr $nb
+                if {$na != $nb} { lappend fails json-devices; lappend detail "json devices: layout $ca $na, reference $cb $nb" }
+            }
+            if {$nl != $nr} { lappend detail "json devices total: layout $nl reference $nr" }
+        }
+        if {[dict exists $top pins]} {
+            lassign [dict get $top pins] pl pr
+            if {[llength $pl] != [llength $pr]} { lappend fails json-pins }
+            foreach a $pl b $pr {
+                if {[string match "(no*" $a] || [string match "(no*" $b]} {
+                    lappend fails json-pins; lappend detail "json pin: layout $a reference $b"
+                }
             }
         }
     }

@@ -11,6 +11,7 @@ done
 lib=$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice
 [ -f "$lib" ] || { echo "setup: kit models $lib not found (set PDK_ROOT)"; miss=1; }
 [ -f "$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc" ] || { echo "setup: magicrc not found"; miss=1; }
+echo 'package require json' | tclsh >/dev/null 2>&1 || { echo "setup: tcllib (package json) not found by tclsh; scripts/lvs.tcl reads netgen's JSON with it"; miss=1; }
 mkdir -p build
 [ $miss = 0 ] && echo "setup: ok ($PDK_ROOT/$PDK)"
 exit $miss
