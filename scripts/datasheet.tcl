@@ -96,12 +96,7 @@ set unmet [dict create]
 foreach u [rung::unmet_read [file join [file dirname [info script]] .. spec unmet.txt] $sp] { dict set unmet [dict get $u row] $u }
 set spec_rows [lmap row [dict get $sp order] {
     set r [dict get $sp rows $row]; dict set r row $row; dict set r only [join [dict get $r only] ,]; set r }]
-proc margin {r x} {
-    set m Inf
-    if {[dict get $r lo] ne "-"} {set m [expr {min($m, $x - [dict get $r lo])}]}
-    if {[dict get $r hi] ne "-"} {set m [expr {min($m, [dict get $r hi] - $x)}]}
-    return $m
-}
+interp alias {} margin {} rung::spec_margin
 proc fmt {r x} {
     if {$x eq ""} {return "-"}
     lassign [split [dict get $r show] :] u s

@@ -37,13 +37,7 @@ proc readres {f} {
     return $d
 }
 
-# signed margin in SI units (negative = past the limit)
-proc margin {r x} {
-    set m Inf
-    if {[dict get $r lo] ne "-"} { set m [expr {min($m, $x - [dict get $r lo])}] }
-    if {[dict get $r hi] ne "-"} { set m [expr {min($m, [dict get $r hi] - $x)}] }
-    return $m
-}
+interp alias {} margin {} rung::spec_margin
 proc sense_ok {r x} {
     switch -- [dict get $r sense] { >0 { expr {$x > 0} } >=0 { expr {$x >= 0} } default { return 1 } }
 }

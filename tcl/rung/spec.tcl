@@ -75,6 +75,13 @@ proc rung::spec_limit_text {r} {
     if {$hi eq "-"} { return ">= [spec_fmt $r $lo] $u" }
     return "[spec_fmt $r $lo]..[spec_fmt $r $hi] $u"
 }
+# signed margin of a value (SI) to the row's limits; negative = past a limit
+proc rung::spec_margin {r x} {
+    set m Inf
+    if {[dict get $r lo] ne "-"} { set m [expr {min($m, $x - [dict get $r lo])}] }
+    if {[dict get $r hi] ne "-"} { set m [expr {min($m, [dict get $r hi] - $x)}] }
+    return $m
+}
 # a value (SI) in the row's display unit
 proc rung::spec_fmt {r x} {
     if {$x eq "" || $x eq "-"} { return "-" }
