@@ -75,7 +75,7 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
 | load step | <= 100 mV | 5 -> 100 uA with a 100 ns edge; loop bandwidth + output cap | `ldo_step` |
 | start-up | <= 50 us | bgr < 5 us; pump charges reservoir + stage caps; LDO follows vp | `lift_tran` |
 | area | <= 0.12 mm2 | per block: MOS x 1.6 (routing, rings) + max(poly resistors x 1.6, MiM footprint x 1.15), resistors under the block's own MiM; pump 0.045, LDO 0.029, bgr 0.032, regulator 0.008, driver 0.004 mm2 | `bench/area.tcl` (schematic estimate; the layout's bounding box replaces it at milestone 4: cp5 is drawn at 0.054 mm2, ldo45 at 0.066 mm2, so the LDO's layout must get denser) |
-| oxide | <= 5.5 V | vp <= 5.3 V peak by regulation; every MOS checked on every transient | every `.tran` bench |
+| oxide | <= 5.5 V (5 V devices), <= 1.95 V (1.8 V devices) | vp <= 5.3 V peak by regulation; 1.8 V devices only between vin and ground; every MOS checked on every transient, per oxide class (section 5) | every `.tran` bench |
 
 **Reference accuracy and trim.** The bandgap core gives 1.2214 V at tt; its R2 trim code
 -9 (0.5 % of R2 per step, 2.28 mV on vref) brings the typical die to 1.2009 V, so the LDO's
@@ -118,6 +118,72 @@ including the regulator's burst (2-8 mV p-p; the row is the fclk component, 0.04
 pump efficiency with the driver (about 60 % at 130 uA), the LDO line step (2-12 mV for
 5.0 -> 5.3 V in 1 us), the regulator's trip points and delay, and the thesis port
 (`make thesis`).
+
+## 5. Oxide stress per device class (issue 14 item 7)
+
+`bench/run.tcl` flattens every transient deck (`rung::mos_devices`, `tcl/rung/flat.tcl`),
+measures the peak |Vgs|, |Vgd| and |Vgb| of every MOS and writes the worst **per oxide class**:
+`ox5v_max` / `ox5v_where` and `ox1v8_max` / `ox1v8_where` (`{device pair t=time}`). A class
+with no device in the deck writes no key. The classes and limits are one dict,
+`rung::oxide_table` in `tcl/rung/oxide.tcl`:
+
+| class | kit models | limit | source: SkyWater PDK docs, [Device Details](https://skywater-pdk.readthedocs.io/en/main/rules/device-details.html), "Operating Voltages where SPICE models are valid" |
+|---|---|---|---|
+| `5v` | nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_05v0_nvt | 5.5 V | "5.0V/10.5V NMOS FET" / "PMOS FET": VGS 0 to (-)5.5 V; "5.0V native NMOS FET": VGS 0 to 5.5 V |
+| `1v8` | nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt | 1.95 V | "1.8V NMOS FET", "1.8V low-VT NMOS FET": VGS 0 to 1.95 V; "1.8V PMOS FET", "1.8V low-VT PMOS FET", "1.8V high-VT PMOS FET": VGS 0 to -1.95 V |
+
+A MOS whose model is in no class stops the bench with `status error` naming the model and the
+instance, and so does an X line whose subcircuit is neither in the deck nor a kit primitive
+(the flattener used to skip it, and with it every device inside). Checked on every bench
+deck with the schematic set and both extracted sets: no unknown subcircuit, every MOS
+classified (the netlists use six of the table's eight models: all but nfet_01v8_lvt and
+pfet_01v8_hvt).
+
+**Measured** (transient benches of the CI plan: lift_tran 0/100 uA, ldo_step, pump_load_xcoupled,
+pump_load_dickson, and bgr/pumpreg on the schematic set; the post-layout set is `build/spice_pex`,
+extracted cp5, cp5d, ldo45 in the schematic top, with the `pex-sim` bench list). Worst
+device, pair and bench:
+
+| point | set | 5v worst | where | 1v8 worst | where |
+|---|---|---|---|---|---|
+| tt_27_1.8 | schematic | 3.385 V | lift_tran 0 uA, xdut.xldo.xmc2 gd | 1.850 V | lift_tran, xdut.xclk.xn13 gs |
+| ss_125_1.62 | schematic | 4.240 V | lift_tran 100 uA, xdut.xldo.xmp0 gs | 1.660 V | pump_load_dickson, xdrv.xn13 gs |
+| ff_-40_1.98 | schematic | 3.632 V | pump_load_dickson 0 uA, xpmp.xmd4 gs | **2.028 V** | lift_tran, xdut.xclk.xn13 gs |
+| tt_27_1.8 | post-layout (CI) | 3.074 V | lift_tran 0 uA, LDO x98 gd | 1.849 V | lift_tran, xdut.xclk.xn13 gs |
+| ss_125_1.62 | post-layout (CI) | 4.211 V | lift_tran 100 uA, LDO x2 gs | 1.660 V | lift_tran, xdut.xclk.xn13 gs |
+| ff_-40_1.98 | post-layout (CI) | 2.933 V | lift_tran 0 uA, LDO x98 gd | **2.026 V** | lift_tran, xdut.xclk.xn13 gs |
+| sf_0_1.65, 70 uA | schematic | 3.847 V | lift_tran, xdut.xldo.xmp0 gs | 1.723 V | lift_tran, xdut.xclk.xn13 gs |
+| sf_0_1.65, 70 uA | whole extracted lift | 4.102 V | lift_tran, x87 (LDO pass device) gs | 1.695 V | lift_tran, x95 (= clkdrv XN13) gd |
+
+The 5v class keeps >= 1.26 V of margin everywhere. The 1v8 class exceeds 1.95 V only at
+VIN = 1.98 V, and only by VIN itself plus about 50 mV:
+
+* **VIN max is above the limit.** The brief's supply is 1.8 V +-10 %, 1.62..1.98 V; 1.98 V is
+  30 mV above the 1.95 V of the models' valid range. Every 1.8 V device runs between vin and
+  ground, so any gate driven rail to rail reads >= 1.98 V at ff_-40_1.98 (bgr: 1.981 V,
+  pumpreg: 2.000 V). No sizing fixes that: the row cannot pass at 1.98 V with a 1.95 V limit.
+* **The 50 mV on top is input-to-output feedthrough in the clock driver.** The worst device is
+  always XN13 (phi1 output nfet of `clkdrv`), pair gs: its gate c1, output of the second
+  inverter XN12/XP12 (supply vin), rises above vin for about 0.1 ns. Waveform at ff/-40/1.98
+  (pump_load_xcoupled, clk rising at 3.05 us): the first inverter's output b1 rises
+  0.5 -> 1.6 V in 60 ps; before XN12 pulls c1 down, the gate-drain capacitance of XN12/XP12
+  couples that edge into c1, held only by the turning-off XP12, and c1 peaks at 2.032 V
+  (vin + 52 mV) 0.37 ns after the clock edge, then falls. The same kick is +40 mV at ss,
+  +50 mV at tt, +45..73 mV at sf/0/1.65. Other nodes see less: en (regulator output) and
+  the NAND output a stay within vin + 27 mV (lift_tran, tt and ff).
+* **The `en` figure of the issue (2.04 V on a 1.8 V nfet gate on `en`, whole extracted lift,
+  sf, 0 C, 1.65 V, 70 uA) is not reproduced** at this design (commit c13c720 plus this
+  change): the same run gives 1.695 V for the whole 1v8 class (XN13's gate c1), and the
+  devices on en (gated by it: the NAND's nfet and pfet, XMh; driving it: the regulator's
+  output inverter) 1.655-1.663 V. In the layout en carries 120 fF, of which about 1 fF
+  couples to phi1/phi2 and 0.25 fF to clk: coupling cannot lift it by 0.39 V.
+
+The `oxide` row of the spec holds `*.ox5v_max` to 5.5 V. The 1.8 V row (`*.ox1v8_max` to
+1.95 V) fails at ff_-40_1.98 by construction (VIN), by 76-78 mV as measured. If it is to pass
+at the brief's VIN, either the limit must be tied to the supply (e.g. <= VIN + 0.1 V, a
+driver-overshoot bound) with the 1.95 V model range stated as exceeded by the brief's own
+VIN max, or the 1.98 V points must be exempted from that row. Cutting the 50 mV kick alone
+(slower b1 edge) does not make it pass.
 
 ## Matching: Pelgrom against MC (milestone 3/4)
 The LDO input pair (nfet_g5v0d10v5 10/4, two units per side, ABBA): Pelgrom from the kit's
