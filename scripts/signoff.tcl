@@ -76,7 +76,10 @@ set spec [dict create]
 dict for {row r} [dict get $sp rows] {
     dict set spec $row [dict merge $r [dict create src [dict get $r bench].[dict get $r key]]]
 }
-proc lifted {row} { string match lift_tran.* [dict get $::spec $row src] }
+# rows measured on the whole-block transient only: lift_tran's, and oxide_1v8 (the 1.8 V
+# devices -- clock driver, regulator, bandgap -- are in lift_tran alone among the sign-off
+# benches; at a point without it the row has no result)
+proc lifted {row} { expr {[string match lift_tran.* [dict get $::spec $row src]] || $row eq "oxide_1v8"} }
 # rows: every spec row whose bench was run; mc (fixed-seed MC, make mc) is not a PVT row
 set rows_all {}; set rows_lift {}; set skipped {}
 dict for {row r} $spec {
