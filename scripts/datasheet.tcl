@@ -2,7 +2,6 @@
 # scripts/datasheet.tcl -- docs/datasheet.md generated from results, never typed.
 #   tclsh scripts/datasheet.tcl [-cell lift] [-tags "sch"] [-points ""] [-plot_point tt_27_1.8]
 #         [-sim build/sim] [-views build/views] [-out docs/datasheet.md] [-imgdir docs/datasheet]
-#         [-allow_missing 0|1]
 # Sections: pins (views/pins_<cell>.txt + build/views/<cell>.lef), spec table per result tag
 # (limits from spec/spec.txt, min/typ/max over the PVT points found under build/sim/<tag>/,
 # each point's figure the worst over the row's loads, as spec/check.tcl takes it; the
@@ -11,15 +10,15 @@
 # build/drc/<cell>/<cell>.gds or build/views/<cell>.gds), plots (PNG via scripts/views_plot.tcl)
 # from the bench results and the data of bench/plot_*.sp in build/views/data/.
 # -tags: a post-layout sign-off sweep adds its tag, e.g. -tags "sch signoff".
-# A missing input is written as "not run" and listed at the end; exit 1 then, unless
-# -allow_missing 1. Exit 2 on bad usage.
+# A missing input is written as "not run" and listed at the end of the page, and the
+# script exits 1: the page is never a pass with a hole in it. Exit 2 on bad usage.
 set here [file dirname [file normalize [info script]]]
 source [file join $here views_lib.tcl]
 source [file join $here views_plot.tcl]
 set root $views::root
 cd $root
 set o [dict create cell lift tags sch points "" plot_point tt_27_1.8 sim build/sim views build/views \
-        out docs/datasheet.md imgdir docs/datasheet allow_missing 0 spec spec/spec.txt \
+        out docs/datasheet.md imgdir docs/datasheet spec spec/spec.txt \
         lyp [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech klayout tech sky130A.lyp]]
 foreach {k v} $argv {
     set k [string trimleft $k -]
@@ -394,5 +393,5 @@ file mkdir [file dirname $out]
 set fh [open $out w]; puts $fh [join $md \n]; close $fh
 puts "datasheet.tcl: wrote $out ([llength [glob -nocomplain [file join $imgdir *.png]]] PNGs in $imgdir), [llength $missing] missing input(s)"
 foreach m $missing { puts "  not run: $m" }
-if {[llength $missing] && !$allow_missing} { puts stderr "datasheet.tcl: missing inputs (use -allow_missing 1 to write the page anyway)"; exit 1 }
+if {[llength $missing]} { puts stderr "datasheet.tcl: [llength $missing] missing input(s): FAIL"; exit 1 }
 exit 0
