@@ -33,6 +33,24 @@ let ac = mean(vo*cos(w*tt)*win)/fwin
 let as = mean(vo*sin(w*tt)*win)/fwin
 let ripple_fclk = 4*sqrt(ac*ac + as*as)
 let eff = vout_avg*iload/(vin*(-iin_avg))
+* The same projection and input-current average over a LONG window: the last nl periods,
+* nl = up to 600 (30 us at 20 MHz), starting no earlier than 5 us after t_startup (40 at
+* least). With the skip regulator's bursts the 40-period figures scatter between identical
+* post-layout runs (fclk ripple x1.2-x6.3, input current at 0 uA up to 28 %: a burst falls in the
+* 2 us window or not); the long ones average over many bursts. scripts/va_compare.tcl holds
+* the Verilog-A model to these.
+let nl = floor((tstop - t_startup - 5u)*fclk)
+let nl = nl*(nl le 600) + 600*(nl gt 600)
+let nl = nl*(nl ge nwin) + nwin*(nl lt nwin)
+let tl0 = tstop - nl/fclk
+meas tran vout_long AVG v(vout) from=$&tl0 to=$&tstop
+meas tran iin_avg_long AVG vvin#branch from=$&tl0 to=$&tstop
+let winl = tt ge tl0
+let vol = v(vout) - vout_long
+let fwl = mean(winl)
+let acl = mean(vol*cos(w*tt)*winl)/fwl
+let asl = mean(vol*sin(w*tt)*winl)/fwl
+let ripple_fclk_long = 4*sqrt(acl*acl + asl*asl)
 echo "RESULT vout $&vout_avg"
 echo "RESULT ripple_fclk $&ripple_fclk"
 echo "RESULT ripple_pp $&ripple_pp"
@@ -41,6 +59,10 @@ echo "RESULT vp_avg $&vp_avg"
 echo "RESULT vp_peak $&vp_peak"
 echo "RESULT vout_peak $&vout_peak"
 echo "RESULT eff $&eff"
+echo "RESULT iin_avg $&iin_avg"
+echo "RESULT ripple_fclk_long $&ripple_fclk_long"
+echo "RESULT iin_avg_long $&iin_avg_long"
+echo "RESULT nwin_long $&nl"
 quit
 .endc
 .end

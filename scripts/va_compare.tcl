@@ -5,37 +5,54 @@
 #        [-set "name=value ..."]   override model parameters (all points), e.g. to show a FAIL
 #        [-run 0|1] [-netlists build/spice] [-jobs 8]
 #                                  -run 1: first run the missing transistor-level results
-#                                  (lift_tran, ldo_psrr) with bench/run.tcl under -tag/-netlists
+#                                  (lift_tran, ldo_psrr, ldo_dc) with bench/run.tcl under -tag/-netlists
 #        [-fit 1]                  print the model card derived from the results under -tag
 #                                  (how the cards below were made) and exit
-# Reads build/sim/<tag>/lift_tran/<pt>_<load>.res (+ iin_avg from its .log) and
-# build/sim/<tag>/ldo_psrr/<pt>_<load>.res; runs bench/va_lift.sp (the model card of the
-# point replaces "* @CARD@") into build/sim/<tag>/va_lift/. One PASS/FAIL line per quantity;
+#        [-sim build/sim]          where the transistor-level results are read (and -run
+#                                  writes them); tests/t_va.tcl points it at tests/cases/va
+#        [-out DIR]                where the model decks run (default <sim>/<tag>/va_lift)
+#        [-osdi build/views/lift.osdi]  the compiled model (built from views/lift.va if stale)
+#        [-loads "0 100e-6"]       a subset runs fewer model decks (tests/t_va.tcl); load_reg
+#                                  and vin_drop need both loads
+# Reads <sim>/<tag>/lift_tran/<pt>_<load>.res (the long-window keys ripple_fclk_long and
+# iin_avg_long of bench/lift_tran.sp: results older than those keys are MISSING),
+# <sim>/<tag>/ldo_psrr/<pt>_<load>.res and <sim>/<tag>/ldo_dc/<pt>_<load>.res; runs
+# bench/va_lift.sp (the model card of the point replaces "* @CARD@") into <sim>/<tag>/va_lift/
+# (or -out). One PASS/FAIL line per quantity;
 # exit 1 on any FAIL or missing result. Run from anywhere (it cds to the repo root).
 set root [file normalize [file join [file dirname [info script]] ..]]
+set cwd [pwd]
 cd $root
 source [file join $root tcl rung netlist.tcl]
 source [file join $root tcl rung design.tcl]
 set o [rung::opts va_compare.tcl {tag sch points "tt_27_1.8 ss_125_1.62" set "" run 0
-        netlists build/spice jobs 8 fit 0} $argv]
+        netlists build/spice jobs 8 fit 0 sim build/sim out "" osdi build/views/lift.osdi loads "0 100e-6"} $argv]
 dict with o {}
+# paths: given ones relative to the caller's folder, the defaults relative to the repo root
+foreach v {sim out osdi netlists} {
+    if {[set $v] ne ""} { set $v [file normalize [file join [expr {"-$v" in $argv ? $cwd : $root}] [set $v]]] }
+}
 set N [rung::dget pump_stages]
 set fclk [rung::dget fclk]
-set loads {0 100e-6}
-set osdi build/views/lift.osdi
+foreach l $loads { if {$l ni {0 100e-6}} {puts stderr "va_compare.tcl: -loads: '$l' is not 0 or 100e-6"; exit 2} }
+if {![llength $loads]} {puts stderr "va_compare.tcl: -loads is empty"; exit 2}
 
 # ---- measured model cards, POST-LAYOUT (tag pex, the CI set build/spice_pex: extracted cp5 +
-# ldo45 in the schematic top), 2026-12-16, refit in session 5 after the LDO caps moved over its
-# rows with Cc 4 footprints (psrr0 53.5 -> 50.2 dB at tt). Produced by -fit 1 from
+# ldo45 in the schematic top), 2026-12-16, refit in session 7 on the session-6 design (vpres on
+# vp, pumpreg bias 4.5 uA: ss start-up 17.8 -> 19.6 us, input current at 0 uA +10..30 %), with
+# ripple0/ripple, iq and eff from lift_tran's long-window keys (ripple_fclk_long, iin_avg_long;
+# the session-5 cards held 40-period ripples of 199.5/163.8 uV at tt where the long window
+# gives 9.4/42.5 uV). Produced by -fit 1 from
 # build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/<pt>_*.res.
-# On the whole extracted lift (build/spice_pex_lift) the input current at 0 uA is 135 uA
-# instead of 97 uA (the extracted clock driver and the phi lines to the pump) and t_startup
-# 19.4 instead of 17.1 us at tt; the card follows the set CI compares against.
+# On the whole extracted lift (build/spice_pex_lift) the input current and start-up differ
+# (session 5: 135 uA instead of 97 uA at 0 uA, the extracted clock driver and the phi lines
+# to the pump; t_startup 19.4 instead of 17.1 us at tt); the card follows the set CI compares
+# against.
 # tt = the .va defaults. The model is card-based: CI compares it with the post-layout
 # results of the same run, so a design change that moves a figure fails the compare.
 set cards {
   tt_27_1.8   {}
-  ss_125_1.62 {vout_nom 4.47587 rout 77 rdo 2706 tstart 1.723e-05 iq 0.0001165 eff 0.9404 kv 0.9831 rpump 2.533e+04 vp_set 5.079 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 1.554e-05 ripple 7.528e-05 iq_ldo 1.32e-05}
+  ss_125_1.62 {vout_nom 4.47538 rout 72.7 rdo 2706 tstart 1.898e-05 iq 0.0001284 eff 0.9365 kv 0.9831 rpump 2.533e+04 vp_set 5.0653 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 3.923e-06 ripple 6.943e-05 iq_ldo 1.32e-05}
 }
 
 # ---- helpers
@@ -50,14 +67,8 @@ proc readres {f} {
     if {![dict exists $d status] || [dict get $d status] ne "ok"} {return {}}
     return $d
 }
-proc logmeas {f name} {
-    if {![file exists $f]} {return ""}
-    set fh [open $f]; set t [read $fh]; close $fh
-    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $t -> v]} {return $v}
-    return ""
-}
 proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : ""} }
-proc simdir {tag bench} { return [file join build sim $tag $bench] }
+proc simdir {tag bench} { return [file join $::sim $tag $bench] }
 
 # ---- -fit: derive a card from the results under -tag
 if {$fit} {
@@ -65,8 +76,8 @@ if {$fit} {
         lassign [split $pt _] c t v
         set r0 [readres [simdir $tag lift_tran]/${pt}_0.res]
         set r1 [readres [simdir $tag lift_tran]/${pt}_100e-6.res]
-        set i0 [logmeas [simdir $tag lift_tran]/${pt}_0.log iin_avg]
-        set i1 [logmeas [simdir $tag lift_tran]/${pt}_100e-6.log iin_avg]
+        set i0 [get $r0 iin_avg_long]
+        set i1 [get $r1 iin_avg_long]
         set d0 [readres [simdir $tag ldo_dc]/${pt}_0.res]
         set d1 [readres [simdir $tag ldo_dc]/${pt}_100e-6.res]
         set p0 [readres [simdir $tag ldo_psrr]/${pt}_0.res]
@@ -87,7 +98,7 @@ if {$fit} {
                 vp_set [format %.5g [get $r0 vp_avg]] \
                 psrr0_db [format %.4g [get $p0 psrr_fclk]] psrr_db [format %.4g [get $p1 psrr_fclk]] \
                 psrr0_lf_db [format %.4g [get $p0 psrr_1k]] psrr_lf_db [format %.4g [get $p1 psrr_1k]] \
-                ripple0 [format %.4g [get $r0 ripple_fclk]] ripple [format %.4g [get $r1 ripple_fclk]] \
+                ripple0 [format %.4g [get $r0 ripple_fclk_long]] ripple [format %.4g [get $r1 ripple_fclk_long]] \
                 iq_ldo [format %.4g [get $d0 iq]]]
         } err]} { puts stderr "va_compare.tcl -fit $pt: missing/invalid result ($err)"; exit 1 }
         puts "$pt {$card}"
@@ -100,15 +111,15 @@ if {$run} {
     set plan {}
     foreach pt $points {
         lassign [split $pt _] c t v
-        foreach l $loads { foreach b {lift_tran ldo_psrr} {
+        foreach l $loads { foreach b {lift_tran ldo_psrr ldo_dc} {
             if {![dict size [readres [simdir $tag $b]/${pt}_$l.res]]} {
-                lappend plan "-bench $b -corner $c -temp $t -vin $v -load $l -tag $tag -netlists $netlists"
+                lappend plan "-bench $b -corner $c -temp $t -vin $v -load $l -tag $tag -netlists $netlists -out $sim"
             }
         } }
     }
     if {[llength $plan]} {
-        puts "va_compare: running [llength $plan] transistor-level bench(es) (lift_tran ~10-15 min each)"
-        set pf [file join build sim $tag va_plan.txt]
+        puts "va_compare: running [llength $plan] transistor-level bench(es) (lift_tran ~1-4 min each on the CI set, 10-16 min on the whole extracted lift)"
+        set pf [file join $sim $tag va_plan.txt]
         file mkdir [file dirname $pf]
         rung::write_file $pf "[join $plan \n]\n"
         catch {exec xargs -P $jobs -L 1 tclsh bench/run.tcl < $pf >@ stdout 2>@ stderr}
@@ -121,10 +132,12 @@ if {![file exists $osdi] || [file mtime $osdi] < [file mtime views/lift.va]} {
     exec -ignorestderr openvaf views/lift.va -o $osdi
 }
 set fh [open bench/va_lift.sp]; set body [read $fh]; close $fh
+set n [regsub -line {^pre_osdi \S+$} $body "pre_osdi $osdi" body]
+if {$n != 1} {puts stderr "va_compare.tcl: bench/va_lift.sp: want one 'pre_osdi <file>' line, found $n"; exit 1}
 foreach kv $set {
     if {![regexp {^[a-z_][a-z0-9_]*=[-+0-9.eE]+$} $kv]} {puts stderr "va_compare.tcl: -set entry '$kv' is not name=number"; exit 1}
 }
-set vdir [simdir $tag va_lift]
+set vdir [expr {$out ne "" ? $out : [simdir $tag va_lift]}]
 file mkdir $vdir
 set nhome [rung::ngspice_home $vdir]
 set pids {}
@@ -150,31 +163,57 @@ foreach p $pids { catch {close $p} }
 set vsecs [expr {([clock milliseconds]-$t0)/1000.0}]
 
 # ---- compare
-# tolerances: name -> {kind value}; rel = |m-r|/|r|, abs = |m-r|, fac = m/r within 1/x..x or |m-r| <= floor
-# At 0 uA the pump runs in short bursts (skip regulation) and two figures become
-# ill-conditioned: the same post-layout circuit extracted twice (identical devices and caps,
-# only the element order differs) gave iin 98.6 vs 122.3 uA at ss (2 us average window, 0
-# or 1 burst in it) and fclk ripple 66.7 vs 22.9 uV at tt. So at 0 uA the input current
-# gets 30 %. The fclk ripple scatters at every load (three clean CI runs of the same layout,
-# tt 100 uA: 123.8, 123.8 and 259.5 uV; the burst pattern of the skip regulator is
-# sensitive to the element order), so it is compared within x2 or 300 uV absolute, 15 % of
-# the 2 mV limit the figure serves.
+# tolerances: name -> {kind value}; rel = |m-r|/|r|, abs = |m-r|, fac = m/r within 1/x..x.
+# Every one is strictly inside the errors a card can carry: a parameter off by x2 or x0.5, a
+# swapped sign, or the figure of the other load (min taken for max) must FAIL (tests/t_va.tcl
+# holds the x2 and x0.5 of every compared card parameter on tests/cases/va/).
+# Measured scatter (session 7, tag pex, the CI set build/spice_pex): the same extracted
+# circuit run twice, the second time with the element order of the extracted pump and LDO
+# reversed (what differs between two extractions of one layout), at tt_27_1.8 / ss_125_1.62:
+#   40-period figures of lift_tran (2 us window, 0 or 1 regulation burst in it):
+#     ripple_fclk 0 uA 148 / 115 uV, 25.3 / 4.0 uV; 100 uA 65 / 78 uV, 59 / 40 uV (x1.2 .. x6.3)
+#     iin 0 uA 134 / 105 uA, 115 / 120 uA (up to 28 %); earlier sessions: 124 vs 260 uV
+#     (tt, 100 uA) and 98.6 vs 122.3 uA (ss, 0 uA) between two extractions
+#   long-window figures (ripple_fclk_long, iin_avg_long: 600 periods = 30 us):
+#     ripple 0 uA 9.4 / 7.6 uV, 3.9 / 4.8 uV (x1.23); 100 uA 42.5 / 44.8 uV, 69.4 / 71.6 uV
+#     iin 0 uA 124.4 / 122.4 uA, 128.35 / 128.42 uA (1.7 %); 100 uA 754 / 756, 769 / 769 uA
+#   vout 0.006 %, t_startup 0.1 %, vp_avg 0.03 %; the LDO's own benches are DC/AC, not bursty.
+# So ripple and input current are compared on the long-window keys (the 40-period ripple is
+# the spec row's figure, but it measures which burst fell in the window, not the model).
+#   vout       0.05 %: catches vout_nom taken at 100 uA (0.09 % tt, 0.17 % ss); model 0.01 %
+#   load_reg   1 mV abs: rout x2 / x0.5 moves it by >= 1.9 mV (3.8..7.3 mV), a sign flip by
+#              7.6 mV; model-to-transistor 0.3..0.5 mV, run-to-run 0.3 mV
+#   t_startup  10 %: the model's start-up is load-independent; ss 0 vs 100 uA differ 2.6 %
+#   iin        5 % at 100 uA (0.3 % scatter), 10 % at 0 uA (1.7 % scatter): iq x0.5 / x2 is
+#              -50 / +100 % at 0 uA, eff x0.5 +80 % at 100 uA (x2 is outside eff's range)
+#   vp_avg     1 %: the model regulates vp 20..25 mV (0.4..0.5 %) above the transistor mean
+#              at 0 uA (smooth comparator); vp_set x2 / x0.5 is far outside
+#   ripple     x1.6 (no absolute floor): long-window scatter x1.23 at 0 uA (4..9 uV),
+#              5 % at 100 uA; x2 and x0.5 fail at every point; ripple0 for ripple is x4..x18
+#   psrr_fclk, psrr_1k  1 dB: a factor 2 is 6 dB; 0 vs 100 uA differ 14..17 dB; model <= 0.33 dB
+#   iq_ldo, dropout     5 %: DC results the model reproduces exactly (rdo = dropout/100 uA)
+# Not compared: kv and rpump (the pump's open-loop strength) are hidden behind the regulator
+# at these points: kv x2 and rpump x2 or x0.5 change none of the figures above (kv x0.5
+# drops VOUT out at 100 uA and fails; pump_load_xcoupled would be their reference).
 set tol {
-    vout       {rel 0.01}
+    vout       {rel 0.0005}
     load_reg   {abs 1e-3}
-    t_startup  {rel 0.20}
-    iin        {rel 0.15}
-    iin0       {rel 0.30}
+    t_startup  {rel 0.10}
+    iin        {rel 0.05}
+    iin0       {rel 0.10}
     vp_avg     {rel 0.01}
-    ripple     {fac 2.0 300e-6}
+    ripple     {fac 1.6}
     psrr_fclk  {abs 1.0}
+    psrr_1k    {abs 1.0}
+    iq_ldo     {rel 0.05}
+    dropout    {rel 0.05}
 }
 set nfail 0
 proc line {q pt l ref mod} {
     global tol nfail
     set k $q
     if {$q eq "iin" && $l == 0} { set k iin0 }
-    lassign [dict get $tol $k] kind x floor
+    lassign [dict get $tol $k] kind x
     set what "[format %-10s $q] [format %-20s ${pt}_$l]"
     if {$ref eq "" || $mod eq "" || ![string is double -strict $ref] || ![string is double -strict $mod]} {
         puts "FAIL $what MISSING (transistor '$ref', model '$mod')"; incr nfail; return
@@ -183,8 +222,8 @@ proc line {q pt l ref mod} {
         rel { set e [expr {abs($mod-$ref)/abs($ref)}]; set ok [expr {$e <= $x}]; set es "[format %.2f [expr {100*$e}]] % (tol [expr {100*$x}] %)" }
         abs { set e [expr {abs($mod-$ref)}]; set ok [expr {$e <= $x}]; set es "[format %.3g $e] (tol $x)" }
         fac { set e [expr {$ref != 0 ? $mod/$ref : 1e9}]
-              set ok [expr {($e <= $x && $e >= 1.0/$x) || abs($mod-$ref) <= $floor}]
-              set es "ratio [format %.2f $e] (tol x$x or $floor abs)" }
+              set ok [expr {$e <= $x && $e >= 1.0/$x}]
+              set es "ratio [format %.2f $e] (tol x$x)" }
     }
     puts "[expr {$ok ? "PASS" : "FAIL"}] $what transistor [format %-12.6g $ref] model [format %-12.6g $mod] $es"
     if {!$ok} {incr nfail}
@@ -194,11 +233,13 @@ foreach pt $points {
     set T {}; set M {}
     foreach l $loads {
         set r [readres [simdir $tag lift_tran]/${pt}_$l.res]
-        if {[dict size $r]} {
-            dict set r iin [expr {-[logmeas [simdir $tag lift_tran]/${pt}_$l.log iin_avg]}]
-        }
+        if {[string is double -strict [get $r iin_avg_long]]} { dict set r iin [expr {-[dict get $r iin_avg_long]}] }
         set p [readres [simdir $tag ldo_psrr]/${pt}_$l.res]
-        if {[dict size $p]} {dict set r psrr_fclk [dict get $p psrr_fclk]}
+        foreach k {psrr_fclk psrr_1k} { if {[dict exists $p $k]} {dict set r $k [dict get $p $k]} }
+        # ldo_dc: iq at 0 uA, dropout (its own fixed 100 uA instance) from the 100 uA run
+        set q [readres [simdir $tag ldo_dc]/${pt}_$l.res]
+        if {$l == 0 && [dict exists $q iq]} {dict set r iq_ldo [dict get $q iq]}
+        if {$l != 0 && [dict exists $q dropout]} {dict set r dropout [dict get $q dropout]}
         dict set T $l $r
         # model results: RESULT lines of the log
         set m {}
@@ -212,11 +253,15 @@ foreach pt $points {
         set r [dict get $T $l]; set m [dict get $M $l]
         line vout $pt $l [get $r vout] [get $m vout]
         line t_startup $pt $l [get $r t_startup] [get $m t_startup]
-        line iin $pt $l [get $r iin] [get $m iin]
+        line iin $pt $l [get $r iin] [get $m iin_long]
         line vp_avg $pt $l [get $r vp_avg] [get $m vp_avg]
-        line ripple $pt $l [get $r ripple_fclk] [get $m ripple_fclk]
+        line ripple $pt $l [get $r ripple_fclk_long] [get $m ripple_fclk_long]
         line psrr_fclk $pt $l [get $r psrr_fclk] [get $m psrr_fclk]
+        line psrr_1k $pt $l [get $r psrr_1k] [get $m psrr_1k]
+        if {$l == 0} { line iq_ldo $pt $l [get $r iq_ldo] [get $m iq_ldo] } \
+        else         { line dropout $pt $l [get $r dropout] [get $m dropout] }
     }
+    if {[llength $loads] < 2} continue
     set r0 [get [dict get $T 0] vout]; set r1 [get [dict get $T 100e-6] vout]
     set m0 [get [dict get $M 0] vout]; set m1 [get [dict get $M 100e-6] vout]
     if {[string is double -strict $r0] && [string is double -strict $r1] && [string is double -strict $m0] && [string is double -strict $m1] && "" ni [list $r0 $r1 $m0 $m1]} {

@@ -33,11 +33,12 @@
 //  * vp_ext=1: LDO-only view: the vin port IS the pumped rail (like bench/ldo_psrr.sp: vp driven
 //           by a source, vref ideal). Used for the AC PSRR bench; vin then supplies Iout+iq_ldo.
 //
-// Defaults: tt, 27 C, VIN 1.8 V, schematic netlists (tag sch), measured 2026-12-16 with
+// Defaults: tt, 27 C, VIN 1.8 V, post-layout CI set (tag pex), measured 2026-12-16 with
 // bench/run.tcl (ngspice-45, sky130A combined lib). Sources per parameter below:
-//   [LT0]/[LT1] build/sim/sch/lift_tran/tt_27_1.8_{0,100e-6}.res (+ iin_avg from its .log)
-//   [DC]  build/sim/sch/ldo_dc/tt_27_1.8_*.res     [PS0]/[PS1] build/sim/sch/ldo_psrr/tt_27_1.8_{0,100e-6}.res
-//   [PL]  build/sim/sch/pump_load_xcoupled/tt_27_1.8_{0,50e-6,130e-6}.res (regulation off)
+//   [LT0]/[LT1] build/sim/pex/lift_tran/tt_27_1.8_{0,100e-6}.res (ripple and input current:
+//               the long-window keys ripple_fclk_long, iin_avg_long, up to 600 clock periods)
+//   [DC]  build/sim/pex/ldo_dc/tt_27_1.8_*.res     [PS0]/[PS1] build/sim/pex/ldo_psrr/tt_27_1.8_{0,100e-6}.res
+//   [PL]  build/sim/pex/pump_load_xcoupled/tt_27_1.8_{0,130e-6}.res (regulation off)
 // Other corners: scripts/va_compare.tcl holds the measured ss_125_1.62 card.
 `include "constants.vams"
 `include "disciplines.vams"
@@ -49,27 +50,27 @@ module lift(vin, clk, vout, vss);
 
     parameter integer vp_ext = 0 from [0:1];        // 1: vin port is the pumped rail (LDO-only view)
     // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex, the CI set: extracted cp5 + ldo45), refitted by
-    // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 5, after the LDO caps over the rows,
-    // Cc 4); comments name the bench behind each
-    parameter real vout_nom = 4.50157 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
-    parameter real rout     = 40.2   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50157-4.49755)/100 uA
+    // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 7: the session-6 design, vpres
+    // and pumpreg bias 4.5 uA; ripple and iq/eff from the long-window keys); comments name the bench
+    parameter real vout_nom = 4.50159 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
+    parameter real rout     = 37.7   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50159-4.49782)/100 uA
     parameter real rdo      = 1932   from (0:inf);  // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
-    parameter real tstart   = 1.657e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.13 us [LT1] - 0.556 us (VIN ramp crosses von)
+    parameter real tstart   = 1.665e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.20 us [LT1] - 0.556 us (VIN ramp crosses von)
     parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; bgr/pumpreg start 0.53..0.87 V, hand_ref.md)
-    parameter real iq       = 9.676e-05 from [0:inf);  // A, input current at 0 uA: -iin_avg [LT0 .log]
-    parameter real eff      = 0.9431  from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg [LT1,LT0 .log]
+    parameter real iq       = 0.0001244 from [0:inf);  // A, input current at 0 uA: -iin_avg_long [LT0]
+    parameter real eff      = 0.953   from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg_long [LT1,LT0]
     parameter integer nstages = 5 from [1:inf);      // pump stages (design.tcl pump_stages)
     parameter real kv       = 0.9833 from (0:inf);  // vopen/((N+1)*VIN): vp_avg unloaded [PL]
     parameter real rpump    = 1.992e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
     parameter real cpump    = 64.5e-12 from (0:inf); // F, vp reservoir (hand_analysis.md, 10 MiM footprints)
-    parameter real vp_set   = 5.1092   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
+    parameter real vp_set   = 5.0968   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
     parameter real vhys     = 0.016  from (0:inf);   // V, comparator smoothing = half the measured hysteresis 32 mV (hand_ref.md)
     parameter real psrr0_db = 50.18  from [0:inf);  // dB at fclk, 0 uA [PS0]
     parameter real psrr_db  = 36.62  from [0:inf);  // dB at fclk, iref [PS1]
     parameter real psrr0_lf_db = 69.26 from [0:inf);  // dB at 1 kHz, 0 uA [PS0]
     parameter real psrr_lf_db  = 52.7 from [0:inf);  // dB at 1 kHz, iref [PS1]
-    parameter real ripple0  = 0.0001995 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk [LT0]
-    parameter real ripple   = 0.0001638 from [0:inf);  // V p-p at fclk, iref, ripple_fclk [LT1]
+    parameter real ripple0  = 9.365e-06 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk_long [LT0]
+    parameter real ripple   = 4.252e-05 from [0:inf);  // V p-p at fclk, iref, ripple_fclk_long [LT1]
     parameter real iref     = 100e-6 from (0:inf);   // A, load at which psrr_db/ripple were measured
     parameter real iq_ldo   = 1.327e-05 from [0:inf);  // A, LDO quiescent from vp, iq [DC] (vp load; its input share is in iq)
     parameter real fclk     = 20e6   from (0:inf);   // Hz, clock frequency the PSRR/ripple figures refer to
@@ -113,8 +114,14 @@ module lift(vin, clk, vout, vss);
             iqvp = iq_ldo*V(vp)/vp_set;               // LDO bias + regulator divider on vp
             I(vp) <+ iqvp;
         end
-        // ---- load estimate (for the load-interpolated PSRR and ripple)
+        // ---- load estimate (for the load-interpolated PSRR and ripple): the regulating branch's
+        // current, with its low-frequency vp term k_lf*(V(vp) - vset)/rout taken out (k_lf from a
+        // first estimate): in the LDO-only view vp sits at 5.1 V, 35 mV off vset at ss, and that
+        // term read as 3 % of iref moved the 100 uA PSRR by 0.8 dB
         ireg0 = (vout_nom*V(r) - V(vout, vss))/rout;
+        x = min(max(ireg0, 0.0), iref)/iref;
+        k_lf = pow(10.0, -(psrr0_lf_db + (psrr_lf_db - psrr0_lf_db)*x)/20.0);
+        ireg0 = ireg0 + k_lf*(V(vp) - vset)/rout;
         iload = min(max(ireg0, 0.0), iref);           // interpolation only, no extrapolation beyond iref
         x = iload/iref;
         // ---- PSRR vp -> vout: H = k_lf + k_hf*s*tau/(1+s*tau), tau = 20/(2 pi fclk)
