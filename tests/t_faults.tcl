@@ -24,11 +24,11 @@ t null-comment {harness null_comment} "rc=1 MISSED null_comment: row iq did not 
 t null-noop    {harness null_noop}    "rc=1 MISSED null_noop: planted nothing*"
 # a row failing for another reason than its value: simulator error, and a missing result
 # with a stale failing result of an earlier run of the same fault left in place
-t broken-error {harness broken_error} "rc=1 MISSED broken_error: row iq did not fail on its value: iq *FAIL (ldo_dc/tt_27_1.8_0.res: error *unknown subckt*"
+t broken-error {harness broken_error} "rc=1 MISSED broken_error: row iq did not fail on its value: iq *ERROR  ldo_dc/tt_27_1.8_0.res: error *unknown subckt*"
 t broken-stale {
     put [file join $d sim fault_broken_stale ldo_dc tt_27_1.8_0.res] "vout 4.5\niq 1e-3\ndropout 0.19\nstatus ok\n"
     harness broken_stale
-} "rc=1 MISSED broken_stale: row iq did not fail on its value: iq *FAIL (missing ldo_dc at tt_27_1.8 load 0)*"
+} "rc=1 MISSED broken_stale: row iq did not fail on its value: iq *ERROR  missing ldo_dc at tt_27_1.8 load 0*"
 # positive control: a real fault, same setting, is CAUGHT
 t bleed {harness bleed} "rc=0 CAUGHT bleed: spec iq fails on its value (margin -*uA, worst at tt_27_1.8*"
 # the same fault when the unplanted design fails the row (its result made to fail): MISSED
