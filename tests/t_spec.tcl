@@ -138,4 +138,10 @@ t release-refused {release [ul dropout_all]} "rc=1 release: REFUSED*dropout*"
 t release-empty   {release $none} "rc=0 UNMET LIST (spec/unmet.txt): 0 figure(s) not yet met"
 # the committed list is well formed and names rows of the table
 t unmet-committed {llength [rung::unmet_read [file join $root spec unmet.txt] $spec]} {[0-9]*}
+# the README shows the list as spec/unmet.tcl prints it
+t unmet-readme {
+    set fh [open [file join $root README.md]]; set rd [read $fh]; close $fh
+    set want [exec tclsh [file join $root spec unmet.tcl]]
+    expr {[string first $want $rd] >= 0}
+} 1
 tests::done
