@@ -208,9 +208,10 @@ set tol {
     iq_ldo     {rel 0.05}
     dropout    {rel 0.05}
 }
-set nfail 0
+set nfail 0; set nline 0
 proc line {q pt l ref mod} {
-    global tol nfail
+    global tol nfail nline
+    incr nline
     set k $q
     if {$q eq "iin" && $l == 0} { set k iin0 }
     lassign [dict get $tol $k] kind x
@@ -271,4 +272,5 @@ foreach pt $points {
     puts "info [format %-10s vin_drop] [format %-20s ${pt}_100e-6] model: VOUT within 1 % down to VIN = $vd V (no transistor-level reference)"
 }
 puts "va_compare: [expr {$nfail ? "$nfail FAIL" : "all PASS"}]"
+puts "CHECKS va-compare: [expr {$nline - $nfail}] passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]
