@@ -19,8 +19,8 @@ make test      # the test suite (what CI runs): unit tests (every gate's edge ca
                # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift,
                # the post-layout benches at the three PVT points, the Verilog-A model against
                # them, and the views (symbol, LEF, pin cross-check, datasheet).
-               # Measured: 32.6 min on 2 cores (clean clone, taskset -c 0,1, .ci/run with an empty HOME, 2026-12-16, session 7).
-               # Ends with the unmet list and "N passed, N failed" (324 passed, 0 failed).
+               # Measured: 27.8 and 32.6 min on 2 cores (two clean clones, taskset -c 0,1, .ci/run with an empty HOME, 2026-12-16, session 7).
+               # Ends with the unmet list and "N passed, N failed" (358 passed, 0 failed on d618461).
 ```
 
 `make test` prints how long each step took and how many checks it ran, then the unmet list
