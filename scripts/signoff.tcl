@@ -164,14 +164,6 @@ foreach x $lines {
 }
 
 # ---- report
-proc fmtlim {r} {
-    lassign [split [dict get $r show] :] u s
-    set f {apply {{x s} {format %.4g [expr {$x/$s}]}}}
-    set lo [dict get $r lo]; set hi [dict get $r hi]
-    if {$lo eq "-"} { return "<= [{*}$f $hi $s] $u" }
-    if {$hi eq "-"} { return ">= [{*}$f $lo $s] $u" }
-    return "[{*}$f $lo $s]..[{*}$f $hi $s] $u"
-}
 set stamp [exec tclsh tcl/rung/stamp.tcl]
 set nfail 0; set nincomp 0; set nunmet 0
 foreach row [dict keys $res] {
@@ -218,7 +210,7 @@ dict for {row r} $spec {
     if {[llength $vals]} { set mn [tcl::mathfunc::min {*}$vals]; set mx [tcl::mathfunc::max {*}$vals] }
     set v [expr {$why ne "" ? "$verdict ($why)" : $verdict}]
     if {[string length $v] > 160} { set v "[string range $v 0 156]..." }
-    lappend md "| $row | [dict get $r brief] | [fmtlim $r] | [expr {$grp eq "all" ? "all $n" : "subset $n"}] | $mn | $typ | $mx | $worst $u | $where | $np/$nf/$nm | **$v** |"
+    lappend md "| $row | [dict get $r brief] | [rung::spec_limit_text $r] | [expr {$grp eq "all" ? "all $n" : "subset $n"}] | $mn | $typ | $mx | $worst $u | $where | $np/$nf/$nm | **$v** |"
 }
 lappend md ""
 set ntot [dict size $res]
