@@ -21,12 +21,11 @@ file mkdir build
 lassign [run {*}$magic faults/layout_plant.tcl </dev/null] rc out
 if {![regexp {layout_plant: [^\n]*} $out line]} { puts "MISSED all layout faults: could not plant:\n$out"; exit 1 }
 puts $line
-lassign [run tclsh scripts/pump_sch.tcl -out $D/cp5_sch.spice -style xcoupled -stages 5 -cap_um 40x40 -clk twophase] rc out
-if {$rc} { puts "MISSED all layout faults: no schematic: $out"; exit 1 }
 
 proc lvs {cell} {
     global D
-    lassign [run make -s --no-print-directory lvs CELL=$cell MAGDIR=$D FLAT=1 REF=$D/cp5_sch.spice REFCELL=pump_xcoupled] rc out
+    # the sign-off LVS: flat, against pump_xcoupled of build/spice (the simulated netlists)
+    lassign [run make -s --no-print-directory lvs CELL=$cell MAGDIR=$D SCHCELL=pump_xcoupled] rc out
     set nets {}; set devs {}
     regexp {Number of nets: (\d+)[^|]*\|Number of nets: (\d+)} $out -> ln rn
     regexp {top nets: layout (\d+) reference (\d+)} $out -> ln rn
@@ -49,7 +48,7 @@ proc verdict {name ok check reason} {
 # ---- LVS: clean copy first ------------------------------------------------------
 set c [lvs cp5]
 set clean_lvs [dict get $c clean]
-puts "clean cp5 LVS (flat vs rendered schematic): [expr {$clean_lvs ? {CLEAN} : {FAIL}}]"
+puts "clean cp5 LVS (sign-off: flat vs pump_xcoupled of build/spice): [expr {$clean_lvs ? {CLEAN} : {FAIL}}]"
 set s [lvs cp5_short]
 verdict lay_stage_short [expr {$clean_lvs && ![dict get $s clean] && [dict get $s ln] < [dict get $s rn]}] LVS \
     "the short: layout has [dict get $s ln] nets, the schematic [dict get $s rn] (two stage-2 nodes merged)[expr {$clean_lvs ? {} : {; the clean cell does not pass}}]"

@@ -1,28 +1,22 @@
 # mk/bgr.mk -- bandgap layout targets; include after mk/layout.mk (uses MAGIC, LMAKE).
 #   make bgr-build [BGR_ARGS="bgr1"]      scripts/build_bgr.tcl -> build/mag/<cell>.mag + build/spice_layout/<cell>.spice
-#   make bgr-sch CELL=bgr1                schematic for the layout -> build/bgr_layout/<cell>_sch.spice
-#   make bgr-layout-test                  bgr1: build, DRC (both decks), LVS vs the lnet reference,
-#                                         flat LVS vs the rendered schematic, LRC (p ring closed), one bad option refused
+#   make bgr-layout-test                  bgr1: build, DRC (both decks), LVS vs the layout netlist,
+#                                         sign-off LVS (flat vs build/spice bgr), LRC (p ring closed), one bad option refused
 BGR_ARGS ?=
-.PHONY: bgr-build bgr-sch bgr-layout-test
+.PHONY: bgr-build bgr-layout-test
 
 bgr-build:
 	@mkdir -p build/bgr_layout
 	BGR_ARGS='$(BGR_ARGS)' $(MAGIC) scripts/build_bgr.tcl </dev/null > build/bgr_layout/build.log 2>&1 || { tail -3 build/bgr_layout/build.log; exit 1; }
 	@grep '^bgr ' build/bgr_layout/build.log
 
-bgr-sch:
-	@mkdir -p build/bgr_layout
-	tclsh scripts/bgr_sch.tcl -out build/bgr_layout/$(CELL)_sch.spice
-
 bgr-layout-test:
 	@set -e -o pipefail; t0=$$(date +%s); \
 	$(LMAKE) bgr-build BGR_ARGS=''; \
 	$(LMAKE) drc CELL=bgr1 | grep '^DRC bgr1:'; \
 	grep -q '^total 0' build/reports/drc_bgr1_magic.txt; grep -q '^total 0' build/reports/drc_bgr1_klayout.txt; \
-	$(LMAKE) lvs CELL=bgr1 | grep '^LVS'; \
-	$(LMAKE) bgr-sch CELL=bgr1 >/dev/null; \
-	$(LMAKE) lvs CELL=bgr1 FLAT=1 REF=build/bgr_layout/bgr1_sch.spice REFCELL=bgr | sed 's/^LVS bgr1:/LVS bgr1 vs schematic (flat):/' | grep '^LVS'; \
+	$(LMAKE) lvs-layout CELL=bgr1 | sed 's/^LVS bgr1:/LVS bgr1 vs layout netlist:/' | grep '^LVS'; \
+	$(LMAKE) lvs CELL=bgr1 | sed 's/^LVS bgr1:/LVS bgr1 vs build\/spice bgr (flat, sign-off):/' | grep '^LVS'; \
 	tclsh scripts/lrc.tcl -cell bgr1 -block '[A-Z]*' -name bgr -kind p | grep '^LRC'; \
 	rm -f build/mag/bgr_bad.mag build/spice_layout/bgr_bad.spice; \
 	if $(LMAKE) bgr-build BGR_ARGS='bgr_bad -sizes 3' > build/bgr_layout/bad.log 2>&1; then echo "bad option -sizes NOT refused"; exit 1; fi; \

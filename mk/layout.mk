@@ -1,6 +1,13 @@
 # mk/layout.mk -- layout checks; `include mk/layout.mk` from the Makefile.
 #   make drc  CELL=<cell> [MAGDIR=<dir>]   Magic drc(full) + KLayout sky130A_mr.drc, both must be 0
-#   make lvs  CELL=<cell> [REF=<netlist>] [REFCELL=<subckt>] [MAGDIR=<dir>] [FLAT=0|1]
+#   make lvs  CELL=<cell> [MAGDIR=<dir>]   sign-off LVS of a block of LVS_SCH (lift by default):
+#                                          flat, against the subckt the benches simulate
+#                                          (every netlist of build/spice, make netlist)
+#   make lvs  CELL=<cell> REF=<netlist> [REFCELL=<subckt>] [MAGDIR=<dir>] [FLAT=0|1]
+#                                          against a given netlist (leaves, demos, faults)
+#   make lvs-layout CELL=<cell>            quick hierarchical check against the netlist the
+#                                          generator wrote (build/spice_layout/<cell>.spice)
+#   make lvs-signoff                       make lvs of every LVS_SCH block, a CHECKS line
 #   make pex  CELL=<cell> [MAGDIR=<dir>]   C-only extraction -> build/pex/<cell>/
 #   make leaves                            redraw mag/leaf/*.mag from scripts/leaf/mk_*.tcl
 #   make layout-test                       place.tcl arg checks, leaf + ring demo DRC/LVS/PEX, planted faults (~25 s)
@@ -8,15 +15,20 @@
 # build/reports/ with a tool stamp line. Needs PDK_ROOT/PDK exported.
 CELL   ?= lift
 MAGDIR ?=
-REF    ?= build/spice_layout/$(CELL).spice
+REF    ?=
 REFCELL ?= $(CELL)
 FLAT   ?= 0
+# laid-out block : the subckt of build/spice it is signed off against (scripts/build.tcl
+# builds the cells; liftd is lift around the Dickson pump cp5d)
+LVS_SCH := cp5:pump_xcoupled cp5d:pump_dickson ldo45:ldo bgr1:bgr preg1:pumpreg clk1:clkdrv \
+           vpres1:vpres lift:lift liftd:lift_dickson
+SCHCELL = $(patsubst $(CELL):%,%,$(filter $(CELL):%,$(LVS_SCH)))
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KLDRC  := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 LMAKE  = $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST))
 LEAVES := $(patsubst scripts/leaf/mk_%.tcl,%,$(wildcard scripts/leaf/mk_*.tcl))
 
-.PHONY: drc drc-magic drc-klayout lvs pex leaves layout-test
+.PHONY: drc drc-magic drc-klayout lvs lvs-layout lvs-signoff pex leaves layout-test
 
 # both decks always run; the target fails if either count is non-zero
 drc:
@@ -41,7 +53,20 @@ drc-klayout:
 	  -report build/reports/drc_$(CELL)_klayout.txt
 
 lvs:
+ifneq ($(REF),)
 	tclsh scripts/lvs.tcl -cell $(CELL) -ref $(REF) -refcell $(REFCELL) -flat $(FLAT) $(if $(MAGDIR),-magdir $(MAGDIR))
+else ifneq ($(SCHCELL),)
+	@tclsh scripts/netlist.tcl > /dev/null
+	tclsh scripts/lvs.tcl -cell $(CELL) -sch build/spice -refcell $(SCHCELL) $(if $(MAGDIR),-magdir $(MAGDIR))
+else
+	@echo "make lvs: $(CELL) is not a block of LVS_SCH ($(LVS_SCH)); give REF=<netlist> or use lvs-layout"; exit 2
+endif
+lvs-layout:
+	tclsh scripts/lvs.tcl -cell $(CELL) -ref build/spice_layout/$(CELL).spice -flat $(FLAT) $(if $(MAGDIR),-magdir $(MAGDIR))
+lvs-signoff:
+	@n=0; f=0; for p in $(LVS_SCH); do c=$${p%%:*}; \
+	  if $(LMAKE) lvs CELL=$$c | grep '^LVS'; then n=$$((n+1)); else f=$$((f+1)); echo "LVS $$c: see build/reports/lvs_$$c.txt"; fi; done; \
+	echo "CHECKS lvs-signoff: $$n passed, $$f failed"; test $$f -eq 0 -a $$n -eq $(words $(LVS_SCH))
 
 pex:
 	CELL=$(CELL) MAGDIR=$(MAGDIR) $(MAGIC) scripts/pex.tcl </dev/null > build/pex_$(CELL).log 2>&1; \

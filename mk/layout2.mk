@@ -61,9 +61,9 @@ layout2-test: layout2-demos
 	test -f build/layout_test/ring_demo.mag || $(LMAKE) layout-test; \
 	$(LMAKE) leaf-drc; $(LMAKE) leaf-lvs; \
 	for d in dnw_demo via_demo clkdrv_demo; do $(LMAKE) drc CELL=$$d MAGDIR=build/layout2 | grep '^DRC [^m]'; done; \
-	$(LMAKE) lvs CELL=dnw_demo MAGDIR=build/layout2 | grep '^LVS'; \
-	$(LMAKE) lvs CELL=clkdrv_demo MAGDIR=build/layout2 | grep '^LVS'; \
-	$(LMAKE) lvs CELL=clkdrv_demo MAGDIR=build/layout2 FLAT=1 | grep '^LVS'; \
+	$(LMAKE) lvs-layout CELL=dnw_demo MAGDIR=build/layout2 | grep '^LVS'; \
+	$(LMAKE) lvs-layout CELL=clkdrv_demo MAGDIR=build/layout2 | grep '^LVS'; \
+	$(LMAKE) lvs-layout CELL=clkdrv_demo MAGDIR=build/layout2 FLAT=1 | grep '^LVS'; \
 	tclsh scripts/lrc.tcl -cell ring_demo -magdir build/layout_test -block M1 -name pump -kind p; \
 	tclsh scripts/lrc.tcl -cell ring_demo -magdir build/layout_test -block M1 -name pump -kind n; \
 	tclsh scripts/lrc.tcl -cell wrap_guard -magdir build/leaf_wrap -block M1 -name pump; \

@@ -1,21 +1,17 @@
 # mk/preg.mk -- pump regulator layout targets; include after mk/layout.mk (uses MAGIC, LMAKE).
 #   make preg-build [PREG_ARGS="preg1"]    scripts/build_preg.tcl -> build/mag/<cell>.mag + build/spice_layout/<cell>.spice
-#   make preg-sch CELL=preg1               schematic for the layout -> build/preg_layout/<cell>_sch.spice
 #   make preg-leaves                       redraw mag/leaf/preg_*.mag (+ .spice) from scripts/leaf/mk_preg_*.tcl
-#   make preg-layout-test                  preg1 DRC (both decks), LVS (lnet reference, hierarchical) and flat LVS
-#                                          against the schematic, PEX, LRC, one bad-option call that must be refused
+#   make preg-layout-test                  preg1 DRC (both decks), LVS (layout netlist, hierarchical; sign-off:
+#                                          flat vs build/spice pumpreg), PEX, LRC, one bad-option call that must be refused
 # Test alone: make --eval 'include mk/preg.mk' preg-layout-test
 PREG_ARGS ?=
 PREG_LEAVES := $(patsubst scripts/leaf/mk_%.tcl,%,$(wildcard scripts/leaf/mk_preg_*.tcl))
-.PHONY: preg-build preg-sch preg-leaves preg-layout-test
+.PHONY: preg-build preg-leaves preg-layout-test
 
 preg-build:
 	@mkdir -p build/preg_layout
 	PREG_ARGS='$(PREG_ARGS)' $(MAGIC) scripts/build_preg.tcl </dev/null > build/preg_layout/build.log 2>&1 || { tail -3 build/preg_layout/build.log; exit 1; }
 	@grep '^pumpreg ' build/preg_layout/build.log
-
-preg-sch:
-	tclsh scripts/preg_sch.tcl -out build/preg_layout/$(CELL)_sch.spice
 
 preg-leaves:
 	@mkdir -p build/leaf
@@ -27,9 +23,8 @@ preg-layout-test:
 	@set -e -o pipefail; t0=$$(date +%s); \
 	$(LMAKE) preg-build PREG_ARGS=''; \
 	$(LMAKE) drc CELL=preg1 | grep '^DRC preg1:'; \
-	$(LMAKE) lvs CELL=preg1 | grep '^LVS'; \
-	$(LMAKE) preg-sch CELL=preg1 >/dev/null; \
-	$(LMAKE) lvs CELL=preg1 FLAT=1 REF=build/preg_layout/preg1_sch.spice REFCELL=pumpreg | sed 's/^LVS preg1:/LVS preg1 vs schematic (flat):/' | grep '^LVS'; \
+	$(LMAKE) lvs-layout CELL=preg1 | sed 's/^LVS preg1:/LVS preg1 vs layout netlist:/' | grep '^LVS'; \
+	$(LMAKE) lvs CELL=preg1 | sed 's/^LVS preg1:/LVS preg1 vs build\/spice pumpreg (flat, sign-off):/' | grep '^LVS'; \
 	tclsh scripts/lrc.tcl -cell preg1 -block '[MRCDTI]*' -name pumpreg -kind p | grep '^LRC'; \
 	$(LMAKE) pex CELL=preg1; \
 	rm -f build/mag/preg_bad.mag build/spice_layout/preg_bad.spice; \

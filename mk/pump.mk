@@ -4,7 +4,7 @@
 #   make pump-sweep [PUMP_CASES='px3 pd4']   build the cases of tests/cases/pump_sweep.txt,
 #                              DRC (both decks) + LVS every "ok" case, check every "error:" case
 #   make bp-ratio [CELL=cp5]   bottom-plate ratio from build/pex/<cell>/<cell>_pex_c.spice
-#   make pump-layout-test      cp5: DRC + LVS (lnet reference and rendered schematic) + LRC + PEX
+#   make pump-layout-test      cp5: DRC + LVS (layout netlist; sign-off flat vs build/spice) + LRC + PEX
 #                              + bp_ratio; sweep sets px4s30 and pd3s30; bad options bad_style,
 #                              bad_cap; prints counts, non-zero exit on any failure
 PUMP_CASES    ?=
@@ -26,7 +26,7 @@ define pump_cases
 	test -f build/pump_layout/sweep.log && grep -q '^pump_sweep:' build/pump_layout/sweep.log || { echo "pump_sweep.tcl crashed: build/pump_layout/sweep.log"; exit 1; }; \
 	f=0; d=0; l=0; s=0; r=0; n=0; for c in $$(sed -n 's/^SWEEP \([^ ]*\) built.*/\1/p' build/pump_layout/sweep.log); do n=$$((n+1)); \
 	  if $(LMAKE) drc CELL=$$c MAGDIR=build/pump_layout | grep '^DRC [^mk]'; then d=$$((d+1)); else f=$$((f+1)); fi; \
-	  if $(LMAKE) lvs CELL=$$c MAGDIR=build/pump_layout | grep '^LVS'; then l=$$((l+1)); else f=$$((f+1)); fi; \
+	  if $(LMAKE) lvs-layout CELL=$$c MAGDIR=build/pump_layout | grep '^LVS'; then l=$$((l+1)); else f=$$((f+1)); fi; \
 	  st=$$(sed -n "s/^SWEEP $$c built .* style \([a-z]*\) .*/\1/p" build/pump_layout/sweep.log); \
 	  if $(LMAKE) lvs CELL=$$c MAGDIR=build/pump_layout FLAT=1 REF=build/pump_layout/$${c}_sch.spice REFCELL=pump_$$st | grep '^LVS' | sed "s/^LVS $$c:/LVS $$c vs schematic pump_$$st (flat):/"; then s=$$((s+1)); else f=$$((f+1)); fi; \
 	  if tclsh scripts/lrc.tcl -cell $$c -magdir build/pump_layout -block '[CM]*' -name pump -kind p; then r=$$((r+1)); else f=$$((f+1)); fi; done; \
@@ -44,10 +44,8 @@ pump-layout-test:
 	@set -e -o pipefail; t0=$$(date +%s); \
 	$(LMAKE) pump-build; \
 	$(LMAKE) drc CELL=cp5 | grep '^DRC [^mk]'; \
-	$(LMAKE) lvs CELL=cp5 | grep '^LVS'; \
-	tclsh scripts/pump_sch.tcl -out build/pump_layout/cp5_sch.spice -style xcoupled -stages 5 -cap_um 40x40 -clk twophase >/dev/null; \
-	$(LMAKE) lvs CELL=cp5 FLAT=1 REF=build/pump_layout/cp5_sch.spice REFCELL=pump_xcoupled | sed 's/^LVS cp5:/LVS cp5 vs rendered schematic (flat):/' | grep '^LVS'; \
-	$(LMAKE) lvs CELL=cp5 | grep '^LVS cp5: CLEAN' >/dev/null; \
+	$(LMAKE) lvs-layout CELL=cp5 | sed 's/^LVS cp5:/LVS cp5 vs layout netlist:/' | grep '^LVS'; \
+	$(LMAKE) lvs CELL=cp5 | sed 's/^LVS cp5:/LVS cp5 vs build\/spice pump_xcoupled (flat, sign-off):/' | grep '^LVS'; \
 	tclsh scripts/lrc.tcl -cell cp5 -block '[CM]*' -name pump -kind p; \
 	$(LMAKE) pex CELL=cp5; \
 	tclsh tcl/rung/bp_ratio.tcl -file build/pex/cp5/cp5_pex_c.spice | tail -1; \

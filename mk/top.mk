@@ -1,14 +1,13 @@
 # mk/top.mk -- top block `lift` (rung::top, tcl/rung/top.tcl).
 #   make --eval 'include mk/top.mk' top-layout-test
 # build (all blocks + lift), DRC (Magic drc(full) + KLayout, both 0), LVS
-# hierarchical vs the rung::top reference, flat LVS vs scripts/lift_sch.tcl,
+# hierarchical vs the rung::top reference, sign-off LVS (flat vs build/spice lift), liftd
+# (lift around the Dickson pump) DRC and sign-off LVS (vs build/spice lift_dickson),
 # LRC of the outer ring, PEX, bbox area, and one bad-option call refused.
 SHELL := /bin/bash
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TMAKE = $(MAKE) --no-print-directory
-.PHONY: top-sch top-bad top-layout-test
-top-sch:
-	tclsh scripts/lift_sch.tcl -out build/top_layout/lift_sch.spice
+.PHONY: top-bad top-layout-test
 
 # a bad option must be refused, name the option and write nothing; two met4 drops of
 # different nets 1.06 um apart in the channel (the preg1 en drop on the pump's vp riser,
@@ -29,9 +28,10 @@ top-layout-test:
 	@set -eo pipefail; t0=$$(date +%s); \
 	$(MAKE) --no-print-directory netlist build; \
 	$(MAKE) --no-print-directory drc CELL=lift; \
-	$(MAKE) --no-print-directory lvs CELL=lift | grep '^LVS'; \
-	$(TMAKE) top-sch >/dev/null; \
-	$(MAKE) --no-print-directory lvs CELL=lift FLAT=1 REF=build/top_layout/lift_sch.spice REFCELL=lift | sed 's/^LVS lift:/LVS lift vs schematic (flat):/' | grep '^LVS'; \
+	$(MAKE) --no-print-directory lvs-layout CELL=lift | sed 's/^LVS lift:/LVS lift vs layout netlist:/' | grep '^LVS'; \
+	$(MAKE) --no-print-directory lvs CELL=lift | sed 's/^LVS lift:/LVS lift vs build\/spice lift (flat, sign-off):/' | grep '^LVS'; \
+	$(MAKE) --no-print-directory drc CELL=liftd | grep '^DRC [^mk]'; \
+	$(MAKE) --no-print-directory lvs CELL=liftd | sed 's/^LVS liftd:/LVS liftd vs build\/spice lift_dickson (flat, sign-off):/' | grep '^LVS'; \
 	tclsh scripts/lrc.tcl -cell lift -block 'X*' -name lift | tail -1; \
 	$(MAKE) --no-print-directory pex CELL=lift | grep '^PEX'; \
 	grep '^top lift' build/build.log | sed -n 's/.*size_um {\([^}]*\)} area_mm2 \([0-9.]*\).*/lift bbox \1 um = \2 mm2 (spec limit 0.12 mm2)/p'; \

@@ -17,8 +17,9 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 TAGS ?= sch
 VIEWS_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-# the template when the cell has one (lift); the layout netlist always (a missing one fails)
-VIEWS_SPICE = $(wildcard spice/$(CELL).sp.tpl) build/spice_layout/$(CELL).spice
+# the simulated netlist when the cell has one (lift: build/spice/lift.spice, make netlist);
+# the layout netlist always (a missing one fails)
+VIEWS_SPICE = $(if $(wildcard spice/$(CELL).sp.tpl),build/spice/$(CELL).spice) build/spice_layout/$(CELL).spice
 
 .PHONY: views views-lef views-plotdata views-test
 
@@ -58,7 +59,7 @@ views-test:
 	@mkdir -p build/views
 	tclsh scripts/views_sym.tcl -cell lift -out build/views/test_lift.sym
 	@cmp -s build/views/test_lift.sym views/lift.sym || { echo "views-test: views/lift.sym is not what scripts/views_sym.tcl writes from views/pins_lift.txt"; exit 1; }
-	tclsh scripts/views_check.tcl -cell lift -sym views/lift.sym -spice spice/lift.sp.tpl -tb $(VT)/lift_tb.sch \
+	tclsh scripts/views_check.tcl -cell lift -sym views/lift.sym -spice build/spice/lift.spice -tb $(VT)/lift_tb.sch \
 	  -lef views/lift.lef
 	@# the LEF of a built cell: build the layout first when it is not there
 	@test -f build/mag/cp5.mag -a -f build/spice_layout/cp5.spice || MAKEFLAGS= $(MAKE) --no-print-directory build

@@ -40,5 +40,7 @@ step res  { rung::vpres vpres1 -cols 3 -rows 3 -cap_um 40x40 }
 step top {
     if {[info commands ::rung::top] ne ""} { rung::top lift cp5 ldo45 } else { puts "build.tcl: rung::top not written yet (skipped)" }
 }
+# the Dickson rail: the same top around the Dickson pump (LVS against build/spice/lift_dickson.spice)
+step top { rung::top liftd cp5d ldo45 }
 puts "build.tcl: done in [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}] s"
 exit $rc

@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 # scripts/ldo_sweep.tcl -- runs cases of tests/cases/ldo_sweep.txt:
 #   tclsh scripts/ldo_sweep.tcl ?-file f? ?-only {name ...}?
-# ok  cases: build (scripts/build_ldo.tcl with LDO_ARGS), make drc, make lvs
-#            (lnet reference), make lvs FLAT=1 against scripts/ldo_sch.tcl output.
+# ok  cases: build (scripts/build_ldo.tcl with LDO_ARGS), make drc, make lvs-layout
+#            (lnet reference), make lvs FLAT=1 against spice/ldo.sp.tpl rendered by
+#            rung::size_ldo with the case's options (dummies included, as simulated).
 # bad cases: the build must fail with the expected text and write no .mag/.spice.
 # Prints one line per check; exits 1 if any check fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+foreach f {netlist design size_ldo} { source [file join $root tcl rung $f.tcl] }
 set file tests/cases/ldo_sweep.txt; set only {}
 foreach {k v} $argv {
     switch -- $k { -file {set file $v} -only {set only $v} default {puts stderr "ldo_sweep.tcl: unknown option $k"; exit 2} }
@@ -44,9 +46,10 @@ foreach line $lines {
     set res {}
     lassign [run make --no-print-directory drc CELL=$name] rc out
     if {$rc} { lappend res "DRC FAIL" } else { lappend res "DRC 0/0" }
-    lassign [run make --no-print-directory lvs CELL=$name] rc out
+    lassign [run make --no-print-directory lvs-layout CELL=$name] rc out
     if {$rc} { lappend res "LVS(lnet) FAIL" } else { lappend res "LVS(lnet) clean" }
-    lassign [run tclsh scripts/ldo_sch.tcl -out build/ldo_layout/${name}_sch.spice {*}$opts] rc out
+    set rc [catch {rung::write_file build/ldo_layout/${name}_sch.spice \
+        "* rendered by scripts/ldo_sweep.tcl ($opts)\n[rung::render ldo [rung::size_ldo {*}$opts]]"} out]
     if {!$rc} { lassign [run make --no-print-directory lvs CELL=$name FLAT=1 REF=build/ldo_layout/${name}_sch.spice REFCELL=ldo] rc out }
     if {$rc} { lappend res "LVS(sch) FAIL" } else { lappend res "LVS(sch) clean" }
     set bad [expr {[string first FAIL $res] >= 0}]

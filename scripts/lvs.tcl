@@ -1,8 +1,12 @@
 # scripts/lvs.tcl -- LVS of one cell: Magic extraction, netgen, verdict.
 #   tclsh scripts/lvs.tcl -cell <name> ?-ref <netlist>? ?-refcell <subckt>? ?-magdir <dir>? ?-flat 1?
+#   tclsh scripts/lvs.tcl -cell <name> -sch <netlist dir> -refcell <subckt> ?-magdir <dir>?
 # (-refcell: subckt name in the reference when it differs, e.g. a fault copy)
-# -ref defaults to build/spice_layout/<cell>.spice (written by the generator);
-# the cell is looked up in -magdir, build/mag/, mag/leaf/.
+# -sch: the sign-off LVS. The reference is every *.spice of the folder (build/spice: the
+# netlists the benches simulate, make netlist), joined into build/lvs/<cell>/sch_ref.spice
+# (a subckt defined twice must be identical), and the layout is flattened (-flat 1).
+# -ref defaults to build/spice_layout/<cell>.spice (written by the generator: the quick
+# hierarchical check); the cell is looked up in -magdir, build/mag/, mag/leaf/.
 # Steps:
 #  1. Magic (this same file, run by magic with RUNG_LVS_CELL set): load the
 #     cell, optionally flatten it (-flat 1; top-level labels kept, leaf labels
@@ -70,10 +74,19 @@ if {[info exists ::env(RUNG_LVS_CELL)] && [info commands ::extract] ne ""} {
 # ---------------------------------------------------------------- tclsh side
 source [file join $root tcl rung netlist.tcl]
 proc die {msg} { puts stderr "lvs.tcl: $msg"; exit 2 }
-if {[catch {rung::opts lvs.tcl {cell "" ref "" refcell "" magdir "" flat 0} {*}$argv} o]} { die $o }
+if {[catch {rung::opts lvs.tcl {cell "" ref "" refcell "" magdir "" flat 0 sch ""} {*}$argv} o]} { die $o }
 set cell [dict get $o cell]
 if {$cell eq ""} { die "give -cell <name>" }
+set work [file join $root build lvs $cell]
+file mkdir $work
+foreach f [glob -nocomplain -directory $work *.ext *.spice *.out *.json] { file delete $f }
 set ref [dict get $o ref]
+if {[dict get $o sch] ne ""} {
+    if {$ref ne ""} { die "give -sch or -ref, not both" }
+    if {[dict get $o refcell] eq ""} { die "-sch needs -refcell <subckt>" }
+    if {[catch {rung::sch_ref [dict get $o sch] [file join $work sch_ref.spice]} ref]} { die $ref }
+    dict set o flat 1
+}
 if {$ref eq ""} { set ref [file join $root build spice_layout $cell.spice] }
 set ref [file normalize $ref]
 if {![file readable $ref]} { die "no reference netlist $ref" }
@@ -87,9 +100,6 @@ if {[dict get $o flat] ni {0 1}} { die "-flat must be 0 or 1" }
 source [file join $root tcl rung place.tcl]
 if {[catch {rung::mag_tree_check [file join $dir $cell.mag] $dirs} err]} { die $err }
 
-set work [file join $root build lvs $cell]
-file mkdir $work
-foreach f [glob -nocomplain -directory $work *.ext *.spice *.out *.json] { file delete $f }
 set rc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic $::env(PDK).magicrc]
 set setup [file join $::env(PDK_ROOT) $::env(PDK) libs.tech netgen $::env(PDK)_setup.tcl]
 set ::env(RUNG_LVS_CELL) $cell

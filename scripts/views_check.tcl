@@ -2,7 +2,7 @@
 # scripts/views_check.tcl -- the views of one cell agree: pin table, xschem symbol, LEF,
 # netlist subckt ports, and (optionally) the xschem netlist of a test schematic.
 #   tclsh scripts/views_check.tcl -cell lift [-pins views] [-sym views/lift.sym]
-#         [-lef build/views/lift.lef] [-spice "spice/lift.sp.tpl build/spice_layout/lift.spice"]
+#         [-lef build/views/lift.lef] [-spice "build/spice/lift.spice build/spice_layout/lift.spice"]
 #         [-tb tests/cases/views/lift_tb.sch] [-report FILE]
 # Any of -sym/-lef/-spice/-tb may be "" to skip that view; a named file that is missing is
 # a mismatch. Checks:

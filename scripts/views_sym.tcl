@@ -2,7 +2,7 @@
 # scripts/views_sym.tcl -- xschem symbol of a cell from its pin table (views/pins_<cell>.txt).
 #   tclsh scripts/views_sym.tcl -cell lift [-out build/views/lift.sym]
 # Pin boxes are written in pin-table order, which is the subckt port order, so the
-# symbol's @pinlist netlists in the order of spice/<cell>.sp.tpl (views_check.tcl holds it).
+# symbol's @pinlist netlists in the port order of build/spice/<cell>.spice (views_check.tcl holds it).
 # Inputs on the left, outputs and inouts on the right; dir in/out/inout; the LEF use
 # (power/ground/signal) is kept as the pin attribute 'use=' (xschem ignores it).
 set here [file dirname [file normalize [info script]]]
@@ -23,7 +23,7 @@ set h [expr {20*$n + 20}]
 set y0 [expr {-$h/2}]
 set s "v {xschem version=3.4.7 file_version=1.2}\n"
 append s "G {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
-append s "spice_sym_def=\"** $cell: .subckt $cell is in the netlist (spice/$cell.sp.tpl or build/spice_layout/$cell.spice)\"\n"
+append s "spice_sym_def=\"** $cell: .subckt $cell is in the netlist (build/spice/$cell.spice or build/spice_layout/$cell.spice)\"\n"
 append s "V {}\nS {}\nE {}\n"
 append s "L 4 -80 $y0 80 $y0 {}\nL 4 -80 [expr {-$y0}] 80 [expr {-$y0}] {}\n"
 append s "L 4 -80 $y0 -80 [expr {-$y0}] {}\nL 4 80 $y0 80 [expr {-$y0}] {}\n"

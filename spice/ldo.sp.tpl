@@ -36,6 +36,10 @@ XM1a x1 @fb_ea@ tail vss sky130_fd_pr__nfet_g5v0d10v5 W=@in_w@ L=@in_l@ nf=1 mul
 XM2a x2 vref tail vss sky130_fd_pr__nfet_g5v0d10v5 W=@in_w@ L=@in_l@ nf=1 mult=1 m=1
 XM2b x2 vref tail vss sky130_fd_pr__nfet_g5v0d10v5 W=@in_w@ L=@in_l@ nf=1 mult=1 m=1
 XM1b x1 @fb_ea@ tail vss sky130_fd_pr__nfet_g5v0d10v5 W=@in_w@ L=@in_l@ nf=1 mult=1 m=1
+* the pair row's end dummies (leaf ldo_inpair_w10l4, devices 1 and 6 of D A B B A D), every
+* terminal on vss: they keep the etch and stress of the end units equal to the inner ones
+XMd1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=@in_w@ L=@in_l@ nf=1 mult=1 m=1
+XMd2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=@in_w@ L=@in_l@ nf=1 mult=1 m=1
 XMc1 d1 vcas x1 vss sky130_fd_pr__nfet_g5v0d10v5 W=@mc_w@ L=@mc_l@ nf=1 mult=1 m=1
 XMc2 pg vcas x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=@mc_w@ L=@mc_l@ nf=1 mult=1 m=1
 * PMOS mirror load (mirror unit, same unit as the bias mirror)

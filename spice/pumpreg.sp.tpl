@@ -3,18 +3,20 @@
 * vp = pump output (<= 5.5 V), vref = bandgap output (gate load only), en = VIN logic,
 * vdd = VIN (1.62..1.98 V), vss = ground
 .subckt pumpreg vp vref en vdd vss
+* resistors: res_high_po, W = @rd_w@ (Rt Rb), @rh_w@ (Rh), @rbias_w@ (Rbias) um; at a width the
+* kit makes its own class (0.35 um: res_high_po_0p35) the class is written (rung::hpo)
 * --- divider (res_high_po on field oxide, laid out as a chain of equal segments):
 *     vtap = vp*Rbot/(Rtop+Rbot[+Rh]); Rh is shorted by XMh while en is HIGH, so the
 *     falling trip (en LOW, Rh in) is lower than the rising one by the hysteresis.
 *     XCt/XCb: compensated divider (Ct*Rt = Cb*Rb), so a vp step reaches tap at once.
-XRt vp tap vss sky130_fd_pr__res_high_po W=@rd_w@ L=@rt_l@ mult=1 m=1
-XRb tap nh vss sky130_fd_pr__res_high_po W=@rd_w@ L=@rb_l@ mult=1 m=1
+XRt vp tap vss @rd_dev@ L=@rt_l@ mult=1 m=1
+XRb tap nh vss @rd_dev@ L=@rb_l@ mult=1 m=1
 XCt vp tap sky130_fd_pr__cap_mim_m3_1 W=@cft_w@ L=@cft_w@ mult=1 m=1
 XCb tap vss sky130_fd_pr__cap_mim_m3_1 W=@cfb_w@ L=@cfb_w@ mult=1 m=1
-XRh nh vss vss sky130_fd_pr__res_high_po W=@rh_w@ L=@rh_l@ mult=1 m=1
+XRh nh vss vss @rh_dev@ L=@rh_l@ mult=1 m=1
 XMh nh en vss vss sky130_fd_pr__nfet_01v8 W=@mh_w@ L=@mh_l@ mult=1 m=1
 * --- bias: I = (vdd - Vgs)/Rbias into a diode NMOS
-XRbias vdd nb vss sky130_fd_pr__res_high_po W=@rbias_w@ L=@rbias_l@ mult=1 m=1
+XRbias vdd nb vss @rbias_dev@ L=@rbias_l@ mult=1 m=1
 XMb0 nb nb vss vss sky130_fd_pr__nfet_01v8 W=@nb_w@ L=@nb_l@ mult=1 m=1
 * --- first stage: NMOS pair (input CM ~1.2 V), PMOS-lvt mirror load; o rises when vtap > vref
 XMt tl nb vss vss sky130_fd_pr__nfet_01v8 W=@nb_w@ L=@nb_l@ mult=@tail_m@ m=@tail_m@

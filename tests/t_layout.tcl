@@ -14,7 +14,9 @@
 #               in tests/cases/layout_gates/inv_*.spice: a device missing or
 #               extra, a net, a pin renamed/added/removed, W just past and
 #               just inside netgen's 1 % tolerance; each failure must name
-#               its own kind in build/reports/lvs_gates_inv.txt
+#               its own kind in build/reports/lvs_gates_inv.txt; the sign-off
+#               form (-sch <folder>, flat, every *.spice of the folder joined):
+#               clean, W past, and its input errors
 #   LRC         scripts/lrc.tcl on tests/cases/layout/ring_demo.tcl's cell
 #               (copied as gates_ring) and the faults that
 #               tests/cases/layout2/mk_lrc_faults.tcl plants in it: closed
@@ -133,6 +135,37 @@ t lvs-w-just-past    {
     list [lvs [file join $gc inv_w_past.spice]] [regexp -inline {property w: [^|]*} $lvs_detail]
 } "{rc=1 FAIL: json-properties properties } {{property w: layout 2 reference 2.024 (delta=1.19%, cutoff=1%) }}"
 t lvs-w-just-inside  {lvs [file join $gc inv_w_inside.spice]} "rc=0 CLEAN"
+# the sign-off form (-sch <dir>): the reference is every *.spice of a folder, joined by
+# rung::sch_ref, and the layout is flattened; a subckt twice with another body, a stray
+# line, an empty folder, or -sch with -ref are input errors (exit 2)
+proc schdir {name args} {
+    set dir [file join $::gd sch_$name]
+    file delete -force $dir; file mkdir $dir
+    foreach {f src} $args { file copy $src [file join $dir $f] }
+    return $dir
+}
+proc lvs_sch {dir args} {
+    lassign [run $::root tclsh [file join $::root scripts lvs.tcl] -cell gates_inv -magdir $::gd \
+        -sch $dir -refcell clkinv_n2p4 {*}$args] rc out
+    set v [lindex [split $out \n] 0]
+    if {$rc == 2} { return "rc=2 [string trim $out]" }
+    regexp {^LVS gates_inv: (CLEAN|FAIL: \S+)} $v -> v
+    return "rc=$rc $v [regexp -inline {flat 1} [slurp [file join $::reports lvs_gates_inv.txt]]]"
+}
+set inv [file join $root mag leaf clkinv_n2p4.spice]
+set other [file join $root mag leaf hvnfet_w10l0p5.spice]
+t lvs-sch-clean     {lvs_sch [schdir clean a.spice $inv b.spice $other]} "rc=0 CLEAN {flat 1}"
+t lvs-sch-w-past    {lvs_sch [schdir wpast a.spice [file join $gc inv_w_past.spice] b.spice $other]} "rc=1 FAIL: json-properties,properties {flat 1}"
+t lvs-sch-same-twice {lvs_sch [schdir twice a.spice $inv b.spice $inv]} "rc=0 CLEAN {flat 1}"
+t lvs-sch-differs   {lvs_sch [schdir differs a.spice $inv b.spice [file join $gc inv_w_inside.spice]]} \
+    "rc=2 *subckt clkinv_n2p4 of b.spice differs from an earlier one"
+t lvs-sch-stray     {
+    set dir [schdir stray a.spice $inv]
+    set fh [open [file join $dir c.spice] w]; puts $fh "R1 a b 1k"; close $fh
+    lvs_sch $dir
+} "rc=2 *c.spice: line outside .subckt: R1 a b 1k"
+t lvs-sch-empty     {lvs_sch [schdir empty]} "rc=2 *no \*.spice in *sch_empty*"
+t lvs-sch-and-ref   {lvs_sch [schdir both a.spice $inv] -ref $inv} "rc=2 *give -sch or -ref, not both"
 
 # ---------------------------------------------------------------- LRC
 set ::env(RING_DEMO_OUT) $gd

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # tests/t_views.tcl -- the pin cross-check (scripts/views_check.tcl) of lift. The clean
-# views (views/lift.sym, views/lift.lef, spice/lift.sp.tpl, tests/cases/views/lift_tb.sch)
+# views (views/lift.sym, views/lift.lef, lift.spice rendered from spice/lift.sp.tpl by
+# scripts/netlist.tcl, tests/cases/views/lift_tb.sch)
 # must agree; each case below is ONE edit of a clean file (written to build/tests/views/)
 # just past a check's limit -- one pin missing, one extra, one renamed, one out of order,
 # one with the wrong direction or use, a file or header missing -- and must exit 1 naming
@@ -8,6 +9,8 @@
 source [file join [file dirname [info script]] lib.tcl]
 set d [tests::scratch views]
 cd $root
+# the simulated lift netlist, rendered here so the test needs nothing built
+exec tclsh [file join $root scripts netlist.tcl] -out [file join $d spice]
 # exit code of a child run by exec under catch (catch alone says 1 for any exit)
 proc xrc {rc} { expr {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : $rc} }
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -25,15 +28,15 @@ proc variant {case src re sub} {
 }
 # views_check.tcl -cell lift with the clean views, some replaced: "rc=N <MISMATCH lines>"
 proc vc {args} {
-    global root cases
+    global root cases d
     set o [dict create -sym [file join $root views lift.sym] -lef [file join $root views lift.lef] \
-        -spice [file join $root spice lift.sp.tpl] -tb [file join $cases views lift_tb.sch]]
+        -spice [file join $d spice lift.spice] -tb [file join $cases views lift_tb.sch]]
     foreach {k v} $args { dict set o $k $v }
     set rc [xrc [catch {exec tclsh [file join $root scripts views_check.tcl] -cell lift {*}$o 2>@1} out]]
     set m [lmap l [split $out \n] {expr {[regexp {^MISMATCH |^VIEWS CHECK|views_check.tcl:} $l] ? $l : [continue]}}]
     return "rc=$rc [join $m { / }]"
 }
-set tpl spice/lift.sp.tpl
+set tpl [file join $d spice lift.spice]
 set sym views/lift.sym
 set lef views/lift.lef
 t clean {vc} "rc=0 VIEWS CHECK lift: all views agree"
@@ -93,6 +96,7 @@ set fh [open [file join $cases views planted.txt]]; set planted [read $fh]; clos
 foreach line [split $planted \n] {
     if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
     lassign [lmap x [split $line |] {string trim $x}] name args want
+    set args [string map [list @LIFT_SPICE@ [file join $d spice lift.spice]] $args]
     t planted-$name [list apply {{args} {
         global root
         set rc [xrc [catch {exec tclsh [file join $root scripts views_check.tcl] -cell lift {*}$args 2>@1} out]]

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-spice_sym_def="** lift: .subckt lift is in the netlist (spice/lift.sp.tpl or build/spice_layout/lift.spice)"
+spice_sym_def="** lift: .subckt lift is in the netlist (build/spice/lift.spice or build/spice_layout/lift.spice)"
 V {}
 S {}
 E {}

@@ -25,6 +25,18 @@ proc rung::opts {who defaults args} {
 # Format a number for SPICE (microns without unit, pitfall P1).
 proc rung::num {x} { return [format %.4g $x] }
 
+# The device text of a res_high_po of width w (um). At the widths the kit makes its own
+# class (combined/rescap/sky130_fd_pr__model__res.model.spice: res_high_po_0p35 .. _5p73,
+# each the same model at a fixed w) Magic extracts that class (sky130A.tech, "device
+# rsubcircuit sky130_fd_pr__res_high_po_0p35 ... w>0.34 w<0.36"), so the simulated netlist
+# names it too; any other width stays res_high_po W=<w>.
+proc rung::hpo {w} {
+    foreach {cw cls} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
+        if {abs($w - $cw) < 0.01} { return "sky130_fd_pr__res_high_po_$cls" }
+    }
+    return "sky130_fd_pr__res_high_po W=[rung::num $w]"
+}
+
 proc rung::render {blk sizes} {
     variable root
     set tpl [file join $root spice $blk.sp.tpl]
@@ -75,5 +87,42 @@ proc rung::netlist_blocks {style} {
         ldo           ldo           rung::size_ldo     {} \
         ldo_lg        ldo           rung::size_ldo     {-variant lg} \
         vpres         vpres         rung::size_vpres   {} \
-        lift          lift          rung::size_lift    [list -style $style] ]
+        lift          lift          rung::size_lift    [list -style $style] \
+        lift_dickson  lift          rung::size_lift    {-style dickson -name lift_dickson} ]
+}
+
+# The sign-off LVS reference (scripts/lvs.tcl -sch): every *.spice of the netlist folder
+# dir (the set the benches include, build/spice) joined into one file, out. Continuation
+# lines are kept; a line outside a subckt other than a comment or .end, or a subckt
+# defined twice with another body, is an error naming the file. Returns out.
+proc rung::sch_ref {dir out} {
+    set files [lsort [glob -nocomplain -directory $dir *.spice]]
+    if {![llength $files]} { error "sch_ref: no *.spice in $dir (run make netlist)" }
+    set seen [dict create]
+    set body "* LVS reference: the simulated netlists of $dir (rung::sch_ref)\n"
+    foreach f $files {
+        set fh [open $f]; set txt [read $fh]; close $fh
+        set cur ""
+        foreach l [split [regsub -all {\n\+} $txt " "] \n] {
+            if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cur]} { set sub [list $l]; continue }
+            if {$cur eq ""} {
+                if {![regexp -nocase {^\.end\s*$} $l]} { error "sch_ref: [file tail $f]: line outside .subckt: $l" }
+                continue
+            }
+            lappend sub $l
+            if {![regexp -nocase {^\.ends} $l]} continue
+            set b [join $sub \n]
+            if {![dict exists $seen $cur]} {
+                dict set seen $cur $b
+                append body "* from [file tail $f]\n$b\n"
+            } elseif {[dict get $seen $cur] ne $b} {
+                error "sch_ref: subckt $cur of [file tail $f] differs from an earlier one"
+            }
+            set cur ""
+        }
+        if {$cur ne ""} { error "sch_ref: [file tail $f]: .subckt $cur has no .ends" }
+    }
+    rung::write_file $out "$body.end\n"
+    return $out
 }

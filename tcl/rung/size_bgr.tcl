@@ -74,12 +74,12 @@ proc rung::size_bgr {args} {
     return [dict create \
         mp_w $mp_w mp_l $mp_l mp_m $mp_m pd_m [expr {$mp_m*$pd_k}] n3_m [expr {2*4*$pd_k}] rn3_m [expr {2*$pd_k}] \
         q1_m 1 q2_m $n \
-        r_w [rung::num $r_w] r1_l [rung::num $r1_l] r2_l [rung::num $r2_l] \
+        r_w [rung::num $r_w] r_dev [rung::hpo $r_w] r1_l [rung::num $r1_l] r2_l [rung::num $r2_l] \
         pa_w 20 pa_l 8 pa_m 4 \
-        nl_w 8 nl_l 20 nl_m 4 rn_w 1 rn_l 266 \
+        nl_w 8 nl_l 20 nl_m 4 rn_w 1 rn_dev [rung::hpo 1] rn_l 266 \
         co_w 20 co_l 20 co_m 3 \
         sp_w 0.5 sp_l 20 sp_a [rung::num [expr {0.5*0.29}]] sp_p [rung::num [expr {2*(0.5+0.29)}]] s1_m [expr {4*$mp_m}] yi_pw 1 yi_pl 1 yi_nw 0.42 yi_nl 4 st_w 0.42 st_l 2 kk_w 0.42 kk_l 2 kk_m 3 \
-        rf_w [rung::num $rf_w] rf_l [rung::num $rf_l] \
+        rf_w [rung::num $rf_w] rf_dev [rung::hpo $rf_w] rf_l [rung::num $rf_l] \
         cf_w [rung::num $cf_side] cf_l [rung::num $cf_side] cf_m 1 \
         tm_w $tm_w tm_l $tm_l ct_w [rung::num $ct_side] ct_l [rung::num $ct_side] \
         sw_w 2 sw_l 0.5 su_w 0.42 su_l 20 iv_w 0.42 iv_l 2 rep_m [expr {$rep_k*$mp_m}] r2r_l [rung::num $r2r_l] rep_q [expr {$rep_k*1}] \

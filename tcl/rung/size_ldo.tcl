@@ -66,7 +66,7 @@ proc rung::size_ldo {args} {
     for {set i 1} {$i < $nbot} {incr i} {lappend nodes db$i}
     lappend nodes vss
     for {set i 0} {$i < $ntot} {incr i} {
-        lappend lines "XRd$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_high_po W=[rung::num $rdiv_w] L=[rung::num $ldiv] mult=1 m=1"
+        lappend lines "XRd$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss [rung::hpo $rdiv_w] L=[rung::num $ldiv] mult=1 m=1"
     }
     dict set d div_block [join $lines \n]
     dict set d div_top_n $ntop
@@ -87,7 +87,7 @@ proc rung::size_ldo {args} {
     for {set i 1} {$i < $nrb} {incr i} {lappend nodes rb$i}
     lappend nodes vss
     for {set i 0} {$i < $nrb} {incr i} {
-        lappend lines "XRb$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss sky130_fd_pr__res_high_po_0p35 L=[rung::num $lrb] mult=1 m=1"
+        lappend lines "XRb$i [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] vss [rung::hpo 0.35] L=[rung::num $lrb] mult=1 m=1"
     }
     dict set d rb_block [join $lines \n]
     dict set d bn_w 10

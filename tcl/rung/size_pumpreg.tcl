@@ -35,6 +35,7 @@ proc rung::size_pumpreg {args} {
     # Rh (a few kohm), same resistor type and width
     set rh_w $rd_w
     dict set s rh_w $rh_w
+    dict set s rh_dev [rung::hpo $rh_w]
     dict set s rh_l [rung::num [expr {($Rh + $ron_h - $rhd)*$weff/$rsh - 0.247}]]
     # compensated divider: Ct*Rt = (Cb + Cpar)*Rb; without it the tap time constant
     # (Rt||Rb ~ 400 kohm x ~60 fF) alone costs ~50 ns of the 100 ns delay budget.
@@ -55,9 +56,9 @@ proc rung::size_pumpreg {args} {
     # referred to vp the offset is multiplied by vp_set/vref (~4.25).
     # mh: Ron ~ 300 ohm at Vgs = 1.62 V (nfet W4/L0.15), counted in Rb above.
     return [dict merge $s [dict create \
-        rd_w [rung::num $rd_w] \
+        rd_w [rung::num $rd_w] rd_dev [rung::hpo $rd_w] \
         mh_w 4 mh_l 0.15 \
-        rbias_w $rbias_w rbias_l [rung::num $rbias_l] nb_w 2 nb_l 4 tail_m 2 \
+        rbias_w $rbias_w rbias_dev [rung::hpo $rbias_w] rbias_l [rung::num $rbias_l] nb_w 2 nb_l 4 tail_m 2 \
         in_w 2 in_l 0.5 in_m 2 ld_w 1 ld_l 1 cs_w 2 cs_l 1 cs_m 1 \
         i1p_w 1 i1n_w 0.5 i2p_w 2 i2n_w 1 i_l 0.15 \
         dp_w 1 dp_l 1 dn_w 0.42 dn_l 4 md_w 0.42 md_l 0.5 \

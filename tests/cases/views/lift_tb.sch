@@ -6,7 +6,7 @@ S {}
 E {}
 T {lift_tb -- netlist check of views/lift.sym (scripts/views_check.tcl -sym_tb):
 expect: vin=supply18 clk=clk20m vout=rail45 vss=gnd0
-the instance line must list these nets in the port order of .subckt lift (spice/lift.sp.tpl)} -160 -120 0 0 0.25 0.25 {}
+the instance line must list these nets in the port order of .subckt lift (build/spice/lift.spice)} -160 -120 0 0 0.25 0.25 {}
 N -160 -10 -100 -10 {lab=supply18}
 N -160 10 -100 10 {lab=clk20m}
 N 100 -10 160 -10 {lab=rail45}

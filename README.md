@@ -73,7 +73,8 @@ Layout:
 |---|---|
 | `make build` | the user's command, `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build.tcl`: `rung::pump cp5 ...` and `rung::ldo ldo45 ...` into `build/mag/`, LVS references into `build/spice_layout/` |
 | `make drc CELL=cp5` | Magic `drc(full)` error count and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); both must be 0 |
-| `make lvs CELL=cp5 [FLAT=1 REF=.. REFCELL=..]` | Magic extraction + netgen with the kit setup; device, net, pin and property mismatches read from netgen's JSON |
+| `make lvs CELL=cp5` | sign-off LVS: the layout flattened against the subckt the benches simulate (every netlist of `build/spice`), Magic extraction + netgen with the kit setup; device, net, pin and property mismatches read from netgen's JSON. Blocks: `LVS_SCH` in mk/layout.mk (cp5 cp5d ldo45 bgr1 preg1 clk1 vpres1 lift liftd); `make lvs-signoff` runs them all |
+| `make lvs-layout CELL=cp5` | quick hierarchical check against the netlist the generator wrote (`build/spice_layout`); `make lvs CELL=.. REF=.. [REFCELL=.. FLAT=1]` against any netlist |
 | `make pex CELL=cp5` | C extraction (flat) into `build/pex/` |
 | `make lrc CELL=cp5 BLOCK='[CM]*'` | our layout rule check: closed guard ring around the pump |
 | `make pump-layout-test`, `make ldo-layout-test`, `bgr-`, `preg-`, `clk-`, `top-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |

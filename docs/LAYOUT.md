@@ -195,8 +195,8 @@ make pump-sweep            # all of tests/cases/pump_sweep.txt, ~3 min
 |---|---|---|
 | build (`scripts/build.tcl`) | 5 `ccvd_stage` + 10 stacked 40x40 pump footprints + 23 reservoir footprints + 852 ring segments. 724.6 × 124.6 µm = **0.090 mm²** | 1.1–1.6 s |
 | `make drc CELL=cp5` | Magic drc(full) **0**, KLayout sky130A_mr (feol, beol, offgrid) **0** | 31 s (KLayout 21 s of it) |
-| `make lvs CELL=cp5` | **CLEAN** against the `lnet_write` reference (38 devices, 19 nets, hierarchical, leaves compared) | 3 s |
-| `make lvs CELL=cp5 FLAT=1 REF=<rendered schematic> REFCELL=pump_xcoupled` | **CLEAN** against `spice/pump_xcoupled.sp.tpl` rendered by `size_pump -stages 5` (`scripts/pump_sch.tcl`). Same devices, W/L and m: 42 devices after netgen's parallel merge (the reservoir is m=23). No property errors. | 1.2 s |
+| `make lvs-layout CELL=cp5` | **CLEAN** against the `lnet_write` reference (38 devices, 19 nets, hierarchical, leaves compared) | 3 s |
+| `make lvs CELL=cp5` (sign-off) | **CLEAN**, flat, against `pump_xcoupled` of `build/spice` (the netlists the benches simulate, `make netlist`). Same devices, W/L and m: 42 devices after netgen's parallel merge (the reservoir is m=23). No property errors. | 1.2 s |
 | `make lrc CELL=cp5 BLOCK='[CM]*'` | PASS: p ring closed (4244 tap rectangles) | 6.5 s |
 | `make pex CELL=cp5` | 83 caps. **bp_ratio = 0.00486** (phi1 155.5 fF / 32.24 pF, phi2 158.2 fF / 32.24 pF); top-plate cs_max = 0.0041 | 1.2 s |
 
@@ -246,8 +246,8 @@ make pump-sweep            # all of tests/cases/pump_sweep.txt, ~3 min
 
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build_ldo.tcl   # or make ldo-build; scripts/build.tcl also runs it
-make drc CELL=ldo45 ; make lvs CELL=ldo45 ; make pex CELL=ldo45
-make ldo-sch CELL=ldo45 && make lvs CELL=ldo45 FLAT=1 REF=build/ldo_layout/ldo45_sch.spice REFCELL=ldo
+make drc CELL=ldo45 ; make lvs CELL=ldo45 ; make pex CELL=ldo45   # lvs: sign-off, flat vs build/spice ldo
+make lvs-layout CELL=ldo45                                       # quick check vs the lnet reference
 make lrc CELL=ldo45 BLOCK='[MRC]*' BLOCKNAME=ldo
 make ldo-sweep            # tests/cases/ldo_sweep.txt, ~70 s
 make ldo-layout-test      # ~41 s
@@ -292,9 +292,7 @@ Every device sits in its own kit guard ring (p-tap = vss, n-tap = vp). A `guard_
 - (b) Each resistor unit is split into series segments (netgen merges them: `l` adds, `w` critical, tolerance 1 %).
 - (c) The m=3/m=6 devices appear as single units (netgen merges parallel devices).
 
-`scripts/ldo_sch.tcl` renders the schematic itself for the same options and appends the dummies. Flat LVS against that file is CLEAN with no property errors. It makes two textual substitutions, and the lead should fold both into the template:
-1. `res_high_po W=0.35` is written `res_high_po_0p35`, the class Magic extracts for that width (same kit model).
-2. **The `cap_mim_m3_2` ends are swapped** (`XCc2 vout x2`, `XCo2 vss vout`). The template writes both stacked caps as (x2, vout) and (vout, vss). On one footprint the met4 is shared: it is c0 of the m3_1 and c1 of the m3_2. So the template's order cannot be built, and netgen does not permute MiM terminals.
+The sign-off (`make lvs CELL=ldo45`, issue 15) compares the flat layout with `ldo` of `build/spice`, the netlist that is simulated; it is CLEAN with no property errors. The template holds what the layout holds: the 2 pair dummies (XMd1, XMd2), the 0.35 um resistors as `res_high_po_0p35` (the class Magic extracts for that width, same kit model; `rung::hpo`), and the stacked `cap_mim_m3_2` ends as built (`XCc2 vout x2`, `XCo2 vout vss`: on one footprint the met4 is c0 of the m3_1 and c1 of the m3_2, and netgen does not permute MiM terminals).
 
 **Results** (this machine, shared, one process):
 
@@ -353,4 +351,4 @@ met3-met5 stack (port vss). No device, so no guard ring of its own.
 met1/met2 only, and drops vp and vss in met4 to their channel tracks. Before drawing it
 checks that the grid, with `top_res_clear`, stays left of bgr1's bottom pins and inside
 bgr1. Magic extracts the overlap without trouble: lift DRC 0 on both decks, LVS clean
-hierarchical and flat against `scripts/lift_sch.tcl` (which adds build/spice/vpres.spice).
+hierarchical and, for sign-off, flat against `lift` of `build/spice` (`make lvs`).
