@@ -1,5 +1,7 @@
 * bench bgr_mc: mismatch Monte Carlo of vref (run with corner tt_mm), fixed seed
-* prints mean, sigma and the worst |deviation| of vref over the runs, and sigma/mean
+* prints mean, sigma and the worst |deviation| of vref over the runs, and sigma/mean.
+* setseed once, then mc_source before EVERY run (the first included): the draw made
+* when the deck is parsed comes before setseed and is never used.
 Vdd vdd 0 DC {vin}
 X1 vdd vref 0 bgr
 .control
@@ -8,12 +10,10 @@ let run = 0
 let nruns = 60
 let vr = unitvec(nruns)
 while run < nruns
+  mc_source
   op
   let vr[run] = v(vref)
   let run = run + 1
-  if run < nruns
-    mc_source
-  end
 end
 let vref_mean = mean(vr)
 let dv = vr - vref_mean

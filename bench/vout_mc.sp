@@ -1,5 +1,7 @@
 * vout_mc -- fixed-seed mismatch Monte Carlo of VOUT: reference + LDO, run under the
-* kit's *_mm section; mc_source redraws every AGAUSS mismatch term between runs.
+* kit's *_mm section. Every draw is seeded: setseed once, then mc_source before EVERY
+* run (the first included; the draw made when the deck is parsed comes before setseed
+* and is never used), as in bench/vout_mc_chunk.sp, so two runs of a commit agree.
 * Each run is a start-up transient (VIN and vp ramp from 0 in 2 us, vp to vp_set), read
 * at the end: a DC operating point alone can land on a non-physical root of the
 * xhigh_po resistor model (vout hundreds of volts negative), a ramp from 0 V cannot.
@@ -17,6 +19,7 @@ let vv = unitvec(n)
 let vr = unitvec(n)
 let k = 0
 while k < n
+  mc_source
   tran 40n $&tmc 0 200n
   meas tran vo_k AVG v(vout) from=76u to=80u
   meas tran vr_k AVG v(vref) from=76u to=80u
@@ -24,9 +27,6 @@ while k < n
   let vr[k] = vr_k
   echo "MCRUN $&k vout $&vo_k vref $&vr_k"
   let k = k + 1
-  if k < n
-    mc_source
-  end
 end
 * per-die trim (docs/hand_ref.md): the bandgap's R2 tap is chosen at test so vref lands
 * on vref_nom within half a step (trim_lsb = 2.28 mV on vref); the LDO's own error
