@@ -15,8 +15,13 @@
 # cap appeared), so use it only to look at hierarchy.
 # .ext files are written into build/pex/<cell>/ (extract path = cwd), never
 # beside the .mag files. Exit 0 ok, 2 on a missing cell / no netlist.
+# ext2spice writes the coupling caps in a different order on every run (hash order), and
+# ngspice's figures followed the order; the netlist is rewritten in canonical order
+# (rung::pex_canon, tcl/rung/pex_canon.tcl), so two extractions of a layout are the same
+# bytes (issue 15).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung place.tcl]
+source [file join $root tcl rung pex_canon.tcl]
 set t0 [::tcl::clock::milliseconds]
 proc fail {msg} { puts stderr "pex.tcl: $msg"; exit 2 }
 if {![info exists ::env(CELL)] || $::env(CELL) eq ""} { fail "set CELL=<cell name>" }
@@ -51,11 +56,11 @@ set net [file join $work ${cell}_pex_c.spice]
 ext2spice -o $net
 set t1 [::tcl::clock::milliseconds]
 if {![file exists $net]} { fail "ext2spice wrote no $net" }
+set fh [open $net]; set t [read $fh]; close $fh
 if {$flat} {
-    set fh [open $net]; set t [read $fh]; close $fh
     set t [regsub -all -line "^(\\.subckt|\\.ends) ${cell}_pexflat\\M" $t "\\1 $cell"]
-    set fh [open $net w]; puts -nonewline $fh $t; close $fh
 }
+set fh [open $net w]; puts -nonewline $fh [rung::pex_canon $t]; close $fh
 
 # summary: C elements "Cn a b value"
 set fh [open $net]; set t [read $fh]; close $fh

@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# tests/t_pex.tcl -- rung::pex_canon (tcl/rung/pex_canon.tcl), the canonical order of an
+# extracted netlist (issue 15): tests/cases/pex/canon_in.spice (two subckts, a "+"
+# continuation, a comment, a named instance, an R) must give canon_want.spice, and so must
+# every shuffle of its element units; the result is a fixed point.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $root tcl rung pex_canon.tcl]
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+set in   [slurp [file join $cases pex canon_in.spice]]
+set want [slurp [file join $cases pex canon_want.spice]]
+# the element units of each subckt shuffled (fixed LCG), everything else left in place
+proc shuffle {text seed} {
+    set units {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] eq "+"} { lset units end "[lindex $units end]\n$l" } else { lappend units $l }
+    }
+    set out {}; set run {}
+    foreach u [concat $units [list .end]] {
+        if {[regexp {^[A-Za-z]} $u]} { lappend run $u; continue }
+        while {[llength $run]} {
+            set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+            set i [expr {$seed % [llength $run]}]
+            lappend out [lindex $run $i]; set run [lreplace $run $i $i]
+        }
+        lappend out $u
+    }
+    return [join [lrange $out 0 end-1] \n]
+}
+t canon-fixture { expr {[rung::pex_canon $in] eq $want} } 1
+t canon-shuffles {
+    set bad 0; set moved 0
+    foreach s {1 2 3 4 5 6 7 8 9 10} {
+        set sh [shuffle $in $s]
+        if {$sh ne $in} { incr moved }
+        if {[rung::pex_canon $sh] ne $want} { incr bad }
+    }
+    list $moved $bad
+} {10 0}
+t canon-fixed-point { expr {[rung::pex_canon $want] eq $want} } 1
+# the content is kept: the same element lines apart from Magic's run numbers
+t canon-same-elements {
+    set strip {{t} { lsort [lmap l [split [regsub -all {\n\+} $t { +}] \n] {regsub {^[A-Za-z]\d+ } $l {# }}] }}
+    expr {[apply $strip $in] eq [apply $strip $want]}
+} 1
+tests::done
