@@ -19,7 +19,7 @@ TSTEP = scripts/step.sh -k
 CLOSE = scripts/close.sh
 
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
-        area-layout unmet release ci-points
+        area-layout unmet release ci-points bp-pex
 all: setup netlist
 	@rm -f build/failed_steps build/tally.txt
 	@$(TSTEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
@@ -82,9 +82,19 @@ else
 endif
 	@$(CLOSE) "make sim"
 
+# Bench inputs read from build/ are prerequisites (issue 15), so a figure does not depend
+# on what happened to be built before: the rendered netlists (netlist) and the bottom-plate
+# ratio of the pump caps (bench/run.tcl's cbp for the schematic pump benches), measured on
+# the extracted cp5 and re-extracted when a layout source changes; a bench that needs the
+# ratio without the extraction is a status error in bench/run.tcl, never a silent 0.
+BP_PEX := build/pex/cp5/cp5_pex_c.spice
+$(BP_PEX): build/mag/lift.mag scripts/pex.tcl
+	$(MAKE) --no-print-directory pex CELL=cp5
+bp-pex: $(BP_PEX)
+
 POINTS ?= $(CI_POINTS)
 MCRUNS ?= $(RUNS)
-ci-sim:
+ci-sim: netlist $(BP_PEX)
 	@mkdir -p build/sim/$(TAG)
 	tclsh bench/area.tcl -points "$(POINTS)" -tag $(TAG)
 	tclsh bench/plan.tcl -points "$(POINTS)" -tag $(TAG) -mc_runs $(MCRUNS) > build/sim/$(TAG)/plan.txt

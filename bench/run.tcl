@@ -42,15 +42,30 @@ set iload [expr {double($load)}]
 set hdr "* rung-lift bench $bench  corner=$corner temp=$temp vin=$vin load=$load tag=$tag\n"
 append hdr ".lib $lib $corner\n.temp $temp\n"
 set plist "vin=$vin iload=$iload fclk=$fclk vout_nom=[rung::dget vout_nom] vref_nom=[rung::dget vref_nom] vp_set=[rung::dget vp_set]"
-# bottom plate of the pump caps on each clock phase (bench capacitor cbp): from the
-# extracted ratio (rung::size_pump -bp_ratio auto); 0 when the pump netlist is itself
-# extracted (it holds its own bottom plates)
-set pumpf [lsearch -inline $nl */pump_xcoupled.spice]
-set extracted [expr {$pumpf ne "" && [regexp {post-layout} [read [set _fh [open $pumpf]]]]}]
-if {$pumpf ne ""} { close $_fh }
-if {[info commands ::rung::pump_info] eq ""} { source [file join $root tcl rung size_pump.tcl] }
-set cbp [expr {$extracted ? 1e-18 : max(1e-18, [dict get [rung::pump_info -style xcoupled -stages [rung::dget pump_stages]] cbp_phase])}]
-append plist " cbp=$cbp"
+# bottom plate of the pump caps on each clock phase (bench capacitor {cbp}), for a bench
+# that has one: 1e-18 when every pump it instantiates is itself extracted (it holds its
+# own bottom plates), else the measured ratio (rung::size_pump -bp_ratio auto) from the
+# extracted cp5. No extraction is a status error, never a silent 0 (issue 15); the
+# Makefile's bench targets depend on it (bp-pex).
+set fh [open $body]; set btxt [read $fh]; close $fh
+if {[string first "{cbp}" $btxt] >= 0} {
+    set pumps [lsort -unique [regexp -all -inline -line {\mpump_(?:xcoupled|dickson)\s*$} $btxt]]
+    set extracted [llength $pumps]
+    foreach p $pumps {
+        set pf [lsearch -inline $nl */[string trim $p].spice]
+        if {$pf ne ""} { set fh [open $pf]; set ptxt [read $fh]; close $fh }
+        if {$pf eq "" || ![regexp {post-layout} $ptxt]} { set extracted 0 }
+    }
+    if {[info commands ::rung::pump_info] eq ""} { source [file join $root tcl rung size_pump.tcl] }
+    if {$extracted} { set cbp 1e-18 } elseif {[catch {
+        set cbp [expr {max(1e-18, [dict get [rung::pump_info -style xcoupled -stages [rung::dget pump_stages]] cbp_phase])}]
+    } why]} {
+        rung::write_file [file join $dir $pt.res] "# bench $bench point $pt tag $tag  (not run)\nstatus error $why\n"
+        puts "[format %-14s $bench] $pt  ERROR: $why"
+        exit 1
+    }
+    append plist " cbp=$cbp"
+}
 foreach kv $params {
     if {![regexp {^[a-z_][a-z0-9_]*=[-+0-9.eE]+$} $kv]} {puts stderr "run.tcl: -params entry '$kv' is not name=number"; exit 1}
     append plist " $kv"
@@ -58,7 +73,6 @@ foreach kv $params {
 append hdr ".param $plist\n.csparam $plist\n"
 foreach f $nl { append hdr ".include $f\n" }
 append hdr ".options method=gear\n"
-set fh [open $body]; set btxt [read $fh]; close $fh
 set deck "$hdr$btxt"
 
 # Oxide-stress scan: every MOS of the flattened deck, |Vgs| |Vgd| |Vgb|, per oxide class

@@ -2,7 +2,9 @@
 # tests/t_pex.tcl -- rung::pex_canon (tcl/rung/pex_canon.tcl), the canonical order of an
 # extracted netlist (issue 15): tests/cases/pex/canon_in.spice (two subckts, a "+"
 # continuation, a comment, a named instance, an R) must give canon_want.spice, and so must
-# every shuffle of its element units; the result is a fixed point.
+# every shuffle of its element units; the result is a fixed point. And bench/run.tcl: a
+# bench with a bottom-plate capacitor {cbp} on the schematic pump and no extracted cp5 to
+# measure the ratio on is a status error before ngspice runs, never a silent 0.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $root tcl rung pex_canon.tcl]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -42,4 +44,13 @@ t canon-same-elements {
     set strip {{t} { lsort [lmap l [split [regsub -all {\n\+} $t { +}] \n] {regsub {^[A-Za-z]\d+ } $l {# }}] }}
     expr {[apply $strip $in] eq [apply $strip $want]}
 } 1
+t bp-missing-fails {
+    set d [tests::scratch bp_missing]
+    exec tclsh [file join $root scripts netlist.tcl] -out [file join $d spice]
+    set ::env(RUNG_PEX_PUMP) [file join $d none.spice]
+    set rc [catch {exec tclsh [file join $root bench run.tcl] -bench pump_load_xcoupled -load 0 \
+        -netlists [file join $d spice] -out [file join $d sim] -tag t} out]
+    unset ::env(RUNG_PEX_PUMP)
+    list $rc [lindex [split [slurp [file join $d sim t pump_load_xcoupled tt_27_1.8_0.res]] \n] 1]
+} "1 {status error bottom-plate ratio: no extraction */none.spice *}"
 tests::done

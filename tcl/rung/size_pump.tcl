@@ -13,12 +13,14 @@ namespace eval rung {
 }
 # Bottom-plate ratio (brief: "taken from the extracted netlist"): -bp_ratio auto reads
 # it with rung::bp_ratio from the C-only extraction of the pump, $RUNG_PEX_PUMP or
-# build/pex/cp5/cp5_pex_c.spice (make pex CELL=cp5). Before any extraction exists
-# (first pass of a fresh clone) it is 0 and bp_src says so; never a typed number.
+# build/pex/cp5/cp5_pex_c.spice (make pex CELL=cp5; the Makefile's bench targets depend
+# on it). It only feeds -info 1 (cbp_phase, the benches' cbp), never the rendered netlist.
+# No extraction is an error, never a silent 0 (issue 15: the figure must not depend on
+# what happened to be built); never a typed number.
 proc rung::pump_bp {} {
     variable pump_root
     set f [expr {[info exists ::env(RUNG_PEX_PUMP)] ? $::env(RUNG_PEX_PUMP) : [file join $pump_root build pex cp5 cp5_pex_c.spice]}]
-    if {![file readable $f]} { return [list 0.0 "none: no extraction yet ($f)"] }
+    if {![file readable $f]} { error "bottom-plate ratio: no extraction $f (make bp-pex, or make pex CELL=cp5)" }
     if {[info commands ::rung::bp_ratio] eq ""} { source [file join $pump_root tcl rung bp_ratio.tcl] }
     return [list [dict get [rung::bp_ratio -file $f] ratio] "extracted: $f"]
 }
@@ -110,10 +112,13 @@ proc rung::size_pump {args} {
         set dm [expr {int(ceil(4.0*$iload/($kp_n*$vov_d*$vov_d)*$dl/$dw))}]
     }
     set C [expr {$cap_m*$per_fp*$cunit}]
+    # bottom plate per clock phase: every stage cap on that phase times the ratio; not
+    # rendered, so the ratio is read (rung::pump_bp) for -info 1 only
     set bp_src "option"
-    if {$bp_ratio eq "auto"} { lassign [rung::pump_bp] bp_ratio bp_src }
-    # bottom plate per clock phase: every stage cap on that phase times the ratio
-    set cbp [expr {$bp_ratio * $C * ($style eq "xcoupled" ? $N : ($N+1)/2)}]
+    if {$info} {
+        if {$bp_ratio eq "auto"} { lassign [rung::pump_bp] bp_ratio bp_src }
+        set cbp [expr {$bp_ratio * $C * ($style eq "xcoupled" ? $N : ($N+1)/2)}]
+    }
     # Reservoir: during the comparator delay plus half a clock the pump keeps delivering
     # Imax - Imin; Imax at vin_max, vp = vp_set from the same model with k, C:
     set rout [expr {$N/($k*$f*$C)}]

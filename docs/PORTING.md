@@ -84,8 +84,9 @@ cap_mim_m3_2 doubles C on the same met3 footprint. The bottom plate hangs on the
 its effect on VOUT is indirect: it costs driver charge (0.49 % of the pumped charge per
 edge) and slows the phase edges, i.e. at most a few mV of VOUT at 130 uA. 
 Milestone 2 closes the loop: `rung::size_pump -bp_ratio auto` (the default) reads the ratio
-with `rung::bp_ratio` from `build/pex/cp5/cp5_pex_c.spice` (or `$RUNG_PEX_PUMP`); before any
-extraction exists it is 0 and `bp_src` says so. No number is typed. The schematic pump
+with `rung::bp_ratio` from `build/pex/cp5/cp5_pex_c.spice` (or `$RUNG_PEX_PUMP`); the bench
+targets depend on that extraction (`make bp-pex`, issue 15) and a bench that needs the ratio
+without it is a status error, never a silent 0. No number is typed. The schematic pump
 benches (`bench/pump_load_*.sp`, `pump_hold_xcoupled.sp`) get `cbp` = ratio x the MiM on
 each phase from `bench/run.tcl` (0.157 pF per phase for cp5; it was a typed 0.24 pF
 before). Benches on the extracted pump carry their own bottom plates (cbp ~ 0).
