@@ -19,7 +19,7 @@ TSTEP = scripts/step.sh -k
 CLOSE = scripts/close.sh
 
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
-        area-layout unmet release ci-points bp-pex
+        area-layout unmet release ci-points bp-pex pex-repro
 all: setup netlist
 	@rm -f build/failed_steps build/tally.txt
 	@$(TSTEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
@@ -166,6 +166,11 @@ pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout ($(PEXLABEL))" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
 
+# issue 15 on the extracted layout: cp5 and ldo45 extracted twice (two folders) must be the
+# same bytes, and the same short post-layout benches on each must give the same figures
+# (scripts/pex_repro.tcl, ~40 s on 2 cores)
+pex-repro: netlist build/mag/lift.mag
+	tclsh scripts/pex_repro.tcl -out build/pex_repro
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
 thesis: netlist
@@ -189,6 +194,7 @@ test: setup netlist
 	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
 	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
 	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5, cp5d, ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
+	@$(TSTEP) "post-layout repeatability (two extractions, same figures)" $(MAKE) --no-print-directory pex-repro
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex

@@ -1,13 +1,14 @@
 # mk/layout.mk -- layout checks; `include mk/layout.mk` from the Makefile.
 #   make drc  CELL=<cell> [MAGDIR=<dir>]   Magic drc(full) + KLayout sky130A_mr.drc, both must be 0
 #   make lvs  CELL=<cell> [REF=<netlist>] [REFCELL=<subckt>] [MAGDIR=<dir>] [FLAT=0|1]
-#   make pex  CELL=<cell> [MAGDIR=<dir>]   C-only extraction -> build/pex/<cell>/
+#   make pex  CELL=<cell> [MAGDIR=<dir>] [PEX_OUT=<dir>]   C-only extraction -> build/pex/<cell>/ (or PEX_OUT)
 #   make leaves                            redraw mag/leaf/*.mag from scripts/leaf/mk_*.tcl
 #   make layout-test                       place.tcl arg checks, leaf + ring demo DRC/LVS/PEX, planted faults (~25 s)
 # Cells are looked up in $(MAGDIR), build/mag/, mag/leaf/. Reports go to
 # build/reports/ with a tool stamp line. Needs PDK_ROOT/PDK exported.
 CELL   ?= lift
 MAGDIR ?=
+PEX_OUT ?=
 REF    ?= build/spice_layout/$(CELL).spice
 REFCELL ?= $(CELL)
 FLAT   ?= 0
@@ -44,7 +45,7 @@ lvs:
 	tclsh scripts/lvs.tcl -cell $(CELL) -ref $(REF) -refcell $(REFCELL) -flat $(FLAT) $(if $(MAGDIR),-magdir $(MAGDIR))
 
 pex:
-	CELL=$(CELL) MAGDIR=$(MAGDIR) $(MAGIC) scripts/pex.tcl </dev/null > build/pex_$(CELL).log 2>&1; \
+	CELL=$(CELL) MAGDIR=$(MAGDIR) PEX_OUT=$(PEX_OUT) $(MAGIC) scripts/pex.tcl </dev/null > build/pex_$(CELL).log 2>&1; \
 	rc=$$?; grep '^PEX\|^pex.tcl' build/pex_$(CELL).log; exit $$rc
 
 # the leaf .mag files are committed; this redraws them (run in build/leaf so

@@ -1,6 +1,7 @@
 # scripts/pex.tcl -- C-only parasitic extraction of one cell with Magic.
 #   CELL=<name> [MAGDIR=<dir>] [FLAT=0|1] magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/pex.tcl
-# The cell is looked up in $MAGDIR, build/mag/, mag/leaf/. Writes
+# The cell is looked up in $MAGDIR, build/mag/, mag/leaf/. Writes ($PEX_OUT: another
+# folder in place of build/pex/<cell>/, which then gets the report too)
 #   build/pex/<cell>/<cell>_pex_c.spice   devices + coupling/ground caps (cthresh 0)
 #   build/reports/pex_<cell>.txt          stamp, cap count, total, largest caps
 # C only on purpose: with `extresist` + `ext2spice extresist on` Magic books
@@ -37,6 +38,7 @@ if {$dir eq ""} { fail "no $cell.mag in [join $dirs {, }]" }
 addpath $dir
 if {[catch {rung::mag_tree_check [file join $dir $cell.mag] $dirs} err]} { fail $err }
 set work [file join $root build pex $cell]
+if {[info exists ::env(PEX_OUT)] && $::env(PEX_OUT) ne ""} { set work [file normalize $::env(PEX_OUT)] }
 file mkdir $work
 foreach f [glob -nocomplain -directory $work *.ext *.spice] { file delete $f }
 cd $work
@@ -82,6 +84,7 @@ foreach line [split $t \n] {
 }
 set stamp [exec tclsh [file join $root tcl rung stamp.tcl]]
 set rep [file join $root build reports pex_$cell.txt]
+if {[info exists ::env(PEX_OUT)] && $::env(PEX_OUT) ne ""} { set rep [file join $work pex_$cell.txt] }
 file mkdir [file dirname $rep]
 set fh [open $rep w]
 puts $fh "# PEX (C only, cthresh 0) of $cell ([file join $dir $cell.mag], flat $flat) -> $net"

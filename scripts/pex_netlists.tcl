@@ -4,6 +4,7 @@
 # wrapped so that benches and lift instantiate them under the schematic's name and
 # port order.
 #   tclsh scripts/pex_netlists.tcl -blocks "pump_xcoupled:cp5 ldo:ldo45" [-out build/spice_pex]
+#         [-pexdir build/pex]   where the extractions are (<pexdir>/<cell>/<cell>_pex_c.spice)
 #   (-block B -cell C still works for one block)
 # For the ldo, the loop-gain variant ldo_lg (ports + fbd fbi) is derived from the same
 # extraction: the net on the gates of the input pair's feedback half (the two
@@ -12,7 +13,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 set o [rung::opts pex_netlists.tcl [list blocks "" block "" cell "" out [file join $root build spice_pex] \
-        sch [file join $root build spice] expose {lift vp}] $argv]
+        sch [file join $root build spice] pexdir [file join $root build pex] expose {lift vp}] $argv]
 dict with o {}
 if {$block ne ""} { lappend blocks "$block:$cell" }
 if {![llength $blocks]} { puts stderr "pex_netlists.tcl: give -blocks \"blk:cell ...\""; exit 2 }
@@ -47,7 +48,7 @@ file delete -force $out; file mkdir $out
 foreach f [glob -directory $sch *.spice] { file copy $f $out }
 foreach bc $blocks {
     lassign [split $bc :] block cell
-    set pex [file join $root build pex $cell ${cell}_pex_c.spice]
+    set pex [file join [file normalize $pexdir] $cell ${cell}_pex_c.spice]
     foreach f [list $pex [file join $sch $block.spice]] {
         if {![file exists $f]} {puts stderr "pex_netlists.tcl: $f not found (make netlist / make pex CELL=$cell)"; exit 1}
     }
