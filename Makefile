@@ -19,7 +19,7 @@ TSTEP = scripts/step.sh -k
 CLOSE = scripts/close.sh
 
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
-        area-layout unmet release ci-points
+        area-layout unmet release ci-points bp-pex pex-repro
 all: setup netlist
 	@rm -f build/failed_steps build/tally.txt
 	@$(TSTEP) "build layout (scripts/build.tcl)" $(MAKE) --no-print-directory build
@@ -82,9 +82,19 @@ else
 endif
 	@$(CLOSE) "make sim"
 
+# Bench inputs read from build/ are prerequisites (issue 15), so a figure does not depend
+# on what happened to be built before: the rendered netlists (netlist) and the bottom-plate
+# ratio of the pump caps (bench/run.tcl's cbp for the schematic pump benches), measured on
+# the extracted cp5 and re-extracted when a layout source changes; a bench that needs the
+# ratio without the extraction is a status error in bench/run.tcl, never a silent 0.
+BP_PEX := build/pex/cp5/cp5_pex_c.spice
+$(BP_PEX): build/mag/lift.mag scripts/pex.tcl
+	$(MAKE) --no-print-directory pex CELL=cp5
+bp-pex: $(BP_PEX)
+
 POINTS ?= $(CI_POINTS)
 MCRUNS ?= $(RUNS)
-ci-sim:
+ci-sim: netlist $(BP_PEX)
 	@mkdir -p build/sim/$(TAG)
 	tclsh bench/area.tcl -points "$(POINTS)" -tag $(TAG)
 	tclsh bench/plan.tcl -points "$(POINTS)" -tag $(TAG) -mc_runs $(MCRUNS) > build/sim/$(TAG)/plan.txt
@@ -156,6 +166,11 @@ pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout ($(PEXLABEL))" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
 
+# issue 15 on the extracted layout: cp5 and ldo45 extracted twice (two folders) must be the
+# same bytes, and the same short post-layout benches on each must give the same figures
+# (scripts/pex_repro.tcl, ~40 s on 2 cores)
+pex-repro: netlist build/mag/lift.mag
+	tclsh scripts/pex_repro.tcl -out build/pex_repro
 
 # the thesis's own 4-stage Dickson (1.2 V, 2 pF, 20 MHz) on SKY130 devices, beside its figures
 thesis: netlist
@@ -180,6 +195,7 @@ test: setup netlist
 	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
 	@$(TSTEP) "sign-off LVS of every block, flat, against the simulated netlists (build/spice)" $(MAKE) --no-print-directory lvs-signoff
 	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5, cp5d, ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
+	@$(TSTEP) "post-layout repeatability (two extractions, same figures)" $(MAKE) --no-print-directory pex-repro
 	@$(TSTEP) "thesis port" $(MAKE) --no-print-directory thesis
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex

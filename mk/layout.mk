@@ -8,13 +8,14 @@
 #   make lvs-layout CELL=<cell>            quick hierarchical check against the netlist the
 #                                          generator wrote (build/spice_layout/<cell>.spice)
 #   make lvs-signoff                       make lvs of every LVS_SCH block, a CHECKS line
-#   make pex  CELL=<cell> [MAGDIR=<dir>]   C-only extraction -> build/pex/<cell>/
+#   make pex  CELL=<cell> [MAGDIR=<dir>] [PEX_OUT=<dir>]   C-only extraction -> build/pex/<cell>/ (or PEX_OUT)
 #   make leaves                            redraw mag/leaf/*.mag from scripts/leaf/mk_*.tcl
 #   make layout-test                       place.tcl arg checks, leaf + ring demo DRC/LVS/PEX, planted faults (~25 s)
 # Cells are looked up in $(MAGDIR), build/mag/, mag/leaf/. Reports go to
 # build/reports/ with a tool stamp line. Needs PDK_ROOT/PDK exported.
 CELL   ?= lift
 MAGDIR ?=
+PEX_OUT ?=
 REF    ?=
 REFCELL ?= $(CELL)
 FLAT   ?= 0
@@ -69,7 +70,7 @@ lvs-signoff:
 	echo "CHECKS lvs-signoff: $$n passed, $$f failed"; test $$f -eq 0 -a $$n -eq $(words $(LVS_SCH))
 
 pex:
-	CELL=$(CELL) MAGDIR=$(MAGDIR) $(MAGIC) scripts/pex.tcl </dev/null > build/pex_$(CELL).log 2>&1; \
+	CELL=$(CELL) MAGDIR=$(MAGDIR) PEX_OUT=$(PEX_OUT) $(MAGIC) scripts/pex.tcl </dev/null > build/pex_$(CELL).log 2>&1; \
 	rc=$$?; grep '^PEX\|^pex.tcl' build/pex_$(CELL).log; exit $$rc
 
 # the leaf .mag files are committed; this redraws them (run in build/leaf so

@@ -1,6 +1,7 @@
 # scripts/pex.tcl -- C-only parasitic extraction of one cell with Magic.
 #   CELL=<name> [MAGDIR=<dir>] [FLAT=0|1] magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/pex.tcl
-# The cell is looked up in $MAGDIR, build/mag/, mag/leaf/. Writes
+# The cell is looked up in $MAGDIR, build/mag/, mag/leaf/. Writes ($PEX_OUT: another
+# folder in place of build/pex/<cell>/, which then gets the report too)
 #   build/pex/<cell>/<cell>_pex_c.spice   devices + coupling/ground caps (cthresh 0)
 #   build/reports/pex_<cell>.txt          stamp, cap count, total, largest caps
 # C only on purpose: with `extresist` + `ext2spice extresist on` Magic books
@@ -15,8 +16,13 @@
 # cap appeared), so use it only to look at hierarchy.
 # .ext files are written into build/pex/<cell>/ (extract path = cwd), never
 # beside the .mag files. Exit 0 ok, 2 on a missing cell / no netlist.
+# ext2spice writes the coupling caps in a different order on every run (hash order), and
+# ngspice's figures followed the order; the netlist is rewritten in canonical order
+# (rung::pex_canon, tcl/rung/pex_canon.tcl), so two extractions of a layout are the same
+# bytes (issue 15).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung place.tcl]
+source [file join $root tcl rung pex_canon.tcl]
 set t0 [::tcl::clock::milliseconds]
 proc fail {msg} { puts stderr "pex.tcl: $msg"; exit 2 }
 if {![info exists ::env(CELL)] || $::env(CELL) eq ""} { fail "set CELL=<cell name>" }
@@ -32,6 +38,7 @@ if {$dir eq ""} { fail "no $cell.mag in [join $dirs {, }]" }
 addpath $dir
 if {[catch {rung::mag_tree_check [file join $dir $cell.mag] $dirs} err]} { fail $err }
 set work [file join $root build pex $cell]
+if {[info exists ::env(PEX_OUT)] && $::env(PEX_OUT) ne ""} { set work [file normalize $::env(PEX_OUT)] }
 file mkdir $work
 foreach f [glob -nocomplain -directory $work *.ext *.spice] { file delete $f }
 cd $work
@@ -51,11 +58,11 @@ set net [file join $work ${cell}_pex_c.spice]
 ext2spice -o $net
 set t1 [::tcl::clock::milliseconds]
 if {![file exists $net]} { fail "ext2spice wrote no $net" }
+set fh [open $net]; set t [read $fh]; close $fh
 if {$flat} {
-    set fh [open $net]; set t [read $fh]; close $fh
     set t [regsub -all -line "^(\\.subckt|\\.ends) ${cell}_pexflat\\M" $t "\\1 $cell"]
-    set fh [open $net w]; puts -nonewline $fh $t; close $fh
 }
+set fh [open $net w]; puts -nonewline $fh [rung::pex_canon $t]; close $fh
 
 # summary: C elements "Cn a b value"
 set fh [open $net]; set t [read $fh]; close $fh
@@ -77,6 +84,7 @@ foreach line [split $t \n] {
 }
 set stamp [exec tclsh [file join $root tcl rung stamp.tcl]]
 set rep [file join $root build reports pex_$cell.txt]
+if {[info exists ::env(PEX_OUT)] && $::env(PEX_OUT) ne ""} { set rep [file join $work pex_$cell.txt] }
 file mkdir [file dirname $rep]
 set fh [open $rep w]
 puts $fh "# PEX (C only, cthresh 0) of $cell ([file join $dir $cell.mag], flat $flat) -> $net"
