@@ -7,7 +7,10 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 TEMP ?= 27
 VIN ?= $(if $(filter ss,$(CORNER)),1.62,$(if $(filter ff,$(CORNER)),1.98,1.8))
-RUNS ?= 20
+# draws of the fixed-seed mismatch MC (CI's vout_mc, make mc): 200. With 20 the untrimmed
+# 3-sigma figure moved from 2.86 % to 1.77 % when two dummies joined the draw order alone,
+# across the 2 % limit; 200 draws take ~80 s on one core (session 8, issue 15).
+RUNS ?= 200
 TAG ?= sch
 # the PVT points CI runs: the "points:" line of spec/spec.txt (tests/t_brief.tcl holds it
 # against the brief: typical, two extreme corners, the three VIN values)

@@ -83,8 +83,8 @@ exact 11:4 divider gives 4.50 V. Mismatch: vref sigma 7-10 mV (0.6-0.85 %) is to
 +-2 % at 3 sigma untrimmed (MC: 3-sigma deviation of VOUT 2.5-7 % untrimmed), so the code is
 set per die at test; `bench/vout_mc.sp` models that trim (vout x vref_nom / vref, plus half a
 step of quantisation). lift has no trim hardware yet (issue 19), so since issue 14 the `mc` row
-holds the UNTRIMMED figure (2.12 % at 3 sigma over 200 runs; 2.74 % in CI's 20 runs) and is on
-`spec/unmet.txt`; the trimmed figure (0.66 %) is printed beside it as a model only.
+holds the UNTRIMMED figure (2.08 % at 3 sigma over 200 runs, docs/mc_report.md; 2.23 % in CI's 200 draws) and is on
+`spec/unmet.txt`; the trimmed figure (0.67 %) is printed beside it as a model only.
 
 **Resistors.** Every resistor in the signal path is `res_high_po` (linear). The kit's
 `res_xhigh_po` model multiplies its resistance by `1 - bp2 + bp2*sqrt(1+(bq2*V*Efac)^2)`
