@@ -38,7 +38,10 @@ foreach l $loads { if {$l ni {0 100e-6}} {puts stderr "va_compare.tcl: -loads: '
 if {![llength $loads]} {puts stderr "va_compare.tcl: -loads is empty"; exit 2}
 
 # ---- measured model cards, POST-LAYOUT (tag pex, the CI set build/spice_pex: extracted cp5 +
-# ldo45 in the schematic top), 2026-12-16, refit in session 7 on the session-6 design (vpres on
+# ldo45 in the schematic top), refit in session 8 on the canonical (sorted) extraction of
+# issue 15: the same commit now gives the same figures, and the tt no-load ripple is 4.40 uV
+# (session 7's 9.4 uV was one of Magic's cap orders; the extraction order alone moved it
+# between 4.4 and 9.4 uV). Before: 2026-12-16, refit in session 7 on the session-6 design (vpres on
 # vp, pumpreg bias 4.5 uA: ss start-up 17.8 -> 19.6 us, input current at 0 uA +10..30 %), with
 # ripple0/ripple, iq and eff from lift_tran's long-window keys (ripple_fclk_long, iin_avg_long;
 # the session-5 cards held 40-period ripples of 199.5/163.8 uV at tt where the long window
@@ -52,7 +55,7 @@ if {![llength $loads]} {puts stderr "va_compare.tcl: -loads is empty"; exit 2}
 # results of the same run, so a design change that moves a figure fails the compare.
 set cards {
   tt_27_1.8   {}
-  ss_125_1.62 {vout_nom 4.47538 rout 72.7 rdo 2706 tstart 1.898e-05 iq 0.0001284 eff 0.9365 kv 0.9831 rpump 2.533e+04 vp_set 5.0653 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 3.923e-06 ripple 6.943e-05 iq_ldo 1.32e-05}
+  ss_125_1.62 {vout_nom 4.47535 rout 71.3 rdo 2706 tstart 1.893e-05 iq 0.0001288 eff 0.9347 kv 0.9831 rpump 2.533e+04 vp_set 5.0659 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 3.983e-06 ripple 6.483e-05 iq_ldo 1.32e-05}
 }
 
 # ---- helpers

@@ -52,25 +52,25 @@ module lift(vin, clk, vout, vss);
     // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex, the CI set: extracted cp5 + ldo45), refitted by
     // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 7: the session-6 design, vpres
     // and pumpreg bias 4.5 uA; ripple and iq/eff from the long-window keys); comments name the bench
-    parameter real vout_nom = 4.50159 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
-    parameter real rout     = 37.7   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50159-4.49782)/100 uA
+    parameter real vout_nom = 4.50208 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
+    parameter real rout     = 43   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50208-4.49778)/100 uA
     parameter real rdo      = 1932   from (0:inf);  // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
-    parameter real tstart   = 1.665e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.20 us [LT1] - 0.556 us (VIN ramp crosses von)
+    parameter real tstart   = 1.663e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.19 us [LT1] - 0.556 us (VIN ramp crosses von)
     parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; bgr/pumpreg start 0.53..0.87 V, hand_ref.md)
-    parameter real iq       = 0.0001244 from [0:inf);  // A, input current at 0 uA: -iin_avg_long [LT0]
-    parameter real eff      = 0.953   from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg_long [LT1,LT0]
+    parameter real iq       = 0.0001234 from [0:inf);  // A, input current at 0 uA: -iin_avg_long [LT0]
+    parameter real eff      = 0.9509   from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg_long [LT1,LT0]
     parameter integer nstages = 5 from [1:inf);      // pump stages (design.tcl pump_stages)
     parameter real kv       = 0.9833 from (0:inf);  // vopen/((N+1)*VIN): vp_avg unloaded [PL]
     parameter real rpump    = 1.992e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
     parameter real cpump    = 64.5e-12 from (0:inf); // F, vp reservoir (hand_analysis.md, 10 MiM footprints)
-    parameter real vp_set   = 5.0968   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
+    parameter real vp_set   = 5.0972   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
     parameter real vhys     = 0.016  from (0:inf);   // V, comparator smoothing = half the measured hysteresis 32 mV (hand_ref.md)
     parameter real psrr0_db = 50.18  from [0:inf);  // dB at fclk, 0 uA [PS0]
     parameter real psrr_db  = 36.62  from [0:inf);  // dB at fclk, iref [PS1]
     parameter real psrr0_lf_db = 69.26 from [0:inf);  // dB at 1 kHz, 0 uA [PS0]
     parameter real psrr_lf_db  = 52.7 from [0:inf);  // dB at 1 kHz, iref [PS1]
-    parameter real ripple0  = 9.365e-06 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk_long [LT0]
-    parameter real ripple   = 4.252e-05 from [0:inf);  // V p-p at fclk, iref, ripple_fclk_long [LT1]
+    parameter real ripple0  = 4.399e-06 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk_long [LT0]
+    parameter real ripple   = 4.244e-05 from [0:inf);  // V p-p at fclk, iref, ripple_fclk_long [LT1]
     parameter real iref     = 100e-6 from (0:inf);   // A, load at which psrr_db/ripple were measured
     parameter real iq_ldo   = 1.327e-05 from [0:inf);  // A, LDO quiescent from vp, iq [DC] (vp load; its input share is in iq)
     parameter real fclk     = 20e6   from (0:inf);   // Hz, clock frequency the PSRR/ripple figures refer to
