@@ -17,6 +17,8 @@ UNMET = tclsh spec/unmet.tcl
 TSTEP = scripts/step.sh -k
 # the end of make and make test: the unmet list, the failed steps, "N passed, N failed"
 CLOSE = scripts/close.sh
+# runs a plan's lines JOBS at a time, one "<label> k/N done: ..." line per finished run
+RUNPLAN = tclsh tcl/rung/runs.tcl -jobs $(JOBS)
 
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
         area-layout unmet release ci-points
@@ -88,8 +90,7 @@ ci-sim:
 	@mkdir -p build/sim/$(TAG)
 	tclsh bench/area.tcl -points "$(POINTS)" -tag $(TAG)
 	tclsh bench/plan.tcl -points "$(POINTS)" -tag $(TAG) -mc_runs $(MCRUNS) > build/sim/$(TAG)/plan.txt
-	@echo "running $$(wc -l < build/sim/$(TAG)/plan.txt) bench runs on $(JOBS) jobs"
-	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/$(TAG)/plan.txt
+	@$(RUNPLAN) -plan build/sim/$(TAG)/plan.txt -label bench tclsh bench/run.tcl
 
 SPEC_REPORT ?= build/reports/spec.txt
 SPEC_ROWS ?=
@@ -150,8 +151,7 @@ pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	  b=$${bl%%:*}; for l in $$(echo $${bl#*:} | tr , ' '); do \
 	    echo "-bench $$b -corner $$c -temp $$t -vin $$v -load $$l -tag pex -netlists $(PEXDIR)"; done; done; done \
 	  > build/sim/pex/plan.txt
-	@echo "post-layout: $$(wc -l < build/sim/pex/plan.txt) bench runs on $(JOBS) jobs"
-	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt
+	@$(RUNPLAN) -plan build/sim/pex/plan.txt -label "post-layout bench" tclsh bench/run.tcl
 	tclsh bench/area_layout.tcl -cell lift -tag pex -points "$(POINTS)"
 	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout ($(PEXLABEL))" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # bench/plan.tcl -- list the bench runs (one run.tcl argument line each) for a set of
-# PVT points; the Makefile feeds them to run.tcl in parallel (xargs -P).
+# PVT points; the Makefile feeds them to run.tcl in parallel (tcl/rung/runs.tcl).
 #   tclsh bench/plan.tcl -points "tt_27_1.8 ..." [-set all|ldo|spec] [-tag sch] [-netlists DIR] [-mc_runs 20]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]

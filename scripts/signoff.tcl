@@ -7,13 +7,14 @@
 #         [-points "..."]                     override the 45 (for a quick test)
 #         [-run 1|0]                          0 = only regenerate the report from results
 #         [-report docs/signoff.md]
-# Runs bench/plan.tcl's lines through bench/run.tcl with xargs -P, skipping results that
+# Runs bench/plan.tcl's lines through bench/run.tcl (rung::run_plan, tcl/rung/runs.tcl), skipping results that
 # already exist; area via bench/area.tcl; then spec/check.tcl over all points (rows fed by
 # lift_tran over -lift_points only) and writes the report. Exit 1 if a row fails or a
 # planned result is missing (both named on stderr).
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl rung netlist.tcl]
+source [file join $root tcl rung runs.tcl]
 set all45 {}
 foreach c {tt ss ff sf fs} { foreach t {-40 27 125} { foreach v {1.62 1.8 1.98} { lappend all45 ${c}_${t}_$v } } }
 set o [rung::opts signoff.tcl [list tag signoff netlists build/spice_pex jobs 4 benches "" \
@@ -56,16 +57,7 @@ if {$run} {
     if {[llength $todo]} {
         set pf [file join $sim $tag signoff_plan.txt]
         rung::write_file $pf "[join $todo \n]\n"
-        set t0 [clock seconds]
-        set fh [open "| xargs -P $jobs -L 1 tclsh bench/run.tcl < $pf 2>@1" r]
-        set n 0
-        while {[gets $fh l] >= 0} {
-            if {[regexp {^\S+\s+\S+_\S+\s+[0-9.]+s\s} $l]} { incr n }
-            set el [expr {[clock seconds]-$t0}]
-            puts [format "\[%3d/%d %5.1f min\] %s" $n [llength $todo] [expr {$el/60.0}] $l]
-            flush stdout
-        }
-        catch {close $fh}
+        rung::run_plan $todo [list tclsh bench/run.tcl] $jobs "signoff bench"
     }
 }
 

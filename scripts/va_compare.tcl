@@ -25,6 +25,7 @@ set cwd [pwd]
 cd $root
 source [file join $root tcl rung netlist.tcl]
 source [file join $root tcl rung design.tcl]
+source [file join $root tcl rung runs.tcl]
 set o [rung::opts va_compare.tcl {tag sch points "tt_27_1.8 ss_125_1.62" set "" run 0
         netlists build/spice jobs 8 fit 0 sim build/sim out "" osdi build/views/lift.osdi loads "0 100e-6"} $argv]
 dict with o {}
@@ -122,7 +123,7 @@ if {$run} {
         set pf [file join $sim $tag va_plan.txt]
         file mkdir [file dirname $pf]
         rung::write_file $pf "[join $plan \n]\n"
-        catch {exec xargs -P $jobs -L 1 tclsh bench/run.tcl < $pf >@ stdout 2>@ stderr}
+        rung::run_plan $plan [list tclsh bench/run.tcl] $jobs "va_compare bench"
     }
 }
 
