@@ -105,9 +105,12 @@ mc: netlist
 
 # every planted fault: schematic (faults/sch_*.tcl), extracted layout (faults/pex_*.tcl)
 # and layout (faults/run_layout.tcl: LVS short/open/mis-size, DRC HV spacing, LRC ring)
+# (the logs get everything; the terminal the progress lines, tcl/rung/runs.tcl)
+PROGRESS = grep --line-buffered -E ' [0-9]+/[0-9]+ done[:,] '
 faults: netlist pex-netlists
-	@rc=0; tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS) > build/faults_spec.log 2>&1 || rc=1; \
-	tclsh faults/run_layout.tcl > build/faults_layout.log 2>&1 || rc=1; \
+	@rc=0; tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS) 2>&1 | tee build/faults_spec.log | $(PROGRESS); \
+	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	tclsh faults/run_layout.tcl 2>&1 | tee build/faults_layout.log | $(PROGRESS); [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	grep -h '^CAUGHT\|^MISSED' build/faults_spec.log build/faults_layout.log; \
 	n=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^CAUGHT'); \
 	m=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^MISSED'); \

@@ -9,6 +9,8 @@
 #        [-netlists DIR]       the unplanted netlists (default build/spice for base sch,
 #                              build/spice_pex for base pex)
 # Prints "CAUGHT <fault>: spec <row> ..." or "MISSED <fault>: ..."; exit 1 if any missed.
+# Progress (tcl/rung/runs.tcl): "faults k/N done: <fault> CAUGHT|MISSED" per fault and
+# "fault <name>: bench k/N done: ..." per bench run (make faults shows these lines).
 # CAUGHT needs all of: the planted copies differ from the unplanted netlists; the unplanted
 # design's row line says PASS (and check.tcl exits 0); the faulted row line says
 # "FAIL  (worst: ...)", i.e. it failed on its VALUE (check.tcl exits 1). A row that fails
@@ -17,6 +19,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rung netlist.tcl]
 source [file join $root faults lib.tcl]
+source [file join $root tcl rung runs.tcl]
+fconfigure stdout -buffering line
 # unit of a row, for the message (tcl/rung/spec.tcl)
 source [file join $root tcl rung spec.tcl]
 proc rung::spec_show {row} {
@@ -38,9 +42,12 @@ if {[llength $files]} {
     set files [lsort [glob [file join $root faults sch_*.tcl] [file join $root faults pex_*.tcl]]]
     if {$only ne ""} { lappend files {*}[glob -nocomplain [file join $root faults open $only.tcl]] }
 }
+if {$only ne ""} { set files [lmap ff $files {expr {[file rootname [file tail $ff]] eq $only ? $ff : [continue]}}] }
+# one progress line per fault, with its verdict (the last line of $lines)
+set nfaults [llength $files]; set kf 0
+proc fault_done {name} { global kf nfaults lines; rung::progress faults [incr kf] $nfaults "$name [lindex [lindex $lines end] 0]" }
 foreach ff $files {
     set name [file rootname [file tail $ff]]
-    if {$only ne "" && $name ne $only} continue
     # defines ::f::row ::f::benches ::f::apply; optional ::f::base (sch: the schematic
     # netlists, tag sch; pex: the post-layout set build/spice_pex, tag pex) and ::f::points
     namespace eval ::f { variable base sch }
@@ -52,7 +59,7 @@ foreach ff $files {
     file delete -force $dir; file mkdir $dir
     if {![llength [glob -nocomplain [file join $src *.spice]]]} {
         lappend lines "MISSED $name: no netlists in $src (make pex-sim first)"; incr missed
-        namespace delete ::f; continue
+        namespace delete ::f; fault_done $name; continue
     }
     foreach n [glob [file join $src *.spice]] { file copy $n $dir }
     # the unplanted design, same benches and points (run here if this make run has not yet)
@@ -67,7 +74,7 @@ foreach ff $files {
     }
     if {[catch {::f::apply $dir} err]} {
         lappend lines "MISSED $name: could not plant: $err"; incr missed
-        namespace delete ::f; continue
+        namespace delete ::f; fault_done $name; continue
     }
     # a fault whose copies are byte-identical to the unplanted netlists planted nothing
     set changed 0
@@ -78,7 +85,7 @@ foreach ff $files {
     if {[llength [glob -nocomplain [file join $dir *.spice]]] != [llength [glob -nocomplain [file join $src *.spice]]]} { incr changed }
     if {!$changed} {
         lappend lines "MISSED $name: planted nothing (every netlist copy equals $src)"; incr missed
-        namespace delete ::f; continue
+        namespace delete ::f; fault_done $name; continue
     }
     # the fault's own results: from this run only
     file delete -force [file join $sim fault_$name]
@@ -91,7 +98,7 @@ foreach ff $files {
     }
     set pf [file join $work $name plan.txt]
     rung::write_file $pf "[join [concat $plan0 $plan] \n]\n"
-    catch {exec xargs -P $jobs -L 1 tclsh [file join $root bench run.tcl] < $pf >@stdout 2>@stderr}
+    rung::run_plan [concat $plan0 $plan] [list tclsh [file join $root bench run.tcl]] $jobs "fault $name: bench"
     set frow $::f::row
     set chk [file join $root spec check.tcl]
     set rcf [catch {exec tclsh $chk -tag fault_$name -points $points -rows $frow -sim $sim -label "fault $name" 2>@1} outf]
@@ -108,6 +115,7 @@ foreach ff $files {
     }
     puts [regsub {\nchild process exited abnormally$} $outf {}]
     namespace delete ::f
+    fault_done $name
 }
 puts [join $lines \n]
 exit [expr {$missed ? 1 : 0}]

@@ -9,9 +9,13 @@
 #   lay_hv_spacing   DRC  Magic drc(full) rule diff/tap.3 "MV Diffusion to MV tap spacing"
 #                         (and KLayout difftap.3), no other deck crash
 #   lay_no_ring      LRC  "missing guard ring around pump"
-# Prints "CAUGHT <fault>: <check> <reason>" or "MISSED <fault>: ..."; exit 1 if any missed.
+# Prints "CAUGHT <fault>: <check> <reason>" or "MISSED <fault>: ..."; exit 1 if any missed;
+# and a progress line per fault, "layout faults k/5 done: <fault> CAUGHT" (tcl/rung/runs.tcl).
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tcl/rung/runs.tcl
+fconfigure stdout -buffering line
+set nfaults 5
 set D build/faults/layout
 set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/$::env(PDK)/libs.tech/magic/$::env(PDK).magicrc]
 proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out] }
@@ -42,8 +46,9 @@ proc lvs {cell} {
 }
 set lines {}; set missed 0
 proc verdict {name ok check reason} {
-    global lines missed
+    global lines missed nfaults
     if {$ok} { lappend lines "CAUGHT $name: $check $reason" } else { lappend lines "MISSED $name: $check $reason"; incr missed }
+    rung::progress "layout faults" [llength $lines] $nfaults "$name [expr {$ok ? "CAUGHT" : "MISSED"}]"
 }
 
 # ---- LVS: clean copy first ------------------------------------------------------
@@ -78,4 +83,5 @@ verdict lay_no_ring [expr {$rlc == 0 && $rln == 1 && [regexp {missing guard ring
     "[expr {[regexp {missing guard ring around pump} $oln m] ? $m : [string trim $oln]}][expr {$rlc ? {; the clean cell fails LRC} : {; clean cp5 passes}}]"
 
 puts [join $lines \n]
+if {[llength $lines] != $nfaults} { puts "MISSED layout faults: [llength $lines] verdicts, $nfaults planned"; exit 1 }
 exit [expr {$missed ? 1 : 0}]
