@@ -12,7 +12,7 @@ Bl vout 0 I={iload}*tanh(2*max(v(vout),0))
 .control
 noise v(vout) Vvin dec 20 10 10e6 1
 setplot noise1
-wrdata build/views/data/plot_noise.txt onoise_spectrum
+wrdata @ROOT@/build/views/data/plot_noise.txt onoise_spectrum
 let npts = length(onoise_spectrum)
 echo "RESULT npts $&npts"
 setplot noise2

@@ -1,6 +1,6 @@
 * plot_psrr -- data for the datasheet plot (scripts/datasheet.tcl): PSRR of the LDO vs
 * frequency, vp -> vout, vref ideal, load {iload}. Same circuit as ldo_psrr.sp; writes
-* build/views/data/plot_psrr.txt (freq, psrr dB). Run from the repo root via bench/run.tcl.
+* build/views/data/plot_psrr.txt (freq, psrr dB). Through bench/run.tcl (@ROOT@: the repo root).
 Vp vp 0 DC 5.1 AC 1
 Vr vref 0 DC 1.2
 Xl vp vref vout 0 ldo
@@ -13,7 +13,7 @@ ac dec 20 100 1e9
 let psr = -db(v(vout))
 let fr = real(frequency)
 settype notype psr
-wrdata build/views/data/plot_psrr.txt psr
+wrdata @ROOT@/build/views/data/plot_psrr.txt psr
 meas ac psrr_fclk find psr at=$&fclk
 let npts = length(psr)
 echo "RESULT psrr_fclk $&psrr_fclk"

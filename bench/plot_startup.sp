@@ -12,7 +12,7 @@ echo "RESULT vout_end $&vout_end"
 * tstep 20 ns sets the linearize grid (tmax 2 ns keeps the accuracy of lift_tran)
 linearize v(vout) v(xdut.vp) v(vin)
 let k = length(time)
-wrdata build/views/data/plot_startup.txt v(vout) v(xdut.vp) v(vin)
+wrdata @ROOT@/build/views/data/plot_startup.txt v(vout) v(xdut.vp) v(vin)
 echo "RESULT npts $&k"
 quit
 .endc

@@ -12,7 +12,7 @@ Il vout 0 PWL(0 5u 2u 5u 2.1u 100u 8u 100u 8.1u 5u 14u 5u)
 tran 5n 14u 0 20n
 linearize v(vout)
 let iload_a = 5e-6 + 95e-6*(time ge 2.1e-6)*(time lt 8e-6)
-wrdata build/views/data/plot_step.txt v(vout) iload_a
+wrdata @ROOT@/build/views/data/plot_step.txt v(vout) iload_a
 meas tran v0 avg v(vout) from=1.5u to=2u
 meas tran vmin min v(vout) from=2u to=8u
 let undershoot = v0 - vmin

@@ -59,7 +59,7 @@ append hdr ".param $plist\n.csparam $plist\n"
 foreach f $nl { append hdr ".include $f\n" }
 append hdr ".options method=gear\n"
 set fh [open $body]; set btxt [read $fh]; close $fh
-set deck "$hdr$btxt"
+set deck [string map [list @ROOT@ $root] "$hdr$btxt"]
 
 # Oxide-stress scan: every MOS of the flattened deck, |Vgs| |Vgd| |Vgb|, per oxide class
 # (tcl/rung/oxide.tcl). A deck the scan cannot read (unknown subcircuit, MOS model in no
@@ -85,7 +85,9 @@ set logf [file join $dir $pt.log]
 set t0 [clock milliseconds]
 # one OpenMP thread per ngspice (rung::ngspice_home, tcl/rung/netlist.tcl)
 if {[catch {rung::ngspice_home $out} nhome]} {puts stderr "run.tcl: $nhome"; exit 1}
-set rc [catch {exec env HOME=$nhome ngspice -b $deckf >& $logf} err]
+# in the run folder: the kit's BSIM4v5 model check writes bsim4v5.out into the working
+# directory (nothing lands outside build/); a deck names files of the repo from @ROOT@
+set rc [catch {exec env HOME=$nhome sh -c {cd "$1" && exec ngspice -b "$2"} sh $dir $deckf >& $logf} err]
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
 set fh [open $logf]; set log [read $fh]; close $fh
 
