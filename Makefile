@@ -1,4 +1,6 @@
 # rung-lift -- make setup | make (main job) | make test (CI) | make sim CORNER= TEMP= VIN= | make mc RUNS= | make spec | make faults | make release
+# make test writes only under build/ (the datasheet to build/views/datasheet.md); make datasheet-docs alone
+# refreshes the committed docs/datasheet.md, docs/datasheet/*.png and views/lift.{sym,lef}, views/lift_cace.yaml
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -186,6 +188,7 @@ test: setup netlist
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex
 	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch" DS_POINTS="$(CI_POINTS)"
+	@$(TSTEP) "committed datasheet against the fresh one (stale figures fail)" $(MAKE) --no-print-directory datasheet-check
 	@$(CLOSE) "make test"
 
 clean:
