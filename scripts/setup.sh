@@ -1,17 +1,28 @@
 #!/usr/bin/env bash
-# setup.sh -- check the machine has what rung-lift needs; idempotent. Everything the
-# project uses is already part of this machine kind (magic, netgen, ngspice, klayout,
-# xschem, openvaf, tclsh and the sky130A kit); nothing is downloaded.
+# setup.sh -- check the machine has what rung-lift needs (make setup; make and make test
+# start with it); idempotent. Names EACH missing tool and the kit, and exits 1 having
+# written nothing; with all present it creates build/ and exits 0. The EDA tools and the
+# kit are part of this machine kind; .ci/run installs the Debian packages (make, tcl,
+# tcllib, imagemagick) when one is missing. Nothing is downloaded here.
 set -u
+cd "$(dirname "$0")/.."
 miss=0
-for t in tclsh ngspice magic netgen klayout openvaf xargs; do
-  command -v $t >/dev/null || { echo "setup: $t not found on PATH"; miss=1; }
+no() { echo "setup: $*"; miss=1; }
+for tu in "make:the flow" "tclsh:every script" "ngspice:the benches" "magic:layout, DRC, extraction" \
+          "netgen:LVS" "klayout:DRC deck, layout picture" "xschem:make views-test netlists the symbol" \
+          "openvaf:the Verilog-A model" "convert:ImageMagick, the datasheet plots of make views"; do
+  command -v "${tu%%:*}" >/dev/null || no "${tu%%:*} not found on PATH (${tu#*:})"
 done
+echo 'package require json' | tclsh >/dev/null 2>&1 || no "tcllib (package json) not found by tclsh; scripts/lvs.tcl reads netgen's JSON with it"
 : "${PDK_ROOT:=/opt/pdk}"; : "${PDK:=sky130A}"
-lib=$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice
-[ -f "$lib" ] || { echo "setup: kit models $lib not found (set PDK_ROOT)"; miss=1; }
-[ -f "$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc" ] || { echo "setup: magicrc not found"; miss=1; }
-echo 'package require json' | tclsh >/dev/null 2>&1 || { echo "setup: tcllib (package json) not found by tclsh; scripts/lvs.tcl reads netgen's JSON with it"; miss=1; }
+kit=$PDK_ROOT/$PDK
+if [ ! -d "$kit" ]; then no "kit '$PDK' not found: no folder $kit (set PDK_ROOT and PDK)"
+else
+  for f in libs.tech/combined/sky130.lib.spice libs.tech/magic/$PDK.magicrc libs.tech/netgen/${PDK}_setup.tcl \
+           libs.tech/klayout/drc/${PDK}_mr.drc; do
+    [ -f "$kit/$f" ] || no "kit '$PDK': $kit/$f not found"
+  done
+fi
+[ $miss = 0 ] || { echo "setup: FAILED (kit $kit); nothing written"; exit 1; }
 mkdir -p build
-[ $miss = 0 ] && echo "setup: ok ($PDK_ROOT/$PDK)"
-exit $miss
+echo "setup: ok ($kit)"
