@@ -56,7 +56,8 @@ ci-points:
 build:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc scripts/build.tcl </dev/null > build/build.log 2>&1; \
-	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |vpres|top|lift|build.tcl)' build/build.log | cut -c1-160; exit $$rc
+	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |vpres|top|lift|build.tcl)' build/build.log | cut -c1-160; \
+	  grep -q '^build.tcl: done' build/build.log || { grep -m3 -i error build/build.log; echo "build: scripts/build.tcl did not finish"; exit 1; }; exit $$rc
 
 setup:
 	@scripts/setup.sh

@@ -7,14 +7,15 @@
 # time; a run's <what> is the first line it printed (bench/run.tcl: bench, point, time, ok);
 # its other lines follow. While runs go on with none finishing for a minute, a line
 # "<label> <k>/<n> done, <m> running [<minutes> min]" says so.
-# Exit 1 if a run failed, 2 on a missing or empty plan.
-namespace eval rung { variable rp_t0 [clock milliseconds]; variable rp_last [clock milliseconds] }
+# Exit 1 if a run failed, 2 on a missing or empty plan. Sourced inside Magic too
+# (scripts/build.tcl sources tcl/rung/*.tcl), hence ::tcl::clock (TOOLS.md P5).
+namespace eval rung { variable rp_t0 [::tcl::clock::milliseconds]; variable rp_last [::tcl::clock::milliseconds] }
 
 proc rung::progress {label k n what {sep :}} {
-    set m [expr {([clock milliseconds] - $::rung::rp_t0) / 60000.0}]
+    set m [expr {([::tcl::clock::milliseconds] - $::rung::rp_t0) / 60000.0}]
     puts "$label $k/$n done$sep $what \[[format %.1f $m] min\]"
     flush stdout
-    set ::rung::rp_last [clock milliseconds]
+    set ::rung::rp_last [::tcl::clock::milliseconds]
 }
 
 # run {*}$cmd {*}$line for each line, $jobs at a time; returns the number of failed runs
@@ -39,7 +40,7 @@ proc rung::run_plan {lines cmd jobs label} {
 }
 proc rung::_rp_beat {label} {
     variable rp
-    if {[clock milliseconds] - $::rung::rp_last >= 60000} { rung::progress $label $rp(k) $rp(n) "$rp(busy) running" , }
+    if {[::tcl::clock::milliseconds] - $::rung::rp_last >= 60000} { rung::progress $label $rp(k) $rp(n) "$rp(busy) running" , }
     set rp(beat) [after 10000 [list rung::_rp_beat $label]]
 }
 proc rung::_rp_read {ch line label} {
