@@ -261,7 +261,7 @@ if {$gds eq ""} {
     if {[catch {exec {*}$kcmd 2>@1} err] || ![file exists $lpng]} {
         P ""; P "Layout picture: [miss "KLayout render of $gds: [string range $err 0 120]"]."
     } else {
-        if {[file size $lpng] > 100000} { catch {exec convert $lpng -colors 32 PNG8:$lpng} }
+        if {[file size $lpng] > 100000} { catch {exec convert $lpng -colors 32 -define png:exclude-chunks=date,time PNG8:$lpng} }
         P ""; P "!\[layout of $cell\]($imgrel/[file tail $lpng])"
         P ""; P "Rendered by KLayout from `$gds`."
     }

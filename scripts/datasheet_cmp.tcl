@@ -25,7 +25,7 @@ set tolerances {
     dropout          {rel 0.05}    "DC sweep, 5 %"
     iq               {rel 0.05}    "DC current, 5 %"
     noise            {factor 1.5}  "integrated noise"
-    ripple           {factor 1.6}  "tens of uV from a Fourier of a transient; 1.37 between two clean runs on the CI post-layout set"
+    ripple           {factor 1.8}  "tens of uV, Fourier of a transient: tt post-layout 0.039..0.070 mV over three extractions of one layout"
     psrr             {abs 1.5}     "dB: 1.5 dB is a factor 1.19 on |vout/vp|"
     pm               {abs 3}       "deg"
     undershoot       {rel 0.10}    "transient amplitude, 10 %"

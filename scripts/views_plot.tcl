@@ -131,7 +131,8 @@ proc views::plot {base args} {
     }
     append svg "</svg>\n"
     foreach {ext txt} [list svg $svg mvg $mvg] { set fh [open $base.$ext w]; puts -nonewline $fh $txt; close $fh }
-    exec convert -size ${W}x$H mvg:$base.mvg -colors 64 PNG8:$base.png
+    # no date/time chunks: a plot that did not change is byte-identical (make datasheet-docs)
+    exec convert -size ${W}x$H mvg:$base.mvg -colors 64 -define png:exclude-chunks=date,time PNG8:$base.png
     file delete $base.mvg
     return $base.png
 }
