@@ -9,7 +9,10 @@ capless low-noise LDO with its own bandgap reference. The user's brief is
 ## On a fresh machine
 
 ```
-make setup     # checks the tools and the kit (everything is part of the machine; nothing is downloaded)
+make setup     # checks the tools (magic, netgen, ngspice, klayout, xschem, openvaf, tclsh + tcllib json, ImageMagick
+               # convert, make) and the kit $PDK_ROOT/$PDK, naming each one missing; writes nothing (not even
+               # build/) unless all are there. .ci/run (CI) first installs the Debian packages make, tcl,
+               # tcllib, imagemagick when one is missing (apt-get, as root), then runs this and make test.
 make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1, vpres1
                # and the top lift), DRC (Magic drc(full) + KLayout) and LVS of lift, every bench at
                # tt/27 C/1.8 V, the spec table
@@ -18,7 +21,11 @@ make test      # the test suite (what CI runs): unit tests (every gate's edge ca
                # the fixed-seed mismatch MC, the spec table, the planted faults (schematic and
                # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift,
                # the post-layout benches at the three PVT points, the Verilog-A model against
-               # them, and the views (symbol, LEF, pin cross-check, datasheet).
+               # them, the views (symbol, LEF, pin cross-check, datasheet into build/views/), and
+               # the committed docs/datasheet.md held to that fresh one (make datasheet-check).
+               # It writes nothing outside build/ (git status stays clean). Every long step prints
+               # a line per finished run, "bench 14/61 done: lift_tran tt_27_1.8_100e-6 98.2s ok [3.1 min]"
+               # (tcl/rung/runs.tcl), and "..., 3 running" after a minute without one.
                # Measured: 27.8 and 32.6 min on 2 cores (two clean clones, taskset -c 0,1, .ci/run with an empty HOME, 2026-12-16, session 7).
                # Ends with the unmet list and "N passed, N failed" (358 passed, 0 failed on d618461).
 ```
@@ -62,7 +69,9 @@ Other targets:
 | `make mc RUNS=200 [CORNER=tt]` | mismatch Monte Carlo (kit `*_mm` sections, `mc_source`, fixed seeds, parallel chunks): VOUT trimmed/untrimmed, VREF, error-amp and pair offset; mean, sigma, worst run, yield, histogram (`bench/mc.tcl`, report `build/sim/mc/report.txt`, last run in `docs/mc_report.md`) |
 | `make pex-sim [POINTS="tt_27_1.8 ..."] [PEXSET=ci\|lift]` | post-layout: every pump/LDO bench on its extracted block (cp5, cp5d, ldo45) and the whole-block transient: with PEXSET=ci (CI) in the schematic top with those blocks extracted, with PEXSET=lift on the whole extracted lift (flat C extraction, top wiring included; ~5x slower), table labelled post-layout; the area row from the lift bounding box |
 | `make signoff` | 5 corners x {-40, 27, 125} C x 3 VIN on the whole extracted lift (`build/spice_pex_lift`), `docs/signoff.md` (worst case per row and where) |
-| `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, `docs/datasheet.md` with PNG plots; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
+| `make views [CELL=lift]` | xschem symbol, LEF, pin cross-check, CACE yaml, the datasheet `build/views/datasheet.md` with PNG plots in `build/views/datasheet/`, all under `build/views/`; `make views-test`, `make va-build va-compare` (Verilog-A model by OpenVAF against the transistor level) |
+| `make datasheet-docs` | the only target that rewrites the committed copies: `docs/datasheet.md` (+ the PNGs it links in `docs/datasheet/`), `views/lift.sym`, `views/lift.lef`, `views/lift_cace.yaml`, copied from `build/views/` after `make views CELL=lift TAGS="pex sch"` (refused if the page lists a missing input); commit them after |
+| `make datasheet-check` | `scripts/datasheet_cmp.tcl`: the committed `docs/datasheet.md` (and `views/lift.lef`) against the fresh `build/views/` page, within the tolerances stated per quantity in the script (vout 0.2 %, noise a factor 1.5, ripple 1.8, PSRR 1.5 dB, times 10 %, MC 25 %, area exact, ...); a stale datasheet fails (last step of make test) |
 | `make spec` | the spec table for the CI points (the `points:` line of `spec/spec.txt`) from the results in `build/sim/`; the area row from the lift layout's bounding box (rebuilt if a layout source changed) |
 | `make unmet`, `make release` | print `spec/unmet.txt`; `make release` refuses while it holds a row, else runs `make test` and packs the views and datasheet into `build/release/` |
 | `make faults` | plants each fault in a copy under `build/faults/` (netlists: pump cap quarter, pass fingers halved, Cc removed; the output-stage pump cap quarter again on the extracted cp5 (and on the whole extracted lift when that set is used), at ss/-40 C/1.62 V; layout copies of cp5: stage-node short, net open, a device mis-sized, an HV spacing cut, the guard ring removed) and requires the named check to fail for its own reason; one `CAUGHT`/`MISSED` line each |
@@ -103,4 +112,5 @@ Every report is stamped with the tool and PDK versions (`build/stamp.txt`).
 ## Tools
 
 magic 8.3.629, netgen 1.5.321, ngspice-45, KLayout 0.30.8, tclsh 8.6, sky130A
-(`$PDK_ROOT`, default `/opt/pdk`). No package is installed from a registry; no substitute was needed.
+(`$PDK_ROOT`, default `/opt/pdk`). No package is installed from a language registry; `.ci/run` installs only Debian packages
+(make, tcl, tcllib, imagemagick) and only when one is missing; no substitute was needed.
