@@ -1,4 +1,6 @@
 # rung-lift -- make setup | make (main job) | make test (CI) | make sim CORNER= TEMP= VIN= | make mc RUNS= | make spec | make faults | make release
+# make test writes only under build/ (the datasheet to build/views/datasheet.md); make datasheet-docs alone
+# refreshes the committed docs/datasheet.md, docs/datasheet/*.png and views/lift.{sym,lef}, views/lift_cace.yaml
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -20,6 +22,8 @@ UNMET = tclsh spec/unmet.tcl
 TSTEP = scripts/step.sh -k
 # the end of make and make test: the unmet list, the failed steps, "N passed, N failed"
 CLOSE = scripts/close.sh
+# runs a plan's lines JOBS at a time, one "<label> k/N done: ..." line per finished run
+RUNPLAN = tclsh tcl/rung/runs.tcl -jobs $(JOBS)
 
 .PHONY: all build pex-sim pex-netlists pex-netlists-all setup netlist stamp sim spec mc faults test ci-sim clean unit thesis \
         area-layout unmet release ci-points bp-pex pex-repro
@@ -55,7 +59,8 @@ ci-points:
 build:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc scripts/build.tcl </dev/null > build/build.log 2>&1; \
-	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |vpres|top|lift|build.tcl)' build/build.log | cut -c1-160; exit $$rc
+	  rc=$$?; grep -E '^(pump|ldo|bgr|clkdrv|clk |vpres|top|lift|build.tcl)' build/build.log | cut -c1-160; \
+	  grep -q '^build.tcl: done' build/build.log || { grep -m3 -i error build/build.log; echo "build: scripts/build.tcl did not finish"; exit 1; }; exit $$rc
 
 setup:
 	@scripts/setup.sh
@@ -101,8 +106,7 @@ ci-sim: netlist $(BP_PEX)
 	@mkdir -p build/sim/$(TAG)
 	tclsh bench/area.tcl -points "$(POINTS)" -tag $(TAG)
 	tclsh bench/plan.tcl -points "$(POINTS)" -tag $(TAG) -mc_runs $(MCRUNS) > build/sim/$(TAG)/plan.txt
-	@echo "running $$(wc -l < build/sim/$(TAG)/plan.txt) bench runs on $(JOBS) jobs"
-	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/$(TAG)/plan.txt
+	@$(RUNPLAN) -plan build/sim/$(TAG)/plan.txt -label bench tclsh bench/run.tcl
 
 SPEC_REPORT ?= build/reports/spec.txt
 SPEC_ROWS ?=
@@ -117,9 +121,12 @@ mc: netlist
 
 # every planted fault: schematic (faults/sch_*.tcl), extracted layout (faults/pex_*.tcl)
 # and layout (faults/run_layout.tcl: LVS short/open/mis-size, DRC HV spacing, LRC ring)
+# (the logs get everything; the terminal the progress lines, tcl/rung/runs.tcl)
+PROGRESS = grep --line-buffered -E ' [0-9]+/[0-9]+ done[:,] '
 faults: netlist pex-netlists
-	@rc=0; tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS) > build/faults_spec.log 2>&1 || rc=1; \
-	tclsh faults/run_layout.tcl > build/faults_layout.log 2>&1 || rc=1; \
+	@rc=0; tclsh faults/run.tcl -points "$(CI_POINTS)" -jobs $(JOBS) 2>&1 | tee build/faults_spec.log | $(PROGRESS); \
+	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	tclsh faults/run_layout.tcl 2>&1 | tee build/faults_layout.log | $(PROGRESS); [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	grep -h '^CAUGHT\|^MISSED' build/faults_spec.log build/faults_layout.log; \
 	n=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^CAUGHT'); \
 	m=$$(cat build/faults_spec.log build/faults_layout.log | grep -c '^MISSED'); \
@@ -163,8 +170,7 @@ pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	  b=$${bl%%:*}; for l in $$(echo $${bl#*:} | tr , ' '); do \
 	    echo "-bench $$b -corner $$c -temp $$t -vin $$v -load $$l -tag pex -netlists $(PEXDIR)"; done; done; done \
 	  > build/sim/pex/plan.txt
-	@echo "post-layout: $$(wc -l < build/sim/pex/plan.txt) bench runs on $(JOBS) jobs"
-	@xargs -P $(JOBS) -L 1 tclsh bench/run.tcl < build/sim/pex/plan.txt
+	@$(RUNPLAN) -plan build/sim/pex/plan.txt -label "post-layout bench" tclsh bench/run.tcl
 	tclsh bench/area_layout.tcl -cell lift -tag pex -points "$(POINTS)"
 	tclsh spec/check.tcl -tag pex -points "$(POINTS)" -label "post-layout ($(PEXLABEL))" \
 	  -rows "$(PEX_ROWS)" -report build/reports/spec_pex.txt
@@ -203,6 +209,7 @@ test: setup netlist
 	@$(TSTEP) "views (symbol netlisted by xschem, pin cross-check, planted mismatches)" $(MAKE) --no-print-directory views-test
 	@$(TSTEP) "Verilog-A model (OpenVAF) against the post-layout transistor level" $(MAKE) --no-print-directory va-compare VA_TAG=pex
 	@$(TSTEP) "views of lift (LEF, datasheet from the post-layout results)" $(MAKE) --no-print-directory views CELL=lift TAGS="pex sch" DS_POINTS="$(CI_POINTS)"
+	@$(TSTEP) "committed datasheet against the fresh one (stale figures fail)" $(MAKE) --no-print-directory datasheet-check
 	@$(CLOSE) "make test"
 
 clean:
