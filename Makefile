@@ -201,7 +201,7 @@ test: setup netlist
 	@$(TSTEP) "reference layout (bgr1 DRC/LVS, bad option)" $(MAKE) --no-print-directory bgr-layout-test
 	@$(TSTEP) "pump regulator layout (preg1 DRC/LVS, bad option)" $(MAKE) --no-print-directory preg-layout-test
 	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
-	@$(TSTEP) "top layout (lift DRC/LVS hier + flat vs schematic, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
+	@$(TSTEP) "top layout (lift and liftd DRC, LVS hier + sign-off, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test
 	@$(TSTEP) "sign-off LVS of every block, flat, against the simulated netlists (build/spice)" $(MAKE) --no-print-directory lvs-signoff
 	@$(TSTEP) "post-layout benches x3 PVT (extracted cp5, cp5d, ldo45)" $(MAKE) --no-print-directory pex-sim POINTS="$(CI_POINTS)"
 	@$(TSTEP) "post-layout repeatability (two extractions, same figures)" $(MAKE) --no-print-directory pex-repro

@@ -13,14 +13,17 @@ make setup     # checks the tools (magic, netgen, ngspice, klayout, xschem, open
                # convert, make) and the kit $PDK_ROOT/$PDK, naming each one missing; writes nothing (not even
                # build/) unless all are there. .ci/run (CI) first installs the Debian packages make, tcl,
                # tcllib, imagemagick when one is missing (apt-get, as root), then runs this and make test.
-make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1, vpres1
-               # and the top lift), DRC (Magic drc(full) + KLayout) and LVS of lift, every bench at
-               # tt/27 C/1.8 V, the spec table
+make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1, vpres1,
+               # the top lift and liftd, lift around the Dickson pump), DRC (Magic drc(full) + KLayout)
+               # and sign-off LVS of lift (flat, against the simulated build/spice), every bench at
+               # tt/27 C/1.8 V with the 200-draw fixed-seed MC, the spec table
 make test      # the test suite (what CI runs): unit tests (every gate's edge cases, the spec
                # table held against the brief), every bench at the three PVT points,
                # the fixed-seed mismatch MC, the spec table, the planted faults (schematic and
-               # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift,
-               # the post-layout benches at the three PVT points, the Verilog-A model against
+               # layout), every block's layout test (DRC/LVS/LRC/PEX, sweeps, bad options), lift and
+               # liftd, the sign-off LVS of every block against the netlists that are simulated,
+               # the post-layout benches at the three PVT points, the same short post-layout
+               # benches on two extractions (identical figures), the Verilog-A model against
                # them, the views (symbol, LEF, pin cross-check, datasheet into build/views/), and
                # the committed docs/datasheet.md held to that fresh one (make datasheet-check).
                # It writes nothing outside build/ (git status stays clean). Every long step prints
