@@ -29,8 +29,9 @@ make test      # the test suite (what CI runs): unit tests (every gate's edge ca
                # It writes nothing outside build/ (git status stays clean). Every long step prints
                # a line per finished run, "bench 14/61 done: lift_tran tt_27_1.8_100e-6 98.2s ok [3.1 min]"
                # (tcl/rung/runs.tcl), and "..., 3 running" after a minute without one.
-               # Measured: 27.8 and 32.6 min on 2 cores (two clean clones, taskset -c 0,1, .ci/run with an empty HOME, 2026-12-16, session 7).
-               # Ends with the unmet list and "N passed, N failed" (358 passed, 0 failed on d618461).
+               # Measured: 32.9 and 33.4 min on 2 cores (two clean clones, taskset -c 0,1 / 4,5, .ci/run with
+               # an empty HOME, 2026-12-17, session 8); the two printed identical spec tables.
+               # Ends with the unmet list and "N passed, N failed" (463 checks on 16431ea).
 ```
 
 `make test` prints how long each step took and how many checks it ran, then the unmet list
@@ -50,7 +51,7 @@ UNMET LIST (spec/unmet.txt): 3 figure(s) not yet met
              brief: <= 0.12 mm2; cause: large empty regions and channels; two MiM reservoirs (pump vp, vpres1) held only to tame the pump's burst regulation (issues 16, 17, 18; docs/area.md)
   mc         <= 2 %           2.08 % (make mc, 200 runs); 2.23 % (CI, 200 runs) #19     tt_27_1.8, no load, untrimmed VOUT: make mc RUNS=200 (docs/mc_report.md), and CI's vout_mc (200 draws, seed 20261216) in the spec table
              brief: 4.5 V +-2 % (matching); cause: VREF mismatch (about 8 mV x 3.75 on VOUT) with no trim in hardware: lift has 4 pins and r2_trim fixed in the layout
-  oxide_1v8  <= 1.95 V        2.028 V (schematic), 2.026 V (CI post-layout set) #16     ff_-40_1.98, lift_tran 100 uA: xclk.xn13 gs (clock driver phi1 output stage, gate node c1)
+  oxide_1v8  <= 1.95 V        2.028 V (schematic), 2.027 V (CI post-layout set) #16     ff_-40_1.98, lift_tran 100 uA: xclk.xn13 gs (clock driver phi1 output stage, gate node c1)
              brief: <= 5.5 V (all oxide); cause: VIN max 1.98 V (the brief's 1.8 V +-10 %) is itself above the kit's 1.95 V for 1.8 V devices, and the clock driver's XN12/XP12 edge kicks c1 about 50 mV above VIN for 0.1 ns (docs/hand_analysis.md section 5); the kick goes with the clock drive redesign of issue 16, the VIN part needs the user's decision (1.8 V cells at VIN <= 1.95 V, or the VIN-domain drivers in 5 V devices)
 ```
 
