@@ -166,6 +166,11 @@ dict for {row a} [dict get $spec asides] {
         }
         lappend vals "$pt $v"
     }
+    # an aside this tag never ran (the sizing estimate in the sign-off) is one short line
+    if {[llength $vals] && [llength [lsearch -all -not $vals "* not run"]] == 0} {
+        lappend out "  aside, $row: not run for tag $tag -- $label"
+        continue
+    }
     lappend out "  aside, $row: [join $vals {, }] [lindex [split [dict get $r show] :] 0] -- $label"
 }
 set nrows [llength $rows]

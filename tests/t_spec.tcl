@@ -96,6 +96,17 @@ t check-oxide-scan-error {
     rung::write_file [file join $d t trany tt_27_1.8_0.res] "oxide_classes 5v 1v8\nstatus error simulator: timestep too small\n"
     run_check $d tt_27_1.8 oxide -unmet $none
 } "rc=1 ERROR*timestep too small*"
+# asides: printed beside the row, never a verdict; one short line when the tag never ran it
+proc aside_line {d} {
+    set rc [catch {exec tclsh [file join $::root spec check.tcl] -sim $d -tag t -points "tt_27_1.8 ss_125_1.62" \
+        -rows area -stamp /nonexistent -unmet $::none 2>@1} out]
+    return "rc=$rc [lsearch -inline -glob [split $out \n] "  aside, area:*"]"
+}
+set d [tests::scratch spec_aside]
+foreach pt {tt_27_1.8 ss_125_1.62} { put_row $d area 0.1 $pt }
+t aside-not-run {aside_line $d} "rc=0   aside, area: not run for tag t -- planning estimate*"
+rung::write_file [file join $d t area_est tt_27_1.8_0.res] "area_mm2 0.117\nstatus ok\n"
+t aside-values  {aside_line $d} "rc=0   aside, area: tt_27_1.8 0.117, ss_125_1.62 not run mm2 -- planning estimate*"
 # tables with a swapped min/max, an unknown sense, a missing row, a missing points line
 proc bad_table {name map} {
     global root
