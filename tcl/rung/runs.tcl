@@ -61,13 +61,14 @@ proc rung::_rp_read {ch line label} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set o [dict create plan "" jobs 3 label run]
-    while {[string match -* [lindex $argv 0]]} {
-        set argv [lassign $argv k v]
-        if {![dict exists $o [string range $k 1 end]]} { puts stderr "runs.tcl: unknown option $k"; exit 2 }
-        dict set o [string range $k 1 end] $v
-    }
+    # the -name value pairs before CMD, over the defaults (rung::opts, tcl/rung/netlist.tcl)
+    if {[info commands ::rung::opts] eq ""} { source [file join [file dirname [info script]] netlist.tcl] }
+    set i 0
+    while {[string match -* [lindex $argv $i]]} { incr i 2 }
+    if {[catch {rung::opts runs.tcl {plan "" jobs 3 label run} [lrange $argv 0 [expr {$i - 1}]]} o]} { puts stderr $o; exit 2 }
+    set argv [lrange $argv $i end]
     set plan [dict get $o plan]
+    if {![string is integer -strict [dict get $o jobs]] || [dict get $o jobs] < 1} { puts stderr "runs.tcl: -jobs '[dict get $o jobs]' is not a whole number >= 1"; exit 2 }
     if {![llength $argv]} { puts stderr "runs.tcl: no command"; exit 2 }
     if {![file exists $plan]} { puts stderr "runs.tcl: no plan file '$plan'"; exit 2 }
     set fh [open $plan]; set lines [split [read $fh] \n]; close $fh
