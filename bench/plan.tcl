@@ -22,6 +22,7 @@ set info_benches {
     pump_load_dickson  {0 130e-6}
     bgr                {0}
     pumpreg            {0}
+    pumpctl            {0}
 }
 switch -- $set {
     all  { set benches [concat $spec_benches $info_benches] }

@@ -3,7 +3,7 @@
 # Sources tcl/rung/*.tcl and builds the blocks into build/mag/<cell>.mag with
 # their LVS references in build/spice_layout/<cell>.spice. Then:
 #   make drc CELL=cp5 ; make lvs CELL=cp5 ; make pex CELL=cp5 ; make lrc CELL=cp5 BLOCK='C* MN* MP* gd*'
-# Optional: BUILD_ONLY=pump|ldo|bgr|preg|clk|res|top (env) builds one block.
+# Optional: BUILD_ONLY=pump|ldo|bgr|preg|pctl|clk|res|top (env) builds one block.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 file mkdir [file join $root build]
@@ -33,6 +33,8 @@ step ldo {
 # -- reference, pump regulation, clock driver (tcl/rung/{bgr,pumpreg,clkdrv}_lay.tcl) --
 step bgr  { rung::bgr bgr1 }
 step preg { rung::pumpreg preg1 }
+# the linear pump regulator (issue 16; not yet in lift): tcl/rung/pumpctl_lay.tcl
+step pctl { rung::pumpctl pctl1 }
 step clk  { rung::clkdrv clk1 }
 # the second vp reservoir, laid over the bandgap's rows by rung::top (tcl/rung/vpres.tcl)
 step res  { rung::vpres vpres1 -cols 3 -rows 3 -cap_um 40x40 }

@@ -1,4 +1,4 @@
-# scripts/leaf/preg_lib.tcl -- leaves of the pump regulator (rung::pumpreg).
+# scripts/leaf/preg_lib.tcl -- leaves of the pump regulators (rung::pumpreg, rung::pumpctl).
 # Each leaf holds kit-generated primitives (Magic device generators, guard 1,
 # viagb 100), flattened; ports are met1 (MOS, resistor) or met3/met4 (MiM).
 #   rung::draw_preg_mos  leaf kind w l   kind n18 (nfet_01v8), p18 (pfet_01v8),
@@ -174,6 +174,11 @@ namespace eval rung {
         preg_rbias        {res 6 42.92}
         preg_ct           {mim 6.92}
         preg_cb           {mim 12.2}
+        preg_p_w8l0p15    {mos p18 8 0.15}
+        preg_n_w10l10     {mos n18 10 10}
+        preg_rz           {res 2 21.23}
+        preg_rss          {res 18 60.35}
+        preg_cc           {mim 54.62}
     }
 }
 proc rung::draw_preg_leaf {leaf} {

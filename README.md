@@ -13,7 +13,7 @@ make setup     # checks the tools (magic, netgen, ngspice, klayout, xschem, open
                # convert, make) and the kit $PDK_ROOT/$PDK, naming each one missing; writes nothing (not even
                # build/) unless all are there. .ci/run (CI) first installs the Debian packages make, tcl,
                # tcllib, imagemagick when one is missing (apt-get, as root), then runs this and make test.
-make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, clk1, vpres1,
+make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, pctl1, clk1, vpres1,
                # the top lift and liftd, lift around the Dickson pump), DRC (Magic drc(full) + KLayout)
                # and sign-off LVS of lift (flat, against the simulated build/spice), every bench at
                # tt/27 C/1.8 V with the 200-draw fixed-seed MC, the spec table
@@ -87,11 +87,12 @@ Layout:
 |---|---|
 | `make build` | the user's command, `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build.tcl`: `rung::pump cp5 ...` and `rung::ldo ldo45 ...` into `build/mag/`, LVS references into `build/spice_layout/` |
 | `make drc CELL=cp5` | Magic `drc(full)` error count and the kit's KLayout `sky130A_mr.drc` (feol, beol, offgrid); both must be 0 |
-| `make lvs CELL=cp5` | sign-off LVS: the layout flattened against the subckt the benches simulate (every netlist of `build/spice`), Magic extraction + netgen with the kit setup; device, net, pin and property mismatches read from netgen's JSON. Blocks: `LVS_SCH` in mk/layout.mk (cp5 cp5d ldo45 bgr1 preg1 clk1 vpres1 lift liftd); `make lvs-signoff` runs them all |
+| `make lvs CELL=cp5` | sign-off LVS: the layout flattened against the subckt the benches simulate (every netlist of `build/spice`), Magic extraction + netgen with the kit setup; device, net, pin and property mismatches read from netgen's JSON. Blocks: `LVS_SCH` in mk/layout.mk (cp5 cp5d ldo45 bgr1 preg1 pctl1 clk1 vpres1 lift liftd); `make lvs-signoff` runs them all |
 | `make lvs-layout CELL=cp5` | quick hierarchical check against the netlist the generator wrote (`build/spice_layout`); `make lvs CELL=.. REF=.. [REFCELL=.. FLAT=1]` against any netlist |
 | `make pex CELL=cp5` | C extraction (flat) into `build/pex/` |
 | `make lrc CELL=cp5 BLOCK='[CM]*'` | our layout rule check: closed guard ring around the pump |
-| `make pump-layout-test`, `make ldo-layout-test`, `bgr-`, `preg-`, `clk-`, `top-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
+| `make pump-layout-test`, `make ldo-layout-test`, `bgr-`, `preg-`, `pctl-`, `clk-`, `top-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
+| `make pctl-rail [PCTL_POINTS=..]` | the rail of issue 16 before it is lift: bgr, the linear regulator `pumpctl`, the clock driver on its supply, the pump, the LDO (`bench/pctl_rail.sp`, schematic; ~8 min of one core per point, not in CI); `docs/hand_pump.md` section 10 |
 | `make leaf-drc leaf-lvs` | every hand-drawn leaf in `mag/leaf/`, DRC 0 and LVS against its own `.spice` |
 
 `make drc`, `make lvs`, `make pex` with no CELL act on `lift`.
@@ -101,8 +102,8 @@ The layout flow is described in `docs/LAYOUT.md`.
 
 | folder | holds |
 |---|---|
-| `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
-| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area; refuses an unknown subcircuit), `oxide.tcl` (MOS oxide classes 5v/1v8, their limits and source), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
+| `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `pumpctl`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
+| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area; refuses an unknown subcircuit), `oxide.tcl` (MOS oxide classes 5v/1v8, their limits and source), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `pumpctl_lay.tcl` (the linear pump regulator of issue 16, not yet in lift), `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
 | `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan per class: `ox5v_max`/`ox5v_where`, `ox1v8_max`/`ox1v8_where`; results file), `plan.tcl` (which runs), `area.tcl` |
 | `spec/` | `spec.txt` (the table: brief figure, our limit, sense, reason; the CI `points:`), `unmet.txt` (the one list of figures not yet met), `check.tcl` (tclsh checker), `unmet.tcl` (prints the list; `-release 1` refuses), `brief.tcl` (holds the table against the brief and against what CI runs) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
