@@ -108,7 +108,7 @@ The layout flow is described in `docs/LAYOUT.md`.
 | `spec/` | `spec.txt` (the table: brief figure, our limit, sense, reason; the CI `points:`), `unmet.txt` (the one list of figures not yet met), `check.tcl` (tclsh checker), `unmet.tcl` (prints the list; `-release 1` refuses), `brief.tcl` (holds the table against the brief and against what CI runs) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
-| `tests/` | `run.tcl` runs every `t_*.tcl` (each sources `lib.tcl`): `t_mech` (mechanism), `t_spec` (every spec row's edges, result kinds, the unmet list), `t_brief` (the table against the brief), `t_oxide` (oxide classes, a real ngspice scan), `t_layout` (each layout gate, DRC Magic/KLayout, LVS, LRC, with a just-past case that must fail and a just-inside one that must pass, from real tool output), `t_runs` (the parallel runner of the bench steps: a failed run fails the step, bad calls refused); `cases/` (inputs we wrote: sweeps, layout demos, checker cases, `layout_gates/`), `fixtures/` (inputs from elsewhere: `BRIEF.md`, a byte copy of `../shared/BRIEF.md`) |
+| `tests/` | `run.tcl` runs every `t_*.tcl` (each sources `lib.tcl`): `t_mech` (mechanism), `t_spec` (every spec row's edges, result kinds, the unmet list), `t_brief` (the table against the brief), `t_oxide` (oxide classes, a real ngspice scan), `t_layout` (each layout gate, DRC Magic/KLayout, LVS, LRC, with a just-past case that must fail and a just-inside one that must pass, from real tool output), `t_runs` (the parallel runner of the bench steps: a failed run fails the step, bad calls refused), `t_pctl` (the linear pump regulator's sizing and its generator's checks before drawing); `cases/` (inputs we wrote: sweeps, layout demos, checker cases, `layout_gates/`), `fixtures/` (inputs from elsewhere: `BRIEF.md`, a byte copy of `../shared/BRIEF.md`) |
 | `mag/leaf/` | hand-drawn Magic leaves, one `.mag` each with its `.spice`; `scripts/leaf/mk_<leaf>.tcl` drew each once |
 | `mk/` | make fragments for the layout flow (included by the Makefile) |
 | `build/` | everything generated (ignored by git) |

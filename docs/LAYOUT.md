@@ -73,7 +73,7 @@ Every gate gets a just-past case that must fail and a just-inside case that must
 | | gp_b1 moved 5 nm along the ring (_slit) | `open at (1.393,-0.970)` |
 | | gp_b1 moved 5 nm across the ring, ends still touching (_offset) | `PASS` |
 
-Before this test, `lvs.tcl` failed all these cases, but it did not always give the reason. When netgen marks a count row `**Mismatch**`, the summary regex missed it, so `devices-count` and `nets-count` never appeared. The JSON checks for `devices` and `pins` expected `[n, m]`, but netgen writes per-class rows and name lists, so those checks never fired. Both are fixed. With the fix, the leaves, the demos and every block stay CLEAN, hierarchically and flat. The blocks checked are cp5, px4s30, pd3s30, ldo45, bgr1, preg1, clk1 and lift, through `make layout-test layout2-test pump- ldo- bgr- preg- clk- top-layout-test`.
+Before this test, `lvs.tcl` failed all these cases, but it did not always give the reason. When netgen marks a count row `**Mismatch**`, the summary regex missed it, so `devices-count` and `nets-count` never appeared. The JSON checks for `devices` and `pins` expected `[n, m]`, but netgen writes per-class rows and name lists, so those checks never fired. Both are fixed. With the fix, the leaves, the demos and every block stay CLEAN, hierarchically and flat. The blocks checked are cp5, px4s30, pd3s30, ldo45, bgr1, preg1, clk1 and lift, through `make layout-test layout2-test pump- ldo- bgr- preg- clk- top-layout-test` (pctl1, the linear pump regulator of issue 16, later: `make pctl-layout-test`).
 
 ## Next step: pump stage leaves and `rung::pump`
 
@@ -352,3 +352,20 @@ met1/met2 only, and drops vp and vss in met4 to their channel tracks. Before dra
 checks that the grid, with `top_res_clear`, stays left of bgr1's bottom pins and inside
 bgr1. Magic extracts the overlap without trouble: lift DRC 0 on both decks, LVS clean
 hierarchical and, for sign-off, flat against `lift` of `build/spice` (`make lvs`).
+
+## Linear pump regulator `pumpctl` (issue 16, session 10)
+
+`rung::pumpctl pctl1` (tcl/rung/pumpctl_lay.tcl, options `-ms_row 20 -cd_row 6`, checked before
+drawing by `rung::pumpctl_check`, tests/t_pctl.tcl) places the leaves of spice/pumpctl.sp.tpl
+with the LDO's row placer and channel router (place_ldo.tcl), as `rung::pumpreg` does:
+row 0 the nfets (bias diode, 4 tail units, the pair M1 M2 M2 M1), then the pfets (the lvt
+mirror M3 M4 M4 M3 and the pass device Ms, 40 leaves of pfet W8/L0.15 in rows of 20), the
+nfet-gate capacitors (Cd on vdrv, Css on the soft-start node) in rows of 6, and the resistor
+row (Rss, Rbias, Rz, Rb, Rt). Cc (MiM 54.62 um, 6 pF) sits over the resistor row, top plate
+on the oz spine through a met3 feed line under it, bottom plate in met3 to the vdd spine.
+New leaves (scripts/leaf/preg_lib.tcl): preg_p_w8l0p15, preg_n_w10l10, preg_rz (2 x 21.23 um),
+preg_rss (18 x 60.35 um), preg_cc. pctl1 is 104.58 x 162.58 um (0.0170 mm2), DRC 0 on both
+decks, LVS clean against its layout netlist and, flat, against build/spice pumpctl, its
+guard ring closed (`make pctl-layout-test`, ~20 s). Not in lift yet: the swap is issue 16's
+second step, and there pctl1 replaces preg1 (76.58 x 122.58 um) and the reservoirs shrink
+(docs/hand_pump.md section 10).

@@ -253,3 +253,237 @@ lift_tran 60 us, statistics over the last 20 us; rms by band from an FFT):
 at tt; docs/signoff.md has the five lift_tran points. It is still a burst regulator: the
 remaining 2-4 MHz component is the beat of the bursts against the clock, and the ways to
 remove it are those of section 8 (whole-period gating, or linear pump regulation).
+
+## 10. Linear pump regulation: the clock amplitude as the control (issue 16, session 10)
+
+The burst regulator of sections 8-9 leaves vp swinging 76-106 mV p-p at 2-4 MHz and
+vout 10-27 mV p-p (docs/signoff.md), and two reservoirs (the pump's 10 footprints, vpres1's 9)
+exist only to tame it. This section picks a continuous control, sizes its loop, and builds
+it as a block of its own, `pumpctl` (cell `pctl1`); lift still uses `pumpreg` until the swap
+(issue 16, second step). Scratch decks: build/dev_ctl/ (not committed); the committed benches
+are `bench/pumpctl.sp` (CI, block level, schematic and post-layout) and `bench/pctl_rail.sp`
+(`make pctl-rail`, the closed-loop rail, not in CI).
+
+### 10.1 What the pump does with its clock amplitude (measured)
+
+Bench: clkdrv + pump_xcoupled (schematic, 0.3 pF bottom plate per phase), the driver's last
+stage on an ideal supply A, vp held by a source, averages over the 4th us.
+
+| A (V) | tt 27 C 1.62 V: I_out / I_drv (uA) | ss -40 C 1.62 V | ff -40 C 1.98 V |
+|---|---|---|---|
+| 0.8 | 0 / 21 | 0 / 8 | 0 / 20 |
+| 1.0 | 11 / 82 | 0.2 / 29 | 8 / 66 |
+| 1.2 | 50 / 279 | 26 / 160 | 49 / 276 |
+| 1.4 | 96 / 512 | 72 / 393 | – |
+| 1.5 | 120 / 634 | 96 / 516 | 123 / 649 |
+| 1.62 | 149 / 780 | 125 / 664 | – |
+| 1.98 | – | – | 236 / 1255 |
+
+(vp = 5.1 V.) Three numbers follow:
+- **Gm_A = dI_out/dA = 236 uA/V** (tt), 239 (ss -40), 244 (ff -40) above the knee: the
+  slow-switching model's N*C/(C+Cs)/Rout = 2fC*C/(C+Cs) = 253 uA/V within 7 %.
+- **I_drv = 5.3 I_out + ~10 uA**: the driver's supply current is N+0.3 times the output current
+  at every A (charge conservation of the CCVD, N = 5). So the pump is, to first order, a
+  current multiplier 1/5.3 from its driver's supply current, whatever the load.
+- **Output resistance at fixed A: 76-87 kohm** (tt, 1.62 V, vp 4.9 -> 5.3 V: 5.3 uA at A = 1.62,
+  5.1 at 1.4, 4.6 at 1.2), four times N/(2fC) = 19.4 kohm: at fixed A the pump is closer to a
+  current source than the slow-switching model says. Hence dvp/dA = Gm_A*Rout = 19 V/V at a
+  fixed load, the "narrow, steep, load-dependent" range the issue measured (5-15 V/V).
+
+### 10.2 The candidates, with numbers
+
+- **First-stage input** (vp = V1 + N*A*C/(C+Cs) - N*vloss - I*Rout): V1 can only move between
+  0 and VIN, 1.98 V at most, while the unregulated vp spans 5.6 V (ss, 130 uA) to 9.8 V (ff,
+  no load; section 5). At ff with no load even V1 = 0 leaves 7.8 V. Rejected: not enough range.
+- **Frequency of an on-chip oscillator**: at no load vp tends to (N+1)*VIN whatever f is; to
+  hold 5.1 V against the ~20 uA of internal load (LDO 13 uA, divider 2.2 uA) f must fall to
+  ~1.3 MHz (Rout = N/(2fC) = 4.7 V/20 uA), where one clock period moves vp by
+  20 uA/(1.3 MHz * 32 pF) = 0.48 V; the clock is also the user's pin. Rejected.
+- **Drive strength** (a series resistance in the driver): at light load the pumped charge per
+  edge is small, the edges still complete and the amplitude is still VIN; no control at no
+  load. Rejected.
+- **A faster, smaller burst**: at ff the pump moves 232 uA*50 ns = 11.6 pC per clock period;
+  with the 32 pF of reservoir the area allows (5 stacked footprints, <= 0.01 mm2) one skipped or
+  added period is 360 mV on vp, and the LDO rejects only 11 dB at the beat frequencies.
+  Rejected.
+- **Clock amplitude through the driver's supply (chosen)**: continuous and monotonic from
+  no load (A ~ 0.9-1.0 V) to full load (A ~ 1.45-1.6 V at 1.62 V), and the relation
+  I_out = (I_drv - 10 uA)/5.3 makes the driver's supply current a load-independent,
+  linear handle on the pump's output current. The issue's worry, the xcoupled switches'
+  gate drive at low swing, sets the knee (A ~ 0.9 V at tt, 1.0 V at ss -40): below it the
+  pump delivers nothing, which only means the loop never goes there at load. The price is
+  the pass device's drop at full drive, where the pump has the least margin (10.3).
+
+### 10.3 The regulator (spice/pumpctl.sp.tpl, tcl/rung/size_pumpctl.tcl)
+
+- Divider Rt/Rb to vp (2.2 uA, the leaves of pumpreg), vp = vref*(Rt+Rb)/Rb = 5.10 V.
+- OTA: NMOS pair W2/L0.5 x2 per side at 9 uA (tail 4 x 4.5 uA from the Rbias reference),
+  PMOS-lvt mirror W2/L1 x2. Its output o is the gate of **Ms, pfet_01v8 W = 40 x 8 um,
+  L = 0.15**, from VIN to **vdrv, the supply of the whole clock driver** (its en tied to VIN:
+  no change to clkdrv; only its last stage on vdrv gave the same rail figures within 0.1 mV).
+- PI compensation at o: Rz 40 kohm in series with Cc 6 pF (MiM) to vdd (10.4). Cc to vdd
+  holds Ms off while VIN ramps, and keeps Ms's gate-source voltage steady against VIN ripple.
+- Soft start: the OTA's reference is vref through Rss 1 Mohm into Css 3.4 pF (10.6).
+- Cd = 6 x nfet W10/L10 = 5 pF on vdrv: the driver's edge charge (up to 16 pC per edge at
+  full drive) comes through Ms's low on-resistance; 20 and 60 pF gave the same rail figures
+  within 0.1 mV at every corner (scratch runs), so the smallest was kept.
+- Ms's size is set by the full-drive current at the weakest corner (pump current at
+  vp = 5.0 V, regulator driven full on; bench/pumpctl.sp's ipump_lo; Ms at L = 0.15 um):
+
+| corner | clkdrv on VIN (old) | Ms 40 x 4 um, Cd 20 pF | Ms 40 x 4 um, Cd 5 pF | **Ms 40 x 8 um, Cd 5 pF** |
+|---|---|---|---|---|
+| sf -40 C 1.62 V | 119.2 uA | 105.6 | 108.1 | **115.6** |
+| ss -40 C 1.62 V | 124.1 | 116.3 | 117.9 | **121.0** |
+| ss 125 C 1.62 V | 151.5 | 142.1 | 142.6 | **146.3** |
+
+  The full load needs 100 uA + LDO ~14 uA + divider 2.2 uA = 116 uA: at sf -40 C 1.62 V the
+  pump itself has 3 % of margin with the old full-VIN drive, and Ms costs 3 % of it. A
+  stronger pump (C per stage) is issue 21's; here the loop stays in regulation at 100 uA at
+  every corner of 10.5 (o above the OTA's floor of ~0.42 V).
+- The OTA's load was first W1/L1: at fs 125 C 1.98 V and 5 uA its output stopped ~0.3 V below
+  VIN (the weak load in triode against the pair's residual current), where the large Ms still
+  passes ~100 uA: the loop ran out of range and vp sat at 5.22 V. W2/L1 x2 lets o reach
+  within ~50 mV of VIN.
+
+### 10.4 The loop: gain, bandwidth, phase margin
+
+Small-signal chain, tap -> o -> vdrv -> vp -> tap:
+L(s) = gm_ea*Z_o(s) * [gm_s/(G_drv + s*Cd)] * [Gm_A*Rout/(1 + s*Rout*C_vp)] * k
+with
+- gm_ea = 128 uS (M2 at its operating point, .op), OTA DC gain gm_ea*r_o = 64 (measured
+  do/dtap), so Z_o = r_o (500 kohm) || (Rz + 1/(s*Cc)) || 1/(s*C_gs,Ms): a pole at
+  1/(2 pi r_o Cc) = 53 kHz, the zero 1/(2 pi Rz Cc) = 0.66 MHz, a pole Rz*C_gs ~ 5.7 MHz
+  (C_gs of Ms ~ 0.7 pF with Miller);
+- gm_s/G_drv ~ 1.9 mA/V / 1.2 mA/V ~ 1.5 (Ms's transconductance at 0.5 mA against the
+  driver's dI_drv/dA, 10.1); the vdrv pole (G_drv/(Cd + driver)) is at ~20 MHz;
+- Gm_A*Rout = 19 V/V with the vp pole 1/(2 pi Rout C_vp) = 62 kHz at C_vp = 32 pF;
+- k = vref/vp_set = 0.235.
+
+DC loop gain 64 * 1.5 * 19 * 0.235 ~ 430 (53 dB): vp moves ~20 mV between 5 and 100 uA
+(measured 10-30 mV, 10.5). Above both low poles the loop is an integrator times the PI zero:
+|L| ~ gm_ea*Rz * 1.5 * Gm_A * k/(2 pi f C_vp) -> crossover ~ 2 MHz at C_vp = 32 pF.
+
+**Measured loop gain** by voltage injection in series with the OTA's tap input (2 mV sine,
+Fourier projection of both sides over 6 periods after 6 us of settling; clkdrv + pump +
+pumpctl, ideal vref, vp loaded by a current sink, the pump's reservoir at 5 footprints =
+32 pF; scratch deck build/dev_ctl/lg.sp):
+
+| design | point, load | 1 MHz | 2 MHz | 4 MHz | crossover, phase margin |
+|---|---|---|---|---|---|
+| Ct 0.3 pF lead, Rz 40 k, Cc 3 pF (first cut) | tt, 20 uA | 3.92 / -106 deg | 2.09 / -116 | 1.27 / -134 | ~7 MHz, ~30 deg |
+| no Ct, Rz 40 k, Cc 3 pF | tt, 20 uA | 2.18 / -138 | 0.95 / -144 | 0.53 / -146 | 1.9 MHz, 36 deg |
+| Ct 0.3 pF, Rz 20 k, Cc 6 pF | tt, 20 uA | 2.69 / -110 | 1.45 / -118 | 0.95 / -132 | 3.8 MHz, 47 deg |
+| no Ct, Rz 40 k, Cc 6 pF, OTA load W1/L1 | tt, 20 uA | 1.69 / -127 | 0.89 / -134 | 0.55 / -142 | 1.8 MHz, 46 deg |
+| Rz 20 k, Cc 12 pF | tt, 115 uA | | 1.17 / -129 | 0.74 / -142 | 2.7 MHz, ~45 deg |
+| | ss 125 C, 20 uA | 0.68 / -129 (0.5 MHz: 1.51 / -135) | | | 0.75 MHz, ~48 deg |
+| **no Ct, Rz 40 k, Cc 6 pF (this design)** | tt, 20 uA | 1.83 / -126 | 0.97 / -134 | 0.58 / -146 | **1.9 MHz, 46 deg** |
+| | tt, 115 uA | 3.55 / -118 | 1.84 / -128 | 1.08 / -149 | **4.3 MHz, ~30 deg** |
+| | ss 125 C, 20 uA | 1.22 / -127 | | | 1.2 MHz, ~52 deg |
+| | ss 125 C, 115 uA | 1.84 / -122 | | | ~1.9 MHz, ~50 deg |
+| | ff -40 C, 20 uA | | 1.22 / -132 | | ~2.4 MHz, ~45 deg |
+| | ff -40 C, 115 uA | | 2.06 / -125 | | ~4.5 MHz, ~30 deg (extrapolated) |
+
+(|L| / phase of L.) The divider lead (Ct) raised the gain x3.6 above 1 MHz, pushing the
+crossover to where the sampled pump (40 MHz charge packets) adds phase and where the
+injection itself aliases (at 8 MHz the measured |L| rises again, 0.64): it was taken out. The
+crossover spreads 1.2-4.5 MHz with the load and corner (gm_s and Gm_A grow with the current;
+near the knee, at light load, Gm_A is smaller). At full load the phase margin is only ~30 deg:
+above ~3 MHz the pole of Rz with Ms's gate capacitance (~0.8 pF, ~5 MHz) takes 40 deg. Halving
+the proportional gain (Rz 20 k, Cc 12 pF) buys 45 deg there but halves the light-load
+crossover: the load-step droop at ss 125 C went to 4.73 V (below the LDO's 4.77 V) and the
+start-up vp peak to 5.9 V (rail bench). The trade is the reservoir: with 64.5 pF (the pump's
+present 10 footprints) every crossover halves. Issue 16's second step measures it on the
+extracted lift and sets the reservoir between 5 and 10 footprints on these two figures
+(droop and phase margin).
+
+### 10.5 Interaction with the LDO, ripple, and the reservoir it needs
+
+- The LDO draws its load from vp like a current sink; the two loops couple only through the
+  load current. A 5 -> 100 uA step at the LDO's output is a 95 uA step on vp, which the pump
+  loop answers within ~1/(2 pi f_c): vp droops by about dI/(2 pi f_c C_vp) = 95 uA /
+  (2 pi * 1.2 MHz * 32 pF) = 0.39 V at the light-load crossover of ss 125 C (measured: 0.26 V,
+  vp 4.82 V, the crossover rises as the load does), against the 0.33 V between vp_set and the
+  worst vout + dropout (4.5 + 0.27 V, ss 125 C). That droop, not the ripple, sets the
+  reservoir: 5 stacked footprints (32 pF, 0.009 mm2) hold it with 50 mV to spare; vpres1
+  (9 footprints) is not needed. Since f_c scales as 1/C_vp, the droop in volts hardly depends
+  on C_vp; the reservoir buys phase margin, not droop.
+- Ripple: the pump delivers charge in 40 MHz packets through the pfets' on-resistance; vp
+  carries 1.4-2.3 mV p-p (10.7; 76-106 mV with the bursts), the LDO rejects >= 36 dB at
+  20-40 MHz: vout moves 0.03-0.5 mV p-p. Nothing moves at the 1-4 MHz where the LDO rejects only
+  11 dB, since nothing bursts.
+- The loop's crossover (1-4 MHz) sits in the LDO's PSRR dip (docs/hand_ldo.md section 7), but
+  only disturbances within the pump loop's bandwidth reach vp there, and those are the load
+  steps above.
+
+### 10.6 Start-up and the soft start
+
+While VIN ramps, Cc (to vdd) holds o at VIN and Ms off; the bias comes up with VIN; the pair
+sees tap ~ 0 and its reference ~ 0, both off. When the reference passes ~0.7 V, M2 conducts,
+o falls and the pump starts; from then on vp follows the reference times vp_set/vref. No
+start-up default circuit is needed (the burst comparator needed one, section 8).
+
+Without a soft start the reference was vref itself, and two things went wrong (rail bench,
+32 pF, scratch runs):
+- the bandgap overshoots at start-up, vref peaks at 1.21-1.32 V (up to 10 % high) between 7
+  and 12 us; the burst rail reached 4.5 V after that peak, the faster linear rail during it,
+  and vout follows vref: **4.72 V at ff -40 C 1.98 V**;
+- vref rises faster than the pump can follow, the OTA saturates with o at its floor, and when
+  vp arrives o must slew back (3 V/us into Cc): **vp peaked at 5.3-6.0 V**.
+
+The soft start filters the loop's reference: **Rss 1 Mohm (res_high_po, 18 x 60.35 um) into
+Css 3.4 pF (4 nfet W10/L10 gates), tau = 3.4 us**. vp then rises at most
+vp_set/tau = 1.5 V/us, well inside the pump's 4-8 V/us, so the loop tracks without
+saturating, and the bandgap's overshoot reaches vp (and through the LDO's headroom, vout)
+filtered and late. Start-up grows by ~1 tau (16-25 us, limit 50 us). The LDO keeps the raw
+vref (its reference is not delayed; it only waits for vp).
+
+| (32 pF, rail bench, worst of six points) | no soft start | soft start (this design) |
+|---|---|---|
+| vout start-up peak | 4.716 V (ff -40) | **4.524 V** (sf -40) |
+| vp start-up peak | 6.01 V (tt) | **5.21 V** (ss -40) |
+| t_startup | 8.0-21.5 us | 16.0-25.1 us |
+
+The tail current was also tried at half (9 uA): the loop's crossover drops x0.7 and its phase
+margin rises ~10 deg at full load, but the OTA's slew and proportional kick halve: the
+5 -> 100 uA step took vp to 4.74 V at ss 125 C (4.82 with 18 uA), below the 4.77 V the LDO
+needs there, and the start-up vp peak came back (5.74 V). 18 uA was kept.
+
+### 10.7 Rail results (bench/pctl_rail.sp with the pump's reservoir at 5 footprints, 32 pF)
+
+Scratch copy of the rail bench with the pump's reservoir cut to 5 stacked footprints (32 pF),
+no vpres; schematic blocks; load 5 uA, 100 uA from 30 to 40 us, 5 uA after. Windows of 2 us.
+
+| point | vout (5 uA) | vout p-p 5 / 100 uA | vp 5 / 100 uA | vp p-p (5 uA) | vdrv 5 / 100 uA | vout peak: start-up / release | vp: start-up peak / step min / release peak | t_startup |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 4.5011 V | 0.04 / 0.12 mV | 5.103 / 5.093 V | 1.4 mV | 1.049 / 1.405 V | 4.520 / 4.552 V | 5.100 / 4.891 / 5.253 V | 17.5 us |
+| ss 125 C 1.62 V | 4.4741 | 0.05 / 0.09 | 5.080 / 5.063 | 1.8 | 1.005 / 1.423 | 4.490 / 4.546 | 5.137 / 4.821 / 5.261 | 20.5 |
+| ff -40 C 1.98 V | 4.4925 | 0.05 / 0.48 | 5.092 / 5.084 | 1.7 | 1.068 / 1.394 | 4.510 / 4.531 | 5.091 / 4.907 / 5.225 | 16.0 |
+| sf -40 C 1.62 V | 4.4784 | 0.03 / 3.04* | 5.071 / 5.038 | 2.0 | 1.194 / 1.564 | 4.524 / 4.522 | 5.077 / 4.883 / 5.272 | 22.9 |
+| fs 125 C 1.98 V | 4.4628 | 0.34 / 0.17 | 5.100 / 5.053 | 2.3 | 0.952 / 1.344 | 4.513 / 4.530 | 5.120 / 4.863 / 5.229 | 17.0 |
+| ss -40 C 1.62 V | 4.4937 | 0.00 / 0.19 | 5.087 / 5.073 | 1.9 | 1.169 / 1.540 | 4.504 / 4.536 | 5.205 / 4.877 / 5.260 | 25.1 |
+
+\* sf -40 C at 100 uA: vout still falls 1.6 mV/us, 8 us after the 5 -> 100 uA step (the LDO's
+slow load-step tail; ripple at 40 MHz is ~50 uV there): a settling window, not ripple. The
+ripple_pp row of the second step takes its window at a steady load.
+
+Against the burst rail (docs/signoff.md, extracted, same points): vp p-p 76-106 mV -> 1.4-2.3 mV,
+vout p-p 10.3-27.1 mV -> <= 0.5 mV, start-up vout peaks 4.51-4.64 V -> <= 4.524 V, vp start-up
+peaks up to 5.63 V -> <= 5.21 V, with 32 pF of reservoir instead of 122.5 pF (19 footprints,
+0.033 mm2, -> 5, 0.009 mm2). The schematic-level figures hold the issue's targets (vout p-p
+<= 2 mV, peaks <= 4.59 V) with margin; the second step (swap into lift, cut the reservoirs,
+the ripple_pp and overshoot rows, extracted sign-off at five points) is what closes it.
+
+The committed bench (`make pctl-rail`) runs the pump as lift has it today (10 footprints,
+64.5 pF); its figures (same design) are in the second table.
+
+| point | vout (5 uA) | vout p-p 5 / 100 uA | vp 5 / 100 uA | vp p-p (5 uA) | vout peak: start-up / release | vp: start-up peak / step min / release peak | t_startup |
+|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 4.5011 V | 0.04 / 0.09 mV | 5.103 / 5.093 V | 0.7 mV | 4.520 / 4.552 V | 5.100 / 4.932 / 5.218 V | 17.5 us |
+| ss 125 C 1.62 V | 4.4741 | 0.05 / 0.06 | 5.080 / 5.064 | 0.8 | 4.489 / 4.545 | 5.122 / 4.864 / 5.227 | 20.6 |
+| ff -40 C 1.98 V | 4.4925 | 0.04 / 0.46 | 5.092 / 5.084 | 0.9 | 4.510 / 4.531 | 5.091 / 4.947 / 5.191 | 16.1 |
+| sf -40 C 1.62 V | 4.4784 | 0.03 / 2.95* | 5.072 / 5.040 | 1.2 | 4.524 / 4.522 | 5.077 / 4.930 / 5.217 | 23.1 |
+| fs 125 C 1.98 V | 4.4628 | 0.34 / 0.14 | 5.101 / 5.053 | 1.2 | 4.512 / 4.530 | 5.121 / 4.909 / 5.208 | 17.1 |
+| ss -40 C 1.62 V | 4.4937 | 0.00 / 0.13 | 5.087 / 5.073 | 1.0 | 4.498 / 4.536 | 5.220 / 4.925 / 5.214 | 25.6 |
+
+(\* as above.) Doubling the reservoir halves vp's ripple and trims the step droop by
+~40 mV; everything else is the same within a few mV.
