@@ -20,15 +20,19 @@ XMt tl nb vss vss sky130_fd_pr__nfet_01v8 W=@nb_w@ L=@nb_l@ mult=@tail_m@ m=@tai
 *     bandgap's start-up overshoot reaches vp filtered (docs/hand_pump.md section 10.6)
 XRss vref vrs vss @rd_dev@ L=@rss_l@ mult=1 m=1
 XCss vss vrs vss vss sky130_fd_pr__nfet_01v8 W=@cd_w@ L=@cd_l@ mult=@css_m@ m=@css_m@
-* --- OTA: NMOS pair (input CM ~1.2 V), PMOS-lvt mirror load; o falls when tap < vrs
-XM1 d1 tap tl vss sky130_fd_pr__nfet_01v8 W=@in_w@ L=@in_l@ mult=@in_m@ m=@in_m@
-XM2 o vrs tl vss sky130_fd_pr__nfet_01v8 W=@in_w@ L=@in_l@ mult=@in_m@ m=@in_m@
+* --- OTA: NMOS pair (input CM ~1.2 V) with source degeneration Rs (the slew and the
+*     proportional kick come from the tail current, the small-signal gain from gm/(1+gm*Rs)),
+*     PMOS-lvt mirror load; o falls when tap < vrs
+XM1 d1 tap s1 vss sky130_fd_pr__nfet_01v8 W=@in_w@ L=@in_l@ mult=@in_m@ m=@in_m@
+XM2 o vrs s2 vss sky130_fd_pr__nfet_01v8 W=@in_w@ L=@in_l@ mult=@in_m@ m=@in_m@
+XRs1 s1 tl vss @rd_dev@ L=@rs_l@ mult=1 m=1
+XRs2 s2 tl vss @rd_dev@ L=@rs_l@ mult=1 m=1
 XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@ld_w@ L=@ld_l@ mult=@ld_m@ m=@ld_m@
 XM4 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=@ld_w@ L=@ld_l@ mult=@ld_m@ m=@ld_m@
 * --- PI compensation at o: Rz in series with Cc to vdd (Cc to vdd holds Ms off while VIN
 *     ramps, and keeps Ms's gate-source voltage steady against VIN ripple)
 XRz o oz vss @rd_dev@ L=@rz_l@ mult=1 m=1
-XCc oz vdd sky130_fd_pr__cap_mim_m3_1 W=@cc_w@ L=@cc_w@ mult=1 m=1
+XCc oz vdd sky130_fd_pr__cap_mim_m3_1 W=@cc_w@ L=@cc_l@ mult=1 m=1
 * --- pass device and the decoupling of vdrv (nfet gate capacitance)
 XMs vdrv o vdd vdd sky130_fd_pr__pfet_01v8 W=@ms_w@ L=@ms_l@ mult=@ms_m@ m=@ms_m@
 XCd vss vdrv vss vss sky130_fd_pr__nfet_01v8 W=@cd_w@ L=@cd_l@ mult=@cd_m@ m=@cd_m@

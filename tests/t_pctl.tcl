@@ -11,7 +11,7 @@ source [file join $root tcl rung pumpctl_lay.tcl]
 t size-units {
     set s [rung::size_pumpctl]
     list [dict get $s ms_m] [dict get $s cd_m] [dict get $s css_m] [dict get $s tail_m] [dict get $s ld_m]
-} "40 6 4 4 2"
+} "40 6 4 8 2"
 t size-badint  {rung::size_pumpctl -ms_m 0} "error: size_pumpctl: -ms_m '0' must be a positive integer"
 t size-badval  {rung::size_pumpctl -rz -1} "error: size_pumpctl: -rz '-1' must be > 0"
 t size-unknown {rung::size_pumpctl -hyst 30e-3} "error: size_pumpctl: unknown option '-hyst'*"
@@ -41,8 +41,9 @@ proc changed {map role field value} {
     return "rc=$rc $msg"
 }
 t check-leaf-w       {changed pctl_mosmap Ms W 4} "rc=1 rung::pumpctl p: size_pumpctl ms_w = 8 but leaf preg_p_w8l0p15 (Ms) has W = 4"
-t check-res          {changed pctl_resmap Rz nseg 1} "rc=1 rung::pumpctl p: size_pumpctl rz_l = 42.46 but leaf preg_rz (Rz) is 1 x 21.23 = 21.23"
-t check-cap          {changed pctl_capmap Cc W 38.58} "rc=1 rung::pumpctl p: size_pumpctl cc_w = 54.62 but leaf preg_cc (Cc) has W = L = 38.58"
+t check-res          {changed pctl_resmap Rz nseg 1} "rc=1 rung::pumpctl p: size_pumpctl rz_l = 28.33 but leaf preg_rz (Rz) is 1 x 14.165 = 14.165"
+t check-cap          {changed pctl_capmap Cc W 38.58} "rc=1 rung::pumpctl p: size_pumpctl cc_w = 74.66 but leaf preg_cc (Cc) has W = 38.58"
+t check-cap-l        {changed pctl_capmap Cc L 74.7} "rc=1 rung::pumpctl p: size_pumpctl cc_l = 60 but leaf preg_cc (Cc) has L = 74.7"
 t check-leaf-missing {changed pctl_mosmap Cd leaf preg_nosuch} "rc=1 rung::pumpctl p: leaf mag/leaf/preg_nosuch.mag missing*"
 t check-restored     {changed pctl_mosmap Ms W 8} "rc=0 *"
 tests::done

@@ -1,25 +1,25 @@
 magic
 tech sky130A
-timestamp 1797483756
+timestamp 1797488625
 << checkpaint >>
-rect -630 -630 6292 6292
+rect -630 -630 8300 6830
 << metal3 >>
-rect 0 0 5662 5662
+rect 0 0 7670 6200
 << mimcap >>
-rect 100 5542 5562 5562
-rect 100 120 120 5542
-rect 5542 120 5562 5542
-rect 100 100 5562 120
+rect 100 6080 7570 6100
+rect 100 120 120 6080
+rect 7550 120 7570 6080
+rect 100 100 7570 120
 << mimcapcontact >>
-rect 120 120 5542 5542
+rect 120 120 7550 6080
 << metal4 >>
-rect 86 5542 5576 5576
-rect 86 120 120 5542
-rect 5542 120 5576 5542
-rect 86 86 5576 120
-rect 2731 0 2931 86
+rect 86 6080 7584 6114
+rect 86 120 120 6080
+rect 7550 120 7584 6080
+rect 86 86 7584 120
+rect 3735 0 3935 86
 << labels >>
-rlabel metal4 2816 35 2846 65 0 T
+rlabel metal4 3820 35 3850 65 0 T
 port 1 nsew signal bidirectional
 rlabel metal3 35 35 65 65 0 B
 port 2 nsew signal bidirectional

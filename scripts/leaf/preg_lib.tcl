@@ -10,8 +10,8 @@
 #       side by side (one generator call, nx n) and joined in series by met1
 #       jumpers on alternate ends. Ports N (segment 1 bottom), E (last
 #       segment, bottom; n even) or P (top; n odd), B (guard strap).
-#   rung::draw_preg_mim  leaf w      sky130_fd_pr__cap_mim_m3_1 w x w drawn
-#       directly (as mim_lib.tcl) on a (w + 2*mim_margin) footprint: met3
+#   rung::draw_preg_mim  leaf w ?l?  sky130_fd_pr__cap_mim_m3_1 w x l (l = w if not given) drawn
+#       directly (as mim_lib.tcl) on a (w + 2*mim_margin) x (l + 2*mim_margin) footprint: met3
 #       bottom plate B over the whole footprint, met4 top plate T with a
 #       mim_tab_w tab to the bottom edge. Ports T (met4) and B (met3).
 # Every leaf is written to mag/leaf/<leaf>.mag with mag/leaf/<leaf>.spice.
@@ -129,26 +129,28 @@ proc rung::draw_preg_res {leaf n l} {
     leaf_write $leaf preg_lib.tcl [list N $prev B] $lines
 }
 
-proc rung::draw_preg_mim {leaf W} {
+proc rung::draw_preg_mim {leaf W {L ""}} {
     set who "draw_preg_mim $leaf"
-    if {![string is double -strict $W]} {error "$who: W '$W' is not a number"}
-    if {$W < [rule capm_w] || $W < [rule mim_tab_w] + 2*[rule cap2m_m4_s]} {error "$who: W $W um below the smallest footprint with a tab"}
+    if {$L eq ""} { set L $W }
+    foreach {n v} [list W $W L $L] { if {![string is double -strict $v]} {error "$who: $n '$v' is not a number"} }
+    if {$W < [rule capm_w] || $W < [rule mim_tab_w] + 2*[rule cap2m_m4_s] || $L < [rule capm_w]} {error "$who: W $W x L $L um below the smallest footprint with a tab"}
     _ongrid $who W $W
+    _ongrid $who L $L
     set m [rule mim_margin]
-    set fw [expr {$W + 2*$m}]
+    set fw [expr {$W + 2*$m}]; set fh [expr {$L + 2*$m}]
     set e1 [rule capm_cc_enc]; set e4 [rule cap2m_m4_enc]; set tw [rule mim_tab_w]
     load ${leaf}_d -force
     set cx [snap [expr {$fw/2.0}]]
-    paint_rect metal3 0 0 $fw $fw
-    paint_rect metal4 [expr {$m-$e4}] [expr {$m-$e4}] [expr {$m+$W+$e4}] [expr {$m+$W+$e4}]
-    paint_rect metal4 [snap [expr {$cx-$tw/2.0}]] 0 [snap [expr {$cx+$tw/2.0}]] [expr {$m+$W}]
-    paint_rect mimcap $m $m [expr {$m+$W}] [expr {$m+$W}]
-    paint_rect mimcapcontact [expr {$m+$e1}] [expr {$m+$e1}] [expr {$m+$W-$e1}] [expr {$m+$W-$e1}]
+    paint_rect metal3 0 0 $fw $fh
+    paint_rect metal4 [expr {$m-$e4}] [expr {$m-$e4}] [expr {$m+$W+$e4}] [expr {$m+$L+$e4}]
+    paint_rect metal4 [snap [expr {$cx-$tw/2.0}]] 0 [snap [expr {$cx+$tw/2.0}]] [expr {$m+$L}]
+    paint_rect mimcap $m $m [expr {$m+$W}] [expr {$m+$L}]
+    paint_rect mimcapcontact [expr {$m+$e1}] [expr {$m+$e1}] [expr {$m+$W-$e1}] [expr {$m+$L-$e1}]
     set y [snap [expr {$m/2.0}]]
     label_port T metal4 $cx $y
     label_port B metal3 [snap [expr {$m/2.0}]] $y
     cellname rename ${leaf}_d $leaf
-    leaf_write $leaf preg_lib.tcl {T B} [list "XC1 T B sky130_fd_pr__cap_mim_m3_1 W=[format %g $W] L=[format %g $W] mult=1 m=1"]
+    leaf_write $leaf preg_lib.tcl {T B} [list "XC1 T B sky130_fd_pr__cap_mim_m3_1 W=[format %g $W] L=[format %g $L] mult=1 m=1"]
 }
 
 # the leaves of rung::pumpreg: name -> draw call (mk_<leaf>.tcl runs one)
@@ -176,9 +178,10 @@ namespace eval rung {
         preg_cb           {mim 12.2}
         preg_p_w8l0p15    {mos p18 8 0.15}
         preg_n_w10l10     {mos n18 10 10}
-        preg_rz           {res 2 21.23}
+        preg_rz           {res 2 14.165}
+        preg_rs           {res 2 1.95}
         preg_rss          {res 18 60.35}
-        preg_cc           {mim 54.62}
+        preg_cc           {mim 74.7 60}
     }
 }
 proc rung::draw_preg_leaf {leaf} {

@@ -10,14 +10,16 @@
 #   0       1.8 V nfets: bias diode, tail units, the pair M1 M2 M2 M1 (common centroid)
 #   1..     1.8 V pfets: the lvt mirror, then the pass device Ms in units of -ms_row
 #   ..      the vdrv decoupling Cd and the soft-start Css (nfet gates) in rows of -cd_row units
-#   top     poly resistors: Rss, Rbias, Rz, Rb, Rt (res_high_po_0p35 segment chains)
-# Over the resistor row sits the MiM cap Cc (T = oz, B = vdd): its top plate fed from the oz
-# spine by a met3 line under it, its bottom plate run in met3 to the vdd spine. A p-tap guard ring (vss) closes around all; the ports vp vref vdrv vdd vss
-# are labelled on met4 at the bottom ends of their spines. Writes <outdir>/NAME.mag and
-# the LVS reference <spicedir>/NAME.spice (rung::lnet_write).
-# Only vp and the Rt top end see more than 1.98 V (up to ~5.7 V at start-up); the
-# resistor is rated for it, the MOS are 1.8 V devices whose
-# terminals stay within vdd (docs/hand_analysis.md).
+#   top     poly resistors: Rss, Rbias, Rz, Rs1, Rs2 (the pair's degeneration), Rb, Rt
+#           (res_high_po_0p35 segment chains)
+# Over the resistor row sits the MiM cap Cc (T = oz, B = vdd): its top plate fed from the
+# oz spine by a met3 line under it, its bottom plate run in met3 to the vdd spine. A p-tap
+# guard ring (vss) closes around all; the ports vp vref vdrv vdd vss are labelled on met4
+# at the bottom ends of their spines. Writes <outdir>/NAME.mag and the LVS reference
+# <spicedir>/NAME.spice (rung::lnet_write).
+# Only vp and the Rt top end see more than 1.98 V (up to ~5.3 V at start-up); the
+# resistor is rated for it, the MOS are 1.8 V devices whose terminals stay within vdd
+# (docs/hand_analysis.md).
 namespace eval rung {
     variable pctl_here [file dirname [file normalize [info script]]]
 }
@@ -46,13 +48,14 @@ namespace eval rung {
         Rt    {leaf preg_rt    l rt_l    nseg 32 L 60.19}
         Rb    {leaf preg_rb    l rb_l    nseg 10 L 59.17}
         Rbias {leaf preg_rbias l rbias_l nseg 6  L 42.92}
-        Rz    {leaf preg_rz    l rz_l    nseg 2  L 21.23}
+        Rz    {leaf preg_rz    l rz_l    nseg 2  L 14.165}
+        Rs    {leaf preg_rs    l rs_l    nseg 2  L 1.95}
         Rss   {leaf preg_rss   l rss_l   nseg 18 L 60.35}
     }
     variable pctl_res_w 0.35
-    # MiM cap: leaf, size key, leaf W, top / bottom plate nets
+    # MiM cap: leaf, size keys, leaf W and L, top / bottom plate nets
     variable pctl_capmap {
-        Cc {leaf preg_cc w cc_w W 54.62 T oz B vdd}
+        Cc {leaf preg_cc w cc_w l cc_l W 74.7 L 60 T oz B vdd}
     }
     # relative size tolerance of a leaf against the sizing (grid rounding;
     # netgen's property tolerance is 1 %)
@@ -92,8 +95,10 @@ proc rung::pumpctl_check {name args} {
     }
     if {![apply $close [dict get $sz rd_w] $pctl_res_w 1e-6]} {error "$who: size_pumpctl rd_w = [dict get $sz rd_w] but the resistor leaves are W $pctl_res_w"}
     dict for {role m} $pctl_capmap {
-        set want [dict get $sz [dict get $m w]]
-        if {![apply $close $want [dict get $m W] $pctl_tol]} {error "$who: size_pumpctl [dict get $m w] = $want but leaf [dict get $m leaf] ($role) has W = L = [dict get $m W]"}
+        foreach {k K} {w W l L} {
+            set want [dict get $sz [dict get $m $k]]
+            if {![apply $close $want [dict get $m $K] $pctl_tol]} {error "$who: size_pumpctl [dict get $m $k] = $want but leaf [dict get $m leaf] ($role) has $K = [dict get $m $K]"}
+        }
     }
     foreach k {tail_m in_m ld_m ms_m cd_m css_m} {
         set v [dict get $sz $k]
@@ -120,7 +125,7 @@ proc rung::pumpctl_rows {o} {
     for {set i 0} {$i < [dict get $sz tail_m]} {incr i} { lappend it [list $nb Mt_$i {D tl G nb S vss B vss}] }
     set im [dict get $sz in_m]
     for {set i 0} {$i < $im} {incr i} {
-        set u [list $in M1_$i {D d1 G tap S tl B vss}]; set v [list $in M2_$i {D o G vrs S tl B vss}]
+        set u [list $in M1_$i {D d1 G tap S s1 B vss}]; set v [list $in M2_$i {D o G vrs S s2 B vss}]
         if {$i % 2 == 0} { lappend it $u $v } else { lappend it $v $u }
     }
     set rows [list [dict create gap [rule preg_ngap] items $it]]
@@ -143,6 +148,7 @@ proc rung::pumpctl_rows {o} {
     # resistors (top row)
     set R {{r} { upvar pctl_resmap rm; dict get $rm $r leaf }}
     set it [list [list [apply $R Rss] Rss {N vref E vrs B vss}] [list [apply $R Rbias] Rbias {N vdd E nb B vss}] [list [apply $R Rz] Rz {N o E oz B vss}] \
+        [list [apply $R Rs] Rs1 {N s1 E tl B vss}] [list [apply $R Rs] Rs2 {N s2 E tl B vss}] \
         [list [apply $R Rb] Rb {N vss E tap B vss}] [list [apply $R Rt] Rt {N tap E vp B vss}]]
     lappend rows [dict create gap [rule preg_ngap] items $it]
     return $rows

@@ -358,13 +358,15 @@ hierarchical and, for sign-off, flat against `lift` of `build/spice` (`make lvs`
 `rung::pumpctl pctl1` (tcl/rung/pumpctl_lay.tcl, options `-ms_row 20 -cd_row 6`, checked before
 drawing by `rung::pumpctl_check`, tests/t_pctl.tcl) places the leaves of spice/pumpctl.sp.tpl
 with the LDO's row placer and channel router (place_ldo.tcl), as `rung::pumpreg` does:
-row 0 the nfets (bias diode, 4 tail units, the pair M1 M2 M2 M1), then the pfets (the lvt
+row 0 the nfets (bias diode, 8 tail units, the pair M1 M2 M2 M1), then the pfets (the lvt
 mirror M3 M4 M4 M3 and the pass device Ms, 40 leaves of pfet W8/L0.15 in rows of 20), the
 nfet-gate capacitors (Cd on vdrv, Css on the soft-start node) in rows of 6, and the resistor
-row (Rss, Rbias, Rz, Rb, Rt). Cc (MiM 54.62 um, 6 pF) sits over the resistor row, top plate
-on the oz spine through a met3 feed line under it, bottom plate in met3 to the vdd spine.
-New leaves (scripts/leaf/preg_lib.tcl): preg_p_w8l0p15, preg_n_w10l10, preg_rz (2 x 21.23 um),
-preg_rss (18 x 60.35 um), preg_cc. pctl1 is 104.58 x 162.58 um (0.0170 mm2), DRC 0 on both
+row (Rss, Rbias, Rz, the pair's degeneration Rs1 Rs2, Rb, Rt). Cc (MiM 74.7 x 60 um, 9 pF:
+60 um long so that its footprint fits the resistor row's height) sits over the resistor row,
+top plate on the oz spine through a met3 feed line under it, bottom plate in met3 to the vdd
+spine. New leaves (scripts/leaf/preg_lib.tcl, whose MiM leaf now takes W x L): preg_p_w8l0p15,
+preg_n_w10l10, preg_rz (2 x 14.165 um), preg_rs (2 x 1.95 um), preg_rss (18 x 60.35 um),
+preg_cc. pctl1 is 108.58 x 166.58 um (0.0181 mm2), DRC 0 on both
 decks, LVS clean against its layout netlist and, flat, against build/spice pumpctl, its
 guard ring closed (`make pctl-layout-test`, ~20 s). Not in lift yet: the swap is issue 16's
 second step, and there pctl1 replaces preg1 (76.58 x 122.58 um) and the reservoirs shrink
