@@ -29,10 +29,10 @@ make test      # the test suite (what CI runs): unit tests (every gate's edge ca
                # It writes nothing outside build/ (git status stays clean). Every long step prints
                # a line per finished run, "bench 14/61 done: lift_tran tt_27_1.8_100e-6 98.2s ok [3.1 min]"
                # (tcl/rung/runs.tcl), and "..., 3 running" after a minute without one.
-               # Measured: 40.1 and 40.2 min on 2 cores (two clean clones of 0cb710b at once, taskset -c 0,1 /
-               # 2,3, a 4-core make signoff beside them, .ci/run with an empty HOME, 2026-12-17, session 9;
-               # 32.9 and 33.4 min in session 8 with less beside them); the two printed identical spec tables.
-               # Ends with the unmet list and "N passed, N failed" (463 checks on 0cb710b, 474 since).
+               # Measured: 35.4 min on 2 cores (clean clone of 5a62bb1, taskset -c 0,1, .ci/run with an empty
+               # HOME, 2026-12-17, session 10, 6 simulations on the other cores beside it); 40.1 and 40.2 min
+               # in session 9 (two clones at once beside a 4-core make signoff), which printed identical
+               # spec tables. Ends with the unmet list and "N passed, N failed" (492 checks on 5a62bb1).
 ```
 
 `make test` prints how long each step took and how many checks it ran, then the unmet list
