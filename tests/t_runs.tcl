@@ -5,7 +5,7 @@
 # command) is refused with exit 2.
 source [file join [file dirname [info script]] lib.tcl]
 set d [tests::scratch runs]
-set job [list tclsh [file join $cases runs job.tcl]]
+set job [list tclsh [file join $cases runner job.tcl]]
 proc plan {name lines} { set f [file join $::d $name.txt]; set fh [open $f w]; puts $fh [join $lines \n]; close $fh; return $f }
 proc runs {args} {
     set rc [catch {exec tclsh [file join $::root tcl rung runs.tcl] {*}$args 2>@1} out opt]

@@ -23,16 +23,8 @@
 namespace eval rung {
     variable pctl_here [file dirname [file normalize [info script]]]
 }
-foreach _f {netlist.tcl design.tcl size_pumpctl.tcl rules_preg.tcl place_ldo.tcl lnet.tcl} {
-    if {$_f eq "size_pumpctl.tcl" && [info commands ::rung::size_pumpctl] ne ""} continue
-    if {$_f eq "design.tcl" && [info commands ::rung::dget] ne ""} continue
-    if {$_f eq "netlist.tcl" && [info commands ::rung::opts] ne ""} continue
-    if {$_f eq "lnet.tcl" && [info commands ::rung::inst] ne ""} continue
-    if {$_f eq "place_ldo.tcl" && [info commands ::rung::ldo_plan] ne ""} continue
-    if {$_f eq "rules_preg.tcl" && [info commands ::rung::rule] ne "" && ![catch {rung::rule preg_ngap}]} continue
-    source [file join $rung::pctl_here $_f]
-}
-unset _f
+source [file join $rung::pctl_here preg_block.tcl]
+if {[info commands ::rung::size_pumpctl] eq ""} { source [file join $rung::pctl_here size_pumpctl.tcl] }
 
 namespace eval rung {
     # role -> leaf, the size_pumpctl keys its W/L must equal, and the leaf's W/L
@@ -67,43 +59,14 @@ proc rung::pumpctl_check {name args} {
     variable pctl_mosmap; variable pctl_resmap; variable pctl_capmap
     variable pctl_tol; variable pctl_res_w
     set who "rung::pumpctl $name"
-    set o [opts $who {outdir "" spicedir "" ms_row 20 cd_row 6} $args]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {error "$who: bad cell name '$name'"}
-    foreach k {outdir spicedir} {
-        set v [dict get $o $k]
-        if {$v ne "" && [file exists $v] && ![file isdirectory $v]} {error "$who: -$k '$v' is not a directory"}
-    }
+    set o [preg_opts $who $name {outdir "" spicedir "" ms_row 20 cd_row 6} {*}$args]
     foreach k {ms_row cd_row} {
         set v [dict get $o $k]
         if {![string is integer -strict $v] || $v < 1} {error "$who: -$k '$v' must be a positive integer (units per row)"}
     }
     set sz [size_pumpctl]
-    set close {{a b t} { expr {abs($a-$b) <= $t*max(abs($a),abs($b)) + 1e-9} }}
-    dict for {role m} $pctl_mosmap {
-        if {![file exists [file join $rung::leafdir [dict get $m leaf].mag]]} {error "$who: leaf mag/leaf/[dict get $m leaf].mag missing (scripts/leaf/preg_lib.tcl)"}
-        foreach {k K} {w W l L} {
-            set want [dict get $sz [dict get $m $k]]
-            if {![apply $close $want [dict get $m $K] 1e-6]} {
-                error "$who: size_pumpctl [dict get $m $k] = $want but leaf [dict get $m leaf] ($role) has $K = [dict get $m $K]"
-            }
-        }
-    }
-    dict for {role m} $pctl_resmap {
-        set want [dict get $sz [dict get $m l]]
-        set have [expr {[dict get $m nseg]*[dict get $m L]}]
-        if {![apply $close $want $have $pctl_tol]} {error "$who: size_pumpctl [dict get $m l] = $want but leaf [dict get $m leaf] ($role) is [dict get $m nseg] x [dict get $m L] = $have"}
-    }
-    if {![apply $close [dict get $sz rd_w] $pctl_res_w 1e-6]} {error "$who: size_pumpctl rd_w = [dict get $sz rd_w] but the resistor leaves are W $pctl_res_w"}
-    dict for {role m} $pctl_capmap {
-        foreach {k K} {w W l L} {
-            set want [dict get $sz [dict get $m $k]]
-            if {![apply $close $want [dict get $m $K] $pctl_tol]} {error "$who: size_pumpctl [dict get $m $k] = $want but leaf [dict get $m leaf] ($role) has $K = [dict get $m $K]"}
-        }
-    }
-    foreach k {tail_m in_m ld_m ms_m cd_m css_m} {
-        set v [dict get $sz $k]
-        if {![string is integer -strict $v] || $v < 1} {error "$who: size_pumpctl $k = '$v' must be a positive integer"}
-    }
+    preg_leafcheck $who size_pumpctl $sz [dict create mos $pctl_mosmap res $pctl_resmap cap $pctl_capmap \
+        ints {tail_m in_m ld_m ms_m cd_m css_m} tol $pctl_tol res_w $pctl_res_w]
     dict set o sizes $sz
     return $o
 }
@@ -206,20 +169,5 @@ proc rung::pumpctl {name args} {
     wire metal4 [list $cctab $foz $cctab [snap [expr {$capy + $m/2.0}]]] -width $spw
     wire metal3 [list [snap [expr {$ccx + $ccw - $m/2.0}]] $ccy [dict get $spx vdd] $ccy] -width [rule mim_tab_w]
     via metal3 metal4 [dict get $spx vdd] $ccy
-    # ring tie: vss spine to the bottom of the ring
-    set gw [guard_width p]
-    set gyb [snap [expr {$g1 + $gw/2.0}]]
-    via metal1 metal4 [dict get $spx vss] $gyb
-    # ports at the bottom end of their spines (cell edge)
-    foreach n $ports {
-        label_port $n metal4 [dict get $spx $n] $ylab -w $spw -h $spw
-    }
-    set f [save_cell [file join $outdir $name]]
-    set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports $ports]
-    set t1 [::tcl::clock::milliseconds]
-    set W [expr {$g2-$g0}]; set H [expr {$g3-$g1}]
-    set info [dict create cell $name mag $f spice $net size_um [list [format %.2f $W] [format %.2f $H]] \
-        area_mm2 [format %.4f [expr {$W*$H*1e-6}]] insts [llength [lnet_insts $name]] spines [dict size $spx] ms [expr {$t1-$t0}]]
-    puts "pumpctl $name: $info"
-    return $info
+    return [preg_finish pumpctl $name $ports $spx $ring $ylab $outdir $spicedir $t0]
 }

@@ -24,16 +24,8 @@
 namespace eval rung {
     variable preg_here [file dirname [file normalize [info script]]]
 }
-foreach _f {netlist.tcl design.tcl size_pumpreg.tcl rules_preg.tcl place_ldo.tcl lnet.tcl} {
-    if {$_f eq "size_pumpreg.tcl" && [info commands ::rung::size_pumpreg] ne ""} continue
-    if {$_f eq "design.tcl" && [info commands ::rung::dget] ne ""} continue
-    if {$_f eq "netlist.tcl" && [info commands ::rung::opts] ne ""} continue
-    if {$_f eq "lnet.tcl" && [info commands ::rung::inst] ne ""} continue
-    if {$_f eq "place_ldo.tcl" && [info commands ::rung::ldo_plan] ne ""} continue
-    if {$_f eq "rules_preg.tcl" && [info commands ::rung::rule] ne "" && ![catch {rung::rule preg_ngap}]} continue
-    source [file join $rung::preg_here $_f]
-}
-unset _f
+source [file join $rung::preg_here preg_block.tcl]
+if {[info commands ::rung::size_pumpreg] eq ""} { source [file join $rung::preg_here size_pumpreg.tcl] }
 
 namespace eval rung {
     # role -> leaf, the size_pumpreg keys its W/L must equal, and the leaf's W/L
@@ -75,37 +67,10 @@ proc rung::pumpreg_check {name args} {
     variable preg_mosmap; variable preg_resmap; variable preg_capmap
     variable preg_tol; variable preg_res_w
     set who "rung::pumpreg $name"
-    set o [opts $who {outdir "" spicedir ""} $args]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {error "$who: bad cell name '$name'"}
-    foreach k {outdir spicedir} {
-        set v [dict get $o $k]
-        if {$v ne "" && [file exists $v] && ![file isdirectory $v]} {error "$who: -$k '$v' is not a directory"}
-    }
+    set o [preg_opts $who $name {outdir "" spicedir ""} {*}$args]
     set sz [size_pumpreg]
-    set close {{a b t} { expr {abs($a-$b) <= $t*max(abs($a),abs($b)) + 1e-9} }}
-    dict for {role m} $preg_mosmap {
-        if {![file exists [file join $rung::leafdir [dict get $m leaf].mag]]} {error "$who: leaf mag/leaf/[dict get $m leaf].mag missing (scripts/leaf/preg_lib.tcl)"}
-        foreach {k K} {w W l L} {
-            set want [dict get $sz [dict get $m $k]]
-            if {![apply $close $want [dict get $m $K] 1e-6]} {
-                error "$who: size_pumpreg [dict get $m $k] = $want but leaf [dict get $m leaf] ($role) has $K = [dict get $m $K]"
-            }
-        }
-    }
-    dict for {role m} $preg_resmap {
-        set want [dict get $sz [dict get $m l]]
-        set have [expr {[dict get $m nseg]*[dict get $m L]}]
-        if {![apply $close $want $have $preg_tol]} {error "$who: size_pumpreg [dict get $m l] = $want but leaf [dict get $m leaf] ($role) is [dict get $m nseg] x [dict get $m L] = $have"}
-        if {![apply $close [dict get $sz [dict get $m w]] $preg_res_w 1e-6]} {error "$who: size_pumpreg [dict get $m w] = [dict get $sz [dict get $m w]] but the resistor leaves are W $preg_res_w"}
-    }
-    dict for {role m} $preg_capmap {
-        set want [dict get $sz [dict get $m w]]
-        if {![apply $close $want [dict get $m W] $preg_tol]} {error "$who: size_pumpreg [dict get $m w] = $want but leaf [dict get $m leaf] ($role) has W = L = [dict get $m W]"}
-    }
-    foreach k {tail_m in_m cs_m} {
-        set v [dict get $sz $k]
-        if {![string is integer -strict $v] || $v < 1} {error "$who: size_pumpreg $k = '$v' must be a positive integer"}
-    }
+    preg_leafcheck $who size_pumpreg $sz [dict create mos $preg_mosmap res $preg_resmap cap $preg_capmap \
+        ints {tail_m in_m cs_m} tol $preg_tol res_w $preg_res_w]
     dict set o sizes $sz
     return $o
 }
@@ -212,20 +177,5 @@ proc rung::pumpreg {name args} {
     via metal3 metal4 $cttab $fvp
     wire metal4 [list $cttab $fvp $cttab [snap [expr {$capy + $m/2.0}]]] -width $spw
     wire metal3 [list $ctbx $ftap $ctbx [snap [expr {$capy + $m/2.0}]]] -width $trw
-    # ring tie: vss spine to the bottom of the ring
-    set sv [dict get $spx vss]
-    set gyb [snap [expr {$g1 + $gw/2.0}]]
-    via metal1 metal4 $sv $gyb
-    # ports at the bottom end of their spines (cell edge)
-    foreach n $ports {
-        label_port $n metal4 [dict get $spx $n] $ylab -w $spw -h $spw
-    }
-    set f [save_cell [file join $outdir $name]]
-    set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports $ports]
-    set t1 [::tcl::clock::milliseconds]
-    set W [expr {$g2-$g0}]; set H [expr {$g3-$g1}]
-    set info [dict create cell $name mag $f spice $net size_um [list [format %.2f $W] [format %.2f $H]] \
-        area_mm2 [format %.4f [expr {$W*$H*1e-6}]] insts [llength [lnet_insts $name]] spines [dict size $spx] ms [expr {$t1-$t0}]]
-    puts "pumpreg $name: $info"
-    return $info
+    return [preg_finish pumpreg $name $ports $spx $ring $ylab $outdir $spicedir $t0]
 }
