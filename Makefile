@@ -86,7 +86,7 @@ ifeq ($(POST),1)
 else
 	@$(TSTEP) "sim $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory ci-sim POINTS=$(CORNER)_$(TEMP)_$(VIN) MCRUNS=0
 	@$(TSTEP) "spec $(CORNER)_$(TEMP)_$(VIN)" $(MAKE) --no-print-directory spec POINTS=$(CORNER)_$(TEMP)_$(VIN) \
-	   SPEC_ROWS="vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8" SPEC_REPORT=build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
+	   SPEC_ROWS="vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8 ripple_pp overshoot" SPEC_REPORT=build/reports/spec_$(CORNER)_$(TEMP)_$(VIN).txt
 endif
 	@$(CLOSE) "make sim"
 
@@ -136,14 +136,14 @@ faults: netlist pex-netlists
 
 # Two post-layout netlist sets (scripts/pex_netlists.tcl, Magic C extraction, flat):
 #  build/spice_pex       (pex-netlists, CI): extracted cp5, cp5d, ldo45 and pctl1 in place of the
-#                        schematic pumps, LDO and linear regulator; bgr, pumpreg, clkdrv and the
+#                        schematic pumps, LDO and linear regulator; bgr, clkdrv, vpres and the
 #                        top stay schematic.
 #                        lift_tran on it takes ~170 s (one thread).
-#  build/spice_pex_lift  (pex-netlists-lift: make sim, make signoff): also bgr1, preg1, clk1,
+#  build/spice_pex_lift  (pex-netlists-lift: make sim, make signoff): also bgr1, clk1,
 #                        and lift.spice = the whole extracted lift (top wiring included), so
 #                        lift_tran runs on the extracted lift; ~550-1000 s per lift_tran.
 PEX_CELLS      := pump_xcoupled:cp5 ldo:ldo45 pump_dickson:cp5d pumpctl:pctl1
-PEX_CELLS_LIFT := $(PEX_CELLS) bgr:bgr1 pumpreg:preg1 clkdrv:clk1 lift:lift
+PEX_CELLS_LIFT := $(PEX_CELLS) bgr:bgr1 clkdrv:clk1 lift:lift
 # $(1): block:cell pairs to extract, $(2): output folder
 define pex_set
 	$(MAKE) --no-print-directory build
@@ -164,7 +164,7 @@ PEXDIR  = $(if $(filter lift,$(PEXSET)),build/spice_pex_lift,build/spice_pex)
 PEXLABEL = $(if $(filter lift,$(PEXSET)),extracted lift; block benches on extracted cp5 cp5d ldo45,extracted cp5 cp5d ldo45 in the schematic top)
 PEX_BENCHES ?= lift_tran:100e-6,0 pump_load_xcoupled:130e-6,0 pump_load_dickson:130e-6 ldo_step:5e-6 ldo_dc:0,100e-6 \
                ldo_noise:0,100e-6 ldo_psrr:0,100e-6 ldo_lg:0,1e-6,10e-6,100e-6 pumpctl:0
-PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8
+PEX_ROWS ?= vout load dropout iq noise ripple psrr pm undershoot startup area oxide oxide_1v8 ripple_pp overshoot
 pex-sim: $(if $(filter lift,$(PEXSET)),pex-netlists-lift,pex-netlists)
 	@mkdir -p build/sim/pex
 	@for bl in $(PEX_BENCHES); do for pt in $(POINTS); do c=$${pt%%_*}; r=$${pt#*_}; t=$${r%%_*}; v=$${r#*_}; \
@@ -195,12 +195,12 @@ test: setup netlist
 	@rm -f build/failed_steps build/tally.txt
 	@$(TSTEP) "unit tests" $(MAKE) --no-print-directory unit
 	@$(TSTEP) "benches x3 PVT + MC" $(MAKE) --no-print-directory ci-sim POINTS="$(CI_POINTS)" MCRUNS=$(RUNS)
+	@$(TSTEP) "rail bench against lift_tran (ripple_pp, overshoot) at tt" $(MAKE) --no-print-directory rail-compare RAIL_POINTS=tt_27_1.8 TAG=sch
 	@$(TSTEP) "spec check (schematic, area from the layout)" $(MAKE) --no-print-directory spec POINTS="$(CI_POINTS)"
 	@$(TSTEP) "planted faults" $(MAKE) --no-print-directory faults
 	@$(TSTEP) "pump layout (cp5 DRC/LVS/LRC/PEX, sweep, bad options, layout faults)" $(MAKE) --no-print-directory pump-layout-test
 	@$(TSTEP) "LDO layout (ldo45 DRC/LVS/PEX, sweep, bad options)" $(MAKE) --no-print-directory ldo-layout-test
 	@$(TSTEP) "reference layout (bgr1 DRC/LVS, bad option)" $(MAKE) --no-print-directory bgr-layout-test
-	@$(TSTEP) "pump regulator layout (preg1 DRC/LVS, bad option)" $(MAKE) --no-print-directory preg-layout-test
 	@$(TSTEP) "linear pump regulator layout (pctl1 DRC/LVS, bad option)" $(MAKE) --no-print-directory pctl-layout-test
 	@$(TSTEP) "clock driver layout (clk1 DRC/LVS, bad option)" $(MAKE) --no-print-directory clk-layout-test
 	@$(TSTEP) "top layout (lift and liftd DRC, LVS hier + sign-off, LRC, PEX, bad options)" $(MAKE) --no-print-directory top-layout-test

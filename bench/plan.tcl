@@ -21,7 +21,6 @@ set info_benches {
     pump_load_xcoupled {0 50e-6 130e-6}
     pump_load_dickson  {0 130e-6}
     bgr                {0}
-    pumpreg            {0}
     pumpctl            {0}
 }
 switch -- $set {

@@ -1,7 +1,6 @@
-* pump_hold_xcoupled -- regulation-overshoot figure: vp held at vp_set = 5.1 V by an ideal
-* source (what the pump would push into the reservoir while the comparator is late), en = vdd.
-* Figures: pump_ihold = average current the pump delivers into 5.1 V (A).
-* Overshoot above vp_set ~ (pump_ihold - Imin)*(t_comparator + T/2)/C_reservoir (docs/hand_pump.md).
+* pump_hold_xcoupled -- the pump's full-drive current into vp = vp_set = 5.1 V, held by an ideal
+* source, en = vdd (not in CI; docs/hand_pump.md used it to size the reservoir of the burst
+* comparator, removed in issue 16). Figures: pump_ihold = average current delivered into 5.1 V (A).
 * The oxide scan here checks every device with vp at 5.1 V.
 Vdd vdd 0 {vin}
 Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})

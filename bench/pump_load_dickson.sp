@@ -5,6 +5,8 @@ Vdd vdd 0 {vin}
 Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Xdrv clk vdd phi1 phi2 vdd 0 clkdrv
 Xpmp vdd phi1 phi2 vp 0 pump_dickson
+* lift's vp reservoir (the pump keeps none of its own since issue 16)
+Xres vp 0 vpres
 Iload vp 0 {iload}
 * bench-only bottom-plate parasitic of the pump caps (TOOLS.md 7: 0.91 % of a 40x40 unit,
 * Dickson: stage caps alternate phi1/phi2, ~3 x 6.45 pF per phase); the lead replaces it by the extracted value after PEX

@@ -5,6 +5,8 @@ Vdd vdd 0 {vin}
 Vclk clk 0 PULSE(0 {vin} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Xdrv clk vdd phi1 phi2 vdd 0 clkdrv
 Xpmp vdd phi1 phi2 vp 0 pump_xcoupled
+* lift's vp reservoir (the pump keeps none of its own since issue 16)
+Xres vp 0 vpres
 Iload vp 0 {iload}
 * bottom-plate parasitic of the pump caps on each clock phase: cbp = bp_ratio x the MiM
 * on that phase, bp_ratio read from the extracted cp5 (rung::size_pump -bp_ratio auto,

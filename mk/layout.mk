@@ -21,7 +21,7 @@ REFCELL ?= $(CELL)
 FLAT   ?= 0
 # laid-out block : the subckt of build/spice it is signed off against (scripts/build.tcl
 # builds the cells; liftd is lift around the Dickson pump cp5d)
-LVS_SCH := cp5:pump_xcoupled cp5d:pump_dickson ldo45:ldo bgr1:bgr preg1:pumpreg pctl1:pumpctl clk1:clkdrv \
+LVS_SCH := cp5:pump_xcoupled cp5d:pump_dickson ldo45:ldo bgr1:bgr pctl1:pumpctl clk1:clkdrv \
            vpres1:vpres lift:lift liftd:lift_dickson
 SCHCELL = $(patsubst $(CELL):%,%,$(filter $(CELL):%,$(LVS_SCH)))
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

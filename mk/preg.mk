@@ -1,16 +1,21 @@
-# mk/preg.mk -- pump regulator layout targets; include after mk/layout.mk (uses MAGIC, LMAKE).
-# Two regulators share the leaves (mag/leaf/preg_*) and this recipe: preg1 (rung::pumpreg,
-# the burst comparator lift uses) and pctl1 (rung::pumpctl, the linear regulator of issue 16).
-#   make preg-build [PREG_ARGS="preg1"]    scripts/build_preg.tcl -> build/mag/<cell>.mag + build/spice_layout/<cell>.spice
-#   make pctl-build [PREG_ARGS="pctl1"]    the same for rung::pumpctl
+# mk/preg.mk -- layout targets of the linear pump regulator pctl1 (rung::pumpctl,
+# tcl/rung/pumpctl_lay.tcl, leaves mag/leaf/preg_*), and the closed-loop rail bench
+# (bench/pctl_rail.sp); include after mk/layout.mk (uses MAGIC, LMAKE; netlist, BP_PEX, RUNPLAN).
+#   make pctl-build [PREG_ARGS="pctl1"]    scripts/build_preg.tcl -> build/mag/<cell>.mag + build/spice_layout/<cell>.spice
 #   make preg-leaves                       redraw mag/leaf/preg_*.mag (+ .spice) from scripts/leaf/mk_preg_*.tcl
-#   make preg-layout-test / pctl-layout-test
-#                                          DRC (both decks), LVS (layout netlist, hierarchical; sign-off:
+#   make pctl-layout-test                  DRC (both decks), LVS (layout netlist, hierarchical; sign-off:
 #                                          flat vs its build/spice subckt), PEX, LRC, one bad-option call that must be refused
-# Test alone: make --eval 'include mk/preg.mk' preg-layout-test
+#   make pctl-rail [PCTL_POINTS=..]        the rail bench at six points -> build/sim/rail/pctl_rail/ (not a check)
+#   make rail-compare [RAIL_POINTS=tt_27_1.8] [TAG=sch] [RAIL_TAG=rail]
+#                                          CI (make test, tt, after the benches): the ripple_pp and
+#                                          overshoot rows of lift_tran (build/sim/$(TAG)/lift_tran/, the
+#                                          missing ones run) against a fresh pctl_rail run, its
+#                                          independent bench (scripts/rail_compare.tcl -run 1; one
+#                                          PASS/FAIL line per quantity; tests/t_rail.tcl holds the gate)
+# Test alone: make --eval 'include mk/preg.mk' pctl-layout-test
 PREG_ARGS ?=
 PREG_LEAVES := $(patsubst scripts/leaf/mk_%.tcl,%,$(wildcard scripts/leaf/mk_preg_*.tcl))
-.PHONY: preg-build pctl-build preg-leaves preg-layout-test pctl-layout-test
+.PHONY: pctl-build preg-leaves pctl-layout-test
 
 # $(1) generator (rung::$(1), tcl/rung/$(1)_lay.tcl), $(2) log name
 define PREG_BUILD
@@ -18,8 +23,6 @@ define PREG_BUILD
 	PREG_GEN=$(1) PREG_ARGS='$(PREG_ARGS)' $(MAGIC) scripts/build_preg.tcl </dev/null > build/preg_layout/$(2).log 2>&1 || { tail -3 build/preg_layout/$(2).log; exit 1; }
 	@grep '^$(1) ' build/preg_layout/$(2).log
 endef
-preg-build:
-	$(call PREG_BUILD,pumpreg,build)
 pctl-build:
 	$(call PREG_BUILD,pumpctl,pctl)
 
@@ -45,13 +48,12 @@ define PREG_LAYOUT_TEST
 	echo "refused: $(1)_bad -fingers 4 -> $$(grep -o "unknown option '-fingers'" build/preg_layout/$(4).log)"; \
 	echo "$(1)-layout-test: passed in $$(( $$(date +%s) - t0 )) s"
 endef
-preg-layout-test:
-	$(call PREG_LAYOUT_TEST,preg,preg1,pumpreg,build)
 pctl-layout-test:
 	$(call PREG_LAYOUT_TEST,pctl,pctl1,pumpctl,pctl)
 
-# the closed-loop rail with the linear regulator (bench/pctl_rail.sp; not in CI, ~8 min of
-# one core per point): results in build/sim/rail/pctl_rail/
+# the closed-loop rail (bench/pctl_rail.sp: lift's blocks instanced in the bench, load 5 ->
+# 100 -> 5 uA, the release in 100 ns; ~2 min of one core per point) at six points: results in
+# build/sim/rail/pctl_rail/. At tt it is also the independent bench of CI's rail-compare (below).
 PCTL_POINTS ?= tt_27_1.8 ss_125_1.62 ff_-40_1.98 sf_-40_1.62 fs_125_1.98 ss_-40_1.62
 .PHONY: pctl-rail
 pctl-rail: netlist $(BP_PEX)
@@ -60,3 +62,15 @@ pctl-rail: netlist $(BP_PEX)
 	  echo "-bench pctl_rail -corner $$c -temp $$t -vin $$v -load 0 -tag rail"; done > build/sim/rail/plan.txt
 	@$(RUNPLAN) -plan build/sim/rail/plan.txt -label "rail bench" tclsh bench/run.tcl
 	@for f in build/sim/rail/pctl_rail/*.res; do echo "$$(basename $$f .res): $$(grep -v '^#\|^ox\|^oxide' $$f | tr '\n' ' ')"; done
+
+# the independent bench of the ripple_pp and overshoot rows (CI: make test at tt, after the
+# benches x3 PVT step): scripts/rail_compare.tcl holds lift_tran's results under
+# build/sim/$(TAG)/ (taken as they are; the missing ones are run) to pctl_rail's under
+# build/sim/$(RAIL_TAG)/, removed first so that they are never older than the bench or the
+# netlists (~2 min of one core per point). Fails on any FAIL or missing result.
+RAIL_POINTS ?= tt_27_1.8
+RAIL_TAG ?= rail
+.PHONY: rail-compare
+rail-compare: netlist $(BP_PEX)
+	@for pt in $(RAIL_POINTS); do rm -f build/sim/$(RAIL_TAG)/pctl_rail/$${pt}_0.res; done
+	tclsh scripts/rail_compare.tcl -tag $(or $(TAG),sch) -rail_tag $(RAIL_TAG) -points "$(RAIL_POINTS)" -run 1 -jobs $(or $(JOBS),3)

@@ -10,8 +10,8 @@ TMAKE = $(MAKE) --no-print-directory
 .PHONY: top-bad top-layout-test
 
 # a bad option must be refused, name the option and write nothing; two met4 drops of
-# different nets 1.06 um apart in the channel (the preg1 en drop on the pump's vp riser,
-# session 6) must be refused by rung::_tvcheck
+# different nets 1.06 um apart in the channel (met in session 6, when the burst regulator preg1,
+# since removed, dropped its en spine onto the pump's vp riser) must be refused by rung::_tvcheck
 top-bad:
 	@mkdir -p build/top_layout; rm -f build/top_layout/badtop.mag build/spice_layout/badtop.spice; \
 	printf '%s\n' 'source ../tcl/rung/place.tcl' 'foreach f [lsort [glob ../tcl/rung/*.tcl]] { if {[file tail $$f] ni {place.tcl stamp.tcl}} { source $$f } }' \

@@ -3,7 +3,7 @@
 # Sources tcl/rung/*.tcl and builds the blocks into build/mag/<cell>.mag with
 # their LVS references in build/spice_layout/<cell>.spice. Then:
 #   make drc CELL=cp5 ; make lvs CELL=cp5 ; make pex CELL=cp5 ; make lrc CELL=cp5 BLOCK='C* MN* MP* gd*'
-# Optional: BUILD_ONLY=pump|ldo|bgr|preg|pctl|clk|res|top (env) builds one block.
+# Optional: BUILD_ONLY=pump|ldo|bgr|pctl|clk|res|top (env) builds one block.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 file mkdir [file join $root build]
@@ -30,14 +30,12 @@ step pump { rung::pump cp5d -stages 5 -style dickson -cap_um 40x40 -clk twophase
 step ldo {
     if {[info commands ::rung::ldo] ne ""} { rung::ldo ldo45 -pass_fingers 16 -cc_um 20x20 } else { puts "build.tcl: rung::ldo not written yet (skipped)" }
 }
-# -- reference, pump regulation, clock driver (tcl/rung/{bgr,pumpreg,clkdrv}_lay.tcl) --
+# -- reference, linear pump regulation, clock driver (tcl/rung/{bgr,pumpctl,clkdrv}_lay.tcl) --
 step bgr  { rung::bgr bgr1 }
-step preg { rung::pumpreg preg1 }
-# the linear pump regulator (issue 16; not yet in lift): tcl/rung/pumpctl_lay.tcl
 step pctl { rung::pumpctl pctl1 }
 step clk  { rung::clkdrv clk1 }
-# the second vp reservoir, laid over the bandgap's rows by rung::top (tcl/rung/vpres.tcl)
-step res  { rung::vpres vpres1 -cols 3 -rows 3 -cap_um 40x40 }
+# the vp reservoir, laid over the bandgap's rows by rung::top (tcl/rung/vpres.tcl)
+step res  { rung::vpres vpres1 -n 5 -cols 3 -rows 2 -cap_um 40x40 }
 # -- top: hook for rung::top (other work) --------------------------------------
 step top {
     if {[info commands ::rung::top] ne ""} { rung::top lift cp5 ldo45 } else { puts "build.tcl: rung::top not written yet (skipped)" }

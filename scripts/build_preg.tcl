@@ -1,14 +1,14 @@
-# scripts/build_preg.tcl -- builds one pump regulator layout alone (scripts/build.tcl builds them all):
+# scripts/build_preg.tcl -- builds the pump regulator layout alone (scripts/build.tcl builds every block):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/build_preg.tcl
-# Env PREG_GEN = pumpreg (the burst comparator, default) or pumpctl (the linear regulator);
-# env PREG_ARGS="NAME -opt v ..." overrides the call (make preg-*, make pctl-*).
+# Env PREG_GEN = pumpctl (the linear regulator, the only generator since issue 16 removed the
+# burst comparator pumpreg); env PREG_ARGS="NAME -opt v ..." overrides the call (make pctl-*).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 file mkdir [file join $root build]
 cd [file join $root build]
 source [file join $root tcl rung place.tcl]
-set gen [expr {[info exists ::env(PREG_GEN)] && $::env(PREG_GEN) ne "" ? $::env(PREG_GEN) : "pumpreg"}]
-set first [dict create pumpreg preg1 pumpctl pctl1]
+set gen [expr {[info exists ::env(PREG_GEN)] && $::env(PREG_GEN) ne "" ? $::env(PREG_GEN) : "pumpctl"}]
+set first [dict create pumpctl pctl1]
 if {![dict exists $first $gen]} { puts stderr "build_preg.tcl: PREG_GEN '$gen' is not one of [dict keys $first]"; exit 1 }
 source [file join $root tcl rung ${gen}_lay.tcl]
 set call [dict get $first $gen]

@@ -34,6 +34,8 @@ set tolerances {
     oxide            {rel 0.03}    "transient peak, 3 %"
     oxide_1v8        {rel 0.03}    "transient peak, 3 %"
     mc               {rel 0.25}    "20-run MC: sigma 9 % and this figure 6 % apart between clean runs (seeding, issue 15)"
+    ripple_pp        {factor 1.8}  "vout peak-to-peak over the settled window of a transient, all frequencies: as ripple"
+    overshoot        {abs 0.015}   "V: 15 mV on the transient peak of vout, a sixth of the 90 mV from 4.5 V to the 4.59 V limit"
     mc:runs          {exact}       "MC run count"
     mc:vout_mean     {rel 0.002}   "as vout"
     mc:sigma         {rel 0.25}    "as mc"

@@ -167,7 +167,9 @@ lappend md "# rung-lift sign-off" ""
 if {!$complete} {
     lappend md "**INCOMPLETE**: [llength $missing] of [llength $lines] planned bench results missing[expr {[llength $skipped] ? "; rows not run: [join $skipped {, }]" : ""}]. Figures below are over the results that exist." ""
 }
-lappend md "Generated [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}] by \`make signoff\` (scripts/signoff.tcl), tag \`$tag\`."
+# the run that made the figures: command line and the commit of the tree (dirty = uncommitted edits)
+if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "(no git: $commit)" }
+lappend md "Generated [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}] by \`tclsh scripts/signoff.tcl $::argv\` (\`make signoff\` runs it) on commit $commit, tag \`$tag\`."
 lappend md "" "- Tools/PDK: $stamp"
 set nls [lsort [glob -nocomplain -directory $netlists *.spice]]
 set pl [lmap f $nls {
@@ -208,25 +210,31 @@ lappend md ""
 set ntot [dict size $res]
 set overall [expr {$nfail ? "FAIL: $nfail row(s) fail" : ($nincomp || !$complete ? "INCOMPLETE" : ($nunmet ? "every row passes but $nunmet UNMET, as spec/unmet.txt lists" : "PASS: all $ntot rows pass at every point"))}]
 lappend md "**Sign-off: $overall.**"
-# the rail between the fclk ripple row and the mean: lift_tran's peak-to-peak over its last
-# 40 clock periods, which holds the pump regulation's burst ripple (not a row of the brief:
-# printed so that it is watched, docs/hand_pump.md sections 8-9)
+# the rail beside the rows: lift_tran's settled window (the 40 clock periods before the load
+# release at 50 us): vout mean and peak-to-peak (the ripple_pp row), vp mean and peak-to-peak,
+# and the peaks of vp (whole run) and of vout at start-up and after the release (the overshoot
+# row is the larger), docs/hand_pump.md section 10.8
 set lr {}
+set keys {vout ripple_pp vp_avg vp_pp vp_peak vout_peak_su vout_peak_rel}
 foreach p $lift_points {
     foreach f [lsort [glob -nocomplain [file join $sim $tag lift_tran ${p}_*.res]]] {
         set fh [open $f]; set t [read $fh]; close $fh
         set v {}
-        foreach k {vout ripple_pp vp_avg vp_peak vout_peak} {
+        foreach k $keys {
             if {[regexp -line "^$k (\\S+)" $t -> x] && [string is double -strict $x]} { dict set v $k $x } else { dict set v $k - }
         }
         set ld [string range [file rootname [file tail $f]] [string length $p]+1 end]
-        set pp [dict get $v ripple_pp]
-        lappend lr "| $p | $ld | [dict get $v vout] | [expr {$pp eq "-" ? "-" : [format %.1f [expr {$pp*1e3}]]}] | [dict get $v vp_avg] | [dict get $v vp_peak] | [dict get $v vout_peak] |"
+        set row "| $p | $ld |"
+        foreach k $keys {
+            set x [dict get $v $k]
+            append row " [expr {$x eq "-" ? "-" : ($k in {ripple_pp vp_pp} ? [format %.3f [expr {$x*1e3}]] : [format %.5g $x])}] |"
+        }
+        lappend lr $row
     }
 }
 if {[llength $lr]} {
-    lappend md "" "Rail detail from lift_tran (not a row of the brief): vout mean and peak-to-peak over the last 40 clock periods (2 us; the pump regulation's burst ripple), vp mean, and the start-up peaks of vp and vout." ""
-    lappend md "| point | load A | vout V | vout p-p mV | vp V | vp peak V | vout peak V |" "|---|---|---|---|---|---|---|" {*}$lr
+    lappend md "" "Rail detail from lift_tran (not a row of the brief): the settled window is the 40 clock periods (2 us) before the load release at 50 us; vp peak over the whole run; vout peaks at start-up and after the 100 -> 5 uA release (100 uA runs only)." ""
+    lappend md "| point | load A | vout V | vout p-p mV | vp V | vp p-p mV | vp peak V | vout peak start-up V | vout peak release V |" "|---|---|---|---|---|---|---|---|---|" {*}$lr
 }
 if {[llength $missing]} { lappend md "" "Missing results ([llength $missing]): [join [lrange $missing 0 39] {, }][expr {[llength $missing] > 40 ? ", ..." : ""}]" }
 if {[llength $errored]} { lappend md "" "Errored runs ([llength $errored]): [join [lrange $errored 0 39] {, }]" }

@@ -38,25 +38,21 @@ set fclk [rung::dget fclk]
 foreach l $loads { if {$l ni {0 100e-6}} {puts stderr "va_compare.tcl: -loads: '$l' is not 0 or 100e-6"; exit 2} }
 if {![llength $loads]} {puts stderr "va_compare.tcl: -loads is empty"; exit 2}
 
-# ---- measured model cards, POST-LAYOUT (tag pex, the CI set build/spice_pex: extracted cp5 +
-# ldo45 in the schematic top), refit in session 8 on the canonical (sorted) extraction of
-# issue 15: the same commit now gives the same figures, and the tt no-load ripple is 4.40 uV
-# (session 7's 9.4 uV was one of Magic's cap orders; the extraction order alone moved it
-# between 4.4 and 9.4 uV). Before: 2026-12-16, refit in session 7 on the session-6 design (vpres on
-# vp, pumpreg bias 4.5 uA: ss start-up 17.8 -> 19.6 us, input current at 0 uA +10..30 %), with
-# ripple0/ripple, iq and eff from lift_tran's long-window keys (ripple_fclk_long, iin_avg_long;
-# the session-5 cards held 40-period ripples of 199.5/163.8 uV at tt where the long window
-# gives 9.4/42.5 uV). Produced by -fit 1 from
-# build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/<pt>_*.res.
-# On the whole extracted lift (build/spice_pex_lift) the input current and start-up differ
-# (session 5: 135 uA instead of 97 uA at 0 uA, the extracted clock driver and the phi lines
-# to the pump; t_startup 19.4 instead of 17.1 us at tt); the card follows the set CI compares
-# against.
+# ---- measured model cards, POST-LAYOUT (tag pex, the CI set build/spice_pex: extracted cp5,
+# ldo45 and pctl1 in the schematic top), refit in session 11 (2026-12-17) on the issue-16 design
+# (the linear regulator pumpctl on the clock driver's supply, vpres of 5 footprints, no pump
+# reservoir): input current at 0 uA 123 -> 183 uA (the regulator's 36 uA OTA tail and the
+# clock driver's supply now passing the pass device), fclk ripple at 100 uA 42 -> 12 uV (no
+# bursts). Produced by -fit 1 from build/sim/pex/{lift_tran,ldo_dc,ldo_psrr,pump_load_xcoupled}/
+# <pt>_*.res of a make test on the working tree before the session's commit. Before: session 8,
+# on the burst-comparator design. On the whole extracted lift (build/spice_pex_lift) the input
+# current and start-up differ from this set (extracted clock driver, phi lines); the card follows
+# the set CI compares against.
 # tt = the .va defaults. The model is card-based: CI compares it with the post-layout
 # results of the same run, so a design change that moves a figure fails the compare.
 set cards {
   tt_27_1.8   {}
-  ss_125_1.62 {vout_nom 4.47535 rout 71.3 rdo 2706 tstart 1.893e-05 iq 0.0001288 eff 0.9347 kv 0.9831 rpump 2.533e+04 vp_set 5.0659 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 3.983e-06 ripple 6.483e-05 iq_ldo 1.32e-05}
+  ss_125_1.62 {vout_nom 4.47484 rout 72 rdo 2706 tstart 2.057e-05 iq 0.0001789 eff 0.9742 kv 0.9831 rpump 2.531e+04 vp_set 5.1177 psrr0_db 50.44 psrr_db 35.92 psrr0_lf_db 61.87 psrr_lf_db 45.09 ripple0 5.637e-06 ripple 1.21e-05 iq_ldo 1.32e-05}
 }
 
 # ---- helpers
@@ -123,10 +119,7 @@ if {$run} {
     }
     if {[llength $plan]} {
         puts "va_compare: running [llength $plan] transistor-level bench(es) (lift_tran ~1-4 min each on the CI set, 10-16 min on the whole extracted lift)"
-        set pf [file join $sim $tag va_plan.txt]
-        file mkdir [file dirname $pf]
-        rung::write_file $pf "[join $plan \n]\n"
-        rung::run_plan $plan [list tclsh bench/run.tcl] $jobs "va_compare bench"
+        rung::run_benches $plan [file join $sim $tag va_plan.txt] $jobs "va_compare bench"
     }
 }
 

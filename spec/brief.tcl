@@ -9,7 +9,9 @@
 #  - a limit differs from the brief's without "revised:" and a reason in the row's note, or by
 #    more than a factor of 2; a bound sits on the wrong side (min for max) or is missing/extra;
 #  - a row's bench conditions miss the brief's (loads 0 and 100 uA, the 5 -> 100 uA step);
-#  - our mc row is not the brief's VOUT tolerance;
+#  - our mc row is not the brief's VOUT tolerance; our rows derived from a brief figure do not
+#    hold it as their max (ripple_pp: the brief's ripple max; overshoot: the top of the brief's
+#    VOUT window), with no min, at loads 0 and 100 uA;
 #  - the "points:" line (what CI runs) lacks typical, two extreme corners, the brief's three VIN
 #    values (min, nominal, max) or the -40 and 125 C ends; the Makefile's CI points differ from
 #    it, or `make test` does not run its benches, spec check and post-layout set on them.
@@ -127,6 +129,23 @@ if {$spec ne ""} {
         lassign [dict get $bfig vout] lo hi
         set tol [expr {($hi-$lo)/($hi+$lo)}]
         if {![same [dict get $rows mc hi] $tol] || [dict get $rows mc lo] ne "-"} { prob "mc: max [dict get $rows mc hi] is not the brief's VOUT tolerance $tol" }
+    }
+    # our rows derived from a brief figure hold it: ripple_pp (vout peak-to-peak, all
+    # frequencies) the brief's ripple max, overshoot (the vout peak) the top of the brief's
+    # VOUT window; a max only, at both ends of the brief's load range
+    set lds {0 100e-6}
+    if {[dict exists $bfig load] && [lindex [dict get $bfig load] 0] eq "range"} { set lds [lrange [dict get $bfig load] 1 2] }
+    foreach {row brow what} {ripple_pp ripple "the brief's ripple max" overshoot vout "the top of the brief's VOUT window"} {
+        if {![dict exists $bfig $brow] || ![dict exists $rows $row]} continue
+        set want [lindex [dict get $bfig $brow] 1]
+        set lo [dict get $rows $row lo]; set hi [dict get $rows $row hi]
+        if {$hi eq "-"} {
+            prob "$row: no max, where our row's max is $what [format %.4g $want]"
+        } elseif {![same $hi $want]} { prob "$row: max $hi is not $what [format %.4g $want] (our row derives from it)" }
+        if {$lo ne "-"} { prob "$row: min $lo where our row has a max only (min and max swapped?)" }
+        foreach x $lds {
+            if {![has [dict get $rows $row loads] $x]} { prob "$row: loads {[dict get $rows $row loads]} miss the brief's load [format %g [expr {$x*1e6}]] uA" }
+        }
     }
     # what CI runs
     set pts [dict get $spec points]

@@ -3,13 +3,11 @@
 *   nfet_g5v0d10v5 x/y <- a, gates cross-coupled, body = a   (isolated p-well in deep n-well)
 *   pfet_g5v0d10v5 x/y -> b, gates cross-coupled, body = b   (own n-well at stage output)
 *   cap_mim_m3_1 top plate (c0) on x/y, bottom plate (c1, met3) on the clock
-* Output reservoir: cap_mim_m3_1 + cap_mim_m3_2 stacked on one footprint, vp to vss
-* (shared met4 = m3_1 top c0 = m3_2 bottom c1 on vp; met3 and met5 on vss).
-* Area estimate (caps + devices): @area_um2@ um^2; charge step per clock cycle, unloaded
-* at vin_max and vp_set: @dv_cycle_mv@ mV.
+* Output reservoir: @cres_m@ footprint(s) (the line after the stages; none at -cres_fp 0, the default), cap_mim_m3_1 +
+* cap_mim_m3_2 stacked, vp to vss. lift's vp reservoir is the top-level block vpres.
+* Unit MiM @cap_w@ x @cap_l@ um. Area estimate (caps + devices): @area_um2@ um^2.
 * Sizes and the stage lines come from rung::size_pump (tcl/rung/size_pump.tcl).
 .subckt pump_xcoupled vin phi1 phi2 vp vss
 @stages@
-XCR1 vp vss sky130_fd_pr__cap_mim_m3_1 W=@cap_w@ L=@cap_l@ mult=@cres_m@ m=@cres_m@
-XCR2 vss vp sky130_fd_pr__cap_mim_m3_2 W=@cap_w@ L=@cap_l@ mult=@cres_m2@ m=@cres_m2@
+@reservoir@
 .ends pump_xcoupled

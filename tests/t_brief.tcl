@@ -39,6 +39,20 @@ t brief-column    {tbl column {"| <= 400 mV               |" "| <= 300 mV       
 t brief-pm-loads  {tbl pmloads {"ldo_lg.pm@0,1e-6,10e-6,100e-6" "ldo_lg.pm@1e-6,10e-6,100e-6"}} "rc=1 *pm: loads miss 0 A*"
 t brief-step      {tbl step {"ldo_step.undershoot@5e-6" "ldo_step.undershoot@0"}} "rc=1 *undershoot: the step must start at 5 uA*"
 t brief-mc        {tbl mc {"| - | 0.02   |" "| - | 0.03   |"}} "rc=1 *mc: max 0.03 is not the brief's VOUT tolerance*"
+# our rows derived from a brief figure: ripple_pp holds the brief's ripple max, overshoot the top
+# of the brief's VOUT window, each as a max at loads 0 and 100 uA
+set rpp "ripple_pp  | lift_tran.ripple_pp@0,100e-6 | <= 2 mV p-p (at fclk)   | -      | 2e-3    |"
+set ovs "overshoot  | lift_tran.vout_peak@0,100e-6 | 4.5 V +-2 % (VOUT)      | -      | 4.59    |"
+t brief-rpp-limit  {tbl rpplim  [list $rpp [string map {"| 2e-3    |" "| 2.001e-3 |"} $rpp]]} "rc=1 *ripple_pp: max 2.001e-3 is not the brief's ripple max 0.002*"
+t brief-rpp-swap   {tbl rppswap [list $rpp [string map {"| -      | 2e-3    |" "| 2e-3   | -       |"} $rpp]]} "rc=1 *ripple_pp: no max, where our row's max is the brief's ripple max 0.002*ripple_pp: min 2e-3 where our row has a max only*"
+t brief-rpp-load0  {tbl rppld0  [list $rpp [string map {"@0,100e-6" "@100e-6"} $rpp]]} "rc=1 *ripple_pp: loads {100e-6} miss the brief's load 0 uA*"
+t brief-rpp-load1  {tbl rppld1  [list $rpp [string map {"@0,100e-6" "@0  "} $rpp]]} "rc=1 *ripple_pp: loads {0} miss the brief's load 100 uA*"
+t brief-ovs-limit  {tbl ovslim  [list $ovs [string map {"| 4.59    |" "| 4.591   |"} $ovs]]} "rc=1 *overshoot: max 4.591 is not the top of the brief's VOUT window 4.59*"
+t brief-ovs-swap   {tbl ovsswap [list $ovs [string map {"| -      | 4.59    |" "| 4.59   | -       |"} $ovs]]} "rc=1 *overshoot: no max, where our row's max is the top of the brief's VOUT window 4.59*overshoot: min 4.59 where our row has a max only*"
+t brief-ovs-load0  {tbl ovsld0  [list $ovs [string map {"@0,100e-6" "@100e-6"} $ovs]]} "rc=1 *overshoot: loads {100e-6} miss the brief's load 0 uA*"
+t brief-ovs-load1  {tbl ovsld1  [list $ovs [string map {"@0,100e-6" "@0  "} $ovs]]} "rc=1 *overshoot: loads {0} miss the brief's load 100 uA*"
+# the same figures written otherwise pass (the committed table itself: brief-ok)
+t brief-own-same   {tbl ownsame [list $rpp [string map {"| 2e-3    |" "| 0.002   |"} $rpp] $ovs [string map {"| 4.59    |" "| 4.590   |"} $ovs]]} "rc=0 BRIEF: ok*"
 t brief-row-gone  {tbl gone {"\npm " "\n#pm "}} "rc=1 *row 'pm' is missing*"
 t brief-pts-ext   {tbl ptsext {"points: tt_27_1.8 ss_125_1.62 ff_-40_1.98" "points: tt_27_1.8 ss_125_1.62 tt_-40_1.98"}} "rc=1 *1 extreme corner(s)*"
 t brief-pts-vin   {tbl ptsvin {"points: tt_27_1.8 ss_125_1.62 ff_-40_1.98" "points: tt_27_1.8 ss_125_1.62 ff_-40_1.95"}} "rc=1 *VIN 1.98 V (brief min, nominal, max) is not run*"

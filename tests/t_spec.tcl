@@ -2,6 +2,9 @@
 # tests/t_spec.tcl -- the spec checker (spec/check.tcl) and the unmet list (spec/unmet.txt):
 #  - every row just past each limit FAILS, just inside PASSES, a wrong sign is an ERROR
 #    (tests/cases/check/edges.txt; result files are written under build/tests/spec_edges/)
+#  - a row over two loads (ripple_pp, overshoot): one load just past, the other inside FAILS in
+#    either order, both inside PASS, the worst load's figure is reported; a key missing from
+#    either load's result is an ERROR
 #  - a missing, empty or errored result, an unknown key or row, a malformed table: ERROR/exit 1
 #  - the unmet list: a listed failing row is UNMET (exit 0), a listed row that passes is
 #    STALE, a failure at a point the list does not name FAILS, a malformed list is refused,
@@ -25,8 +28,9 @@ proc run_check {sim pts rows args} {
     }
     return "rc=$rc no row line: $out"
 }
-# write one row's result files (value x at every load of the row) under dir/t/
-proc put_row {dir row x pt} {
+# write one row's result files (value x at every load of the row, or at a load the dict
+# byload names its own value) under dir/t/
+proc put_row {dir row x pt {byload {}}} {
     global spec
     set r [dict get $spec rows $row]
     set b [dict get $r bench]
@@ -34,6 +38,7 @@ proc put_row {dir row x pt} {
     if {$b eq "*"} { set b tranx; set loads {0} } else { set loads [dict get $r loads] }
     foreach ld $loads {
         set k [dict get $r key]
+        set x [expr {[dict exists $byload $ld] ? [dict get $byload $ld] : $x}]
         set extra [expr {[dict get $r bench] eq "*" ? "oxide_classes 5v 1v8\n[regsub {_max$} $k _where] {xm1 gs t=1e-6}\n" : ""}]
         rung::write_file [file join $dir t $b ${pt}_$ld.res] "$k $x\n${extra}status ok\n"
     }
@@ -63,6 +68,50 @@ foreach row [dict get $spec order] {
     set sides [expr {([dict get $r lo] ne "-") + ([dict get $r hi] ne "-")}]
     set ok [expr {$nf >= $sides && $np >= $sides && ([dict get $r sense] eq "any" || "ERROR" in $n)}]
     t "edges-cover-$row" [list list $ok $n] "1 *"
+}
+
+# ---- a row over several loads (our rows ripple_pp and overshoot, loads 0 and 100 uA): one
+# load just past the limit while the other is inside FAILS, in either order; both inside
+# PASS; the figure reported is the worst load's, for these max-only rows the larger value.
+# The values are written here, as in edges.txt.
+# run check.tcl on one point: "rc=<exit> <value> <margin> <verdict and the rest of the line>"
+proc run_value {sim pt row} {
+    global root none
+    set rc [catch {exec tclsh [file join $root spec check.tcl] -sim $sim -tag t -points $pt \
+        -rows $row -stamp /nonexistent -unmet $none 2>@1} out]
+    foreach l [split $out \n] {
+        if {[lindex $l 0] eq $row && [regexp {(\S+)\s+(\S+)\s+((?:PASS|FAIL|UNMET|STALE|ERROR)\M.*)$} $l -> v m rest]} {
+            return "rc=$rc $v $m $rest"
+        }
+    }
+    return "rc=$rc no row line: $out"
+}
+proc put_loads {name row v0 v1} {
+    set d [tests::scratch spec_loads/$name]
+    put_row $d $row "" tt_27_1.8 [dict create 0 $v0 100e-6 $v1]
+    return $d
+}
+#   row        inside    past      low     high    shown: high, its margin
+foreach {row in past lo hi show} {
+    ripple_pp  1.999e-3  2.001e-3  1.2e-3  1.8e-3  {1.8 0.2}
+    overshoot  4.5899    4.5901    4.52    4.58    {4.58 0.01}
+} {
+    t loads-$row-100u-past [list run_check [put_loads $row-100u-past $row $in $past] tt_27_1.8 $row -unmet $none] \
+        "rc=1 FAIL  (worst: tt_27_1.8 tt_27_1.8_100e-6)"
+    t loads-$row-0u-past   [list run_check [put_loads $row-0u-past $row $past $in] tt_27_1.8 $row -unmet $none] \
+        "rc=1 FAIL  (worst: tt_27_1.8 tt_27_1.8_0)"
+    t loads-$row-inside    [list run_check [put_loads $row-inside $row $in $in] tt_27_1.8 $row -unmet $none] "rc=0 PASS*"
+    t loads-$row-max-100u  [list run_value [put_loads $row-max-100u $row $lo $hi] tt_27_1.8 $row] \
+        "rc=0 $show PASS  (worst: tt_27_1.8 tt_27_1.8_100e-6)"
+    t loads-$row-max-0u    [list run_value [put_loads $row-max-0u $row $hi $lo] tt_27_1.8 $row] \
+        "rc=0 $show PASS  (worst: tt_27_1.8 tt_27_1.8_0)"
+    # a check that cannot run fails: the key missing from either load's result is an ERROR
+    set key [dict get $spec rows $row key]
+    foreach ld {0 100e-6} {
+        set d [put_loads $row-nokey-$ld $row $in $in]
+        rung::write_file [file join $d t lift_tran tt_27_1.8_$ld.res] "vout 4.5\nstatus ok\n"
+        t loads-$row-nokey-$ld [list run_check $d tt_27_1.8 $row -unmet $none] "rc=1 ERROR*lift_tran/tt_27_1.8_$ld.res: no key $key"
+    }
 }
 
 # ---- kinds of bad result

@@ -18,7 +18,8 @@
 //           VOUT is at 99 % tstart after en.
 //  * vp   : internal pumped rail, reservoir cpump, fed by the pump as a Thevenin source
 //           (vopen = (N+1)*VIN*kv, series rpump) gated by clkon and by the regulator
-//           (smooth comparator around vp_set*r, width vhys).
+//           (smooth comparator around vp_set*r, width vhys: the model's stand-in for the
+//           linear regulator pumpctl, whose averages it reproduces).
 //  * LDO  : output current = smooth min of the regulating branch (vout_nom*r + line/PSRR
 //           term + ripple - V(vout))/rout and the dropout branch (V(vp) - V(vout))/rdo.
 //           => VOUT = vout_nom - rout*I while regulated; VOUT = vp - rdo*I in dropout.
@@ -33,7 +34,7 @@
 //  * vp_ext=1: LDO-only view: the vin port IS the pumped rail (like bench/ldo_psrr.sp: vp driven
 //           by a source, vref ideal). Used for the AC PSRR bench; vin then supplies Iout+iq_ldo.
 //
-// Defaults: tt, 27 C, VIN 1.8 V, post-layout CI set (tag pex), measured 2026-12-16 with
+// Defaults: tt, 27 C, VIN 1.8 V, post-layout CI set (tag pex), measured 2026-12-17 with
 // bench/run.tcl (ngspice-45, sky130A combined lib). Sources per parameter below:
 //   [LT0]/[LT1] build/sim/pex/lift_tran/tt_27_1.8_{0,100e-6}.res (ripple and input current:
 //               the long-window keys ripple_fclk_long, iin_avg_long, up to 600 clock periods)
@@ -49,28 +50,29 @@ module lift(vin, clk, vout, vss);
     electrical vp, r, ck, lp, r1, r2, r3, r4, r5;  // internal: pumped rail, reference state (r1..r5: its poles), clock average, PSRR high-pass
 
     parameter integer vp_ext = 0 from [0:1];        // 1: vin port is the pumped rail (LDO-only view)
-    // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex, the CI set: extracted cp5 + ldo45), refitted by
-    // scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-16 (session 7: the session-6 design, vpres
-    // and pumpreg bias 4.5 uA; ripple and iq/eff from the long-window keys); comments name the bench
-    parameter real vout_nom = 4.50208 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
-    parameter real rout     = 43   from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50208-4.49778)/100 uA
+    // defaults: POST-LAYOUT tt/27 C/1.8 V (tag pex, the CI set: extracted cp5, ldo45, pctl1), refitted
+    // by scripts/va_compare.tcl -tag pex -fit 1 on 2026-12-17 (session 11: the issue-16 design, the
+    // linear regulator pumpctl and vpres of 5 footprints; ripple and iq/eff from the long-window
+    // keys, results of make test on the working tree before its commit); comments name the bench
+    parameter real vout_nom = 4.50148 from (0:inf);  // V, VOUT at 0 uA, vout [LT0]
+    parameter real rout     = 40.2 from [0:inf);  // ohm, (vout[LT0]-vout[LT1])/100 uA = (4.50148-4.49746)/100 uA
     parameter real rdo      = 1932   from (0:inf);  // ohm, dropout 0.1932 V at 100 uA [DC] / 100 uA
-    parameter real tstart   = 1.663e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.19 us [LT1] - 0.556 us (VIN ramp crosses von)
-    parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; bgr/pumpreg start 0.53..0.87 V, hand_ref.md)
-    parameter real iq       = 0.0001234 from [0:inf);  // A, input current at 0 uA: -iin_avg_long [LT0]
-    parameter real eff      = 0.9509   from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg_long [LT1,LT0]
+    parameter real tstart   = 1.708e-05 from (0:inf);  // s, en -> VOUT 99 %: t_startup 17.63 us [LT1] - 0.556 us (VIN ramp crosses von)
+    parameter real von      = 1.0    from (0:inf);   // V, VIN at which the block is taken as powered (set; the bgr starts at 0.53..0.87 V, hand_ref.md)
+    parameter real iq       = 0.0001825 from [0:inf);  // A, input current at 0 uA: -iin_avg_long [LT0]
+    parameter real eff      = 0.9802   from (0:1];  // (N+1)*100 uA/(Iin(100u)-Iin(0)), iin_avg_long [LT1,LT0]
     parameter integer nstages = 5 from [1:inf);      // pump stages (design.tcl pump_stages)
-    parameter real kv       = 0.9833 from (0:inf);  // vopen/((N+1)*VIN): vp_avg unloaded [PL]
-    parameter real rpump    = 1.992e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
-    parameter real cpump    = 64.5e-12 from (0:inf); // F, vp reservoir (hand_analysis.md, 10 MiM footprints)
-    parameter real vp_set   = 5.0972   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
-    parameter real vhys     = 0.016  from (0:inf);   // V, comparator smoothing = half the measured hysteresis 32 mV (hand_ref.md)
+    parameter real kv       = 0.9834 from (0:inf);  // vopen/((N+1)*VIN): vp_avg unloaded [PL]
+    parameter real rpump    = 1.991e+04 from (0:inf);  // ohm, (vp_avg at 0 - vp_avg at 130 uA)/130 uA [PL]
+    parameter real cpump    = 32.2e-12 from (0:inf); // F, vp reservoir: vpres, 5 stacked MiM footprints (docs/hand_pump.md 10.8)
+    parameter real vp_set   = 5.1254   from (0:inf);  // V, vp_avg at 0 uA [LT0] (regulation point, design 5.1)
+    parameter real vhys     = 0.016  from (0:inf);   // V, regulation smoothing (modelling choice; kept from the burst comparator's half hysteresis)
     parameter real psrr0_db = 50.18  from [0:inf);  // dB at fclk, 0 uA [PS0]
     parameter real psrr_db  = 36.62  from [0:inf);  // dB at fclk, iref [PS1]
     parameter real psrr0_lf_db = 69.26 from [0:inf);  // dB at 1 kHz, 0 uA [PS0]
     parameter real psrr_lf_db  = 52.7 from [0:inf);  // dB at 1 kHz, iref [PS1]
-    parameter real ripple0  = 4.399e-06 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk_long [LT0]
-    parameter real ripple   = 4.244e-05 from [0:inf);  // V p-p at fclk, iref, ripple_fclk_long [LT1]
+    parameter real ripple0  = 1.711e-06 from [0:inf);  // V p-p at fclk, 0 uA, ripple_fclk_long [LT0]
+    parameter real ripple   = 1.154e-05 from [0:inf);  // V p-p at fclk, iref, ripple_fclk_long [LT1]
     parameter real iref     = 100e-6 from (0:inf);   // A, load at which psrr_db/ripple were measured
     parameter real iq_ldo   = 1.327e-05 from [0:inf);  // A, LDO quiescent from vp, iq [DC] (vp load; its input share is in iq)
     parameter real fclk     = 20e6   from (0:inf);   // Hz, clock frequency the PSRR/ripple figures refer to

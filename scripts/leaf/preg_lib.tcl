@@ -1,4 +1,4 @@
-# scripts/leaf/preg_lib.tcl -- leaves of the pump regulators (rung::pumpreg, rung::pumpctl).
+# scripts/leaf/preg_lib.tcl -- leaves of the linear pump regulator (rung::pumpctl; the burst comparator rung::pumpreg and its own leaves were removed in issue 16).
 # Each leaf holds kit-generated primitives (Magic device generators, guard 1,
 # viagb 100), flattened; ports are met1 (MOS, resistor) or met3/met4 (MiM).
 #   rung::draw_preg_mos  leaf kind w l   kind n18 (nfet_01v8), p18 (pfet_01v8),
@@ -153,29 +153,15 @@ proc rung::draw_preg_mim {leaf W {L ""}} {
     leaf_write $leaf preg_lib.tcl {T B} [list "XC1 T B sky130_fd_pr__cap_mim_m3_1 W=[format %g $W] L=[format %g $L] mult=1 m=1"]
 }
 
-# the leaves of rung::pumpreg: name -> draw call (mk_<leaf>.tcl runs one)
+# the leaves of rung::pumpctl: name -> draw call (mk_<leaf>.tcl runs one)
 namespace eval rung {
     variable preg_leaves {
-        preg_n_w4l0p15    {mos n18 4 0.15}
         preg_n_w2l4       {mos n18 2 4}
         preg_n_w2l0p5     {mos n18 2 0.5}
-        preg_n_w0p5l0p15  {mos n18 0.5 0.15}
-        preg_n_w1l0p15    {mos n18 1 0.15}
-        preg_n_w0p42l4    {mos n18 0.42 4}
-        preg_n_w1l0p5     {mos n18 1 0.5}
-        preg_n_w0p42l0p5  {mos n18 0.42 0.5}
-        preg_pl_w1l1      {mos plvt 1 1}
         preg_pl_w2l1      {mos plvt 2 1}
-        preg_p_w1l0p15    {mos p18 1 0.15}
-        preg_p_w2l0p15    {mos p18 2 0.15}
-        preg_p_w1l1       {mos p18 1 1}
-        preg_p_w1l0p5     {mos p18 1 0.5}
         preg_rt           {res 32 60.19}
         preg_rb           {res 10 59.17}
-        preg_rh           {res 1 3.895}
         preg_rbias        {res 6 42.92}
-        preg_ct           {mim 6.92}
-        preg_cb           {mim 12.2}
         preg_p_w8l0p15    {mos p18 8 0.15}
         preg_n_w10l10     {mos n18 10 10}
         preg_rz           {res 2 14.165}

@@ -80,7 +80,6 @@ proc rung::ngspice_home {base} {
 proc rung::netlist_blocks {style} {
     return [list \
         bgr           bgr           rung::size_bgr     {} \
-        pumpreg       pumpreg       rung::size_pumpreg {} \
         pumpctl       pumpctl       rung::size_pumpctl {} \
         clkdrv        clkdrv        rung::size_clkdrv  {} \
         pump_dickson  pump_dickson  rung::size_pump    [list -style dickson -stages [rung::dget pump_stages]] \

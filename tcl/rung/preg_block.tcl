@@ -1,5 +1,6 @@
-# tcl/rung/preg_block.tcl -- what the two pump regulator generators share
-# (rung::pumpreg, tcl/rung/pumpreg_lay.tcl; rung::pumpctl, tcl/rung/pumpctl_lay.tcl):
+# tcl/rung/preg_block.tcl -- the block frame of the pump regulator generator
+# (rung::pumpctl, tcl/rung/pumpctl_lay.tcl; it served the burst comparator rung::pumpreg too,
+# removed in issue 16):
 #   rung::preg_opts      who name defaults args       options, cell name and folders checked
 #   rung::preg_leafcheck who sizer sz maps            every leaf against the sizing, before drawing
 #   rung::preg_finish    what name ports spx ring ylab outdir spicedir t0

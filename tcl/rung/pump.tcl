@@ -1,7 +1,7 @@
 # tcl/rung/pump.tcl -- rung::pump: the charge pump laid out from leaves.
 #
 #   rung::pump NAME -stages N -style xcoupled|dickson -cap_um WxL -clk twophase
-#              ?-cap_m auto|n? ?-cres_fp auto|n? ?-outdir dir? ?-spicedir dir?
+#              ?-cap_m auto|n? ?-cres_fp 0|n? ?-outdir dir? ?-spicedir dir?
 #
 # Sizes come from rung::size_pump with the same options (the schematic's
 # numbers); the layout implements its devices with these leaves:
@@ -37,7 +37,7 @@ if {[info commands ::rung::inst] eq ""} { source [file join $rung::root tcl rung
 # returns the merged options plus the sizing numbers the layout uses
 proc rung::pump_plan {name args} {
     variable leafdir
-    set o [opts "pump $name" {stages auto style xcoupled cap_um 40x40 clk twophase cap_m auto cres_fp auto outdir "" spicedir ""} $args]
+    set o [opts "pump $name" {stages auto style xcoupled cap_um 40x40 clk twophase cap_m auto cres_fp 0 outdir "" spicedir ""} $args]
     dict with o {}
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {error "pump: bad cell name '$name'"}
     if {$style ni {xcoupled dickson}} {error "pump $name: -style '$style' must be xcoupled or dickson"}
@@ -52,10 +52,10 @@ proc rung::pump_plan {name args} {
         set have [lmap f [lsort [glob -nocomplain -directory $leafdir mimstk_*.mag]] {string range [file rootname [file tail $f]] 7 end}]
         error "pump $name: -cap_um $cap_um has no footprint leaf $leaf.mag (drawn: [join $have {, }]; add scripts/leaf/mk_$leaf.tcl)"
     }
-    foreach k {cap_m cres_fp} {
-        set v [dict get $o $k]
-        if {$v ne "auto" && (![string is integer -strict $v] || $v < 1 || $v > 64)} {error "pump $name: -$k '$v' must be auto or an integer 1..64"}
-    }
+    set v [dict get $o cap_m]
+    if {$v ne "auto" && (![string is integer -strict $v] || $v < 1 || $v > 64)} {error "pump $name: -cap_m '$v' must be auto or an integer 1..64"}
+    set v [dict get $o cres_fp]
+    if {![string is integer -strict $v] || $v < 0 || $v > 64} {error "pump $name: -cres_fp '$v' must be an integer 0..64 (0: no reservoir in the pump, lift's is vpres)"}
     set sz [size_pump -style $style -stages $stages -cap_um $cap_um -clk $clk -cap_m $cap_m -cres_fp $cres_fp]
     set lines [dict get $sz stages]
     if {![regexp {XC1x? \S+ \S+ sky130_fd_pr__cap_mim_m3_1 W=\S+ L=\S+ mult=(\d+)} $lines -> cm]} {error "pump $name: cannot read the cap multiplicity from size_pump"}
@@ -386,7 +386,9 @@ proc rung::pump {name args} {
         set y0 [expr {$lo ? -$sm : $yab}]; set y1 [expr {$hi ? $yhi0 : $yab}]
         wire metal4 [list $cxr $y0 $cxr $y1] -width [rule mim_tab_w]
     }
-    set xb [snap [expr {$xr0 + $fw/2.0}]]
+    # vp port: on the reservoir channel bar, or (no reservoir) just right of the last stage
+    set xb [snap [expr {$rcols ? $xr0 + $fw/2.0 : $xr0 + [rule mim_tab_w]/2.0}]]
+    if {!$rcols} { set xr1 [snap [expr {$xb + [rule mim_tab_w]/2.0}]] }
     set xe [snap [expr {$xr0 + ($rcols-0.5)*$fw}]]
     if {$xe > $xb} { wire metal4 [list $xb $yab $xe $yab] -width [rule mim_tab_w] }
     # node chain on the bottom track; vin to the left end, vp into the reservoir channel
@@ -423,7 +425,7 @@ proc rung::pump {name args} {
     wire metal1 [list $vx $vy $vx $vy] -width [guard_width p]
     label_port vss metal1 $vx $vy
     set f [save_cell [file join $outdir $name]]
-    set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports {vin phi1 phi2 vp vss}]
+    set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports {vin phi1 phi2 vp vss} -wells {vss}]
     set t1 [::tcl::clock::milliseconds]
     set W [expr {$g2-$g0}]; set Hh [expr {$g3-$g1}]
     set info [dict create cell $name style $style mag $f spice $net stages $N cap_m $cm cres $cres dm $dm \

@@ -18,6 +18,14 @@ proc rung::progress {label k n what {sep :}} {
     set ::rung::rp_last [::tcl::clock::milliseconds]
 }
 
+# a plan of bench/run.tcl argument lines: written to the file pf (its folder made), then run
+# $jobs at a time; returns the number of failed runs (scripts/va_compare.tcl, scripts/rail_compare.tcl)
+proc rung::run_benches {plan pf jobs label} {
+    file mkdir [file dirname $pf]
+    rung::write_file $pf "[join $plan \n]\n"
+    return [rung::run_plan $plan [list tclsh bench/run.tcl] $jobs $label]
+}
+
 # run {*}$cmd {*}$line for each line, $jobs at a time; returns the number of failed runs
 proc rung::run_plan {lines cmd jobs label} {
     variable rp

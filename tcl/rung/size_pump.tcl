@@ -40,10 +40,7 @@ proc rung::size_pump {args} {
         iload     130e-6 \
         vtarget   5.0 \
         vmargin   0.35 \
-        tdelay    30e-9 \
-        imin      20e-6 \
-        dv_over   0.25 \
-        cres_fp   auto \
+        cres_fp   0 \
         nw 10 nl 0.5 nm 1 \
         pw 20 pl 0.5 pm 1 \
         dw 10 dl 0.5 dm auto \
@@ -57,7 +54,6 @@ proc rung::size_pump {args} {
     lassign [split $cap_um x] cw cl
     if {$cw > 40 || $cl > 40} {error "size_pump: MiM unit max 40x40 (TOOLS.md 2), got $cap_um"}
     set vmin  [rung::dget vin_min]
-    set vmax  [rung::dget vin_max]
     set f     [rung::dget fclk]
     set vpset [rung::dget vp_set]
     # cap_mim model: C = 2 fF/um^2 * (W+0.15)(L+0.15)   (TOOLS.md 1.1; 40x40 = 3.224 pF)
@@ -119,17 +115,16 @@ proc rung::size_pump {args} {
         if {$bp_ratio eq "auto"} { lassign [rung::pump_bp] bp_ratio bp_src }
         set cbp [expr {$bp_ratio * $C * ($style eq "xcoupled" ? $N : ($N+1)/2)}]
     }
-    # Reservoir: during the comparator delay plus half a clock the pump keeps delivering
-    # Imax - Imin; Imax at vin_max, vp = vp_set from the same model with k, C:
-    set rout [expr {$N/($k*$f*$C)}]
-    set imax [expr {(($N+1)*($vmax/(1.0+$cs_frac) - $vdrop) - $vpset)/$rout}]
-    if {$imax < 0} {set imax 0}
-    set q_over [expr {($imax-$imin)*($tdelay + 0.5/$f)}]
-    if {$cres_fp eq "auto"} {
-        set cres_fp [expr {max(1,int(ceil($q_over/$dv_over/(2*$cunit))))}]
+    # Output reservoir inside the pump: cres_fp stacked footprints, vp to vss. 0 since issue 16:
+    # the linear regulator (pumpctl) holds vp without bursts, and lift's one vp reservoir is
+    # the top-level block vpres over the bandgap's rows (its size: docs/hand_pump.md
+    # section 10.5, rung::size_vpres). The Dickson rail liftd uses the same vpres.
+    if {![string is integer -strict $cres_fp] || $cres_fp < 0} {error "size_pump: -cres_fp '$cres_fp' must be an integer >= 0"}
+    set rsv {}
+    if {$cres_fp > 0} {
+        lappend rsv "XCR1 vp vss sky130_fd_pr__cap_mim_m3_1 W=$cw L=$cl mult=$cres_fp m=$cres_fp"
+        if {$cap_stack} { lappend rsv "XCR2 vss vp sky130_fd_pr__cap_mim_m3_2 W=$cw L=$cl mult=$cres_fp m=$cres_fp" }
     }
-    set cres [expr {$cres_fp*2*$cunit}]
-    set dv_cycle [expr {1e3*$imax/$f/$cres}]
     # stage lines, one per device
     set L {}
     set cm "W=$cw L=$cl mult=$cap_m m=$cap_m"
@@ -175,8 +170,8 @@ proc rung::size_pump {args} {
     set area [expr {$fps*$fp_area + $dev_area}]
     set d [dict create \
         nstages $N stages [join $L \n] \
-        cap_w $cw cap_l $cl cres_m $cres_fp cres_m2 $cres_fp \
-        area_um2 [format %.0f $area] dv_cycle_mv [format %.0f $dv_cycle]]
+        cap_w $cw cap_l $cl cres_m $cres_fp reservoir [join $rsv \n] \
+        area_um2 [format %.0f $area]]
     # numbers that are not template keys (rung::pump_info)
     if {$info} { dict set d bp_ratio $bp_ratio; dict set d bp_src $bp_src; dict set d cbp_phase [format %.4g $cbp] }
     return $d

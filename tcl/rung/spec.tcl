@@ -4,7 +4,7 @@
 namespace eval rung {
     # rows the brief's table names (../shared/BRIEF.md "Specification"), and our own rows
     variable spec_brief_rows {vin vout load dropout iq noise ripple psrr pm undershoot startup area oxide}
-    variable spec_own_rows   {oxide_1v8 mc}
+    variable spec_own_rows   {oxide_1v8 mc ripple_pp overshoot}
     # physical sign a figure must have; a wrong sign is an error, never a pass
     variable spec_senses     {>0 >=0 any}
 }

@@ -1,29 +1,32 @@
-# tcl/rung/top.tcl -- the top block `lift` (issue 5 items 1-2).
+# tcl/rung/top.tcl -- the top block `lift` (issue 5 items 1-2; issue 16: the linear pump
+# regulator pctl1 and one vp reservoir).
 #
-#   rung::top NAME PUMPCELL LDOCELL ?-bgr bgr1? ?-preg preg1? ?-clk clk1? ?-res vpres1?
+#   rung::top NAME PUMPCELL LDOCELL ?-bgr bgr1? ?-ctl pctl1? ?-clk clk1? ?-res vpres1?
 #             ?-magdir build/mag? ?-spicedir build/spice_layout? ?-outdir build/mag?
 #
 # Places the six block cells already written by scripts/build.tcl into
 # <magdir> and wires them per spice/lift.sp.tpl:
-#   Xref vin vref vss bgr ; Xreg vp vref en vin vss pumpreg
-#   Xclk clk en phi1 phi2 vin vss clkdrv ; Xpump vin phi1 phi2 vp vss pump_xcoupled
+#   Xref vin vref vss bgr ; Xctl vp vref vdrv vin vss pumpctl
+#   Xclk clk vin phi1 phi2 vdrv vss clkdrv ; Xpump vin phi1 phi2 vp vss pump_xcoupled
 #   Xldo vp vref vout vss ldo ; Xres vp vss vpres
 # Top ports vin clk vout vss (metal3, labelled at the outer edge, over the
-# outer p-tap ring). Internal nets vref vp en phi1 phi2.
+# outer p-tap ring). Internal nets vref vp vdrv phi1 phi2.
 #
 # Floorplan (y up):
-#   left column: en riser, vss / vin rails, outer / inner phi risers (met4),
+#   left column: vdrv riser, vss / vin rails, outer / inner phi risers (met4),
 #                full height; met3 stubs from the rails to the pump (vin, vss
 #                ring) and to the left edge (vin, vss, vout ports)
-#   top row    : ldo (clk over it) | bgr | preg   (bottoms aligned; LDO spines
-#                and bgr/preg pins all face down)
-#   channel    : met3 tracks vss vin en vref vout vp (met4 drops onto them)
-#   bottom row : pump | vp riser (met4)
-#   res        : the second vp reservoir (MiM only) over the bgr's lower rows, from its
+#   top row    : ldo (clk over it) | bgr | vref riser  (bottoms aligned; LDO spines
+#                and bgr pins face down)
+#   channel    : met3 tracks vss vin vdrv vref vout vp (met4 drops onto them)
+#   bottom row : pump | vp riser (met4) | ctl, turned upside down so that its pins
+#                face up to the channel; the channel runs over the taller of the two
+#   res        : the vp reservoir (MiM only) over the bgr's lower rows, from its
 #                lower-left corner; vp and vss drop in met4 to their channel tracks
 #   clk        : over the LDO, turned 180 degrees: phi pins face the risers,
-#                vdd / vss pins drop onto two met3 tracks to the rails, en
-#                returns over it to the en riser, clk port at the top edge.
+#                vss pin on a met3 junction track to the vss rail, vdd pin on one to
+#                the vdrv riser (the clock driver's supply is the regulator's output),
+#                en returns over it to the vin rail, clk port at the top edge.
 # A closed p-tap guard ring (vss, rung::guard_ring) goes around everything.
 #
 # Writes <outdir>/NAME.mag and <spicedir>/NAME.spice (LVS reference: the
@@ -33,15 +36,15 @@
 # Everything is checked before anything is drawn; a bad call writes nothing.
 namespace eval rung {
     variable top_rule_table [list \
-        top_block_gap 2.00 {# bbox-to-bbox gap between blocks: each block ends in its own MV p-tap ring with its n-wells inside it, so >= hvnwell_s 2.0 (nwell.8) HV n-well to any n-well and > mvdiff_lvnw_s 0.825 (hvi.5) hold across every block boundary (5 V pump/LDO/preg next to 1.8 V bgr/clk)} \
+        top_block_gap 2.00 {# bbox-to-bbox gap between blocks: each block ends in its own MV p-tap ring with its n-wells inside it, so >= hvnwell_s 2.0 (nwell.8) HV n-well to any n-well and > mvdiff_lvnw_s 0.825 (hvi.5) hold across every block boundary (5 V pump/LDO next to the 1.8 V bgr/clk/pctl)} \
         top_jmax      1.00 {# planning DC current density for met3/met4 in mA per um of width: the project number of rules_clk.tcl (clk_phi_w_min, met4 ~1 mA/um class); the sky130 EM tables give more for the thick met3/met4, so this keeps margin. Not re-verified against the foundry table} \
-        top_vin_w     3.00 {# vin rail: pump input ~6 x 100 uA / eff ~ 1 mA average + clock-driver peaks of several mA (rms well below 3 mA) -> 3 um at top_jmax} \
+        top_vin_w     3.00 {# vin rail: pump input ~6 x 100 uA / eff ~ 1 mA average + clock-driver peaks of several mA (rms well below 3 mA) -> 3 um at top_jmax; the vdrv track and riser (the clock driver's supply from pctl1, the same current) take this width too} \
         top_vss_w     3.00 {# vss rail: returns all of vin (same current) -> as top_vin_w} \
         top_phi_w     2.50 {# phi1/phi2 met4 straps: +-4 mA peak, ~2 mA rms -> >= clk_phi_w_min 2.0 (rules_clk.tcl), 2.5 um} \
-        top_sig_w     1.00 {# vp / vout (~120 uA), vref, en (no DC): 1 um >> 0.12 mA / top_jmax; met3_w/met4_w are 0.3} \
+        top_sig_w     1.00 {# vp / vout (~120 uA), vref, the clock driver's en (no DC): 1 um >> 0.12 mA / top_jmax; met3_w/met4_w are 0.3} \
         top_track_s   1.00 {# met3 track spacing in the channel (met3_s 0.3, kept wider for the 5 V nets)} \
         top_vp_sep    1.00 {# extra clearance around the vp (up to 5.5 V) track; no HV metal rule in sky130, margin (as preg_vp_sep)} \
-        top_drop_w    0.60 {# met4 drop under a block's met4 spine: the LDO / preg spines are 0.6 um wide} \
+        top_drop_w    0.60 {# met4 drop under a block's met4 spine: the LDO / pctl spines are 0.6 um wide} \
         top_via_pitch 0.80 {# pitch of the via arrays on rails (via2/via3 0.2 + spacing 0.2, pads 0.4-0.49 merge on one net)} \
         top_ring_clear 1.50 {# outer p-tap ring to the content bbox: the blocks end in their own MV p-tap rings, whose hvi (grown around the MV tap) must keep hvi.2a 0.7 um from the outer ring's hvi; guard_clear_p 0.5 gave a 0.155 um hvi notch (KLayout hvi.2a), 1.5 leaves > 0.7} \
         top_edge_len  1.00 {# port label square at the outer edge} \
@@ -61,12 +64,12 @@ namespace eval rung {
         pump {inst Xpump ports {vin vin phi1 phi1 phi2 phi2 vp vp vss vss}}
         ldo  {inst Xldo  ports {vp vp vref vref vout vout vss vss}}
         bgr  {inst Xref  ports {vdd vin vref vref vss vss}}
-        preg {inst Xreg  ports {vp vp vref vref en en vdd vin vss vss}}
-        clk  {inst Xclk  ports {clk clk en en phi1 phi1 phi2 phi2 vdd vin vss vss}}
+        ctl  {inst Xctl  ports {vp vp vref vref vdrv vdrv vdd vin vss vss}}
+        clk  {inst Xclk  ports {clk clk en vin phi1 phi1 phi2 phi2 vdd vdrv vss vss}}
         res  {inst Xres  ports {vp vp vss vss}}
     }
     # the block roles, in the order the LVS reference lists them
-    variable top_roles {bgr preg clk pump ldo res}
+    variable top_roles {bgr ctl clk pump ldo res}
 }
 
 # -- block cell info, read from the saved .mag (pure Tcl) ----------------------
@@ -200,12 +203,12 @@ proc rung::_top_vias {from to x0 y0 x1 y1} {
 
 proc rung::top_check {name pump ldo args} {
     variable root
-    set o [opts "top $name" [list bgr bgr1 preg preg1 clk clk1 res vpres1 \
+    set o [opts "top $name" [list bgr bgr1 ctl pctl1 clk clk1 res vpres1 \
         magdir [file join $root build mag] spicedir [file join $root build spice_layout] \
         outdir [file join $root build mag]] $args]
     if {![_netname_ok $name]} {error "top: bad cell name '$name'"}
     variable top_roles
-    set cells [dict create pump $pump ldo $ldo bgr [dict get $o bgr] preg [dict get $o preg] clk [dict get $o clk] res [dict get $o res]]
+    set cells [dict create pump $pump ldo $ldo bgr [dict get $o bgr] ctl [dict get $o ctl] clk [dict get $o clk] res [dict get $o res]]
     variable top_blocks
     set info {}
     dict for {role cell} $cells {
@@ -242,22 +245,26 @@ proc rung::top {name pump ldo args} {
     set I $info
 
     # ---------------- floorplan (all numbers from rules / block sizes) -------
-    # left column of vertical met4, full height (en riser, vss and vin rails,
+    # left column of vertical met4, full height (vdrv riser, vss and vin rails,
     # the outer and inner phi risers); right of it the pump (bottom) and the top
     # row, both starting at cp_x. clk sits over the LDO, turned 180 degrees: its
     # phi pins face the risers, its vdd / vss pins face down onto two met3
-    # tracks over the LDO (to the rails), its clk / en pins face up.
-    set xen   -3.0                                 ;# en riser centre
-    set xss [snap [expr {$xen + $wG/2.0 + $tS + $wS/2.0}]]              ;# vss rail
+    # tracks over the LDO (to the vdrv riser and the vss rail), its clk / en pins face up.
+    set xdr   -3.0                                 ;# vdrv riser centre
+    set xss [snap [expr {$xdr + $wV/2.0 + $tS + $wS/2.0}]]              ;# vss rail
     set xvi [snap [expr {$xss + $wS/2.0 + $tS + $wV/2.0}]]              ;# vin rail
     set t2 [snap [expr {$xvi + $wV/2.0 + $tS + $wP/2.0}]]               ;# outer phi riser
     set t1 [snap [expr {$t2 + $wP + $tS}]]                            ;# inner phi riser
     set cp_x [snap [expr {$t1 + $wP/2.0 + $G}]]
     set cp_y 0.0
     set xvp  [snap [expr {$cp_x + [_tW pump] + $G + $wG/2.0}]]         ;# vp riser right of the pump
-    set bot_top [expr {$cp_y + [_tH pump]}]
+    # the regulator right of the vp riser, upside down (pins up); the channel runs over
+    # the taller of pump and regulator
+    set ctl_x [snap [expr {$xvp + $wG/2.0 + $G}]]
+    set ctl_y $cp_y
+    set bot_top [expr {$cp_y + max([_tH pump], [_tH ctl])}]
     # channel tracks, bottom to top: {net width}
-    set tracks [list vss $wS vin $wV en $wG vref $wG vout $wG vp $wG]
+    set tracks [list vss $wS vin $wV vdrv $wV vref $wG vout $wG vp $wG]
     set y [expr {$bot_top + $G}]
     set ty {}
     foreach {n w} $tracks {
@@ -270,12 +277,6 @@ proc rung::top {name pump ldo args} {
     set ldo_x $cp_x
     set bgr_x [snap [expr {$ldo_x + [_tW ldo] + $G}]]
     set xvr   [snap [expr {$bgr_x + [_tW bgr] + $G + $wG/2.0}]]        ;# vref riser
-    set preg_x [snap [expr {$xvr + $wG/2.0 + $G}]]
-    # the pump's vp riser rises through the channel under the preg's spine field: put the
-    # preg's own vp spine on it when that moves the preg right (same net, one drop), so
-    # that no other preg spine can land on the riser (rung::_tvcheck proves it)
-    set vpo [expr {[lindex [_tpin0 preg vp] 0] - [lindex [dict get $I preg bbox] 0]}]
-    if {$xvp - $vpo > $preg_x} { set preg_x [snap [expr {$xvp - $vpo}]] }
     # clk over the LDO: two junction tracks (vss upper, vdd lower) between them
     set yj_vi [snap [expr {$Yt + [_tH ldo] + $G + 0.5}]]
     set yj_ss [snap [expr {$yj_vi + 1.0 + $tS}]]
@@ -283,7 +284,7 @@ proc rung::top {name pump ldo args} {
     set clk_y [snap [expr {$yj_ss + 0.5 + $G}]]
     set clk_top [expr {$clk_y + [_tH clk]}]
     set yen [snap [expr {$clk_top + $G + $wG/2.0}]]      ;# en track over clk
-    if {$yen + $wG/2.0 > $Yt + max([_tH bgr],[_tH preg]) + 1e-6} {
+    if {$yen + $wG/2.0 > $Yt + [_tH bgr] + 1e-6} {
         error "top $name: clk over the LDO ([_tH ldo] um) reaches above the top row ([_tH bgr] um)"
     }
     # vpres over the bgr from its lower-left corner: it must stay left of the bgr's bottom
@@ -301,41 +302,42 @@ proc rung::top {name pump ldo args} {
     cellname create $name
     load $name
     if {[llength [cellname list childinst $name]] || [llength [cellname list children $name]]} {error "top $name: cell not empty after create"}
+    # block -> {instance x y mirror}
+    set at [list clk [list Xclk $clk_x $clk_y both] pump [list Xpump $cp_x $cp_y none] ldo [list Xldo $ldo_x $Yt none] \
+        bgr [list Xref $bgr_x $Yt none] ctl [list Xctl $ctl_x $ctl_y ud] res [list Xres $res_x $res_y none]]
     set bbs {}
-    dict set bbs clk  [_top_place [dict get $I clk cell]  Xclk  $clk_x $clk_y both]
-    dict set bbs pump [_top_place [dict get $I pump cell] Xpump $cp_x $cp_y]
-    dict set bbs ldo  [_top_place [dict get $I ldo cell]  Xldo  $ldo_x $Yt]
-    dict set bbs bgr  [_top_place [dict get $I bgr cell]  Xref  $bgr_x $Yt]
-    dict set bbs preg [_top_place [dict get $I preg cell] Xreg  $preg_x $Yt]
-    dict set bbs res  [_top_place [dict get $I res cell]  Xres  $res_x $res_y]
-    set at [list clk $clk_x $clk_y pump $cp_x $cp_y ldo $ldo_x $Yt bgr $bgr_x $Yt preg $preg_x $Yt res $res_x $res_y]
+    foreach {k v} $at {
+        lassign $v inst x y mir
+        dict set bbs $k [_top_place [dict get $I $k cell] $inst $x $y $mir]
+    }
     # placement check: Magic's bbox = the one computed from the .mag
-    foreach {k x y} $at {
+    foreach {k v} $at {
+        lassign $v - x y
         lassign [dict get $bbs $k] a b c d
         if {abs($a-$x) > 0.006 || abs($b-$y) > 0.006 || abs(($c-$a)-[_tW $k]) > 0.006 || abs(($d-$b)-[_tH $k]) > 0.006} {
             error "top $name: block $k placed at [dict get $bbs $k], expected $x $y size [_tW $k] x [_tH $k]"
         }
     }
     set P {}
-    foreach {k x y} $at {
-        dict for {pin v} [dict get $I $k pins] {
+    foreach {k v} $at {
+        lassign $v - x y mir
+        dict for {pin pv} [dict get $I $k pins] {
             if {[string first . $pin] >= 0} continue
-            dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y [expr {$k eq "clk" ? "both" : "none"}]]
+            dict set P $k.$pin [_top_pin [dict get $I $k] $pin $x $y $mir]
         }
     }
 
     # --- channel tracks (met3); x extents collected from their drops ---
     set xs {}
     set vsegs {}
-    set topb [expr {$Yt}]
     # LDO spines (met4) straight down
     foreach n {vp vref vout vss} {
         lassign [_tpin ldo.$n] px py
         _tvdrop $n $px $py $wD
     }
-    # preg pins (met4 spines at its bottom)
-    foreach {p n} {vp vp vref vref en en vdd vin vss vss} {
-        lassign [_tpin preg.$p] px py
+    # regulator pins (met4 spines, at its top once turned) straight up, at the spines' width
+    foreach {p n} {vp vp vref vref vdrv vdrv vdd vin vss vss} {
+        lassign [_tpin ctl.$p] px py
         _tvdrop $n $px $py $wD
     }
     # bgr vdd / vss (met3 at its bottom): via3 at the pin, met4 down
@@ -357,34 +359,36 @@ proc rung::top {name pump ldo args} {
     _tvdrop vref $xvr $py $wG
     # pump vp: extend its met4 bar out of the right edge, riser up
     lassign [_tpin pump.vp] px py
-    lassign [dict get $bbs pump] pa pb pc pd
     wire metal4 [list $px $py $xvp $py] -width 2.0
     _tvdrop vp $xvp $py $wG
-    # left rails: vss at xss, vin at xvi (met4), from the junction tracks under clk
-    # down through the channel to the pump stubs and the left-edge ports
+    # left column: vss rail at xss from the clk junction track down to the pump stubs and
+    # the left-edge ports; vin rail at xvi from over clk (its en) down the same way; vdrv
+    # riser at xdr from the clk vdd junction track down to its channel track
     lassign [_tpin clk.vss] px py
     if {$px > [lindex [_tpin clk.vdd] 0]} {error "top $name: clk vss pin right of vdd: the vdd track (lower) would cross the vss drop"}
     wire metal3 [list $px $py $px $yj_ss $xss $yj_ss] -width 1.0
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$yj_ss-0.5}] [expr {$xss+$wS/2}] [expr {$yj_ss+0.5}]
     lassign [_tpin clk.vdd] px py
-    wire metal3 [list $px $py $px $yj_vi $xvi $yj_vi] -width 1.0
-    _top_vias metal3 metal4 [expr {$xvi-$wV/2}] [expr {$yj_vi-0.5}] [expr {$xvi+$wV/2}] [expr {$yj_vi+0.5}]
+    wire metal3 [list $px $py $px $yj_vi $xdr $yj_vi] -width 1.0
+    _top_vias metal3 metal4 [expr {$xdr-$wV/2}] [expr {$yj_vi-0.5}] [expr {$xdr+$wV/2}] [expr {$yj_vi+0.5}]
+    set ydr [dict get $ty vdrv]
+    wire metal4 [list $xdr [expr {$yj_vi + 0.5}] $xdr [expr {$ydr - $wV/2.0}]] -width $wV
+    _top_vias metal3 metal4 [expr {$xdr-$wV/2}] [expr {$ydr-$wV/2}] [expr {$xdr+$wV/2}] [expr {$ydr+$wV/2}]
+    _tdrop vdrv $xdr
     set yps [snap [expr {$cp_y + [_tH pump] - 30.0}]]   ;# pump vss stub
     set yv [snap [expr {$cp_y + 40.0}]]                 ;# vin port stub
     set ys [snap [expr {$cp_y + 50.0}]]                 ;# vss port stub
     set ybot [expr {min($yv, $ys, $yps, [lindex [_tpin pump.vin] 1]) - 1.5}]
-    foreach {n x y0 w} [list vss $xss $yj_ss $wS vin $xvi $yj_vi $wV] {
+    foreach {n x y0 w} [list vss $xss [expr {$yj_ss + 0.5}] $wS vin $xvi [expr {$yen + $wG/2.0}] $wV] {
         set yt [dict get $ty $n]
-        wire metal4 [list $x [expr {$y0 + 0.5}] $x $ybot] -width $w
+        wire metal4 [list $x $y0 $x $ybot] -width $w
         _top_vias metal3 metal4 [expr {$x-$w/2}] [expr {$yt-$w/2}] [expr {$x+$w/2}] [expr {$yt+$w/2}]
         _tdrop $n $x
     }
-    # en: clk pin (met3, top) -> via3 -> met4 up, left, down to the channel
+    # the clock driver's en to vin: clk pin (met3, top) -> via3 -> met4 up, left onto the vin rail
     lassign [_tpin clk.en] px py
     via metal3 metal4 $px $py
-    wire metal4 [list $px $py $px $yen $xen $yen $xen [dict get $ty en]] -width $wG
-    via metal3 metal4 $xen [dict get $ty en]
-    _tdrop en $xen
+    wire metal4 [list $px $py $px $yen [expr {$xvi - $wV/2.0}] $yen] -width $wG
     # pump vin: met3 stub from the vin rail at the pin's height
     lassign [_tpin pump.vin] px py
     wire metal3 [list $xvi $py [expr {$px + 0.5}] $py] -width 2.0
@@ -408,14 +412,14 @@ proc rung::top {name pump ldo args} {
         _top_vias metal3 metal4 [expr {$t-$wP/2}] [expr {$qy-$wP/2}] [expr {$t+$wP/2}] [expr {$qy+$wP/2}]
     }
     # ports at the outer edge: vout (track), vin / vss (stubs from the rails), clk (top)
-    set xl [snap [expr {$xen - $wG/2.0 - $G}]]   ;# content left edge
+    set xl [snap [expr {$xdr - $wV/2.0 - $G}]]   ;# content left edge
     _tdrop vout $xl
     wire metal3 [list $xvi $yv $xl $yv] -width $wV
     _top_vias metal3 metal4 [expr {$xvi-$wV/2}] [expr {$yv-$wV/2}] [expr {$xvi+$wV/2}] [expr {$yv+$wV/2}]
     wire metal3 [list $xss $ys $xl $ys] -width $wS
     _top_vias metal3 metal4 [expr {$xss-$wS/2}] [expr {$ys-$wS/2}] [expr {$xss+$wS/2}] [expr {$ys+$wS/2}]
     lassign [_tpin clk.clk] cx cy
-    set ytop [expr {$Yt + max([_tH bgr],[_tH preg])}]
+    set ytop [expr {$Yt + [_tH bgr]}]
     wire metal3 [list $cx $cy $cx $ytop] -width 1.0
     _tvcheck $name $vsegs
     # channel tracks

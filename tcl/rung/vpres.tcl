@@ -1,8 +1,9 @@
-# tcl/rung/vpres.tcl -- the second vp reservoir `vpres` (spice/vpres.sp.tpl).
+# tcl/rung/vpres.tcl -- lift's vp reservoir `vpres` (spice/vpres.sp.tpl).
 #
-#   rung::vpres NAME ?-cols 3? ?-rows 3? ?-cap_um 40x40? ?-outdir build/mag? ?-spicedir dir?
+#   rung::vpres NAME ?-n 5? ?-cols 3? ?-rows 2? ?-cap_um 40x40? ?-outdir build/mag? ?-spicedir dir?
 #
-# A cols x rows grid of the pump's stacked MiM footprint leaf (mag/leaf/mimstk_<W>x<L>),
+# n footprints of the pump's stacked MiM leaf (mag/leaf/mimstk_<W>x<L>) in cols columns, each
+# filled bottom up to rows (the last column may be partly filled; rung::size_vpres checks),
 # abutted: the met3 plates (CB) merge into one plane, the met5 frames (CT) into one grid,
 # and the met4 tabs of one column meet, so each column's middle plates (T) are one net.
 #   - vp : a met4 bar under the grid joins the bottom tabs of the columns (port vp on it);
@@ -14,9 +15,9 @@ namespace eval rung {}
 
 proc rung::vpres_plan {name args} {
     variable leafdir
-    set o [opts "vpres $name" {cols 3 rows 3 cap_um 40x40 outdir "" spicedir ""} $args]
+    set o [opts "vpres $name" {n 5 cols 3 rows 2 cap_um 40x40 outdir "" spicedir ""} $args]
     if {![_netname_ok $name]} {error "vpres: bad cell name '$name'"}
-    set sz [size_vpres -cols [dict get $o cols] -rows [dict get $o rows] -cap_um [dict get $o cap_um]]
+    set sz [size_vpres -n [dict get $o n] -cols [dict get $o cols] -rows [dict get $o rows] -cap_um [dict get $o cap_um]]
     set leaf mimstk_[dict get $sz cap_w]x[dict get $sz cap_l]
     if {![file exists [file join $leafdir $leaf.mag]]} {error "vpres $name: -cap_um [dict get $o cap_um] has no footprint leaf $leaf.mag"}
     dict set o leaf $leaf
@@ -48,8 +49,9 @@ proc rung::vpres {name args} {
     if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
     load $name -force
     lnet_reset $name
+    set k 0
     for {set c 0} {$c < $cols} {incr c} {
-        for {set r 0} {$r < $rows} {incr r} {
+        for {set r 0} {$r < $rows && $k < $n} {incr r; incr k} {
             inst $leaf [snap [expr {$c*$fw - $lx0}]] [snap [expr {$y0 + $r*$fh - $ly0}]] -name C${r}_$c -nets {T vp CB vss CT vss}
         }
         set xc [snap [expr {$c*$fw + $xt}]]
@@ -64,7 +66,7 @@ proc rung::vpres {name args} {
     set f [save_cell [file join $outdir $name]]
     set net [lnet_write $name {*}[expr {$spicedir ne "" ? [list [file join $spicedir $name.spice]] : {}}] -ports {vp vss}]
     set W [expr {$cols*$fw}]; set H [expr {$y0 + $rows*$fh}]
-    set info [dict create cell $name mag $f spice $net n_fp [expr {$cols*$rows}] \
+    set info [dict create cell $name mag $f spice $net n_fp $n \
         size_um [list [format %.2f $W] [format %.2f $H]] ms [expr {[::tcl::clock::milliseconds]-$t0}]]
     puts "vpres $name: $info"
     return $info

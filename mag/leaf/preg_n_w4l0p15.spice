@@ -1,4 +1,0 @@
-* mag/leaf/preg_n_w4l0p15.spice -- schematic of mag/leaf/preg_n_w4l0p15.mag (scripts/leaf/mk_preg_n_w4l0p15.tcl, preg_lib.tcl)
-.subckt preg_n_w4l0p15 D G S B
-XM1 D G S B sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 mult=1 m=1
-.ends

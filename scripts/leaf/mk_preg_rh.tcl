@@ -1,4 +1,0 @@
-# scripts/leaf/mk_preg_rh.tcl -- mag/leaf/preg_rh.mag (+ .spice), pump regulator leaf (preg_lib.tcl: rung::preg_leaves)
-source [file join [file dirname [file normalize [info script]]] preg_lib.tcl]
-rung::draw_preg_leaf preg_rh
-quit -noprompt

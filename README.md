@@ -13,7 +13,7 @@ make setup     # checks the tools (magic, netgen, ngspice, klayout, xschem, open
                # convert, make) and the kit $PDK_ROOT/$PDK, naming each one missing; writes nothing (not even
                # build/) unless all are there. .ci/run (CI) first installs the Debian packages make, tcl,
                # tcllib, imagemagick when one is missing (apt-get, as root), then runs this and make test.
-make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, preg1, pctl1, clk1, vpres1,
+make           # main job: build the layout (scripts/build.tcl: cp5, cp5d, ldo45, bgr1, pctl1, clk1, vpres1,
                # the top lift and liftd, lift around the Dickson pump), DRC (Magic drc(full) + KLayout)
                # and sign-off LVS of lift (flat, against the simulated build/spice), every bench at
                # tt/27 C/1.8 V with the 200-draw fixed-seed MC, the spec table
@@ -46,14 +46,16 @@ One list holds every figure of `spec/spec.txt` that the design does not meet yet
 prints it, and nothing else is skipped, waived or non-gating. Today:
 
 ```
-UNMET LIST (spec/unmet.txt): 3 figure(s) not yet met
+UNMET LIST (spec/unmet.txt): 4 figure(s) not yet met
   row        ours (brief)     measured               issue   where
-  area       <= 0.12 mm2      0.1908 mm2             #18     lift layout bounding box 478.68 x 398.58 um (every point, every tag)
-             brief: <= 0.12 mm2; cause: large empty regions and channels; two MiM reservoirs (pump vp, vpres1) held only to tame the pump's burst regulation (issues 16, 17, 18; docs/area.md)
-  mc         <= 2 %           2.08 % (make mc, 200 runs); 2.23 % (CI, 200 runs) #19     tt_27_1.8, no load, untrimmed VOUT: make mc RUNS=200 (docs/mc_report.md), and CI's vout_mc (200 draws, seed 20261216) in the spec table
+  area       <= 0.12 mm2      0.1764 mm2             #38     lift layout bounding box 398.68 x 442.58 um (every point, every tag)
+             brief: <= 0.12 mm2; cause: the blocks alone sum to about 0.14 mm2 (bgr1 0.050, cp5 0.028, ldo45 0.027, pctl1 0.018); the channel runs over the taller of pump and regulator, with empty room over the pump and over clk1 (docs/area.md)
+  mc         <= 2 %           2.08 % (make mc, 200 runs); 2.23 % (CI, 200 runs) #41     tt_27_1.8, no load, untrimmed VOUT: make mc RUNS=200 (docs/mc_report.md), and CI's vout_mc (200 draws, seed 20261216) in the spec table
              brief: 4.5 V +-2 % (matching); cause: VREF mismatch (about 8 mV x 3.75 on VOUT) with no trim in hardware: lift has 4 pins and r2_trim fixed in the layout
-  oxide_1v8  <= 1.95 V        2.028 V (schematic), 2.027 V (CI post-layout set) #16     ff_-40_1.98, lift_tran 100 uA: xclk.xn13 gs (clock driver phi1 output stage, gate node c1)
-             brief: <= 5.5 V (all oxide); cause: VIN max 1.98 V (the brief's 1.8 V +-10 %) is itself above the kit's 1.95 V for 1.8 V devices, and the clock driver's XN12/XP12 edge kicks c1 about 50 mV above VIN for 0.1 ns (docs/hand_analysis.md section 5); the kick goes with the clock drive redesign of issue 16, the VIN part needs the user's decision (1.8 V cells at VIN <= 1.95 V, or the VIN-domain drivers in 5 V devices)
+  oxide_1v8  <= 1.95 V        2.026 V (schematic), 2.024 V (CI post-layout set), 2.007 V (whole extracted lift) #34     ff_-40_1.98, lift_tran 100 uA: the clock driver's phi1 output stage (gate node c1)
+             brief: <= 5.5 V (all oxide); cause: VIN max 1.98 V (the brief's 1.8 V +-10 %) is itself above the kit's 1.95 V for 1.8 V devices, and the clock driver's XN12/XP12 edge kicks c1 about 50 mV above its supply for 0.1 ns (docs/hand_analysis.md section 5); its enable is tied to VIN; needs the user's decision (1.8 V cells at VIN <= 1.95 V, or the VIN-domain drivers in 5 V devices)
+  overshoot  <= 4.59 V        ss 4.705 V, sf 4.677 V (schematic); ss 4.724 V (CI post-layout set); ss 4.711 V, sf 4.662 V (whole extracted lift, docs/signoff.md) #29     lift_tran 100 uA, the start-up peak (the release peaks are 4.507-4.579 V)
+             brief: 4.5 V +-2 % (VOUT); cause: at VIN 1.62 V with 100 uA the pump runs at full drive while vp rises (0.35 V/us) and the LDO is in dropout, its pass gate near 0.2 V; when vp passes about 4.8 V the LDO's error amplifier takes about 1 us to pull the gate back and vout follows vp for that time. Two slower RC soft starts were run (tau 7.6 and 10 us): sf still peaked at 4.62 and 4.59 V, and vp had not settled in the window (docs/hand_pump.md section 10.8); issue 29 item 3 (a soft start that holds)
 ```
 
 How to read it: each row names the spec row, our limit and the brief's figure (both from
@@ -91,8 +93,8 @@ Layout:
 | `make lvs-layout CELL=cp5` | quick hierarchical check against the netlist the generator wrote (`build/spice_layout`); `make lvs CELL=.. REF=.. [REFCELL=.. FLAT=1]` against any netlist |
 | `make pex CELL=cp5` | C extraction (flat) into `build/pex/` |
 | `make lrc CELL=cp5 BLOCK='[CM]*'` | our layout rule check: closed guard ring around the pump |
-| `make pump-layout-test`, `make ldo-layout-test`, `bgr-`, `preg-`, `pctl-`, `clk-`, `top-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
-| `make pctl-rail [PCTL_POINTS=..]` | the rail of issue 16 before it is lift: bgr, the linear regulator `pumpctl`, the clock driver on its supply, the pump, the LDO (`bench/pctl_rail.sp`, schematic; ~8 min of one core per point, not in CI); `docs/hand_pump.md` section 10 |
+| `make pump-layout-test`, `make ldo-layout-test`, `bgr-`, `pctl-`, `clk-`, `top-layout-test` | the block's DRC/LVS/PEX, a parameter sweep subset, bad options refused, planted layout faults caught |
+| `make pctl-rail [PCTL_POINTS=..]`, `make rail-compare` | lift's rail with its blocks instanced in the bench (not through the lift subckt), load 5 -> 100 -> 5 uA (release in 100 ns): bgr, the linear regulator `pumpctl`, the clock driver on its supply, the pump, vpres, the LDO (`bench/pctl_rail.sp`, schematic; ~2 min of one core per point); `make rail-compare` (CI, at tt) holds lift_tran's ripple_pp and overshoot figures to it (`scripts/rail_compare.tcl`, tolerances and measured agreement in the script); `docs/hand_pump.md` section 10 |
 | `make leaf-drc leaf-lvs` | every hand-drawn leaf in `mag/leaf/`, DRC 0 and LVS against its own `.spice` |
 
 `make drc`, `make lvs`, `make pex` with no CELL act on `lift`.
@@ -102,13 +104,13 @@ The layout flow is described in `docs/LAYOUT.md`.
 
 | folder | holds |
 |---|---|
-| `spice/` | one SPICE template per block (`bgr`, `pumpreg`, `pumpctl`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
-| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area; refuses an unknown subcircuit), `oxide.tcl` (MOS oxide classes 5v/1v8, their limits and source), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpreg_lay.tcl`, `pumpctl_lay.tcl` (the linear pump regulator of issue 16, not yet in lift), `clkdrv_lay.tcl`, `vpres.tcl` (the second vp reservoir, MiM over the bandgap's rows) and `top.tcl` |
+| `spice/` | one SPICE template per block (`bgr`, `pumpctl`, `clkdrv`, `pump_dickson`, `pump_xcoupled`, `ldo`, `vpres`, `lift`); sizes are `@key@` placeholders |
+| `tcl/rung/` | `design.tcl` (system numbers), `size_<blk>.tcl` (sizing procs), `netlist.tcl` (render), `flat.tcl` (flattener for the oxide scan and area; refuses an unknown subcircuit), `oxide.tcl` (MOS oxide classes 5v/1v8, their limits and source), `stamp.tcl` (tool/PDK versions); the layout generators `pump.tcl`, `ldo.tcl`, `bgr_lay.tcl`, `pumpctl_lay.tcl` (the linear pump regulator of issue 16), `clkdrv_lay.tcl`, `vpres.tcl` (vp's reservoir, MiM over the bandgap's rows) and `top.tcl` |
 | `bench/` | ngspice control decks (`*.sp`), the runner `run.tcl` (one point; oxide scan per class: `ox5v_max`/`ox5v_where`, `ox1v8_max`/`ox1v8_where`; results file), `plan.tcl` (which runs), `area.tcl` |
 | `spec/` | `spec.txt` (the table: brief figure, our limit, sense, reason; the CI `points:`), `unmet.txt` (the one list of figures not yet met), `check.tcl` (tclsh checker), `unmet.tcl` (prints the list; `-release 1` refuses), `brief.tcl` (holds the table against the brief and against what CI runs) |
 | `faults/` | planted faults (`sch_*.tcl` on the schematic netlists, `pex_*.tcl` on the post-layout set, `layout_plant.tcl` on layout copies) and their runners |
 | `docs/` | `hand_analysis.md` (system) with `hand_*.md` per block, `PORTING.md` |
-| `tests/` | `run.tcl` runs every `t_*.tcl` (each sources `lib.tcl`): `t_mech` (mechanism), `t_spec` (every spec row's edges, result kinds, the unmet list), `t_brief` (the table against the brief), `t_oxide` (oxide classes, a real ngspice scan), `t_layout` (each layout gate, DRC Magic/KLayout, LVS, LRC, with a just-past case that must fail and a just-inside one that must pass, from real tool output), `t_runs` (the parallel runner of the bench steps: a failed run fails the step, bad calls refused), `t_pctl` (the linear pump regulator's sizing and its generator's checks before drawing); `cases/` (inputs we wrote: sweeps, layout demos, checker cases, `layout_gates/`), `fixtures/` (inputs from elsewhere: `BRIEF.md`, a byte copy of `../shared/BRIEF.md`) |
+| `tests/` | `run.tcl` runs every `t_*.tcl` (each sources `lib.tcl`): `t_mech` (mechanism), `t_spec` (every spec row's edges, result kinds, the unmet list), `t_brief` (the table against the brief), `t_oxide` (oxide classes, a real ngspice scan), `t_layout` (each layout gate, DRC Magic/KLayout, LVS, LRC, with a just-past case that must fail and a just-inside one that must pass, from real tool output), `t_runs` (the parallel runner of the bench steps: a failed run fails the step, bad calls refused), `t_pctl` (the linear pump regulator's sizing and its generator's checks before drawing); `t_rail` (scripts/rail_compare.tcl, the rail bench against lift_tran for ripple_pp and overshoot, on committed results in `tests/cases/rail/`); `cases/` (inputs we wrote: sweeps, layout demos, checker cases, `layout_gates/`), `fixtures/` (inputs from elsewhere: `BRIEF.md`, a byte copy of `../shared/BRIEF.md`) |
 | `mag/leaf/` | hand-drawn Magic leaves, one `.mag` each with its `.spice`; `scripts/leaf/mk_<leaf>.tcl` drew each once |
 | `mk/` | make fragments for the layout flow (included by the Makefile) |
 | `build/` | everything generated (ignored by git) |

@@ -338,14 +338,17 @@ The 4 bad cases are refused with the expected text and write no file:
 - **Routing.** Spines and channels are in plain metal. No shielding of vref/fb from pg or the supply was done.
 - **Not in the top level yet.** The LDO is not yet placed in `rung::top`.
 
-## Second vp reservoir `vpres` (milestone 4, session 6)
+## The vp reservoir `vpres` (milestone 4, session 6; cut to 5 footprints in issue 16)
 
-`rung::vpres NAME ?-cols 3? ?-rows 3? ?-cap_um 40x40?` (`tcl/rung/vpres.tcl`, sizes from
+`rung::vpres NAME ?-n 5? ?-cols 3? ?-rows 2? ?-cap_um 40x40?` (`tcl/rung/vpres.tcl`, sizes from
 `rung::size_vpres`, schematic `spice/vpres.sp.tpl`) tiles the pump's stacked MiM footprint
-leaf `mimstk_40x40` by abutment: the met3 plates merge (vss), the met5 frames merge (vss),
+leaf `mimstk_40x40` by abutment, n footprints in cols columns filled bottom up (the last
+column may be part full): the met3 plates merge (vss), the met5 frames merge (vss),
 and the met4 tabs of each column meet (vp). A met4 bar under the grid joins the columns
 (port vp); a met3 + met5 patch under the last column, right of its tab, carries the
-met3-met5 stack (port vss). No device, so no guard ring of its own.
+met3-met5 stack (port vss). No device, so no guard ring of its own. Since issue 16 it is
+vp's only reservoir (5 footprints, 126 x 88 um; it was 9 beside the pump's own 10): the pump
+cells cp5 and cp5d are drawn with `-cres_fp 0`, and end just right of their last stage.
 
 `rung::top ... -res vpres1` lays it at bgr1's lower-left corner, over rows routed on
 met1/met2 only, and drops vp and vss in met4 to their channel tracks. Before drawing it
@@ -357,17 +360,36 @@ hierarchical and, for sign-off, flat against `lift` of `build/spice` (`make lvs`
 
 `rung::pumpctl pctl1` (tcl/rung/pumpctl_lay.tcl, options `-ms_row 20 -cd_row 6`, checked before
 drawing by `rung::pumpctl_check`, tests/t_pctl.tcl) places the leaves of spice/pumpctl.sp.tpl
-with the LDO's row placer and channel router (place_ldo.tcl), as `rung::pumpreg` does:
+with the LDO's row placer and channel router (place_ldo.tcl):
 row 0 the nfets (bias diode, 8 tail units, the pair M1 M2 M2 M1), then the pfets (the lvt
 mirror M3 M4 M4 M3 and the pass device Ms, 40 leaves of pfet W8/L0.15 in rows of 20), the
 nfet-gate capacitors (Cd on vdrv, Css on the soft-start node) in rows of 6, and the resistor
 row (Rss, Rbias, Rz, the pair's degeneration Rs1 Rs2, Rb, Rt). Cc (MiM 74.7 x 60 um, 9 pF:
 60 um long so that its footprint fits the resistor row's height) sits over the resistor row,
 top plate on the oz spine through a met3 feed line under it, bottom plate in met3 to the vdd
-spine. New leaves (scripts/leaf/preg_lib.tcl, whose MiM leaf now takes W x L): preg_p_w8l0p15,
-preg_n_w10l10, preg_rz (2 x 14.165 um), preg_rs (2 x 1.95 um), preg_rss (18 x 60.35 um),
-preg_cc. pctl1 is 108.58 x 166.58 um (0.0181 mm2), DRC 0 on both
-decks, LVS clean against its layout netlist and, flat, against build/spice pumpctl, its
-guard ring closed (`make pctl-layout-test`, ~20 s). Not in lift yet: the swap is issue 16's
-second step, and there pctl1 replaces preg1 (76.58 x 122.58 um) and the reservoirs shrink
-(docs/hand_pump.md section 10).
+spine. Leaves: scripts/leaf/preg_lib.tcl (mag/leaf/preg_*; the burst comparator `pumpreg`,
+preg1, and the 14 leaves only it used were removed in issue 16). pctl1 is 108.58 x 166.58 um
+(0.0181 mm2), DRC 0 on both decks, LVS clean against its layout netlist and, flat, against
+build/spice pumpctl, its guard ring closed (`make pctl-layout-test`, ~20 s). Other shapes
+tried for lift's floorplan (`-ms_row/-cd_row`): 150.58 x 152.58 um (30/10, 24/10, 20/10),
+176.58 x 136.58 and 176.58 x 152.58 um (44/10, 40/10, 40/6); none fits the 142 um beside
+the pump, so lift keeps the default.
+
+## lift with the linear regulator (issue 16, session 11)
+
+`rung::top lift cp5 ldo45` (`-ctl pctl1 -res vpres1` by default) wires spice/lift.sp.tpl:
+`Xctl vp vref vdrv vin vss pumpctl` and `Xclk clk vin phi1 phi2 vdrv vss clkdrv` (the clock
+driver's supply is the regulator's output, its enable is vin). Floorplan:
+- bottom row: cp5 (222.58 x 124.58 um without its reservoir), the vp riser, then pctl1 turned
+  upside down (`ud`) so that its met4 spine ends face up to the channel; the channel runs over
+  the taller of the two (pctl1, 166.58 um), leaving 42 um of empty height over the pump;
+- top row: ldo45 with clk1 over it (turned 180 degrees), bgr1 with vpres1 over its lower rows,
+  the vref riser;
+- left column: the vdrv riser (3 um, top_vin_w: it carries the clock driver's supply current)
+  from the clk1 vdd junction track down to the vdrv channel track; the vss and vin rails; the
+  vin rail now rises over clk1 to take its en; the two phi risers.
+
+lift is 398.68 x 442.58 um = 0.1764 mm2 (was 478.68 x 398.58 = 0.1908), liftd (the Dickson
+rail) 398.68 x 476.58 = 0.1900 mm2 (was 0.2262). `make build`, `make drc CELL=lift|liftd`,
+`make lvs CELL=lift|liftd|cp5|vpres1` on 2026-12-17 (session 11): DRC 0 on both decks, LVS
+clean (flat, against build/spice).

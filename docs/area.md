@@ -1,7 +1,7 @@
 # Area of `lift`: where it stands, and what the 0.12 mm² row needs
 
 The area row is the lift layout's bounding box (`bench/area_layout.tcl`), against the
-brief's ≤ 0.12 mm². It is the one post-layout row that still fails.
+brief's ≤ 0.12 mm². It fails; spec/unmet.txt lists it with every other row not met.
 
 ## Session 5: 0.2389 → 0.1908 mm²
 
@@ -20,6 +20,27 @@ brief's ≤ 0.12 mm². It is the one post-layout row that still fails.
   rails, and both phi risers.
   - The pump and the top row start right of that column.
   - clk sits over the LDO, turned 180°, so that its phi pins face the risers.
+
+## Issue 16 (session 11): 0.1908 → 0.1764 mm²
+
+The linear pump regulator (pctl1) replaces the burst comparator (preg1), and the reservoirs
+that only tamed the bursts are cut: the pump's own 10 footprints go, vpres1 over the bandgap
+goes from 9 to 5 footprints and is vp's only reservoir (0.0088 mm² of footprint, over bgr1's
+rows, so no area of its own).
+
+| block | before | after |
+|---|---|---|
+| cp5 | 430.58 × 124.58 µm (0.0536 mm²) | 222.58 × 124.58 µm (0.0277 mm²) |
+| regulator | preg1 76.58 × 122.58 µm (0.0094 mm²) | pctl1 108.58 × 166.58 µm (0.0181 mm²) |
+| vpres1 | 9 footprints, 126 × 130 µm, over bgr1 | 5 footprints, 126 × 88 µm, over bgr1 |
+| lift | 478.68 × 398.58 µm = 0.1908 mm² | 398.68 × 442.58 µm = **0.1764 mm²** |
+| liftd | 476.68 × 474.58 µm = 0.2262 mm² | 398.68 × 476.58 µm = 0.1900 mm² |
+
+pctl1 sits in the bottom row right of the pump, turned upside down so that its pins face the
+channel; the channel runs over the taller of the two (pctl1), which leaves 42 µm of empty
+height over the pump. The top row (ldo45 with clk1, bgr1) sets the width. Other pctl1 shapes
+(docs/LAYOUT.md) are wider than the 142 µm beside the pump. Measured by `make build` on
+2026-12-17 (session 11); the dense floorplan is issue 38.
 
 ## Blocks (drawn, session 5)
 

@@ -17,9 +17,9 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
  VIN 1.62..1.98 V ──┬──────────────┬───────────────┬──────────────┐
                     │              │               │              │
                  bgr (1.2 V,    clkdrv (1.8 V   pump (5 V         │
-                 RC filtered)   devices, gated)  devices, N stages)│
-                    │ vref   en ──┤ phi1/phi2 ───┤                │
-                    │        pumpreg ◄── vp ─────┴─► ldo (5 V devices) ──► vout 4.5 V
+                 RC filtered)   devices,         devices, N stages)│
+                    │ vref  vdrv ─┤ supply = vdrv)  │                │
+                    │        pumpctl ◄── vp ─────┴─► ldo (5 V devices) ──► vout 4.5 V
                     └───────────────────────────────► vref
  CLK pin (20 MHz, 0/VIN) ──► clkdrv
 ```
@@ -35,16 +35,20 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
   losses at 1.62 V/ss/125 C: measured 6.21 V at 130 uA with the regulation off, against the
   4.9 V the LDO needs, which also let the clock driver be sized for 8 ns edges instead of
   3 ns (a third of its width).
-* **Pump output bounded by clock gating.** An unloaded N-stage pump tends to (N+1)*VIN:
-  for N = 5 at 1.98 V that is 11.9 V (9.6 V measured at ss, no load, regulation off), far
-  above the 5.5 V oxide limit. The regulator `pumpreg` divides vp down and compares it with
+* **Pump output bounded by its clock amplitude (since issue 16).** An unloaded N-stage pump
+  tends to (N+1)*VIN: for N = 5 at 1.98 V that is 11.9 V (9.6 V measured at ss, no load,
+  regulation off), far above the 5.5 V oxide limit. Since issue 16 the linear regulator
+  `pumpctl` sets the clock driver's supply vdrv (a PMOS from VIN) so that vp = vp_set, with no
+  bursts: docs/hand_pump.md section 10 (analysis, loop, soft start, lift results). The rest of
+  this bullet and the next describe the burst comparator `pumpreg` of milestones 1-4, removed
+  in issue 16, and are kept as that design's record. It divided vp down and compared it with
   vref; below vp_set = 5.1 V it lets the clock through, above it stops both phases (phi1 low,
   phi2 high: the cross-coupled pair then holds its charge without conducting backwards).
   The peak vp is vp_set + hysteresis (32 mV) + the charge of the cycles that pass during the
   comparator delay (measured 10-16 ns, taken as 30 ns in the reservoir sizing: 10 stacked
   footprints, 64.5 pF). Measured peak over the whole start-up and steady state:
   **5.28 V** (tt, 0 and 100 uA), 5.28 V (ss), 5.25 V (ff) -- 0.22 V below the oxide limit.
-* **Soft start.** At power-up vref is still rising (the reference's RC filter is
+* **Soft start (burst design).** At power-up vref is still rising (the reference's RC filter is
   precharged by a replica branch for its first ~50 us). A first version forced en high
   while vref < 0.5 V and the pump ran to 9.8 V before vref arrived (measured: oxide scan
   7.9 V on the LDO's bias device). The regulator's start override is now gated by the
@@ -54,8 +58,9 @@ brief row between the blocks, and the reason for every limit in `spec/spec.txt`.
   regulator, i.e. a second LDO); a shunt clamp (burns the full pump current at no load).
 * **Why vp_set = 5.1 V.** The LDO needs vp >= 4.5 V + dropout. Dropout is held to
   <= 0.40 V (brief), designed to <= 0.30 V at ss/125 C/100 uA; 5.1 V leaves 0.3 V for the
-  regulator's lower hysteresis edge and the burst ripple. Upper side: 5.1 + 0.2 V
-  (hysteresis + overshoot) <= 5.3 V < 5.5 V.
+  regulator's droop on a load step (with the burst comparator: its lower hysteresis edge
+  and the burst ripple). Upper side: vp's start-up and load-release peaks (5.3-5.5 V on the
+  schematic lift, docs/hand_pump.md section 10.8) stay below 5.5 V.
 * **Reference from VIN.** The bandgap runs from the 1.8 V supply, which exists before the
   pump does: the regulator needs vref to start, and the pump's output cannot supply its own
   reference at start-up. The regulator is built so that en is high while vref is still
@@ -103,7 +108,9 @@ precise measurement condition, which the table's note column states:
 
 * **Ripple at the clock fundamental** is measured as twice the amplitude of the fclk
   Fourier component of vout over the last 40 clock periods of the whole-block transient
-  (the total p-p, which also holds the slower regulation bursts, is reported beside it).
+  (the total p-p over the same window, all frequencies, is our row `ripple_pp`, added in
+  issue 16 with the same 2 mV limit; our row `overshoot` holds vout's start-up and
+  load-release peak to the top of the VOUT window, 4.59 V).
 * **Load step** is 5 -> 100 uA with a 100 ns edge (the brief gives no edge; 100 ns is
   faster than any bias change of a tuning switch).
 * **Dropout** is vp - vout at the vp where vout has fallen 1 % below its value at vp = 5.1 V.

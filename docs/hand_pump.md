@@ -475,7 +475,11 @@ degenerates the pair instead of lowering the gain through the tail (10.4).
 ### 10.7 Rail results
 
 bench/pctl_rail.sp: bgr, pumpctl, clkdrv on vdrv, pump, LDO; load 5 uA, 100 uA from 30 to
-40 us, 5 uA after; windows of 2 us (28-30, 38-40, 48-50 us). Figures of the final design.
+40 us, 5 uA after; windows of 2 us (28-30, 38-40, 48-50 us). Figures of the final design, run
+in session 10 on the bench as it was then (the pump's own reservoir, an abrupt release step).
+Since session 11 the bench has vpres in place of the pump's reservoir and a 100 ns release
+edge, and `make rail-compare` (CI, at tt) holds lift_tran's ripple_pp and overshoot figures to
+it (scripts/rail_compare.tcl).
 
 **Post-layout**: extracted pctl1, cp5 (with its 10 reservoir footprints, 64.5 pF) and ldo45,
 schematic bgr and clkdrv (build/spice_pex, `make pex-netlists`, then run.tcl -bench pctl_rail
@@ -521,3 +525,81 @@ hardly move.
 
 The first cut (non-degenerated pair, Rz 40 k, Cc 6 pF) gave within a few mV the same
 schematic figures as these, and oscillated on the extracted set (10.4).
+
+### 10.8 In lift (issue 16, second step, session 11)
+
+**What changed.** lift's netlist (spice/lift.sp.tpl) takes `Xctl vp vref vdrv vin vss pumpctl`
+and `Xclk clk vin phi1 phi2 vdrv vss clkdrv`: the clock driver's supply is the regulator's
+output, its enable is vin. The burst comparator pumpreg (preg1) is removed with its template,
+sizing, generator, bench and the 14 leaves only it used. The reservoirs are cut:
+
+| step | vp reservoir (stacked 40 x 40 footprints) | footprint area | worst vout p-p | worst vp p-p | run |
+|---|---|---|---|---|---|
+| burst comparator (until session 10) | pump 10 + vpres1 9 = 19 (122.5 pF) | 0.0335 mm2 | 10.3-27.1 mV | 76-106 mV | docs/signoff.md of session 9, whole extracted lift |
+| linear loop, the pump's own reservoir | pump 10 (64.5 pF) | 0.0176 mm2 | 0.53 mV | 1.6 mV | 10.7, extracted pctl1 + cp5 + ldo45, rail bench |
+| linear loop, half the reservoir | 5 (32 pF) | 0.0088 mm2 | 0.48 mV | 2.2 mV | 10.7, schematic rail bench |
+| **lift, this design** | **vpres1 5 (32 pF), the pump none** | **0.0088 mm2** | **0.38 mV** | **1.5 mV at 0 uA, 13.7 mV at 100 uA** | schematic lift_tran, five points below (vp p-p at the three CI points) |
+
+(The rail bench rows' vp p-p is at 5 uA; at 100 uA the pump's 40 MHz charge packets into 32 pF
+give 11-14 mV, which the LDO rejects at 40 MHz: vout p-p stays <= 0.38 mV. The 0.48-0.53 mV of
+the rail rows leave out the sf -40 C load-step tail, 10.7's footnote; lift_tran's window sits
+at a steady load.) The pump keeps no reservoir
+of its own (`rung::size_pump -cres_fp 0`, the default): the one reservoir is vpres1 over the
+bandgap's rows, which costs no area; the pump loses its 5 reservoir columns (430.58 -> 222.58
+um). lift goes from 0.1908 to 0.1764 mm2 (docs/area.md).
+
+**Schematic lift_tran at the five points** (`tclsh bench/run.tcl -bench lift_tran ...` on
+build/spice, 2026-12-17, working tree of session 11 before its first commit; the release at
+100 uA is 100 -> 5 uA in 100 ns at 50 us):
+
+| point | load | vout | ripple_pp | t_startup | vp_avg | vp peak | vout peak: start-up / release |
+|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 0 / 100 uA | 4.5015 / 4.4975 V | 0.037 / 0.096 mV | 17.6 / 17.5 us | 5.120 / 5.100 V | 5.21 / 5.50 V | 4.520 / 4.517, 4.542 V |
+| ss 125 C 1.62 V | 0 / 100 uA | 4.4749 / 4.4677 | 0.056 / 0.121 | 20.6 / 22.2 | 5.113 / 5.076 | 5.37 / 5.39 | 4.490 / **4.705**, 4.538 |
+| ff -40 C 1.98 V | 0 / 100 uA | 4.4928 / 4.4901 | 0.043 / 0.098 | 16.2 / 16.0 | 5.106 / 5.088 | 5.11 / 5.29 | 4.510 / 4.508, 4.519 |
+| sf -40 C 1.62 V | 0 / 100 uA | 4.4787 / 4.4761 | 0.032 / 0.189 | 23.2 / 27.1 | 5.083 / 5.041 | 5.10 / 5.33 | 4.524 / **4.677**, 4.507 |
+| fs 125 C 1.98 V | 0 / 100 uA | 4.4640 / 4.4563 | 0.343 / 0.379 | 17.1 / 17.1 | 5.315 / 5.092 | 5.34 / 5.41 | 4.513 / 4.507, 4.521 |
+
+**On the whole extracted lift** (`make pex-netlists-lift`, then `tclsh scripts/signoff.tcl -tag
+signoff -netlists build/spice_pex_lift -jobs 4 -points "tt_27_1.8 ss_125_1.62 ff_-40_1.98
+sf_-40_1.62 fs_125_1.98"`, 2026-12-17, the working tree committed as this session's first
+commit; docs/signoff.md has the table and the rail detail): vout p-p in the settled window
+0.055-0.505 mV (fs 125 C at 100 uA the largest), vp p-p 2.1-3.2 mV at 0 uA and 7.7-28.8 mV at
+100 uA, start-up to 99 % 15.8-34.5 us, the release peaks 4.537-4.579 V (tt 4.575 V and ss
+4.579 V: the extracted LDO's own release overshoot, 11-15 mV below the limit; issue 28 takes up
+the LDO's ringing), the start-up peaks 4.49-4.52 V except at VIN 1.62 V and 100 uA: **4.711 V**
+(ss 125 C) and **4.662 V** (sf -40 C). Every brief row passes on it except the area.
+
+**The start-up overshoot at VIN 1.62 V and 100 uA** (the rail bench of 10.7 started at 5 uA
+and did not show it). Waveform at ss 125 C (schematic, the same run with vout, vp, vref, vdrv
+and the LDO's fb and pg written out):
+- the bandgap is slow to start at ss 125 C: vref passes 1 V only at 11 us;
+- from 12.5 us the pump runs at full drive (vdrv = 1.57-1.62 V, at VIN) and vp rises at about
+  0.35 V/us; the LDO is in dropout, its pass gate pg at 0.15-0.5 V, vout = vp - 0.35 V;
+- at 22.4 us vout passes 4.49 V (vp 4.80 V); pg needs about 1 us to rise to 3.3 V, and vout
+  follows vp up to **4.70 V** at 23.2 us; as the pass device closes, vp's load drops and vp
+  jumps 5.02 -> 5.34 V, then settles.
+
+The pump cannot follow the soft start here: at 100 uA it delivers about 45 uA more than the
+load and the LDO, into vp's 32 pF plus the LDO's output capacitance (the LDO passes vp's rise
+to vout in dropout). The overshoot is the LDO's recovery from dropout while vp still rises
+at the pump's full-drive rate. Slower RC soft starts were run (schematic lift_tran at 100 uA,
+scratch netlists with only Rss and Css changed, 2026-12-17):
+
+| soft start | window | ss 125 C 1.62 V: start-up peak / vout / vp_avg / t_startup | sf -40 C 1.62 V: start-up peak / vout / vp_avg / t_startup |
+|---|---|---|---|
+| Rss 1 Mohm, Css 3.4 pF (tau 3.4 us, this design) | 48-50 us | **4.705** / 4.4677 / 5.076 V / 22.2 us | **4.677** / 4.4761 / 5.041 / 27.1 |
+| Rss 1.5 Mohm, Css 5 pF (7.6 us) | 48-50 us | 4.557 / 4.4554 / 5.043 / 27.4 | **4.622** / 4.4709 / 5.014 / 29.0 |
+| Rss 2 Mohm, Css 5 pF (10 us) | 48-50 us | 4.542 / 4.4448 / 4.979 / 32.7 | 4.589 / 4.4652 / 4.952 / 32.9 |
+| Rss 2 Mohm, Css 6.7 pF (13.4 us) | 78-80 us | 4.500 / **4.4140** / 4.996 / 39.3 | 4.564 / 4.4369 / 4.986 / 38.5 |
+| Rss 2.6 Mohm, Css 5 pF (13.1 us) | 78-80 us | - | 4.567 / 4.4466 / 4.996 / 38.2 |
+
+A slow RC takes the peak under 4.59 V only at a tau where vp's exponential tail is still
+0.1 V short of its final value 60 us after the reference starts, and the LDO, near dropout at
+ss 125 C and 100 uA, loses 50 mV of vout with it (4.414 V against the 4.41 V limit). No RC
+value serves both. What would: a reference ramp that ends crisply (a constant-current ramp
+clamped at vref), so that the pump has caught up before vp reaches the LDO's exit point, or
+an LDO that leaves dropout without the 1 us gate swing (a clamp on its pass gate, or its own
+soft start). Both belong to issue 29 item 3 (a soft start that holds, vout's start-up peak
+<= 4.59 V at every point); the overshoot row is on spec/unmet.txt at ss_125_1.62 and
+sf_-40_1.62 under issue 29 until then.

@@ -1,7 +1,10 @@
 # Hand analysis: bandgap reference (`bgr`) and pump regulator (`pumpreg`)
 
-Files: `spice/bgr.sp.tpl`, `tcl/rung/size_bgr.tcl`, `spice/pumpreg.sp.tpl`,
-`tcl/rung/size_pumpreg.tcl`, benches `bench/bgr.sp`, `bench/bgr_mc.sp`, `bench/pumpreg.sp`.
+Files: `spice/bgr.sp.tpl`, `tcl/rung/size_bgr.tcl`, benches `bench/bgr.sp`, `bench/bgr_mc.sp`.
+The pump regulator `pumpreg` (a burst comparator) was removed in issue 16 with its files
+(`spice/pumpreg.sp.tpl`, `tcl/rung/size_pumpreg.tcl`, `bench/pumpreg.sp`, git history before
+session 11); its sections below are kept as that design's record. lift's pump regulator is now
+`pumpctl`, docs/hand_pump.md section 10.
 All numbers below were measured with ngspice-45 on `libs.tech/combined/sky130.lib.spice` at
 the named corner unless marked "hand". Both blocks run from VIN = 1.62..1.98 V with 1.8 V
 devices only; the only node above VIN is the divider top (vp <= 5.5 V) on poly resistors
