@@ -11,6 +11,9 @@
 # at ss/-40/1.62 but only through a slower start-up (open loop it still gives 5.45 V).
 # Session 5, on the whole extracted lift (build/spice_pex_lift): 4.111 V faulted against
 # 4.491 V unplanted at ss/-40/1.62, 100 uA.
+# Session 11 (issue 16: pctl1, no pump reservoir, vpres 5 footprints), on the whole extracted
+# lift (tclsh faults/run.tcl -files faults/pex_pumpcap_quarter.tcl -netlists
+# build/spice_pex_lift -points ss_-40_1.62): 4.014 V faulted against 4.490 V unplanted.
 variable row load
 variable base pex
 variable points {ss_-40_1.62}

@@ -169,7 +169,7 @@ if {!$complete} {
 }
 # the run that made the figures: command line and the commit of the tree (dirty = uncommitted edits)
 if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "(no git: $commit)" }
-lappend md "Generated [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}] by \`tclsh scripts/signoff.tcl $::argv\` (\`make signoff\` runs it) on commit $commit, tag \`$tag\`."
+lappend md "Generated [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}] by \`tclsh scripts/signoff.tcl $::argv\` (\`make signoff\` runs it) on commit $commit, tag \`$tag\`[expr {$run ? "" : " (-run 0: this report only, from the results already under $sim/$tag; the netlist set's md5 below names what they ran on)"}]."
 lappend md "" "- Tools/PDK: $stamp"
 set nls [lsort [glob -nocomplain -directory $netlists *.spice]]
 set pl [lmap f $nls {

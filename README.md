@@ -29,10 +29,13 @@ make test      # the test suite (what CI runs): unit tests (every gate's edge ca
                # It writes nothing outside build/ (git status stays clean). Every long step prints
                # a line per finished run, "bench 14/61 done: lift_tran tt_27_1.8_100e-6 98.2s ok [3.1 min]"
                # (tcl/rung/runs.tcl), and "..., 3 running" after a minute without one.
-               # Measured: 35.4 min on 2 cores (clean clone of 5a62bb1, taskset -c 0,1, .ci/run with an empty
-               # HOME, 2026-12-17, session 10, 6 simulations on the other cores beside it); 40.1 and 40.2 min
-               # in session 9 (two clones at once beside a 4-core make signoff), which printed identical
-               # spec tables. Ends with the unmet list and "N passed, N failed" (492 checks on 5a62bb1).
+               # Measured: 56.1 min on 2 cores (clean clone of d855dae, taskset -c 0,1, .ci/run with an empty
+               # HOME, 2026-12-17, session 11, a 2-job fault run on other cores for its first 14 min), 616
+               # checks. The longest steps: post-layout benches 19.6 min (lift_tran on the CI set 3.4-5.5 min
+               # each: the linear regulator keeps the pump clocking every cycle, where the burst design
+               # idled), schematic benches + MC 12.8 min, planted faults 11.4 min. 4 min under the 60 min
+               # the brief allows. Before issue 16: 35.4 min (5a62bb1, session 10). Ends with the unmet list
+               # and "N passed, N failed".
 ```
 
 `make test` prints how long each step took and how many checks it ran, then the unmet list
@@ -54,7 +57,7 @@ UNMET LIST (spec/unmet.txt): 4 figure(s) not yet met
              brief: 4.5 V +-2 % (matching); cause: VREF mismatch (about 8 mV x 3.75 on VOUT) with no trim in hardware: lift has 4 pins and r2_trim fixed in the layout
   oxide_1v8  <= 1.95 V        2.026 V (schematic), 2.024 V (CI post-layout set), 2.007 V (whole extracted lift) #34     ff_-40_1.98, lift_tran 100 uA: the clock driver's phi1 output stage (gate node c1)
              brief: <= 5.5 V (all oxide); cause: VIN max 1.98 V (the brief's 1.8 V +-10 %) is itself above the kit's 1.95 V for 1.8 V devices, and the clock driver's XN12/XP12 edge kicks c1 about 50 mV above its supply for 0.1 ns (docs/hand_analysis.md section 5); its enable is tied to VIN; needs the user's decision (1.8 V cells at VIN <= 1.95 V, or the VIN-domain drivers in 5 V devices)
-  overshoot  <= 4.59 V        ss 4.705 V, sf 4.677 V (schematic); ss 4.724 V (CI post-layout set); ss 4.711 V, sf 4.662 V (whole extracted lift, docs/signoff.md) #29     lift_tran 100 uA, the start-up peak (the release peaks are 4.507-4.579 V)
+  overshoot  <= 4.59 V        ss 4.705 V, sf 4.677 V (schematic); ss 4.724 V (CI post-layout set); ss 4.711 V, sf 4.662 V (whole extracted lift, docs/signoff.md); ss -40 C 4.731 V (whole extracted lift, the unplanted run of the pump-cap fault) #29     lift_tran 100 uA, the start-up peak (the release peaks are 4.507-4.579 V)
              brief: 4.5 V +-2 % (VOUT); cause: at VIN 1.62 V with 100 uA the pump runs at full drive while vp rises (0.35 V/us) and the LDO is in dropout, its pass gate near 0.2 V; when vp passes about 4.8 V the LDO's error amplifier takes about 1 us to pull the gate back and vout follows vp for that time. Two slower RC soft starts were run (tau 7.6 and 10 us): sf still peaked at 4.62 and 4.59 V, and vp had not settled in the window (docs/hand_pump.md section 10.8); issue 29 item 3 (a soft start that holds)
 ```
 

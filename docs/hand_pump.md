@@ -568,7 +568,12 @@ commit; docs/signoff.md has the table and the rail detail): vout p-p in the sett
 100 uA, start-up to 99 % 15.8-34.5 us, the release peaks 4.537-4.579 V (tt 4.575 V and ss
 4.579 V: the extracted LDO's own release overshoot, 11-15 mV below the limit; issue 28 takes up
 the LDO's ringing), the start-up peaks 4.49-4.52 V except at VIN 1.62 V and 100 uA: **4.711 V**
-(ss 125 C) and **4.662 V** (sf -40 C). Every brief row passes on it except the area.
+(ss 125 C) and **4.662 V** (sf -40 C); ss -40 C 1.62 V, outside the five points, gave
+**4.731 V** (the unplanted run of the pump-cap fault, below). Every brief row passes on it
+except the area. The pump-cap-quarter fault is caught on this set too: vout 4.014 V at ss
+-40 C 1.62 V, 100 uA, against 4.490 V unplanted (`tclsh faults/run.tcl -files
+faults/pex_pumpcap_quarter.tcl -netlists build/spice_pex_lift -points ss_-40_1.62`); in CI
+every planted fault was caught (`make faults`, part of `make test`).
 
 **The start-up overshoot at VIN 1.62 V and 100 uA** (the rail bench of 10.7 started at 5 uA
 and did not show it). Waveform at ss 125 C (schematic, the same run with vout, vp, vref, vdrv
