@@ -1,6 +1,6 @@
 # rung-lift sign-off
 
-Generated 2026-12-17 12:00 UTC by `tclsh scripts/signoff.tcl -tag signoff -netlists build/spice_pex_lift -points {tt_27_1.8 ss_125_1.62 ff_-40_1.98 sf_-40_1.62 fs_125_1.98} -report docs/signoff.md -run 0` (`make signoff` runs it) on commit d855dae-dirty, tag `signoff` (-run 0: this report only, from the results already under build/sim/signoff; the netlist set's md5 below names what they ran on).
+Generated 2026-12-17 12:58 UTC by `tclsh scripts/signoff.tcl -tag signoff -netlists build/spice_pex_lift -points {tt_27_1.8 ss_125_1.62 ff_-40_1.98 sf_-40_1.62 fs_125_1.98} -report docs/signoff.md -run 0` (`make signoff` runs it) on commit 7363d25, tag `signoff` (-run 0: this report only, from the results already under build/sim/signoff; the netlist set's md5 below names what they ran on).
 
 - Tools/PDK: tools: ngspice-45, magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, tclsh 8.6.16; PDK sky130A (sky130_fd_pr afc63d2) at /opt/pdk
 - Netlist set: `build/spice_pex_lift` -- bgr (extracted), clkdrv (extracted), ldo (extracted), ldo_lg (extracted), lift (extracted), lift_dickson, pump_dickson (extracted), pump_xcoupled (extracted), pumpctl (extracted), vpres
