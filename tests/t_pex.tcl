@@ -2,7 +2,8 @@
 # tests/t_pex.tcl -- rung::pex_canon (tcl/rung/pex_canon.tcl), the canonical order of an
 # extracted netlist (issue 15): tests/cases/pex/canon_in.spice (two subckts, a "+"
 # continuation, a comment, a named instance, an R) must give canon_want.spice, and so must
-# every shuffle of its element units; the result is a fixed point. And bench/run.tcl: a
+# every shuffle of its element units and a capacitor with its nodes the other way round;
+# the result is a fixed point. And bench/run.tcl: a
 # bench with a bottom-plate capacitor {cbp} on the schematic pump and no extracted cp5 to
 # measure the ratio on is a status error before ngspice runs, never a silent 0.
 source [file join [file dirname [info script]] lib.tcl]
@@ -39,6 +40,12 @@ t canon-shuffles {
     list $moved $bad
 } {10 0}
 t canon-fixed-point { expr {[rung::pex_canon $want] eq $want} } 1
+# a capacitor's two nodes in the other order (Magic's order within a pair is not stable):
+# the same canonical text; the input really differs
+t canon-cap-orientation {
+    set sw [string map {"C1 a b 0" "C1 b a 0" "C6 out vss 3f" "C6 vss out 3f"} $in]
+    list [expr {$sw ne $in}] [expr {[rung::pex_canon $sw] eq $want}]
+} {1 1}
 # the content is kept: the same element lines apart from Magic's run numbers
 t canon-same-elements {
     set strip {{t} { lsort [lmap l [split [regsub -all {\n\+} $t { +}] \n] {regsub {^[A-Za-z]\d+ } $l {# }}] }}

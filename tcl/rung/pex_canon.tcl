@@ -10,8 +10,10 @@
 #    (nodes, model, values);
 #  - names that are Magic's run numbers (<letter><digits>) are renumbered in that order,
 #    per kind and subckt, from 0; any other name is kept.
-# Two-terminal C elements keep their node order (Magic's is stable; swapping it would
-# change nothing electrically but would move the text away from Magic's).
+# Two-terminal C elements (one line: name, two nodes, value) get their two nodes in sorted
+# order: Magic's order within a pair is not stable (session 11: 121 of pctl1's 376 caps came
+# out the other way round in one of two extractions of the same layout, and the post-layout
+# start-up moved 17.63 -> 17.61 us); a capacitor is the same either way round.
 # The result depends only on the set of elements, not on the order they came in.
 namespace eval rung {}
 
@@ -22,6 +24,10 @@ proc rung::pex_canon_sort {body} {
     # them gives the same bytes (lsort is stable and locale-free)
     set keyed {}
     foreach u $body {
+        # a one-line two-terminal capacitor: its nodes in sorted order
+        if {[regexp {^([Cc]\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $u -> cn n1 n2 cv] && [string first \n $u] < 0 && [string compare $n1 $n2] > 0} {
+            set u "$cn $n2 $n1 $cv"
+        }
         set head [lindex [split $u \n] 0]
         regexp {^(\S+)\s*(.*)$} $head -> name rest
         set kind [string toupper [string index $name 0]]

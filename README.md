@@ -58,7 +58,7 @@ UNMET LIST (spec/unmet.txt): 4 figure(s) not yet met
   oxide_1v8  <= 1.95 V        2.026 V (schematic), 2.024 V (CI post-layout set), 2.007 V (whole extracted lift) #34     ff_-40_1.98, lift_tran 100 uA: the clock driver's phi1 output stage (gate node c1)
              brief: <= 5.5 V (all oxide); cause: VIN max 1.98 V (the brief's 1.8 V +-10 %) is itself above the kit's 1.95 V for 1.8 V devices, and the clock driver's XN12/XP12 edge kicks c1 about 50 mV above its supply for 0.1 ns (docs/hand_analysis.md section 5); its enable is tied to VIN; needs the user's decision (1.8 V cells at VIN <= 1.95 V, or the VIN-domain drivers in 5 V devices)
   overshoot  <= 4.59 V        ss 4.705 V, sf 4.677 V (schematic); ss 4.724 V (CI post-layout set); ss 4.711 V, sf 4.662 V (whole extracted lift, docs/signoff.md); ss -40 C 4.731 V (whole extracted lift, the unplanted run of the pump-cap fault) #29     lift_tran 100 uA, the start-up peak (the release peaks are 4.507-4.579 V)
-             brief: 4.5 V +-2 % (VOUT); cause: at VIN 1.62 V with 100 uA the pump runs at full drive while vp rises (0.35 V/us) and the LDO is in dropout, its pass gate near 0.2 V; when vp passes about 4.8 V the LDO's error amplifier takes about 1 us to pull the gate back and vout follows vp for that time. Two slower RC soft starts were run (tau 7.6 and 10 us): sf still peaked at 4.62 and 4.59 V, and vp had not settled in the window (docs/hand_pump.md section 10.8); issue 29 item 3 (a soft start that holds)
+             brief: 4.5 V +-2 % (VOUT); cause: at VIN 1.62 V with 100 uA the pump runs at full drive while vp rises (0.35 V/us) and the LDO is in dropout, its pass gate near 0.2 V; when vp passes about 4.8 V the LDO's error amplifier takes about 1 us to pull the gate back and vout follows vp for that time. Three soft starts were tried: slower RCs (tau 7.6, 10 and 13 us: sf still 4.62 and 4.59 V at the first two, and vp had not settled in the window, vout 4.414 V at ss with the third), and a current-limited PMOS ramp (ff -40 C still 4.66 V, sf did not start); docs/hand_pump.md section 10.8; issue 29 item 3 (a soft start that holds)
 ```
 
 How to read it: each row names the spec row, our limit and the brief's figure (both from

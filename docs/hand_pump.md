@@ -599,6 +599,16 @@ scratch netlists with only Rss and Css changed, 2026-12-17):
 | Rss 2 Mohm, Css 6.7 pF (13.4 us) | 78-80 us | 4.500 / **4.4140** / 4.996 / 39.3 | 4.564 / 4.4369 / 4.986 / 38.5 |
 | Rss 2.6 Mohm, Css 5 pF (13.1 us) | 78-80 us | - | 4.567 / 4.4466 / 4.996 / 38.2 |
 
+A third try replaced Rss by a current-limited PMOS (pfet_01v8 W 0.42 um, gate at vss, source
+and body at vref, drain on vrs; Css 3.4 pF), a ramp of about 0.3 V/us in vp that ends at vref
+through the device's triode region (schematic, 100 uA, window 48-50 us):
+- L = 10 um: ss 125 C 4.643 V start-up peak (vout 4.4616 V, t_startup 28.7 us); ff -40 C
+  1.98 V **4.660 V** (4.508 V with the RC); sf -40 C 1.62 V did not start (vp 3.64 V at 50 us:
+  the slow pfet's current sets the ramp, and at sf it is a fraction of the design value);
+- L = 16 um: ss 4.533 V but vp 4.93 V and vout 4.423 V in the window; sf did not start.
+A ramp set by a MOS current follows the corner, and a slower ramp near the exit did not stop
+the LDO's overshoot at ff.
+
 A slow RC takes the peak under 4.59 V only at a tau where vp's exponential tail is still
 0.1 V short of its final value 60 us after the reference starts, and the LDO, near dropout at
 ss 125 C and 100 uA, loses 50 mV of vout with it (4.414 V against the 4.41 V limit). No RC
