@@ -1,5 +1,6 @@
-# tcl/rung/rules_preg.tcl -- layout numbers of the pump regulator (rung::pumpreg,
-# tcl/rung/pumpreg_lay.tcl, scripts/leaf/preg_lib.tcl). Same format as
+# tcl/rung/rules_preg.tcl -- layout numbers of the pump regulator (rung::pumpctl,
+# tcl/rung/pumpctl_lay.tcl, scripts/leaf/preg_lib.tcl; written for the burst comparator
+# rung::pumpreg, removed in issue 16, some numbers serve only its record). Same format as
 # rules.tcl: name value {# rule / derivation}; merged into rung::rules, a name
 # already defined elsewhere is an error. All values microns. The row placer
 # and channel router of the LDO (place_ldo.tcl, rules_ldo.tcl) are reused.

@@ -9,7 +9,7 @@
 # 30-52 deg at C_vp = 32 pF (measured by injection).
 namespace eval rung {}
 
-# length (um) of a res_high_po chain of width w (one head pair counted, as size_pumpreg)
+# length (um) of a res_high_po chain of width w (one head pair counted, as the removed size_pumpreg did)
 # that gives R ohm at rsh ohm/sq
 proc rung::hpo_len {R w {rsh 300.0}} {
     set weff [expr {$w - 0.001 - 0.0672*(0.69-$w)}]
@@ -36,11 +36,11 @@ proc rung::size_pumpctl {args} {
     dict with o {}
     foreach k {tail_m ms_m} { if {![string is integer -strict [set $k]] || [set $k] < 1} {error "size_pumpctl: -$k '[set $k]' must be a positive integer"} }
     foreach k {idiv ibias rs rz cc cd rss css} { if {![string is double -strict [set $k]] || [set $k] <= 0} {error "size_pumpctl: -$k '[set $k]' must be > 0"} }
-    # divider: total from the current budget at the set point (as size_pumpreg), no hysteresis
+    # divider: total from the current budget at the set point (as the removed size_pumpreg), no hysteresis
     set Rtot [expr {$vp_set/$idiv}]
     set Rb   [expr {$Rtot*$vref/$vp_set}]
     set Rt   [expr {$Rtot - $Rb}]
-    # bias: I = (VIN_min - Vgs)/Rbias, Vgs ~ 0.55 V (nfet W2/L4), as size_pumpreg; the tail
+    # bias: I = (VIN_min - Vgs)/Rbias, Vgs ~ 0.55 V (nfet W2/L4), as the removed size_pumpreg; the tail
     # carries tail_m units (18 uA): the OTA's output slews Cc at 18 uA / 6 pF = 3 V/us and
     # its full-swing current through Rz (0.72 V) moves Ms most of its range at once; 9 uA
     # let vp droop to 4.74 V on a 95 uA step at ss 125 C (section 10.6)

@@ -259,8 +259,8 @@ remove it are those of section 8 (whole-period gating, or linear pump regulation
 The burst regulator of sections 8-9 leaves vp swinging 76-106 mV p-p at 2-4 MHz and
 vout 10-27 mV p-p (docs/signoff.md), and two reservoirs (the pump's 10 footprints, vpres1's 9)
 exist only to tame it. This section picks a continuous control, sizes its loop, and builds
-it as a block of its own, `pumpctl` (cell `pctl1`); lift still uses `pumpreg` until the swap
-(issue 16, second step). Scratch decks: build/dev_ctl/ (not committed); the committed benches
+it as a block of its own, `pumpctl` (cell `pctl1`); in session 10 lift still used `pumpreg`,
+and the swap (issue 16, second step) landed in session 11 (10.8). Scratch decks: build/dev_ctl/ (not committed); the committed benches
 are `bench/pumpctl.sp` (CI, block level, schematic and post-layout) and `bench/pctl_rail.sp`
 (`make pctl-rail`, the closed-loop rail, not in CI).
 
