@@ -1,13 +1,14 @@
-* thesis_dickson -- the thesis's 4-stage Dickson (000_a818559e757c1161.txt:1569, :1546, :2206)
+* thesis_dickson -- the thesis's 4-stage Dickson (Mabuza, "Charge pumps and floating gate devices
+* for switching applications", 2012: section 4.3, Figure 4.12, Figure B.2)
 * ported to SKY130 primitives: 1.2 V input and 0/1.2 V two-phase clock at 20 MHz,
 * 2 pF per stage and 2 pF load (thesis: 2.01 pF each), diode W/L = 10/0.48 -> 10/0.5.
 * Self-contained comparison bench (its own subcircuits and 1.2 V supply; the runner's
 * vin/iload are not used, fclk is).  Three device choices side by side:
-*   gnd : nfet_g5v0d10v5, body at ground (a plain substrate device, as the thesis's :835)
+*   gnd : nfet_g5v0d10v5, body at ground (a plain substrate device, as the thesis's, section 2.5.2)
 *   in  : nfet_g5v0d10v5, body = drain = gate (isolated p-well in deep n-well)
 *   thin: nfet_01v8 body at ground -- the nearest to the thesis's thin 1.2 V device
 *         (Vt ~0.4-0.5 V); its gate oxide sees far above 1.8 V: the oxide scan flags it,
-*         which is the point (the thesis's devices failed when over-driven, :1721).
+*         which is the point (the thesis's devices failed when over-driven, section 5.3.1).
 * 2 pF = cap_mim_m3_1 W=L=31.5 (2 fF/um^2*(W+0.15)(L+0.15) = 2.004 pF).
 .param tvin=1.2 cst=31.5
 .subckt th_dick_gnd vin p1 p2 vp vss

@@ -179,7 +179,8 @@ t status-error   [list rc [case {{set R status "error simulator: Timestep too sm
 t no-status      [list rc [case {{del L1 status}}]] "rc=1 MISSING release ripple_100u"
 t empty-file     [list rc [case {{text L0 ""}}]] "rc=1 MISSING ripple_0 startup"
 # -run 1 runs what is missing (here the pctl_rail result of an older bench, without
-# vout_hf_100u) and nothing else; a bench that cannot run (no netlists) FAILs, it is never skipped
+# vout_hf_100u): its plan holds that one line (run-plan); a bench that cannot run (no
+# netlists) gives a 'FAIL bench-run' line and exit 1 (run-fails)
 set crun [case {{del R vout_hf_100u}}]
 t run-fails  {rc $crun -run 1 -jobs 1 -netlists [file join $d no_netlists]} "rc=1 MISSING bench-run ripple_100u"
 t run-plan   {

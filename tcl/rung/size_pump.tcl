@@ -55,7 +55,6 @@ proc rung::size_pump {args} {
     if {$cw > 40 || $cl > 40} {error "size_pump: MiM unit max 40x40 (TOOLS.md 2), got $cap_um"}
     set vmin  [rung::dget vin_min]
     set f     [rung::dget fclk]
-    set vpset [rung::dget vp_set]
     # cap_mim model: C = 2 fF/um^2 * (W+0.15)(L+0.15)   (TOOLS.md 1.1; 40x40 = 3.224 pF)
     set cunit [expr {2e-15*($cw+0.15)*($cl+0.15)}]
     # one footprint holds cap_mim_m3_1, plus cap_mim_m3_2 stacked on top when cap_stack=1

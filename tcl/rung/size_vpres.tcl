@@ -5,8 +5,8 @@
 # the pump keeps none of its own (rung::size_pump -cres_fp 0). Its size is set by the
 # vp droop on a 5 -> 100 uA load step (the loop answers in about 1 us), not by ripple:
 # 5 footprints (32 pF) keep vp at ss 125 C above the LDO's need (docs/hand_pump.md
-# section 10.5), and 5 x 42 x 42 um = 0.0088 mm2 of footprint stays inside the 0.01 mm2
-# that issue 16 allows. 3 columns x 2 rows, the last column half full (126 x 88 um), over
+# section 10.5), in 5 x 42 x 42 um = 0.0088 mm2 of footprint (19 before the burst comparator
+# was removed). 3 columns x 2 rows, the last column half full (126 x 88 um), over
 # bgr1's lower rows (free above met2 there: 170 x 137 um).
 proc rung::size_vpres {args} {
     set o [rung::opts size_vpres [dict create n 5 cols 3 rows 2 cap_um 40x40] $args]

@@ -1,7 +1,7 @@
 # rung-lift
 
 A clean 4.5 V rail on SKY130, pumped from the 1.8 V core supply: a charge pump
-(ported from the Dickson pump of `../shared/refs/000_a818559e757c1161.txt`, in a
+(ported from the Dickson pump of Mabuza, "Charge pumps and floating gate devices for switching applications" (MEng dissertation, University of Pretoria, 2012), section 4.3, in a
 `dickson` and a cross-coupled `xcoupled` style, 5 V devices), its regulation, and a
 capless low-noise LDO with its own bandgap reference. The user's brief is
 `../shared/BRIEF.md`; the specification we hold the design to is `spec/spec.txt`.
